@@ -1,0 +1,155 @@
+"""Own stand-in for signoff's lvs of the well-tap strap (grotile_tap).
+
+signoff's lvs refuses a strap whose schematic holds no device (see signoff/pending).
+This check traces the strap's GDS with KLayout and compares it with its schematic
+for nets and ports:
+  - the labelled ports are exactly the schematic's .subckt ports;
+  - each port's labels lie on one net, and no two ports share a net;
+  - every n-well piece is tied through an n+ tap and metal to VDD;
+  - the substrate is tied through a p+ tap and metal to VSS.
+Run: $PYTHON_EXE checks/tap_ties.py GDS CELL SCHEMATIC. Exit 0 and a line
+'tap ties ok' when all hold; otherwise each failure on its own line and exit 1.
+"""
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# sky130 GDS layers (layer, datatype)
+NWELL, TAP, NSDM, PSDM = (64, 20), (65, 44), (93, 44), (94, 20)
+LICON, LI, MCON, MET1, VIA1, MET2 = (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+LABELS = {(67, 5): LI, (67, 16): LI, (68, 5): MET1, (68, 16): MET1, (69, 5): MET2, (69, 16): MET2}
+
+
+class CheckError(Exception):
+    """The check could not run: a missing or unreadable input."""
+
+
+def schematic_ports(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no schematic at {path}")
+    text = path.read_text(errors="replace")
+    found = re.search(rf"^\.subckt[ \t]+{re.escape(cell)}((?:[ \t]+\S+)*)[ \t]*$", text, re.M | re.I)
+    if not found:
+        raise CheckError(f"{path} has no .subckt {cell}")
+    if not re.search(r"^\.ends\b", text[found.end():], re.M | re.I):
+        raise CheckError(f"{path}: .subckt {cell} is not closed by .ends")
+    return found.group(1).split()
+
+
+def read_cell(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no GDS at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path} is not a readable GDS ({error})") from None
+    if not layout.has_cell(cell):
+        raise CheckError(f"{path} holds no cell {cell}")
+    return layout, layout.cell(cell)
+
+
+def check(gds, cell, schematic):
+    """A list of failures, empty when the strap's ties and ports hold."""
+    ports = schematic_ports(schematic, cell)
+    layout, top = read_cell(gds, cell)
+    scale = layout.dbu
+
+    def region(spec):
+        index = layout.find_layer(*spec)
+        return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+
+    tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    tracer.threads = 1
+    taps = region(TAP)
+    shapes = {
+        "nwell": region(NWELL),
+        "ntap": taps & region(NSDM),
+        "ptap": taps & region(PSDM),
+        "licon": region(LICON), "li": region(LI), "mcon": region(MCON),
+        "met1": region(MET1), "via1": region(VIA1), "met2": region(MET2),
+    }
+    for name, shape in shapes.items():
+        tracer.register(shape, name)
+        tracer.connect(shape)
+    for a, b in [("nwell", "ntap"), ("ntap", "licon"), ("ptap", "licon"), ("licon", "li"), ("li", "mcon"),
+                 ("mcon", "met1"), ("met1", "via1"), ("via1", "met2")]:
+        tracer.connect(shapes[a], shapes[b])
+    tracer.connect_global(shapes["ptap"], "SUBSTRATE")
+    tracer.extract_netlist()
+
+    labels = {}
+    for spec, metal in LABELS.items():
+        index = layout.find_layer(*spec)
+        if index is None:
+            continue
+        on = {MET1: "met1", LI: "li", MET2: "met2"}[metal]
+        iterator = top.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text():
+                point = (iterator.trans() * shape.text.trans).disp
+                net = tracer.probe_net(shapes[on], db.DPoint(point.x * scale, point.y * scale))
+                labels.setdefault(shape.text.string, []).append(net)
+            iterator.next()
+
+    faults = []
+    if set(labels) != set(ports):
+        faults.append(f"labelled ports {sorted(labels)} are not the schematic's {sorted(ports)}")
+    nets = {}
+    for name, found in sorted(labels.items()):
+        if any(net is None for net in found):
+            faults.append(f"a label {name} lies on no shape of its metal")
+            continue
+        if len({net.cluster_id for net in found}) > 1:
+            faults.append(f"the port {name} is open: its labels lie on {len({net.cluster_id for net in found})} nets")
+        nets[name] = found[0]
+    owners = {}
+    for name, net in nets.items():
+        owners.setdefault(net.cluster_id, []).append(name)
+    for names in owners.values():
+        if len(names) > 1:
+            faults.append(f"the ports {' and '.join(sorted(names))} are shorted")
+
+    def untied(layer, port):
+        """The pieces of a layer that are not on the port's net."""
+        every = shapes[layer]
+        if port not in nets:
+            return every
+        return every - tracer.shapes_of_net(nets[port], every, True)
+
+    if shapes["nwell"].is_empty():
+        faults.append("the strap has no n-well")
+    for piece in untied("nwell", "VDD").each_merged():
+        box = piece.bbox().to_dtype(scale)
+        faults.append(f"the n-well at {box} is not tied to VDD")
+    if shapes["ptap"].is_empty():
+        faults.append("the strap has no p+ tap")
+    for piece in untied("ptap", "VSS").each_merged():
+        box = piece.bbox().to_dtype(scale)
+        faults.append(f"the p+ tap at {box} is not tied to VSS")
+    return faults
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: tap_ties.py GDS CELL SCHEMATIC", file=sys.stderr)
+        return 2
+    try:
+        faults = check(argv[1], argv[2], argv[3])
+    except CheckError as error:
+        print(f"tap ties: cannot run: {error}")
+        return 1
+    for fault in faults:
+        print(f"tap ties: {fault}")
+    if not faults:
+        print(f"tap ties ok: {argv[2]} ports and well ties match {argv[3]}")
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# make test: the project's own tests (pytest), then signoff run whole on every
+# configuration, then the open list signoff/pending. Exits non-zero when a test
+# fails, when pytest collects no test, or when signoff's verdict is FAIL or ERROR.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+PY=${GROTILE_PYTHON:-build/venv/bin/python}
+[ -x "$PY" ] || { echo "run.sh: no Python at $PY; .ci/run makes build/venv" >&2; exit 1; }
+status=0
+t0=$(date +%s)
+"$PY" -m pytest -q -p no:cacheprovider tests
+code=$?
+t1=$(date +%s)
+echo "stage own-tests: $((t1 - t0)) s (pytest exit $code)"
+[ $code -eq 0 ] || status=1
+for config in signoff/grotile.toml; do
+    s0=$(date +%s)
+    signoff run "$config"
+    code=$?
+    s1=$(date +%s)
+    echo "stage signoff $config: $((s1 - s0)) s (exit $code)"
+    [ $code -eq 0 ] || status=1
+done
+echo "--- signoff/pending: what is not met yet ---"
+cat signoff/pending
+exit $status
