@@ -14,11 +14,13 @@ t1=$(date +%s)
 echo "stage own-tests: $((t1 - t0)) s (pytest exit $code)"
 [ $code -eq 0 ] || status=1
 for config in signoff/grotile.toml; do
-    s0=$(date +%s)
-    signoff run "$config"
+    if [ -x /usr/bin/time ]; then
+        /usr/bin/time -f "stage signoff $config: %e s wall, %U s user, %S s system" signoff run "$config"
+    else
+        signoff run "$config"
+    fi
     code=$?
-    s1=$(date +%s)
-    echo "stage signoff $config: $((s1 - s0)) s (exit $code)"
+    echo "signoff $config: exit $code"
     [ $code -eq 0 ] || status=1
 done
 echo "--- signoff/pending: what is not met yet ---"

@@ -1,0 +1,109 @@
+"""Post script of the cell bench: reads the curves that benches/cell.spice wrote in
+its run folder and prints the cell bench's figures, one 'name = number' a line.
+
+Run by signoff after each run of the deck (post = ...), in the project's root, with
+SIGNOFF_DIR (the run folder) and SIGNOFF_VDD set; by hand: cell_post.py FOLDER VDD.
+Every figure is printed in every run: a sample without a valid result prints a value
+past the module's failing bound (measure.FAIL_MIN or FAIL_MAX). An input that can't be read
+(a missing, empty or garbled curve file) exits 1, printing no figure.
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+CELLS = ("10", "15", "20")
+# write timeline of the deck (stimulus.spice: t_reset 20n, t_ramp 1u): the two WL ramps
+RAMPS = {"a": (40e-9, 1040e-9), "b": (1100e-9, 2100e-9)}
+HOLD_SUPPLY = 1.5
+
+
+def butterflies(blocks, first):
+    """{cell: Butterfly} from the pair of blocks at index first (Q swept, QB swept)."""
+    if len(blocks) < first + 2:
+        raise measure.MeasureError(f"butterfly pair {first} missing: {len(blocks)} blocks")
+    a, b = blocks[first], blocks[first + 1]
+    return {cell: measure.snm(measure.column(a, f"v(q{cell})"), measure.column(a, f"v(qb{cell})"),
+                              measure.column(b, f"v(qb{cell})"), measure.column(b, f"v(q{cell})"))
+            for cell in CELLS}
+
+
+def write_trips(block, cell):
+    """([trip of each side], [gap of each side]) in V."""
+    time = measure.column(block, "time")
+    trips, gaps = [], []
+    for side, (start, stop) in RAMPS.items():
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 10:
+            raise measure.MeasureError(f"write ramp {side} holds {inside.sum()} points")
+        q, qb = measure.column(block, f"v(q{cell})")[inside], measure.column(block, f"v(qb{cell})")[inside]
+        trips.append(measure.trip(measure.column(block, "v(wl)")[inside], q, qb, falling=(side == "a")))
+        gaps.append(measure.gap(q, qb, falling=(side == "a")))
+    return trips, gaps
+
+
+def leakage(blocks, cell, vdd):
+    """The worse of the two stored states, each read at the last point of its sweep."""
+    if len(blocks) != 2:
+        raise measure.MeasureError(f"leakage: {len(blocks)} blocks, not 2")
+    worst = None
+    for state, block in zip((1, 0), blocks):
+        q, qb = measure.column(block, f"v(q{cell})")[-1], measure.column(block, f"v(qb{cell})")[-1]
+        held = (q > 0.9 * vdd and qb < 0.1 * vdd) if state else (q < 0.1 * vdd and qb > 0.9 * vdd)
+        currents = [measure.column(block, f"i({name}{cell})")[-1] for name in ("vdd", "vbl", "vblb")]
+        value = measure.leak_pa(currents, held)
+        worst = value if worst is None else max(worst, value)
+    return worst
+
+
+def figures(folder, vdd):
+    folder = Path(folder)
+    write = measure.read_blocks(folder / "cell_write.txt")
+    read = measure.read_blocks(folder / "cell_read.txt")
+    leak = measure.read_blocks(folder / "cell_leak.txt")
+    hold = measure.read_blocks(folder / "cell_hold.txt")
+    if len(write) != 1 or len(read) != 2 or len(hold) % 2:
+        raise measure.MeasureError(f"blocks: write {len(write)}, read {len(read)}, hold {len(hold)}")
+    out = {}
+    reads = butterflies(read, 0)
+    grid = {}
+    for first in range(0, len(hold), 2):
+        supplies = measure.column(hold[first], "v(vdd10)")
+        supply = round(float(supplies[0]), 4)
+        if abs(supplies.max() - supplies.min()) > 1e-6:
+            raise measure.MeasureError("a hold sweep whose supply moves")
+        grid[supply] = butterflies(hold, first)
+    if HOLD_SUPPLY not in grid:
+        raise measure.MeasureError(f"no hold sweep at {HOLD_SUPPLY} V")
+    for cell in CELLS:
+        out[f"read_snm_b{cell}_mv"] = measure.snm_mv(reads[cell])
+        out[f"hold_snm_b{cell}_mv"] = measure.snm_mv(grid[HOLD_SUPPLY][cell])
+        out[f"write_b{cell}_mv"] = measure.write_margin_mv(vdd, *write_trips(write[0], cell))
+        out[f"leak_b{cell}_pa"] = leakage(leak, cell, vdd)
+        out[f"drv_b{cell}_mv"] = measure.retention_mv([(supply, measure.signed_snm(cells[cell])) for supply, cells in grid.items()])
+    out["read_snm_spread_pct"] = measure.spread_pct(measure.signed_snm(reads["10"]), measure.signed_snm(reads["20"]))
+    return out
+
+
+def main(argv):
+    if len(argv) == 3:
+        folder, vdd = argv[1], argv[2]
+    elif len(argv) == 1 and "SIGNOFF_DIR" in os.environ and "SIGNOFF_VDD" in os.environ:
+        folder, vdd = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
+    else:
+        print("usage: cell_post.py FOLDER VDD (or SIGNOFF_DIR and SIGNOFF_VDD set)", file=sys.stderr)
+        return 2
+    try:
+        out = figures(folder, float(vdd))
+    except (measure.MeasureError, ValueError) as error:
+        print(f"cell_post: cannot measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,73 @@
+"""grotile's own ngspice runner, for the project's tests, second simulations and studies
+(signoff runs the signoff benches itself).
+
+run(body, folder, corner) writes FOLDER/deck.sp: a title, the kit's combined models at
+the corner (tt, ss, ff, ...; with mismatch when mismatch=True), the temperature, the
+parameter vdd, the netlists to include, then the body; writes FOLDER/.spiceinit as
+signoff does (one thread, ng_nomodcheck, ngbehavior=hsa); runs ngspice -b there and
+returns its output. A failed run, an error line or a missing ngspice raises RunError.
+One folder a run: the folder is emptied first.
+"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                    r"no such command|Unable to open|^Undefined parameter|could not find a valid modelname", re.M)
+
+
+class RunError(Exception):
+    """ngspice could not run the deck, or reported an error."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    if not Path(root, "sky130A/libs.tech/combined/sky130.lib.spice").is_file():
+        raise RunError(f"no sky130A combined models under {root}")
+    return root
+
+
+def header(corner="tt", temp=85, vdd=3.3, mismatch=False, seed=1, includes=()):
+    section = corner + ("_mm" if mismatch else "")
+    lines = [f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {section}",
+             f".option seed={seed}", f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f'.include "{Path(path).resolve()}"' for path in includes]
+    return "\n".join(lines) + "\n"
+
+
+def run(body, folder, corner="tt", temp=85, vdd=3.3, mismatch=False, seed=1, includes=(), timeout=600):
+    if shutil.which("ngspice") is None:
+        raise RunError("ngspice is not on PATH")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+                                       f"setcs sourcepath = ( $sourcepath {ROOT / 'benches'} )\n")
+    deck = folder / "deck.sp"
+    deck.write_text(f"* grotile own run at {corner}, {temp} C, vdd {vdd}\n"
+                    + header(corner, temp, vdd, mismatch, seed, includes) + body.rstrip() + "\n.end\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"ngspice ran past {timeout} s in {folder}") from None
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+    found = ERRORS.search(output)
+    if done.returncode != 0 or found:
+        raise RunError(f"ngspice failed in {folder}: exit {done.returncode}; {found.group(0) if found else ''}")
+    return output
+
+
+def values(output):
+    """{name: number} of the lines 'name = number' in an ngspice output."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
