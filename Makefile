@@ -7,7 +7,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON ?= python3
+PYTHON ?= build/venv/bin/python
 BUILD := build
 
 # cell -> generator file and draw call
@@ -15,19 +15,32 @@ GEN_grotile_bitcell_b10 := bitcell.tcl bitcell_draw beta 1.0
 GEN_grotile_bitcell_b15 := bitcell.tcl bitcell_draw beta 1.5
 GEN_grotile_bitcell_b20 := bitcell.tcl bitcell_draw beta 2.0
 GEN_grotile_tap         := tap.tcl tap_draw
-CELLS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap
+GEN_grotile_dummy       := dummy.tcl dummy_draw
+GEN_grotile_precharge   := precharge.tcl precharge_draw
+GEN_grotile_ring        := ring.tcl ring_draw
+# test structures: the leaf cells laid side by side in the tiler's mirrors
+GEN_grotile_abut_dummy     := abut.tcl abut_dummy_draw
+GEN_grotile_abut_precharge := abut.tcl abut_precharge_draw
+# what a generator needs besides its own file: sourced generators, placed cells
+DEPS_grotile_dummy      := gen/bitcell.tcl
+DEPS_grotile_abut_dummy := $(BUILD)/gds/grotile_bitcell_b10.gds $(BUILD)/gds/grotile_dummy.gds $(BUILD)/gds/grotile_tap.gds
+DEPS_grotile_abut_precharge := $(BUILD)/gds/grotile_bitcell_b10.gds $(BUILD)/gds/grotile_precharge.gds $(BUILD)/gds/grotile_tap.gds
+CELLS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap \
+         grotile_dummy grotile_precharge grotile_ring grotile_abut_dummy grotile_abut_precharge
 SCHEMATICS := $(CELLS)
+# the LEF that views/ holds: the leaf cells (the test structures have none)
+VIEWS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap grotile_dummy grotile_precharge grotile_ring
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all layouts netlists views test clean
+.PHONY: all layouts netlists views test clean check-ring check-tap
 .SECONDEXPANSION:
 all: layouts netlists
 
 layouts: $(GDS)
 
-$(BUILD)/gds/%.gds: gen/grotile.tcl gen/build.tcl $$(addprefix gen/,$$(word 1,$$(GEN_$$*)))
+$(BUILD)/gds/%.gds: gen/grotile.tcl gen/build.tcl $$(addprefix gen/,$$(word 1,$$(GEN_$$*))) $$(DEPS_$$*)
 	@mkdir -p $(BUILD)/log
 	@test -n "$(GEN_$*)" || { echo "no generator for $*"; exit 1; }
 	GROTILE_CELL=$* GROTILE_GEN="$(word 1,$(GEN_$*))" GROTILE_CALL="$(wordlist 2,99,$(GEN_$*))" GROTILE_OUT=$(BUILD) \
@@ -43,10 +56,18 @@ $(BUILD)/netlist/.done: $(SCHEMATICS:%=xschem/%.sch) xschem/netlist.sh
 	@touch $@
 
 views: layouts
-	@for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef views/lef/$$cell.lef; done
+	@for cell in $(VIEWS); do cp $(BUILD)/lef/$$cell.lef views/lef/$$cell.lef; done
 
 test: all
 	bash tests/run.sh
+
+# own layout checks: the guard ring (closed in tap, li1 and metal1; taps within reach;
+# VSS and VDD joined in metal) and the tap strap's ties (stand-in for its lvs)
+check-ring: $(BUILD)/gds/grotile_ring.gds
+	$(PYTHON) checks/ring_taps.py $(BUILD)/gds/grotile_ring.gds grotile_ring
+
+check-tap: $(BUILD)/gds/grotile_tap.gds netlists
+	$(PYTHON) checks/tap_ties.py $(BUILD)/gds/grotile_tap.gds grotile_tap $(BUILD)/netlist/grotile_tap.spice
 
 clean:
 	rm -rf $(BUILD)

@@ -64,10 +64,11 @@ def run(body, folder, corner="tt", temp=85, vdd=3.3, mismatch=False, seed=1, inc
 
 
 def values(output):
-    """{name: number} of the lines 'name = number' in an ngspice output."""
+    """{name: number} of the lines 'name = number' in an ngspice output (a measure's
+    line may go on with its trigger and target times)."""
     found = {}
     for line in output.splitlines():
-        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", line)
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", line)
         if match:
             found[match[1].lower()] = float(match[2])
     return found

@@ -10,3 +10,5 @@
 .param r_on=1m
 .param r_hold=1k
 .param r_off=1e16
+* Bitline bench and precharge: PRE_N low for t_pre before the wordline rises.
+.param t_pre=10n

@@ -51,80 +51,118 @@ proc grotile::bitcell_check {p} {
     }
 }
 
+# The shared 6T geometry: every coordinate that the bitcell and the edge dummy
+# take from one another, as a dictionary merged into the parameters.
+proc grotile::sixt_geometry {p} {
+    dict with p {}
+    set c [expr {$width / 2.0}]
+    set hk [expr {$licon / 2.0}]
+    # x positions, symmetric about the centre c
+    set vss_x0   [expr {$c - $hk}]
+    set pd_in    [expr {$vss_x0 - $gate_gap}]            ;# inner edge of PD_L gate
+    set pd_out   [expr {$pd_in - $l}]
+    set q_x1     [expr {$pd_out - $q_gap}]
+    set q_x0     [expr {$q_x1 - $licon}]
+    set ax_in    [expr {$q_x0 - $q_gap}]
+    set ax_out   [expr {$ax_in - $l}]
+    set bl_x1    [expr {$ax_out - $bl_gap}]
+    set bl_x0    [expr {$bl_x1 - $licon}]
+    set diff_x0  [expr {$bl_x0 - $licon_diff}]
+    # The diffusion stands at least 0.185 um (the HVI growth) from the side edges, so
+    # that this cell's HVI starts on its edge and meets the tap strap's there.
+    if {$diff_x0 < 0.185 - 1e-9} {
+        error "6T cell: width $width leaves the diffusion $diff_x0 um from the edge"
+    }
+    set nd_y0 $ndiff_y0
+    set nd_y1 [expr {$ndiff_y0 + $w_pd}]
+    set ax_y1 [expr {$ndiff_y0 + $w_ax}]
+    set pd_y0 $pdiff_y0
+    set pd_y1 [expr {$pdiff_y0 + $w_pu}]
+    set wl_yc [expr {($wl_y0 + $wl_y1) / 2.0}]
+    set pc_y0 [expr {$wl_yc - $hk}]
+    set g [dict create \
+        c $c hk $hk pd_in $pd_in pd_out $pd_out q_x0 $q_x0 q_x1 $q_x1 ax_in $ax_in ax_out $ax_out \
+        bl_x0 $bl_x0 bl_x1 $bl_x1 diff_x0 $diff_x0 nd_y0 $nd_y0 nd_y1 $nd_y1 ax_y1 $ax_y1 \
+        pd_y0 $pd_y0 pd_y1 $pd_y1 wl_yc $wl_yc pc_y0 $pc_y0 poly_y0 [expr {$pc_y0 - $poly_encl_pc}] \
+        g_y0 [expr {$nd_y0 - $poly_ext}] g_y1 [expr {$pd_y1 + $poly_ext}] ax_g_y1 [expr {$ax_y1 + $poly_ext}] \
+        ax_yc [expr {$nd_y0 + $w_ax / 2.0}] nd_yc [expr {($nd_y0 + $nd_y1) / 2.0}] pd_yc [expr {($pd_y0 + $pd_y1) / 2.0}] \
+        blc [expr {($bl_x0 + $bl_x1) / 2.0}] qc [expr {($q_x0 + $q_x1) / 2.0}] \
+        pcl [expr {($pd_out + $pd_in) / 2.0}] pcr [expr {2 * $c - ($pd_out + $pd_in) / 2.0}] \
+        axl [expr {($ax_out + $ax_in) / 2.0}] axr [expr {2 * $c - ($ax_out + $ax_in) / 2.0}] \
+        rail_c [expr {$rail_w / 2.0}] top_c [expr {$height - $rail_w / 2.0}]]
+    return [dict merge $p $g]
+}
+
+# Mirror an x coordinate of the left half about the centre for side 1.
+proc grotile::side_x {x side c} {
+    expr {$side < 0 ? $x : 2.0 * $c - $x}
+}
+
+# The diffusions of the 6T pattern: the n-strip (access parts bottom-aligned and
+# w_ax tall, jogging to the pull-down's width) and the p-strip in the well.
+proc grotile::sixt_diffusions {g} {
+    dict with g {}
+    foreach side {-1 1} {
+        set xa [side_x $diff_x0 $side $c]
+        set xb [side_x [expr {$ax_in + $jog}] $side $c]
+        if {$w_ax >= $w_pd} { set xb [side_x $c $side $c] }
+        rect mvndiff [expr {min($xa,$xb)}] $nd_y0 [expr {max($xa,$xb)}] $ax_y1
+        set xj [side_x [expr {$ax_in + $jog}] $side $c]
+        if {$w_ax >= $w_pd} { set xj [side_x $diff_x0 $side $c] }
+        rect mvndiff [expr {min($xj,$c)}] $nd_y0 [expr {max($xj,$c)}] $nd_y1
+    }
+    rect mvpdiff [expr {$q_x0 - $licon_diff}] $pd_y0 [expr {2*$c - $q_x0 + $licon_diff}] $pd_y1
+}
+
+# The diffusion contacts of the 6T pattern with their li1: the bitline contacts
+# (li pads only), Q and QB (n and p contacts joined in li1), VSS (centre n contact,
+# li1 to the bottom rail) and VDD (centre p contact, li1 to the top rail). vdd_y0
+# is where the VDD li1 starts (lower in the dummy, which joins its gates there).
+proc grotile::sixt_contacts {g {vdd_y0 {}}} {
+    dict with g {}
+    foreach xc [list $blc [expr {2*$c - $blc}]] {
+        cut mvndc $xc $ax_yc
+        rect locali [expr {$xc - $hk}] [expr {$ax_yc - $hk - $li_encl}] [expr {$xc + $hk}] [expr {$ax_yc + $hk + $li_encl}]
+    }
+    foreach xc [list $qc [expr {2*$c - $qc}]] {
+        cut mvndc $xc $nd_yc
+        cut mvpdc $xc $pd_yc
+        rect locali [expr {$xc - $hk}] [expr {$nd_yc - $hk - $li_encl}] [expr {$xc + $hk}] [expr {$pd_yc + $hk + $li_encl}]
+    }
+    cut mvndc $c $nd_yc
+    rect locali [expr {$c - $hk}] [expr {$rail_c - $hk}] [expr {$c + $hk}] [expr {$nd_yc + $hk + $li_encl}]
+    cut mcon $c $rail_c
+    cut mvpdc $c $pd_yc
+    if {$vdd_y0 eq {}} { set vdd_y0 [expr {$pd_yc - $hk - $li_encl}] }
+    rect locali [expr {$c - $hk}] $vdd_y0 [expr {$c + $hk}] [expr {$top_c + $hk}]
+    cut mcon $c $top_c
+}
+
 proc grotile::bitcell_draw {name args} {
     set p [params [bitcell_defaults] {*}$args]
     if {![dict exists $args w_ax]} {
         dict set p w_ax [bitcell_ax_width [dict get $p beta] [dict get $p w_pd]]
     }
     bitcell_check $p
-    dict with p {}
+    set g [sixt_geometry $p]
+    dict with g {}
 
     load $name -force
     set W $width
     set H $height
-    set c [expr {$W / 2.0}]
     set k $licon
-    set hk [expr {$k / 2.0}]
-
     row_frame $p $W
+    sixt_diffusions $g
+    sixt_contacts $g
 
-    # x positions, symmetric about the centre c
-    set vss_x0   [expr {$c - $hk}]
-    set pd_in    [expr {$vss_x0 - $gate_gap}]            ;# inner edge of PD_L gate
-    set pd_out   [expr {$pd_in - $l}]
-    set q_x1     [expr {$pd_out - $q_gap}]
-    set q_x0     [expr {$q_x1 - $k}]
-    set ax_in    [expr {$q_x0 - $q_gap}]
-    set ax_out   [expr {$ax_in - $l}]
-    set bl_x1    [expr {$ax_out - $bl_gap}]
-    set bl_x0    [expr {$bl_x1 - $k}]
-    set diff_x0  [expr {$bl_x0 - $licon_diff}]
-    # The diffusion stands at least 0.185 um (the HVI growth) from the side edges, so
-    # that this cell's HVI starts on its edge and meets the tap strap's there.
-    if {$diff_x0 < 0.185 - 1e-9} {
-        error "bitcell: width $W leaves the diffusion $diff_x0 um from the edge"
-    }
-    # n-diffusion strip; the access part is bottom-aligned and only w_ax tall
-    set nd_y0 $ndiff_y0
-    set nd_y1 [expr {$ndiff_y0 + $w_pd}]
-    set ax_y1 [expr {$ndiff_y0 + $w_ax}]
+    # gates: inverter gates span both strips; access gates reach down to the WL pad
     foreach side {-1 1} {
-        set m [list apply {{x side c} { expr {$side < 0 ? $x : 2.0*$c - $x} }}]
-        set xa [{*}$m $diff_x0 $side $c]
-        set xb [{*}$m [expr {$ax_in + $jog}] $side $c]
-        set ax_top $ax_y1
-        if {$w_ax >= $w_pd} { set xb [{*}$m $c $side $c] }
-        # narrow access part of the diffusion (to jog + ax_in)
-        rect mvndiff [expr {min($xa,$xb)}] $nd_y0 [expr {max($xa,$xb)}] $ax_top
-        # full-height part from the jog to the centre
-        set xj [{*}$m [expr {$ax_in + $jog}] $side $c]
-        if {$w_ax >= $w_pd} { set xj [{*}$m $diff_x0 $side $c] }
-        rect mvndiff [expr {min($xj,$c)}] $nd_y0 [expr {max($xj,$c)}] $nd_y1
-    }
-    # p-diffusion strip in the well, from the Q contact to the QB contact
-    set pd_y0 $pdiff_y0
-    set pd_y1 [expr {$pdiff_y0 + $w_pu}]
-    rect mvpdiff [expr {$q_x0 - $licon_diff}] $pd_y0 [expr {2*$c - $q_x0 + $licon_diff}] $pd_y1
-
-    # gates. Inverter gates span both strips; access gates reach down to the WL pad.
-    set wl_yc [expr {($wl_y0 + $wl_y1) / 2.0}]
-    set pc_y0 [expr {$wl_yc - $hk}]
-    set poly_y0 [expr {$pc_y0 - $poly_encl_pc}]
-    set g_y0 [expr {$nd_y0 - $poly_ext}]
-    set g_y1 [expr {$pd_y1 + $poly_ext}]
-    set ax_g_y1 [expr {$ax_y1 + $poly_ext}]
-    foreach side {-1 1} {
-        if {$side < 0} {
-            set gx0 $pd_out; set gx1 $pd_in
-            set ax0 $ax_out; set ax1 $ax_in
-        } else {
-            set gx0 [expr {2*$c - $pd_in}]; set gx1 [expr {2*$c - $pd_out}]
-            set ax0 [expr {2*$c - $ax_in}]; set ax1 [expr {2*$c - $ax_out}]
-        }
-        rect poly $gx0 $g_y0 $gx1 $g_y1
-        rect poly $ax0 $poly_y0 $ax1 $ax_g_y1
+        set gx0 [side_x $pd_out $side $c]; set gx1 [side_x $pd_in $side $c]
+        set ax0 [side_x $ax_out $side $c]; set ax1 [side_x $ax_in $side $c]
+        rect poly [expr {min($gx0,$gx1)}] $g_y0 [expr {max($gx0,$gx1)}] $g_y1
+        rect poly [expr {min($ax0,$ax1)}] $poly_y0 [expr {max($ax0,$ax1)}] $ax_g_y1
         # access gate to the wordline: poly contact, li pad, mcon under WL metal1
-        set axc [expr {($ax0 + $ax1) / 2.0}]
+        set axc [side_x $axl $side $c]
         cut pc $axc $wl_yc
         rect locali [expr {$axc - $hk - $li_encl}] $pc_y0 [expr {$axc + $hk + $li_encl}] [expr {$pc_y0 + $k}]
         cut mcon $axc $wl_yc
@@ -132,38 +170,14 @@ proc grotile::bitcell_draw {name args} {
     # wordline
     rect metal1 0 $wl_y0 $W $wl_y1
 
-    # diffusion contacts: BL/BLB on the access parts, Q/QB and VSS on the full strip
-    set ax_yc [expr {$nd_y0 + $w_ax / 2.0}]
-    set nd_yc [expr {($nd_y0 + $nd_y1) / 2.0}]
-    set pd_yc [expr {($pd_y0 + $pd_y1) / 2.0}]
-    set blc [expr {($bl_x0 + $bl_x1) / 2.0}]
-    set qc  [expr {($q_x0 + $q_x1) / 2.0}]
-    foreach {xc net} [list $blc BL [expr {2*$c - $blc}] BLB] {
-        cut mvndc $xc $ax_yc
-        rect locali [expr {$xc - $hk}] [expr {$ax_yc - $hk - $li_encl}] [expr {$xc + $hk}] [expr {$ax_yc + $hk + $li_encl}]
+    # bitlines: the contacts rise through mcon and via1 to metal2 columns
+    foreach xc [list $blc [expr {2*$c - $blc}]] {
         cut mcon $xc $ax_yc
         via1 $xc $ax_yc x
         rect metal2 [expr {$xc - 0.15}] 0 [expr {$xc + 0.15}] $H
     }
-    # Q and QB: n contact, p contact, li1 between them
-    foreach xc [list $qc [expr {2*$c - $qc}]] {
-        cut mvndc $xc $nd_yc
-        cut mvpdc $xc $pd_yc
-        rect locali [expr {$xc - $hk}] [expr {$nd_yc - $hk - $li_encl}] [expr {$xc + $hk}] [expr {$pd_yc + $hk + $li_encl}]
-    }
-    # VSS: centre n contact, li1 down to the rail; VDD: centre p contact, li1 up
-    cut mvndc $c $nd_yc
-    set rail_c [expr {$rail_w / 2.0}]
-    rect locali [expr {$c - $hk}] [expr {$rail_c - $hk}] [expr {$c + $hk}] [expr {$nd_yc + $hk + $li_encl}]
-    cut mcon $c $rail_c
-    cut mvpdc $c $pd_yc
-    set top_c [expr {$H - $rail_w / 2.0}]
-    rect locali [expr {$c - $hk}] [expr {$pd_yc - $hk - $li_encl}] [expr {$c + $hk}] [expr {$top_c + $hk}]
-    cut mcon $c $top_c
 
     # cross-coupling in li1: Q to the right gate at y1, QB to the left gate at y2
-    set pcl [expr {($pd_out + $pd_in) / 2.0}]
-    set pcr [expr {2*$c - $pcl}]
     set y1c [expr {$y1 + $hk}]
     set y2c [expr {$y2 + $hk}]
     cut pc $pcr $y1c

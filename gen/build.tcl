@@ -15,6 +15,10 @@ set cellname $env(GROTILE_CELL)
 source [file join $here $env(GROTILE_GEN)]
 set out [expr {[info exists env(GROTILE_OUT)] ? $env(GROTILE_OUT) : "build"}]
 foreach sub {mag gds lef} { file mkdir [file join $out $sub] }
+# Blocks of other cells find them where make built them. The cell being drawn is
+# removed from there first: 'load -force' would read the old one and paint over it.
+file delete [file join $out mag $cellname.mag]
+addpath [file normalize [file join $out mag]]
 
 if {[catch {grotile::[lindex $env(GROTILE_CALL) 0] $cellname {*}[lrange $env(GROTILE_CALL) 1 end]} err]} {
     puts stderr "grotile: $cellname: $err"
@@ -30,7 +34,14 @@ save $cellname
 cd ../gds
 gds write $cellname
 cd ../lef
-lef write $cellname -hide
+# Row cells are written with their inner metal hidden (one obstruction a layer); a
+# block (precharge, ring) keeps its real obstructions, so that the opening of the
+# ring and the space around a block stay usable.
+if {[property LEFclass] eq "BLOCK"} {
+    lef write $cellname
+} else {
+    lef write $cellname -hide
+}
 # The LEF carries a header saying how it was made; views/lef/ holds the committed
 # copy, which signoff's [[rebuilt]] check holds equal to this one.
 set f [open $cellname.lef r]

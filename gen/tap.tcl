@@ -2,7 +2,11 @@
 #
 # p+ tap (thick-oxide, mvpsd) in the substrate under the wordline, tied by li1 and
 # mcon to the VSS rail; n+ tap (mvnsd) in the n-well, tied to the VDD rail; the
-# wordline (metal1) passes straight through. The p+ tap stands 0.185 um from the
+# wordline (metal1) passes straight through. Two metal2 straps run the cell's full
+# height, VSS on the left and VDD on the right, each joined to its rail by a via1:
+# straps of rows one above another meet, so every row's rails are joined in metal
+# through the tap columns, not only through the taps and the substrate or the well
+# (second review, case 1). The p+ tap stands 0.185 um from the
 # side edges, and a bitcell's n-diffusion as far from its own: together the kit's
 # n-diffusion to p-tap distance (0.37 um). The thick-oxide (HVI) regions that Magic
 # grows by 0.185 um around both then meet on the cell edge, instead of leaving a gap
@@ -14,12 +18,15 @@ proc grotile::tap_defaults {} {
     return [dict create \
         width      0.92  \
         edge       0.185 \
-        ptap_y0    0.12  \
+        ptap_y0    0.14  \
         ptap_y1    2.00  \
         ntap_y0    2.80  \
         ntap_y1    3.78  \
         contacts_p 4     \
         contacts_n 2     \
+        vss_m2_x   0.23  \
+        vdd_m2_x   0.69  \
+        m2_w       0.28  \
     ]
 }
 
@@ -69,9 +76,18 @@ proc grotile::tap_draw {name args} {
     # the wordline passes through
     rect metal1 0 $wl_y0 $W $wl_y1
 
+    # metal2 straps joining the rails of rows above and below
+    set hm [expr {$m2_w / 2.0}]
+    rect metal2 [expr {$vss_m2_x - $hm}] 0 [expr {$vss_m2_x + $hm}] $H
+    rect metal2 [expr {$vdd_m2_x - $hm}] 0 [expr {$vdd_m2_x + $hm}] $H
+    via1 $vss_m2_x $rail_c x
+    via1 $vdd_m2_x $top_c x
+
     pin WL  metal1 0 $wl_y0 $W $wl_y1 1 input
     pin VDD metal1 0 [expr {$H - $rail_w}] $W $H 2 inout power
     pin VSS metal1 0 0 $W $rail_w 3 inout ground
+    pin VDD metal2 [expr {$vdd_m2_x - $hm}] 0 [expr {$vdd_m2_x + $hm}] $H 2 inout power
+    pin VSS metal2 [expr {$vss_m2_x - $hm}] 0 [expr {$vss_m2_x + $hm}] $H 3 inout ground
     row_props $W $H "CORE WELLTAP" "X Y"
     return $p
 }

@@ -11,7 +11,7 @@ out=${2:-build/netlist}
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 mkdir -p "$out" "$HOME/.xschem"
 rm -f "$out/$cell.spice"
-xschem -n -s -q -x --rcfile "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" \
+xschem -n -s -q -x --rcfile xschem/xschemrc \
     --tcl 'set undo_type memory; set lvs_netlist 1' \
     -o "$out" --netlist_filename "$cell.spice.part" "xschem/$cell.sch" > "$out/$cell.xschem.log" 2>&1 \
     || { echo "netlist.sh: xschem failed on $cell (see $out/$cell.xschem.log)" >&2; exit 1; }

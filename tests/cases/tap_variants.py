@@ -7,6 +7,7 @@ import klayout.db as db
 
 CELL = "grotile_tap"
 NWELL, TAP, MET1, MET1_LABEL, MET1_PIN = (64, 20), (65, 44), (68, 20), (68, 5), (68, 16)
+LABEL_LAYERS = [(67, 5), (67, 16), (68, 5), (68, 16), (69, 5), (69, 16)]
 
 
 def _load(source):
@@ -42,7 +43,7 @@ def shorted(source, target):
 def label_dropped(source, target, name):
     """The port's label removed from every text and pin layer."""
     layout, top = _load(source)
-    for spec in (MET1_LABEL, MET1_PIN):
+    for spec in LABEL_LAYERS:
         index = layout.find_layer(*spec)
         if index is None:
             continue

@@ -1,0 +1,212 @@
+"""Own layout check of an array's guard ring and well taps (KLayout).
+
+Reads CELL of a GDS and everything below it, flattened, and checks:
+  - ring open: the p+ tap, merged, holds exactly one polygon with exactly one
+    hole; the hole encloses every gate (poly & diff); the li1 and the metal1 over
+    that ring each close around the hole too;
+  - tap missing: every n-diffusion lies within the tap distance (Euclidean) of a
+    p+ tap, the ring included, and every p-diffusion within it of an n+ tap in
+    the same n-well;
+  - VSS open / VDD open: traced through contacts and metal only (no substrate, no
+    well), the VSS labels lie on one net that holds every p+ tap piece, and the VDD
+    labels on one net that holds every n+ tap piece.
+Run: $PYTHON_EXE checks/ring_taps.py GDS CELL [--tap-distance UM] (default 15 um).
+Exit 0 and a line 'ring and taps ok' when all hold; otherwise each failure on its
+own line and exit 1; 'ring taps: cannot run' and exit 1 when the input can't be
+read; exit 2 on bad arguments.
+"""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# sky130 GDS layers (layer, datatype)
+NWELL, DIFF, TAP, NSDM, PSDM, POLY = (64, 20), (65, 20), (65, 44), (93, 44), (94, 20), (66, 20)
+LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3 = (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+LABELS = {(67, 5): "li", (67, 16): "li", (68, 5): "met1", (68, 16): "met1",
+          (69, 5): "met2", (69, 16): "met2", (70, 5): "met3", (70, 16): "met3"}
+TAP_DISTANCE = 15.0
+CIRCLE_POINTS = 64
+
+
+class CheckError(Exception):
+    """The check could not run: a missing or unreadable input."""
+
+
+def read_cell(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no GDS at {path}")
+    layout = db.Layout()
+    options = db.LoadLayoutOptions()
+    options.warn_level = 0
+    try:
+        layout.read(str(path), options)
+    except RuntimeError as error:
+        raise CheckError(f"{path} is not a readable GDS ({error})") from None
+    if not layout.has_cell(cell):
+        raise CheckError(f"{path} holds no cell {cell}")
+    top = layout.cell(cell)
+    if top.bbox().empty():
+        raise CheckError(f"the cell {cell} in {path} holds no shapes")
+    return layout, top
+
+
+def circle(radius):
+    """A polygon inside the circle of the radius (dbu), exact on the axes."""
+    points = []
+    for i in range(CIRCLE_POINTS):
+        angle = 2 * math.pi * i / CIRCLE_POINTS
+        points.append(db.Point(int(radius * math.cos(angle)), int(radius * math.sin(angle))))
+    return db.Polygon(points)
+
+
+def closed_around(region, opening):
+    """True when a polygon of the region has a hole that holds the opening."""
+    for polygon in region.each_merged():
+        for h in range(polygon.holes()):
+            if (opening - db.Region(db.Polygon(list(polygon.each_point_hole(h))))).is_empty():
+                return True
+    return False
+
+
+def check(gds, cell, distance):
+    """A list of failures and the ok line's summary."""
+    layout, top = read_cell(gds, cell)
+    scale = layout.dbu
+
+    def region(spec):
+        index = layout.find_layer(*spec)
+        return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+
+    def first(pieces):
+        """The lower left corner of the leftmost, then lowest, piece."""
+        box = min((p.bbox() for p in pieces.each_merged()), key=lambda b: (b.left, b.bottom))
+        return f"({box.left * scale:.3f}, {box.bottom * scale:.3f})"
+
+    taps, diff = region(TAP), region(DIFF)
+    ptap, ntap = (taps & region(PSDM)).merged(), (taps & region(NSDM)).merged()
+    ndiff, pdiff = (diff & region(NSDM)) - taps, (diff & region(PSDM)) - taps
+    gates = (region(POLY) & diff).merged()
+    faults = []
+
+    # ring open
+    rings = [p for p in ptap.each() if p.holes() > 0]
+    if len(rings) != 1 or rings[0].holes() != 1:
+        holes = sum(p.holes() for p in rings)
+        faults.append(f"ring open: the p+ tap forms no single closed ring "
+                      f"({ptap.count()} polygons, {len(rings)} with holes, {holes} holes)")
+    else:
+        ring = db.Region(rings[0])
+        opening = db.Region(db.Polygon(list(rings[0].each_point_hole(0))))
+        outside = gates.not_inside(opening)
+        if not outside.is_empty():
+            faults.append(f"ring open: {outside.count()} devices lie outside the ring's opening, "
+                          f"the first at {first(outside)}")
+        for name, metal in (("li1", region(LI)), ("met1", region(MET1))):
+            if not closed_around(metal & ring, opening):
+                faults.append(f"ring open: the ring's {name} is not closed")
+
+    # tap missing
+    pen = circle(round(distance / scale))
+    nreach = db.Region()
+    for well in region(NWELL).each_merged():
+        well = db.Region(well)
+        own = ntap & well
+        if not own.is_empty():
+            nreach += own.minkowski_sum(pen) & well
+    preach = ptap.minkowski_sum(pen) if not ptap.is_empty() else db.Region()
+    for kind, pieces, reach, tap in (("n-diffusion", ndiff, preach, "a p+ tap"),
+                                     ("p-diffusion", pdiff, nreach, "an n+ tap in its n-well")):
+        far = (pieces - reach).merged()
+        if not far.is_empty():
+            faults.append(f"tap missing: {far.count()} {kind} pieces farther than {distance:g} um "
+                          f"from {tap}, the first at {first(far)}")
+
+    # VSS open, VDD open: contacts and metal only
+    tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    tracer.threads = 1
+    shapes = {"ptap": ptap, "ntap": ntap, "licon": region(LICON), "li": region(LI), "mcon": region(MCON),
+              "met1": region(MET1), "via1": region(VIA1), "met2": region(MET2), "via2": region(VIA2),
+              "met3": region(MET3)}
+    for name, shape in shapes.items():
+        tracer.register(shape, name)
+        tracer.connect(shape)
+    for a, b in [("ptap", "licon"), ("ntap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
+                 ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3")]:
+        tracer.connect(shapes[a], shapes[b])
+    tracer.extract_netlist()
+
+    labels = {}
+    for spec, metal in LABELS.items():
+        index = layout.find_layer(*spec)
+        if index is None:
+            continue
+        iterator = top.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text() and shape.text.string in ("VSS", "VDD"):
+                point = (iterator.trans() * shape.text.trans).disp
+                net = tracer.probe_net(shapes[metal], db.DPoint(point.x * scale, point.y * scale))
+                labels.setdefault(shape.text.string, []).append(net)
+            iterator.next()
+
+    nets = {}
+    vdd_note = "every n+ tap on VDD"
+    for port, tap, kind in (("VSS", ptap, "p+"), ("VDD", ntap, "n+")):
+        found = labels.get(port, [])
+        if not found:
+            if port == "VDD" and tap.is_empty():
+                vdd_note = "VDD: no n+ tap and no VDD label, nothing to judge"
+            else:
+                faults.append(f"{port} open: no {port} label")
+            continue
+        if any(net is None for net in found):
+            faults.append(f"{port} open: {sum(net is None for net in found)} {port} labels lie on no metal")
+            continue
+        ids = {net.cluster_id for net in found}
+        if len(ids) > 1:
+            faults.append(f"{port} open: the {len(found)} {port} labels lie on {len(ids)} nets")
+            continue
+        nets[port] = found[0]
+        loose = tap - tracer.shapes_of_net(found[0], tap, True)
+        if not loose.is_empty():
+            faults.append(f"{port} open: {loose.merged().count()} {kind} tap pieces of {tap.count()} are not on "
+                          f"the {port} labels' net, the first at {first(loose)}")
+    if len(nets) == 2 and nets["VSS"].cluster_id == nets["VDD"].cluster_id:
+        faults.append("VSS and VDD are shorted")
+
+    summary = (f"{cell}: one ring around {gates.count()} devices, {ptap.count()} p+ and {ntap.count()} n+ "
+               f"tap pieces within {distance:g} um of every diffusion, every p+ tap on VSS, {vdd_note}")
+    return faults, summary
+
+
+def tap_distance(text):
+    value = float(text)
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text} is not a distance > 0")
+    return value
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="ring_taps.py", description="Check an array's guard ring and well taps.")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    parser.add_argument("--tap-distance", type=tap_distance, default=TAP_DISTANCE, metavar="UM")
+    args = parser.parse_args(argv[1:])
+    try:
+        faults, summary = check(args.gds, args.cell, args.tap_distance)
+    except CheckError as error:
+        print(f"ring taps: cannot run: {error}")
+        return 1
+    for fault in faults:
+        print(fault)
+    if not faults:
+        print(f"ring and taps ok: {summary}")
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,89 @@
+# grotile guard ring: a closed p+ (thick-oxide) substrate ring around an array,
+# contacted to li1 and metal1 all round, tied to VSS.
+#
+# Built from four straight segments and four corners, each a piece of tap, li1 and
+# metal1 of the ring's width, with its own contacts: li1 and metal1 close the ring
+# as the tap does. The inner opening is inner_w by inner_h (on the 0.005 um grid),
+# its lower left corner at (ring_w, ring_w). The VSS port is labelled on the bottom
+# segment's metal1. Ports that leave an array cross the ring in metal2 or metal3.
+
+namespace eval grotile {}
+
+proc grotile::ring_defaults {} {
+    return [dict create \
+        inner_w   10.0 \
+        inner_h   10.0 \
+        ring_w    0.60 \
+        pitch     0.50 \
+    ]
+}
+
+proc grotile::ring_check {p} {
+    dict with p {}
+    if {$ring_w < $licon + 2 * $licon_tap - 1e-9} { error "ring: $ring_w um is too narrow for a contact" }
+    foreach v [list $inner_w $inner_h $ring_w] {
+        if {abs($v / 0.005 - round($v / 0.005)) > 1e-6} { error "ring: $v is off the 0.005 um grid" }
+    }
+    if {$inner_w < 2 * $pitch || $inner_h < 2 * $pitch} { error "ring: the opening is too small" }
+}
+
+# One piece of the ring: tap, li1 and metal1 over the rectangle, with a row of tap
+# contacts and mcons along its length (or one pair at its centre for a corner).
+proc grotile::ring_piece {x0 y0 x1 y1 pitch} {
+    rect mvpsd $x0 $y0 $x1 $y1
+    rect locali $x0 $y0 $x1 $y1
+    rect metal1 $x0 $y0 $x1 $y1
+    set w [expr {$x1 - $x0}]
+    set h [expr {$y1 - $y0}]
+    set margin [expr {0.12 + 0.085 + 0.1}]
+    if {$w > $h} {
+        set yc [expr {($y0 + $y1) / 2.0}]
+        set n [expr {max(1, int(floor(($w - 2 * $margin) / $pitch)) + 1)}]
+        set span [expr {($n - 1) * $pitch}]
+        for {set i 0} {$i < $n} {incr i} {
+            set x [expr {($x0 + $x1) / 2.0 - $span / 2.0 + $i * $pitch}]
+            cut mvpsc $x $yc
+            cut mcon $x $yc
+        }
+    } elseif {$h > $w} {
+        set xc [expr {($x0 + $x1) / 2.0}]
+        set n [expr {max(1, int(floor(($h - 2 * $margin) / $pitch)) + 1)}]
+        set span [expr {($n - 1) * $pitch}]
+        for {set i 0} {$i < $n} {incr i} {
+            set y [expr {($y0 + $y1) / 2.0 - $span / 2.0 + $i * $pitch}]
+            cut mvpsc $xc $y
+            cut mcon $xc $y
+        }
+    } else {
+        cut mvpsc [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
+        cut mcon [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
+    }
+}
+
+proc grotile::ring_draw {name args} {
+    set p [params [ring_defaults] {*}$args]
+    ring_check $p
+    dict with p {}
+    load $name -force
+    set w $ring_w
+    set X [expr {$inner_w + 2 * $w}]
+    set Y [expr {$inner_h + 2 * $w}]
+    # corners
+    foreach {x y} [list 0 0 [expr {$X - $w}] 0 0 [expr {$Y - $w}] [expr {$X - $w}] [expr {$Y - $w}]] {
+        ring_piece $x $y [expr {$x + $w}] [expr {$y + $w}] $pitch
+    }
+    # straight segments: bottom, top, left, right
+    ring_piece $w 0 [expr {$X - $w}] $w $pitch
+    ring_piece $w [expr {$Y - $w}] [expr {$X - $w}] $Y $pitch
+    ring_piece 0 $w $w [expr {$Y - $w}] $pitch
+    ring_piece [expr {$X - $w}] $w $X [expr {$Y - $w}] $pitch
+
+    # VSS labelled on each straight segment's metal1: one port of four pieces
+    pin VSS metal1 $w 0 [expr {$X - $w}] $w 1 inout ground
+    pin VSS metal1 $w [expr {$Y - $w}] [expr {$X - $w}] $Y 1 inout ground
+    pin VSS metal1 0 $w $w [expr {$Y - $w}] 1 inout ground
+    pin VSS metal1 [expr {$X - $w}] $w $X [expr {$Y - $w}] 1 inout ground
+    property FIXED_BBOX "0 0 [iu $X] [iu $Y]"
+    property LEFclass BLOCK
+    return $p
+}

@@ -1,0 +1,126 @@
+"""Tests of checks/ring_taps.py, the check of an array's guard ring and well taps."""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import ring_layouts  # noqa: E402
+
+RING = ROOT / "build" / "gds" / "grotile_ring.gds"
+
+
+def run(gds, cell=ring_layouts.CELL, *options):
+    done = subprocess.run([sys.executable, str(ROOT / "checks" / "ring_taps.py"), str(gds), cell, *options],
+                          capture_output=True, text=True)
+    return done.returncode, done.stdout
+
+
+def test_built_ring_passes():
+    """The project's guard ring passes; with no wells its VDD part has nothing to judge."""
+    assert RING.is_file(), "run make first: build/gds/grotile_ring.gds is missing"
+    code, out = run(RING, "grotile_ring")
+    assert code == 0, out
+    assert "ring and taps ok" in out and "nothing to judge" in out
+
+
+@pytest.mark.parametrize("options", [(), ("--tap-distance", "2.0")])
+def test_closed_ring_passes(tmp_path, options):
+    """A closed ring around the devices, taps near them, at 15 um and at 2 um."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds"), ring_layouts.CELL, *options)
+    assert code == 0, out
+    assert "ring and taps ok" in out and "2 devices" in out
+
+
+def test_ring_gap_fails(tmp_path):
+    """A 0.005 um gap through the ring's tap, li1 and metal1 opens it."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", gap=("tap", "li1", "met1")))
+    assert code == 1 and "ring open" in out and "no single closed ring" in out
+
+
+@pytest.mark.parametrize("metal", ["li1", "met1"])
+def test_ring_metal_cut_fails(tmp_path, metal):
+    """A ring closed in tap but cut in one metal is open."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", gap=(metal,)))
+    assert code == 1 and f"ring open: the ring's {metal} is not closed" in out
+
+
+def test_device_outside_ring_fails(tmp_path):
+    """An nfet right of the ring lies outside its opening."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", outside_device=True))
+    assert code == 1 and "ring open: 1 devices lie outside the ring's opening" in out
+
+
+def test_ndiff_at_tap_distance_passes(tmp_path):
+    """An n-diffusion reaching exactly 2 um from the ring passes at --tap-distance 2."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", ndiff_top=2.6), ring_layouts.CELL, "--tap-distance", "2")
+    assert code == 0, out
+
+
+def test_ndiff_past_tap_distance_fails(tmp_path):
+    """The same n-diffusion one grid step longer is too far from a p+ tap."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", ndiff_top=2.605), ring_layouts.CELL, "--tap-distance", "2")
+    assert code == 1 and "tap missing: 1 n-diffusion pieces farther than 2 um" in out
+
+
+def test_pdiff_far_from_ntap_fails(tmp_path):
+    """A p-diffusion 3.1 um from the n+ tap fails at --tap-distance 2."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", pdiff_far=True), ring_layouts.CELL, "--tap-distance", "2")
+    assert code == 1 and "tap missing: 1 p-diffusion" in out
+
+
+def test_pdiff_in_untapped_well_fails(tmp_path):
+    """A pfet in an n-well with no tap fails, though another well's n+ tap is near."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", bare_well=True))
+    assert code == 1 and "tap missing: 1 p-diffusion" in out
+
+
+def test_strap_joined_through_substrate_fails(tmp_path):
+    """A p+ strap without its metal1 rail to the ring meets VSS only through the substrate."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", strap_joined=False))
+    assert code == 1 and "VSS open: 1 p+ tap pieces of 2" in out
+
+
+def test_vdd_labels_on_unjoined_metal_fail(tmp_path):
+    """Two VDD labels on metal1 that does not join are an open VDD."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", vdd_island=True))
+    assert code == 1 and "VDD open: the 2 VDD labels lie on 2 nets" in out
+
+
+def test_vdd_shorted_to_ring_fails(tmp_path):
+    """A metal1 bridge from the n+ tap to the ring shorts VDD to VSS."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", shorted=True))
+    assert code == 1 and "VSS and VDD are shorted" in out
+
+
+@pytest.mark.parametrize("kind", ["missing", "empty", "garbled"])
+def test_unreadable_gds_cannot_run(tmp_path, kind):
+    """A missing, an empty and a garbled file each stop the check."""
+    target = tmp_path / "t.gds"
+    if kind == "empty":
+        target.write_bytes(b"")
+    if kind == "garbled":
+        ring_layouts.garbled(target)
+    code, out = run(target)
+    assert code == 1 and out.startswith("ring taps: cannot run:")
+
+
+def test_wrong_cell_cannot_run(tmp_path):
+    """A cell name the GDS does not hold stops the check."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds"), "no_such_cell")
+    assert code == 1 and "cannot run" in out and "no cell no_such_cell" in out
+
+
+def test_empty_cell_cannot_run(tmp_path):
+    """A cell with no shapes stops the check."""
+    code, out = run(ring_layouts.empty_cell(tmp_path / "t.gds"))
+    assert code == 1 and "cannot run" in out and "holds no shapes" in out
+
+
+@pytest.mark.parametrize("distance", ["0", "-1"])
+def test_tap_distance_not_positive_exits_2(tmp_path, distance):
+    """A tap distance of 0 or less is a bad argument."""
+    code, _ = run(ring_layouts.draw(tmp_path / "t.gds"), ring_layouts.CELL, "--tap-distance", distance)
+    assert code == 2

@@ -1,23 +1,24 @@
 # grotile
 
-Magic Tcl generators for a 3.3 V thick-oxide 6T SRAM on sky130 (nfet_g5v0d10v5 and
+Magic Tcl generators for a 3.3 V, thick-oxide 6T SRAM on sky130 (nfet_g5v0d10v5 and
 pfet_g5v0d10v5, under the kit's ordinary logic rules), for a few hundred bits of
 always-on state beside 3.3 V analog that must leak almost nothing at 85 degC. It
-ships cells, schematics, benches, hand-over views and studies; the plan is the
-architecture page in the shared folder, the specification is
-`signoff/grotile.limits.toml` (locked).
+ships cells, schematics, benches, hand-over views and studies. The specification is
+`signoff/grotile.limits.toml` (locked); what is not met yet is `signoff/pending`.
 
 ## Set-up and the two commands
 
 On a machine of the `chip` kind (Magic, xschem, ngspice, netgen, KLayout and the
 sky130A kit under `$PDK_ROOT`, default `/opt/pdk`), from a fresh clone:
 
-    bash .ci/run        # installs what the project uses (apt packages, build/venv), then:
+    bash .ci/run        # installs what the project uses (apt packages, build/venv), then runs the two below
     make                # builds every layout, netlist and view from source into build/
     make test           # runs the project's tests, signoff on every configuration, prints signoff/pending
 
 `make views` copies the LEF that `make` built into `views/lef/` (the committed
-copies, which signoff holds equal to the built ones). Nothing built is committed.
+copies, which signoff holds equal to the built ones). `make check-ring` and
+`make check-tap` run the own layout checks on the built ring and strap. Nothing built
+is committed.
 
 ## Tools the project needs
 
@@ -27,20 +28,51 @@ copies, which signoff holds equal to the built ones). Nothing built is committed
   on the pending list; SIGNOFF FAIL or ERROR fails `make test`.
 - Magic (generators, GDS, LEF, extraction inside signoff), xschem (schematics and
   LVS netlists), ngspice (benches), netgen and KLayout (inside signoff and the own
-  checks), Python 3 with the packages of `requirements.txt` (`build/venv`).
+  checks), Python 3 with the packages of `requirements.txt` (in `build/venv`).
 
 ## What is built
 
-| cell | generator | schematic | ports |
-|---|---|---|---|
-| grotile_bitcell_b10, _b15, _b20 | `gen/bitcell.tcl` (beta 1.0, 1.5, 2.0) | `xschem/grotile_bitcell_bNN.sch` | BL BLB WL Q QB VDD VSS |
-| grotile_tap | `gen/tap.tcl` | `xschem/grotile_tap.sch` | WL VDD VSS |
+| cell | generator | schematic | ports | kind |
+|---|---|---|---|---|
+| grotile_bitcell_b10, _b15, _b20 | `gen/bitcell.tcl` (beta 1.0, 1.5, 2.0) | `xschem/grotile_bitcell_bNN.sch` | BL BLB WL Q QB VDD VSS | row cell |
+| grotile_tap | `gen/tap.tcl` | `xschem/grotile_tap.sch` | WL VDD VSS | row cell (the strap) |
+| grotile_dummy | `gen/dummy.tcl` | `xschem/grotile_dummy.sch` | VDD VSS | row cell |
+| grotile_precharge | `gen/precharge.tcl` | `xschem/grotile_precharge.sch` | BL BLB PRE_N VDD | block, own tap |
+| grotile_ring | `gen/ring.tcl` (inner width, height) | `xschem/grotile_ring.sch` | VSS | block |
+| grotile_abut_dummy, grotile_abut_precharge | `gen/abut.tcl` | `xschem/abut_sch.py` writes them | | test structures |
 
 `gen/grotile.tcl` holds the kit's rules and the paint helpers; `gen/build.tcl` runs
-one generator in Magic. The bitcells are row cells on the site `grotile_site`
-(`views/lef/grotile_site.lef`), checked by signoff between grotile_tap straps.
-Sizes, areas and pictures: `docs/bitcell.md`. The project's review table:
-`docs/review.md`.
+one generator in Magic. Row cells sit on the site `grotile_site`
+(`views/lef/grotile_site.lef`) and are checked by signoff between grotile_tap straps.
+Each cell has an xschem symbol beside its schematic and a LEF in `views/lef/`.
+Pages: `docs/bitcell.md`, `docs/cells.md`, `docs/datasheets/grotile_bitcell.md`; the
+review tables: `docs/review.md` (first review) and `doc/design_review.rst` (second);
+rules taken on for parts not built yet: `docs/plan-notes.md`.
+
+## Benches
+
+- `benches/cell.spice` with its post script `benches/cell_post.py`: the signoff
+  bench `cell` (read and hold SNM, write trip, leakage, retention of the three
+  bitcells; one run a mismatch sample). The curve arithmetic is
+  `benches/measure.py`, shared with the tests (and later CACE and the studies);
+  `benches/stimulus.spice` holds the stimulus values.
+- `benches/precharge.spice`: own characterisation of the precharge time on a
+  32-cell column (run by `tests/test_precharge_time.py`).
+- `benches/spice_run.py`: the project's own ngspice runner (one folder and one
+  thread a run, the kit's combined models, the `.spiceinit` that signoff writes).
+
+## Checks and tests
+
+`make test` runs pytest on `tests/` (inputs in `tests/cases/`, fault patches in
+`tests/faults/`): the measurement module against hand-calculated butterflies and
+failing inputs; the post script on a real run and on broken curve files; the
+write trip against a DC sweep; the leakage against the off devices and the
+exponential law; the precharge time; the build flow; the fault patches; and the two
+own layout checks, `checks/tap_ties.py` (the strap's ports and well ties, standing in
+for its lvs) and `checks/ring_taps.py` (ring closed in tap, li1 and metal1; taps
+within reach of every diffusion; VSS and VDD joined through metal, not the
+substrate). Faults of the specification are `[[fault]]` entries of
+`signoff/grotile.toml`.
 
 ## Reading signoff/pending
 
@@ -53,16 +85,17 @@ removed only when what it names is met; signoff fails a row under which nothing
 fails. No release while the list holds a row. `make test` prints the list last.
 
 Open 'tool:' rows now:
-- `grotile:lvs:grotile_tap`: signoff's lvs refuses the strap, whose schematic holds
-  no device. Standing in: `checks/tap_ties.py` (KLayout trace of the strap's GDS
-  against its schematic's ports and well ties; tests in `tests/test_tap_ties.py`),
-  and the bitcells' lvs, which signoff runs between straps.
+- `grotile:lvs:grotile_tap` and `grotile:lvs:grotile_ring`: signoff's lvs refuses a
+  cell whose schematic holds no device, and a strap or a ring of tap has none.
+  Standing in: `checks/tap_ties.py` and `checks/ring_taps.py` (with their tests),
+  and the lvs of the bitcells between straps and of the abutment structures.
 
 ## Netlists
 
-`xschem/netlist.sh` netlists one schematic for LVS; the Makefile calls it for one
-cell after another, never in parallel, with `--tcl 'set undo_type memory'` and a
-`~/.xschem` folder made first. xschem's LVS netlist carries no `.end`: the script
-takes a netlist as whole only when xschem exited 0, every `.subckt` is closed by an
-`.ends` and the last line is one; it then writes the `.end`. Anything else is an
-error and leaves no netlist.
+`xschem/netlist.sh` netlists one schematic for LVS (with `xschem/xschemrc`, the kit's
+set-up plus the project's symbols); the Makefile calls it for one cell after
+another, never in parallel, with `--tcl 'set undo_type memory'` and a `~/.xschem`
+folder made first. xschem's LVS netlist carries no `.end`: the script takes a netlist
+as whole only when xschem exited 0, every `.subckt` is closed by an `.ends` and the
+last line is one; it then writes the `.end`. Anything else is an error and leaves no
+netlist.

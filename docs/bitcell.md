@@ -47,10 +47,13 @@ thick-oxide (HVI) regions of both meeting on the cell edge.
 ## Tap strap: grotile_tap
 
 `gen/tap.tcl`. 0.92 um x 4.14 um (two sites), 3.81 um2 (signoff run, lvs figure
-grotile_tap.area_um2 = 3.8088). A p+ tap (0.55 um x 1.88 um, four contacts) ties the
+grotile_tap.area_um2 = 3.8088). A p+ tap (0.55 um x 1.86 um, four contacts) ties the
 substrate to VSS, an n+ tap in the n-well (two contacts) ties the well to VDD, and the
-wordline passes through in metal1. No device; signoff's lvs refuses it on that
-ground (see `signoff/pending`), and `checks/tap_ties.py` stands in.
+wordline passes through in metal1. Two metal2 straps, VSS and VDD, run its full
+height with a via to each rail, so that the rails of rows stacked in a tap column are
+joined in metal and not only through the taps, the substrate and the wells (second
+review, case 1). No device; signoff's lvs refuses it on that ground (see
+`signoff/pending`), and `checks/tap_ties.py` stands in.
 
 ![grotile_tap](img/grotile_tap.png)
 

@@ -1,0 +1,84 @@
+# grotile edge dummy, precharge-equalise cell and guard ring
+
+Figures come from `make` (the generators), from `signoff run signoff/grotile.toml`
+(drc, lvs, pex, lef and rebuilt; run on 2026-12-25 on the tree of the commit that
+added this page, report `build/signoff/grotile/report.json`) and from
+`pytest -s tests/test_precharge_time.py` (same day, extracted netlists written by
+`signoff extract`). The PNGs are drawn from the built GDS by `docs/render_layout.py`.
+
+## grotile_dummy (gen/dummy.tcl)
+
+A row cell on grotile_site, 5.52 um x 4.14 um (22.85 um2, signoff lvs figure
+grotile_dummy.area_um2 = 22.853), with the beta-1.0 bitcell's six thick-oxide devices
+(pull-downs and pull-ups 0.84/0.8 um, access 0.84/0.8 um) and its diffusions and
+contacts, every gate off: the pull-down gates and the access gates on VSS, the
+pull-up gates on VDD (each inverter gate is cut between the strips), the bitline
+contacts on VSS. It has no wordline, no metal2 and no metal1 but its rails, so a
+dummy row or column touches no active wordline or bitline in any mirror. Ports VDD,
+VSS. Signoff: drc between straps, lvs, pex and lef pass.
+
+![grotile_dummy](img/grotile_dummy.png)
+
+## grotile_precharge (gen/precharge.tcl)
+
+A block one bitcell column wide, 5.52 um x 5.00 um (27.6 um2, signoff lvs figure),
+on top of a column whose top edge is a VDD rail. Devices, all pfet_g5v0d10v5 with
+bodies on VDD and gates on PRE_N (active low):
+
+| device | from | to | W um | L um |
+|---|---|---|---|---|
+| MP1 precharge | BL | VDD | 2.0 | 0.5 |
+| MP2 precharge | BLB | VDD | 2.0 | 0.5 |
+| MP3 equaliser | BL | BLB | 1.0 | 0.5 |
+
+Its own n-well holds an n+ tap under the VDD rail. BL and BLB are metal2 columns at
+the bitcell's x from edge to edge; PRE_N is a metal1 line across the width; VDD is
+the metal1 rail along the bottom edge. Signoff: drc, lvs, pex and lef pass.
+
+Precharge time: the bitline bench will precharge for t_pre = 10 ns
+(`benches/stimulus.spice`). A 32-cell beta-1.0 column of extracted bitcells under the
+extracted precharge cell, BL written to 0 and BLB at VDD, PRE_N falling at 1 ns
+(`benches/precharge.spice`, 85 degC, 3.3 V):
+
+| corner | BL within 1 mV of VDD after | BL below VDD at t_pre | BLB below VDD at t_pre |
+|---|---|---|---|
+| ss | 1.63 ns | 0.0002 mV | 0.0006 mV |
+| tt | 1.45 ns | 0.0004 mV | 0.0011 mV |
+| ff | 1.41 ns | 0.0020 mV | 0.0007 mV |
+
+(run: `pytest -s tests/test_precharge_time.py`, which asserts each bitline within
+1 mV of VDD at t_pre at every corner.)
+
+![grotile_precharge](img/grotile_precharge.png)
+
+## grotile_ring (gen/ring.tcl)
+
+A closed p+ (thick-oxide) substrate ring, contacted to li1 and metal1 all round and
+labelled VSS on its four straight segments, built from four straight segments and
+four corners for any inner width and height on the 0.005 um grid. Listed at its
+default size: inner 10 um x 10 um, ring 0.6 um wide, outer 11.2 um x 11.2 um (signoff's
+area figure, 133.86 um2, is the drawing's bounding box, which includes the thick-oxide
+marker grown 0.185 um round the ring). Signoff: drc, pex and lef pass; its lvs is a
+'tool:' row (the schematic holds no device), with `checks/ring_taps.py` standing in.
+
+![grotile_ring](img/grotile_ring.png)
+
+## Abutment in the tiler's mirrors (gen/abut.tcl)
+
+Two test structures, listed in the signoff configuration so that their junctions are
+judged as any listed cell (drc with the kit's KLayout deck and Magic's full rules,
+lvs against schematics written apart, `xschem/abut_sch.py`, and extraction):
+
+- grotile_abut_dummy (23.92 um x 20.70 um): five rows between tap straps, a dummy row,
+  three bitcell rows (two beta-1.0 bitcells between dummies, rows mirrored in turn) and
+  a dummy row; each cell meets the others side by side and mirrored, and each bitcell
+  row meets a dummy row across a VDD and a VSS rail;
+- grotile_abut_precharge (7.36 um x 21.56 um): a column of four beta-1.0 bitcell rows
+  between straps, the lowest mirrored so that the top edge is a VDD rail, under a
+  precharge cell.
+
+Both pass drc and lvs in the run named above; LVS shows that the dummies touch no
+wordline or bitline and that the precharge meets the column's bitlines and rail.
+
+![grotile_abut_dummy](img/grotile_abut_dummy.png)
+![grotile_abut_precharge](img/grotile_abut_precharge.png)
