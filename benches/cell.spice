@@ -145,5 +145,7 @@ foreach sup 1.5 1.45 1.4 1.35 1.3 1.25 1.2 1.15 1.1 1.05 1.0 0.95 0.9 0.85 0.8 0
   alter rqb20 = 1e16
 end
 echo "cell bench: curves written"
+* the run's elapsed time, summed over the runs by tests/run.sh (one thread a run)
+rusage everything
 .endc
 .end

@@ -2,7 +2,7 @@
 its run folder and prints the cell bench's figures, one 'name = number' a line.
 
 Run by signoff after each run of the deck (post = ...), in the project's root, with
-SIGNOFF_DIR (the run folder) and SIGNOFF_VDD set; by hand: cell_post.py FOLDER VDD.
+SIGNOFF_DIR (the run folder) and SIGNOFF_VDD set; from a shell: cell_post.py FOLDER VDD.
 Every figure is printed in every run: a sample without a valid result prints a value
 past the module's failing bound (measure.FAIL_MIN or FAIL_MAX). An input that can't be read
 (a missing, empty or garbled curve file) exits 1, printing no figure.

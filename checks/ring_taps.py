@@ -18,40 +18,15 @@ read; exit 2 on bad arguments.
 import argparse
 import math
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-# sky130 GDS layers (layer, datatype)
-NWELL, DIFF, TAP, NSDM, PSDM, POLY = (64, 20), (65, 20), (65, 44), (93, 44), (94, 20), (66, 20)
-LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3 = (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
-LABELS = {(67, 5): "li", (67, 16): "li", (68, 5): "met1", (68, 16): "met1",
-          (69, 5): "met2", (69, 16): "met2", (70, 5): "met3", (70, 16): "met3"}
+from layout import (DIFF, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA2,
+                    CheckError, labelled_nets, read_cell)
+from layout import region as layer_region
+
 TAP_DISTANCE = 15.0
 CIRCLE_POINTS = 64
-
-
-class CheckError(Exception):
-    """The check could not run: a missing or unreadable input."""
-
-
-def read_cell(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no GDS at {path}")
-    layout = db.Layout()
-    options = db.LoadLayoutOptions()
-    options.warn_level = 0
-    try:
-        layout.read(str(path), options)
-    except RuntimeError as error:
-        raise CheckError(f"{path} is not a readable GDS ({error})") from None
-    if not layout.has_cell(cell):
-        raise CheckError(f"{path} holds no cell {cell}")
-    top = layout.cell(cell)
-    if top.bbox().empty():
-        raise CheckError(f"the cell {cell} in {path} holds no shapes")
-    return layout, top
 
 
 def circle(radius):
@@ -78,8 +53,7 @@ def check(gds, cell, distance):
     scale = layout.dbu
 
     def region(spec):
-        index = layout.find_layer(*spec)
-        return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+        return layer_region(layout, top, spec)
 
     def first(pieces):
         """The lower left corner of the leftmost, then lowest, piece."""
@@ -139,19 +113,8 @@ def check(gds, cell, distance):
         tracer.connect(shapes[a], shapes[b])
     tracer.extract_netlist()
 
-    labels = {}
-    for spec, metal in LABELS.items():
-        index = layout.find_layer(*spec)
-        if index is None:
-            continue
-        iterator = top.begin_shapes_rec(index)
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if shape.is_text() and shape.text.string in ("VSS", "VDD"):
-                point = (iterator.trans() * shape.text.trans).disp
-                net = tracer.probe_net(shapes[metal], db.DPoint(point.x * scale, point.y * scale))
-                labels.setdefault(shape.text.string, []).append(net)
-            iterator.next()
+    labels = labelled_nets(layout, top, tracer, {name: shapes[name] for name in ("li", "met1", "met2", "met3")},
+                           ("VSS", "VDD"))
 
     nets = {}
     vdd_note = "every n+ tap on VDD"

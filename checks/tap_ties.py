@@ -16,14 +16,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-# sky130 GDS layers (layer, datatype)
-NWELL, TAP, NSDM, PSDM = (64, 20), (65, 44), (93, 44), (94, 20)
-LICON, LI, MCON, MET1, VIA1, MET2 = (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
-LABELS = {(67, 5): LI, (67, 16): LI, (68, 5): MET1, (68, 16): MET1, (69, 5): MET2, (69, 16): MET2}
-
-
-class CheckError(Exception):
-    """The check could not run: a missing or unreadable input."""
+from layout import LI, LICON, MCON, MET1, MET2, NSDM, NWELL, PSDM, TAP, VIA1, CheckError, labelled_nets, read_cell
+from layout import region as layer_region
 
 
 def schematic_ports(path, cell):
@@ -39,20 +33,6 @@ def schematic_ports(path, cell):
     return found.group(1).split()
 
 
-def read_cell(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no GDS at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path} is not a readable GDS ({error})") from None
-    if not layout.has_cell(cell):
-        raise CheckError(f"{path} holds no cell {cell}")
-    return layout, layout.cell(cell)
-
-
 def check(gds, cell, schematic):
     """A list of failures, empty when the strap's ties and ports hold."""
     ports = schematic_ports(schematic, cell)
@@ -60,8 +40,7 @@ def check(gds, cell, schematic):
     scale = layout.dbu
 
     def region(spec):
-        index = layout.find_layer(*spec)
-        return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+        return layer_region(layout, top, spec)
 
     tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     tracer.threads = 1
@@ -82,20 +61,7 @@ def check(gds, cell, schematic):
     tracer.connect_global(shapes["ptap"], "SUBSTRATE")
     tracer.extract_netlist()
 
-    labels = {}
-    for spec, metal in LABELS.items():
-        index = layout.find_layer(*spec)
-        if index is None:
-            continue
-        on = {MET1: "met1", LI: "li", MET2: "met2"}[metal]
-        iterator = top.begin_shapes_rec(index)
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if shape.is_text():
-                point = (iterator.trans() * shape.text.trans).disp
-                net = tracer.probe_net(shapes[on], db.DPoint(point.x * scale, point.y * scale))
-                labels.setdefault(shape.text.string, []).append(net)
-            iterator.next()
+    labels = labelled_nets(layout, top, tracer, {name: shapes[name] for name in ("li", "met1", "met2")})
 
     faults = []
     if set(labels) != set(ports):

@@ -138,22 +138,28 @@ proc grotile::sixt_contacts {g {vdd_y0 {}}} {
     cut mcon $c $top_c
 }
 
+# Start a 6T row cell: a new cell of the name with the row frame (rails, n-well),
+# the diffusions and the diffusion contacts; returns the geometry dictionary.
+proc grotile::sixt_start {name p {vdd_y0 {}}} {
+    set g [sixt_geometry $p]
+    load $name -force
+    row_frame $p [dict get $p width]
+    sixt_diffusions $g
+    sixt_contacts $g $vdd_y0
+    return $g
+}
+
 proc grotile::bitcell_draw {name args} {
     set p [params [bitcell_defaults] {*}$args]
     if {![dict exists $args w_ax]} {
         dict set p w_ax [bitcell_ax_width [dict get $p beta] [dict get $p w_pd]]
     }
     bitcell_check $p
-    set g [sixt_geometry $p]
+    set g [sixt_start $name $p]
     dict with g {}
-
-    load $name -force
     set W $width
     set H $height
     set k $licon
-    row_frame $p $W
-    sixt_diffusions $g
-    sixt_contacts $g
 
     # gates: inverter gates span both strips; access gates reach down to the WL pad
     foreach side {-1 1} {

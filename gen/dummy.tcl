@@ -34,17 +34,12 @@ proc grotile::dummy_draw {name args} {
     dict set p w_ax [bitcell_ax_width [dict get $p beta] [dict get $p w_pd]]
     bitcell_check $p
     dummy_check $p
-    set g [sixt_geometry $p]
+    # the VDD li1 reaches down into the gap, where the pull-up gates join it
+    set g [sixt_start $name $p [dict get $p pu_pc_y]]
     dict with g {}
-
-    load $name -force
     set W $width
     set H $height
     set k $licon
-    row_frame $p $W
-    sixt_diffusions $g
-    # the VDD li1 reaches down into the gap, where the pull-up gates join it
-    sixt_contacts $g $pu_pc_y
 
     foreach side {-1 1} {
         set gx0 [side_x $pd_out $side $c]; set gx1 [side_x $pd_in $side $c]

@@ -33,30 +33,19 @@ proc grotile::ring_piece {x0 y0 x1 y1 pitch} {
     rect mvpsd $x0 $y0 $x1 $y1
     rect locali $x0 $y0 $x1 $y1
     rect metal1 $x0 $y0 $x1 $y1
-    set w [expr {$x1 - $x0}]
-    set h [expr {$y1 - $y0}]
+    set across [expr {$x1 - $x0 >= $y1 - $y0}]
+    set along [expr {$across ? $x1 - $x0 : $y1 - $y0}]
     set margin [expr {0.12 + 0.085 + 0.1}]
-    if {$w > $h} {
-        set yc [expr {($y0 + $y1) / 2.0}]
-        set n [expr {max(1, int(floor(($w - 2 * $margin) / $pitch)) + 1)}]
-        set span [expr {($n - 1) * $pitch}]
-        for {set i 0} {$i < $n} {incr i} {
-            set x [expr {($x0 + $x1) / 2.0 - $span / 2.0 + $i * $pitch}]
-            cut mvpsc $x $yc
-            cut mcon $x $yc
-        }
-    } elseif {$h > $w} {
-        set xc [expr {($x0 + $x1) / 2.0}]
-        set n [expr {max(1, int(floor(($h - 2 * $margin) / $pitch)) + 1)}]
-        set span [expr {($n - 1) * $pitch}]
-        for {set i 0} {$i < $n} {incr i} {
-            set y [expr {($y0 + $y1) / 2.0 - $span / 2.0 + $i * $pitch}]
-            cut mvpsc $xc $y
-            cut mcon $xc $y
-        }
-    } else {
-        cut mvpsc [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
-        cut mcon [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
+    set n [expr {max(1, int(floor(($along - 2 * $margin) / $pitch)) + 1)}]
+    set span [expr {($n - 1) * $pitch}]
+    set xc [expr {($x0 + $x1) / 2.0}]
+    set yc [expr {($y0 + $y1) / 2.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        set d [expr {$i * $pitch - $span / 2.0}]
+        set x [expr {$across ? $xc + $d : $xc}]
+        set y [expr {$across ? $yc : $yc + $d}]
+        cut mvpsc $x $y
+        cut mcon $x $y
     }
 }
 

@@ -23,6 +23,14 @@ for config in signoff/grotile.toml; do
     echo "signoff $config: exit $code"
     [ $code -eq 0 ] || status=1
 done
+# the cell bench's cost: ngspice's elapsed time summed over its runs (one thread each)
+logs=(build/signoff/grotile/spec/cell/*/run.log)
+if [ -e "${logs[0]}" ]; then
+    awk '/^Total elapsed time \(seconds\) =/ {sum += $6; n++} END {printf "cell bench: %d runs, ngspice elapsed %.0f s summed (%.1f CPU-minutes at one thread a run)\n", n, sum, sum / 60}' "${logs[@]}"
+else
+    echo "cell bench: no run logs in build/signoff/grotile/spec/cell"
+    status=1
+fi
 echo "--- signoff/pending: what is not met yet ---"
 cat signoff/pending
 exit $status

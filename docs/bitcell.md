@@ -1,9 +1,10 @@
 # grotile bitcell and tap strap
 
 Figures below come from `make` (the generators) and from
-`signoff run signoff/grotile.toml`, run on 2026-12-25 on the tree of the commit
-that added this page (report `build/signoff/grotile/report.json`, figures
-`CELL.area_um2` of the lvs check and `CELL.wiring_fF` of the pex check).
+`signoff run signoff/grotile.toml` run by `.ci/run` on a fresh clone of commit
+0f29234 on 2026-12-25 (report `build/signoff/grotile/report.json`, figures
+`CELL.area_um2` of the lvs check and `CELL.wiring_fF` of the pex check; the same
+figures as the first run of commit 29aa9c7, which added this page).
 The PNGs are drawn from the built GDS by `docs/render_layout.py`.
 
 ## Bitcell: grotile_bitcell_b10, _b15, _b20

@@ -1,10 +1,10 @@
 # grotile edge dummy, precharge-equalise cell and guard ring
 
 Figures come from `make` (the generators), from `signoff run signoff/grotile.toml`
-(drc, lvs, pex, lef and rebuilt; run on 2026-12-25 on the tree of the commit that
-added this page, report `build/signoff/grotile/report.json`) and from
-`pytest -s tests/test_precharge_time.py` (same day, extracted netlists written by
-`signoff extract`). The PNGs are drawn from the built GDS by `docs/render_layout.py`.
+(drc, lvs, pex, lef and rebuilt) run by `.ci/run` on a fresh clone of commit 0f29234
+on 2026-12-25 (report `build/signoff/grotile/report.json`), and from
+`pytest -s tests/test_precharge_time.py` on the same tree and day (extracted netlists
+written by `signoff extract`). The PNGs are drawn from the built GDS by `docs/render_layout.py`.
 
 ## grotile_dummy (gen/dummy.tcl)
 
