@@ -9,7 +9,11 @@ Reads CELL of a GDS and everything below it, flattened, and checks:
     the same n-well;
   - VSS open / VDD open: traced through contacts and metal only (no substrate, no
     well), the VSS labels lie on one net that holds every p+ tap piece, and the VDD
-    labels on one net that holds every n+ tap piece.
+    labels on one net that holds every n+ tap piece;
+  - ring contacts missing: every stretch of the ring lies within 1 um of a licon and
+    of an mcon; unclassified diffusion: every diffusion and tap is n+ or p+;
+    misplaced tap: p+ taps stand outside the n-wells, n+ taps inside; tap missing
+    also when an n-well holds no n+ tap.
 Run: $PYTHON_EXE checks/ring_taps.py GDS CELL [--tap-distance UM] (default 15 um).
 Exit 0 and a line 'ring and taps ok' when all hold; otherwise each failure on its
 own line and exit 1; 'ring taps: cannot run' and exit 1 when the input can't be
@@ -27,6 +31,7 @@ from layout import region as layer_region
 
 TAP_DISTANCE = 15.0
 CIRCLE_POINTS = 64
+CONTACT_REACH = 1.0  # um: no stretch of the ring farther than this from its licons and its mcons
 
 
 def circle(radius):
@@ -60,11 +65,21 @@ def check(gds, cell, distance):
         box = min((p.bbox() for p in pieces.each_merged()), key=lambda b: (b.left, b.bottom))
         return f"({box.left * scale:.3f}, {box.bottom * scale:.3f})"
 
-    taps, diff = region(TAP), region(DIFF)
+    taps, diff, wells = region(TAP), region(DIFF), region(NWELL)
     ptap, ntap = (taps & region(PSDM)).merged(), (taps & region(NSDM)).merged()
     ndiff, pdiff = (diff & region(NSDM)) - taps, (diff & region(PSDM)) - taps
     gates = (region(POLY) & diff).merged()
     faults = []
+
+    # every diffusion and tap is n+ or p+, and each tap stands in the well it ties
+    bare = ((diff + taps) - region(NSDM) - region(PSDM)).merged()
+    if not bare.is_empty():
+        faults.append(f"unclassified diffusion: {bare.count()} pieces of diffusion or tap with neither n+ nor p+ "
+                      f"implant, the first at {first(bare)}")
+    misplaced = ((ptap & wells) + (ntap - wells)).merged()
+    if not misplaced.is_empty():
+        faults.append(f"misplaced tap: {misplaced.count()} tap pieces tie no well or substrate (a p+ tap in an "
+                      f"n-well or an n+ tap outside one), the first at {first(misplaced)}")
 
     # ring open
     rings = [p for p in ptap.each() if p.holes() > 0]
@@ -82,16 +97,27 @@ def check(gds, cell, distance):
         for name, metal in (("li1", region(LI)), ("met1", region(MET1))):
             if not closed_around(metal & ring, opening):
                 faults.append(f"ring open: the ring's {name} is not closed")
+        # the ring is contacted all round: no stretch of it farther than CONTACT_REACH from a licon and an mcon
+        for name, cuts in (("licon", region(LICON)), ("mcon", region(MCON))):
+            reach = (cuts & ring).sized(round(CONTACT_REACH / scale))
+            loose = (ring - reach).merged()
+            if not loose.is_empty():
+                faults.append(f"ring contacts missing: {loose.count()} stretches of the ring lie farther than "
+                              f"{CONTACT_REACH:g} um from a {name}, the first at {first(loose)}")
 
     # tap missing
     pen = circle(round(distance / scale))
     nreach = db.Region()
-    for well in region(NWELL).each_merged():
+    for well in wells.each_merged():
+        box = well.bbox()
         well = db.Region(well)
         own = ntap & well
-        if not own.is_empty():
+        if own.is_empty():
+            faults.append(f"tap missing: the n-well at ({box.left * scale:.3f}, {box.bottom * scale:.3f}) holds no n+ tap")
+        else:
             nreach += own.minkowski_sum(pen) & well
-    preach = ptap.minkowski_sum(pen) if not ptap.is_empty() else db.Region()
+    substrate_taps = ptap - wells
+    preach = substrate_taps.minkowski_sum(pen) if not substrate_taps.is_empty() else db.Region()
     for kind, pieces, reach, tap in (("n-diffusion", ndiff, preach, "a p+ tap"),
                                      ("p-diffusion", pdiff, nreach, "an n+ tap in its n-well")):
         far = (pieces - reach).merged()

@@ -124,3 +124,29 @@ def test_tap_distance_not_positive_exits_2(tmp_path, distance):
     """A tap distance of 0 or less is a bad argument."""
     code, _ = run(ring_layouts.draw(tmp_path / "t.gds"), ring_layouts.CELL, "--tap-distance", distance)
     assert code == 2
+
+
+def test_ring_side_without_contacts_fails(tmp_path):
+    """A ring closed in tap, li1 and metal1 whose left side has no licon or mcon is
+    not tied along that side: 'ring contacts missing'."""
+    code, out = run(ring_layouts.draw(tmp_path / "bare.gds", bare_side=True))
+    assert code == 1 and "ring contacts missing" in out, out
+
+
+def test_unimplanted_diffusion_fails(tmp_path):
+    """A diffusion with neither n+ nor p+ implant can't be judged for tap distance:
+    'unclassified diffusion'."""
+    code, out = run(ring_layouts.draw(tmp_path / "bare.gds", unimplanted=True))
+    assert code == 1 and "unclassified diffusion" in out, out
+
+
+def test_ptap_in_well_fails(tmp_path):
+    """A p+ tap drawn inside an n-well ties no substrate: 'misplaced tap'."""
+    code, out = run(ring_layouts.draw(tmp_path / "misplaced.gds", ptap_in_well=True))
+    assert code == 1 and "misplaced tap" in out, out
+
+
+def test_empty_well_fails(tmp_path):
+    """An n-well with no n+ tap, even with nothing in it: 'tap missing'."""
+    code, out = run(ring_layouts.draw(tmp_path / "empty.gds", empty_well=True))
+    assert code == 1 and "tap missing" in out and "holds no n+ tap" in out, out

@@ -39,7 +39,8 @@ def _device(layout, cell, implant, x0, y0, x1, y1):
 
 
 def draw(target, gap=(), ndiff_top=2.4, pdiff_far=False, bare_well=False, strap_joined=True,
-         vdd_island=False, shorted=False, outside_device=False):
+         vdd_island=False, shorted=False, outside_device=False, bare_side=False, unimplanted=False,
+         ptap_in_well=False, empty_well=False):
     """Write the layout to target and return target.
 
     gap: ring layers ("tap", "li1", "met1") cut by one 0.005 um step on the right side;
@@ -50,7 +51,11 @@ def draw(target, gap=(), ndiff_top=2.4, pdiff_far=False, bare_well=False, strap_
     strap_joined: the metal1 rail from the p+ strap to the ring;
     vdd_island: a second VDD label on metal1 joined to nothing;
     shorted: a metal1 bridge from the n+ tap down to the ring;
-    outside_device: an nfet right of the ring.
+    outside_device: an nfet right of the ring;
+    bare_side: the ring's left side without its licons and mcons;
+    unimplanted: a diffusion with neither nsdm nor psdm inside the ring;
+    ptap_in_well: a p+ tap drawn inside the n-well block;
+    empty_well: a second n-well with nothing in it.
     """
     layout = db.Layout()
     layout.dbu = 0.001
@@ -71,6 +76,8 @@ def draw(target, gap=(), ndiff_top=2.4, pdiff_far=False, bare_well=False, strap_
             _cut(layout, top, MCON, x, y)
     for i in range(13):
         for x, y in ((0.3, 1.0 + 0.5 * i), (11.7, 1.0 + 0.5 * i)):
+            if bare_side and x < 1:
+                continue
             _cut(layout, top, LICON, x, y)
             _cut(layout, top, MCON, x, y)
     top.shapes(layout.layer(*MET1_LABEL)).insert(db.DText("VSS", db.DTrans(db.DVector(6.0, 0.3))))
@@ -84,6 +91,10 @@ def draw(target, gap=(), ndiff_top=2.4, pdiff_far=False, bare_well=False, strap_
         _device(layout, top, NSDM, 13.0, 3.0, 13.8, 4.0)
     if shorted:
         _rect(layout, top, MET1, 7.0, 0.3, 7.5, 2.0)
+    if unimplanted:
+        _rect(layout, top, DIFF, 2.0, 3.0, 2.6, 3.6)
+    if empty_well:
+        _rect(layout, top, NWELL, 2.0, 3.8, 3.0, 4.8)
     if bare_well:
         _rect(layout, top, NWELL, 5.6, 3.0, 6.4, 5.0)
         _device(layout, top, PSDM, 5.8, 3.5, 6.2, 4.5)
@@ -97,6 +108,8 @@ def draw(target, gap=(), ndiff_top=2.4, pdiff_far=False, bare_well=False, strap_
         _device(layout, block, PSDM, 3.3, 1.5, 4.1, 2.5)
     else:
         _device(layout, block, PSDM, 1.5, 1.5, 2.5, 2.5)
+    if ptap_in_well:
+        _tap(layout, block, PSDM, 3.5, 3.5, 4.0, 4.3, (3.9,))
     if vdd_island:
         _rect(layout, block, MET1, 3.0, 4.0, 4.0, 4.5)
         block.shapes(layout.layer(*MET1_LABEL)).insert(db.DText("VDD", db.DTrans(db.DVector(3.5, 4.25))))
