@@ -18,6 +18,8 @@ CELLS = ("10", "15", "20")
 # write timeline of the deck (stimulus.spice: t_reset 20n, t_ramp 1u): the two WL ramps
 RAMPS = {"a": (40e-9, 1040e-9), "b": (1100e-9, 2100e-9)}
 HOLD_SUPPLY = 1.5
+# the deck's retention grid: 1.5 V down to 0.2 V in 0.05 V steps
+GRID = [round(1.5 - 0.05 * i, 4) for i in range(27)]
 
 
 def butterflies(blocks, first):
@@ -45,7 +47,9 @@ def write_trips(block, cell):
 
 
 def leakage(blocks, cell, vdd):
-    """The worse of the two stored states, each read at the last point of its sweep."""
+    """The worse of the two stored states, each from its .op (one row a block). The deck
+    ties Q to its rail through 1 kohm while solving, so 'held' checks that the solution
+    is the state meant (a tie left off or swapped in the deck fails it)."""
     if len(blocks) != 2:
         raise measure.MeasureError(f"leakage: {len(blocks)} blocks, not 2")
     worst = None
@@ -75,8 +79,8 @@ def figures(folder, vdd):
         if abs(supplies.max() - supplies.min()) > 1e-6:
             raise measure.MeasureError("a hold sweep whose supply moves")
         grid[supply] = butterflies(hold, first)
-    if HOLD_SUPPLY not in grid:
-        raise measure.MeasureError(f"no hold sweep at {HOLD_SUPPLY} V")
+    if sorted(grid) != sorted(GRID):
+        raise measure.MeasureError(f"the hold sweeps cover {len(grid)} supplies, not the deck's grid of {len(GRID)}")
     for cell in CELLS:
         out[f"read_snm_b{cell}_mv"] = measure.snm_mv(reads[cell])
         out[f"hold_snm_b{cell}_mv"] = measure.snm_mv(grid[HOLD_SUPPLY][cell])

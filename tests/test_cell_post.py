@@ -83,3 +83,14 @@ def test_cut_short_hold_grid_fails(curves, tmp_path):
 def test_no_arguments_is_usage(tmp_path):
     done = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert done.returncode == 2
+
+
+def test_hold_grid_missing_a_supply_fails(curves, tmp_path):
+    """A retention grid that lost a whole supply (both sweeps, so the blocks still pair)
+    is refused: the retention figure needs the deck's whole grid."""
+    folder = copy(curves, tmp_path)
+    lines = (folder / "cell_hold.txt").read_text().splitlines()
+    headers = [n for n, line in enumerate(lines) if "v(vdd10)" in line]
+    (folder / "cell_hold.txt").write_text("\n".join(lines[:headers[-2]]) + "\n")
+    code, figures, err = post(folder)
+    assert code == 1 and not figures and "grid" in err, f"a grid short of a supply must fail: {figures} {err}"
