@@ -18,18 +18,38 @@ GEN_grotile_tap         := tap.tcl tap_draw
 GEN_grotile_dummy       := dummy.tcl dummy_draw
 GEN_grotile_precharge   := precharge.tcl precharge_draw
 GEN_grotile_ring        := ring.tcl ring_draw
+GEN_grotile_precharge_strap := precharge_strap.tcl precharge_strap_draw
+# blocks of the tiler
+GEN_grotile_array_8x8_b10   := tiler.tcl tiler_draw rows 8 cols 8 beta 1.0 kind array
+GEN_grotile_array_16x16_b10 := tiler.tcl tiler_draw rows 16 cols 16 beta 1.0 kind array
+GEN_grotile_column_32_b10   := tiler.tcl tiler_draw rows 32 cols 1 beta 1.0 kind column
+GEN_grotile_column_32_b15   := tiler.tcl tiler_draw rows 32 cols 1 beta 1.5 kind column
+GEN_grotile_column_32_b20   := tiler.tcl tiler_draw rows 32 cols 1 beta 2.0 kind column
 # test structures: the leaf cells laid side by side in the tiler's mirrors
 GEN_grotile_abut_dummy     := abut.tcl abut_dummy_draw
 GEN_grotile_abut_precharge := abut.tcl abut_precharge_draw
 # what a generator needs besides its own file: sourced generators, placed cells
 DEPS_grotile_dummy      := gen/bitcell.tcl
-DEPS_grotile_abut_dummy := $(BUILD)/gds/grotile_bitcell_b10.gds $(BUILD)/gds/grotile_dummy.gds $(BUILD)/gds/grotile_tap.gds
-DEPS_grotile_abut_precharge := $(BUILD)/gds/grotile_bitcell_b10.gds $(BUILD)/gds/grotile_precharge.gds $(BUILD)/gds/grotile_tap.gds
+DEPS_grotile_precharge  := gen/bitcell.tcl
+DEPS_grotile_abut_dummy := gen/bitcell.tcl $(BUILD)/gds/grotile_bitcell_b10.gds $(BUILD)/gds/grotile_dummy.gds $(BUILD)/gds/grotile_tap.gds
+DEPS_grotile_abut_precharge := gen/bitcell.tcl $(BUILD)/gds/grotile_bitcell_b10.gds $(BUILD)/gds/grotile_precharge.gds \
+                               $(BUILD)/gds/grotile_precharge_strap.gds $(BUILD)/gds/grotile_tap.gds
+DEPS_grotile_precharge_strap := gen/precharge.tcl gen/tap.tcl gen/bitcell.tcl
+TILER_DEPS := gen/bitcell.tcl gen/tap.tcl gen/precharge.tcl gen/ring.tcl $(BUILD)/gds/grotile_tap.gds \
+              $(BUILD)/gds/grotile_dummy.gds $(BUILD)/gds/grotile_precharge.gds $(BUILD)/gds/grotile_precharge_strap.gds
+DEPS_grotile_array_8x8_b10   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.gds
+DEPS_grotile_array_16x16_b10 := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.gds
+DEPS_grotile_column_32_b10   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.gds
+DEPS_grotile_column_32_b15   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b15.gds
+DEPS_grotile_column_32_b20   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b20.gds
+BLOCKS := grotile_array_8x8_b10 grotile_array_16x16_b10 grotile_column_32_b10 grotile_column_32_b15 grotile_column_32_b20
 CELLS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap \
-         grotile_dummy grotile_precharge grotile_ring grotile_abut_dummy grotile_abut_precharge
+         grotile_dummy grotile_precharge grotile_precharge_strap grotile_ring grotile_abut_dummy grotile_abut_precharge \
+         $(BLOCKS)
 SCHEMATICS := $(CELLS)
 # the LEF that views/ holds: the leaf cells (the test structures have none)
-VIEWS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap grotile_dummy grotile_precharge grotile_ring
+VIEWS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap grotile_dummy grotile_precharge \
+         grotile_precharge_strap grotile_ring $(BLOCKS)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
@@ -61,13 +81,21 @@ views: layouts
 test: all
 	bash tests/run.sh
 
-# own layout checks: the guard ring (closed in tap, li1 and metal1; taps within reach;
-# VSS and VDD joined in metal) and the tap strap's ties (stand-in for its lvs)
-check-ring: $(BUILD)/gds/grotile_ring.gds
-	$(PYTHON) checks/ring_taps.py $(BUILD)/gds/grotile_ring.gds grotile_ring
+# own layout checks: ring and taps of the ring and every block, at the project's tap
+# distance; ports and ties of the cells with no device (stand-in for their lvs)
+TAP_DISTANCE := 8
+RING_CHECKED := grotile_ring $(BLOCKS)
+TIES_CHECKED := grotile_tap grotile_precharge_strap
 
-check-tap: $(BUILD)/gds/grotile_tap.gds netlists
-	$(PYTHON) checks/tap_ties.py $(BUILD)/gds/grotile_tap.gds grotile_tap $(BUILD)/netlist/grotile_tap.spice
+check-ring: $(RING_CHECKED:%=$(BUILD)/gds/%.gds)
+	@status=0; for cell in $(RING_CHECKED); do \
+	    $(PYTHON) checks/ring_taps.py $(BUILD)/gds/$$cell.gds $$cell --tap-distance $(TAP_DISTANCE) || status=1; \
+	done; exit $$status
+
+check-tap: $(TIES_CHECKED:%=$(BUILD)/gds/%.gds) netlists
+	@status=0; for cell in $(TIES_CHECKED); do \
+	    $(PYTHON) checks/tap_ties.py $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/netlist/$$cell.spice || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,12 +1,4 @@
-"""Post script of the cell bench: reads the curves that benches/cell.spice wrote in
-its run folder and prints the cell bench's figures, one 'name = number' a line.
-
-Run by signoff after each run of the deck (post = ...), in the project's root, with
-SIGNOFF_DIR (the run folder) and SIGNOFF_VDD set; from a shell: cell_post.py FOLDER VDD.
-Every figure is printed in every run: a sample without a valid result prints a value
-past the module's failing bound (measure.FAIL_MIN or FAIL_MAX). An input that can't be read
-(a missing, empty or garbled curve file) exits 1, printing no figure.
-"""
+"""Post script of the cell bench: prints its figures from the curves in the run folder."""
 import os
 import sys
 from pathlib import Path
@@ -18,8 +10,8 @@ CELLS = ("10", "15", "20")
 # write timeline of the deck (stimulus.spice: t_reset 20n, t_ramp 1u): the two WL ramps
 RAMPS = {"a": (40e-9, 1040e-9), "b": (1100e-9, 2100e-9)}
 HOLD_SUPPLY = 1.5
-# the deck's retention grid: 1.5 V down to 0.2 V in 0.05 V steps
-GRID = [round(1.5 - 0.05 * i, 4) for i in range(27)]
+# the deck's retention grid: 50 mV steps down to 0.45 V, 10 mV to 0.2 V, then 0.15 and 0.1 V
+GRID = [round(1.5 - 0.05 * i, 2) for i in range(21)] + [round(0.45 - 0.01 * i, 2) for i in range(26)] + [0.15, 0.1]
 
 
 def butterflies(blocks, first):

@@ -1,27 +1,13 @@
-"""grotile's curve arithmetic: the one module that the post scripts, CACE and the
-studies import.
-
-- read_blocks: ngspice wrdata files (wr_vecnames, wr_singlescale, appendwrite).
-- snm: the side of the largest square nested in each lobe of a butterfly (Seevinck's
-  definition), signed, so that a butterfly that has lost a lobe gives zero or less.
-- trip: the wordline voltage at which Q crosses QB in a write ramp.
-- write_margin_mv, retention_mv, leak_pa, spread_pct: the cell bench's figures.
-
-Every figure is a number in every run. A sample without a valid result (a lost lobe,
-a cell that does not flip by VDD, a state that does not hold) gets a value at or
-below FAIL_MIN in a minimum row, at or above FAIL_MAX in a maximum row: far enough
-past any limit of the specification that one such sample in 40 fails a mean minus
-(or plus) 3 sigma row on its own (second review of the plan, case 2). The value goes
-on past the bound by the analog amount that was measured (how far the lobe is
-closed, how far the cell stays from flipping), so that it still moves with the
-mismatch sample.
-"""
+"""Curve arithmetic of the cell bench, shared by the post scripts, CACE and the studies."""
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+# A sample without a valid result gets a value far enough past every limit that one such
+# sample in 40 fails a 3-sigma row on its own. The value goes on past the bound by the
+# amount measured, so that it still moves with the mismatch sample.
 FAIL_MIN = -10000.0  # a minimum row's value for a sample without a valid result
 FAIL_MAX = 10000.0   # a maximum row's value for a sample without a valid result
 
@@ -162,6 +148,8 @@ def trip(wl, q, qb, falling):
     wl, q, qb = (np.asarray(v, float) for v in (wl, q, qb))
     if not (wl.shape == q.shape == qb.shape) or wl.ndim != 1 or len(wl) < 2:
         raise MeasureError("trip: needs three equal vectors of two points or more")
+    if not (np.all(np.isfinite(wl)) and np.all(np.isfinite(q)) and np.all(np.isfinite(qb))):
+        raise MeasureError("trip: a value that is not finite")
     d = (q - qb) if falling else (qb - q)
     if d[0] <= 0:
         raise MeasureError("trip: the cell does not start in the state to be written over")
@@ -180,6 +168,8 @@ def gap(q, qb, falling):
     q, qb = np.asarray(q, float), np.asarray(qb, float)
     if q.shape != qb.shape or q.ndim != 1 or not len(q):
         raise MeasureError("gap: needs two equal vectors")
+    if not (np.all(np.isfinite(q)) and np.all(np.isfinite(qb))):
+        raise MeasureError("gap: a value that is not finite")
     return float(np.min(q - qb if falling else qb - q))
 
 
@@ -207,8 +197,10 @@ def write_margin_mv(vdd, trips, gaps=None):
 
 def retention_mv(grid):
     """[(supply in V, signed hold SNM)] on a fixed grid: the lowest supply from which
-    every point up to the top holds (SNM above zero), in mV; FAIL_MAX plus the top
-    point's closed SNM in mV when the top point does not hold."""
+    every point up to the top holds (SNM above zero), in mV. FAIL_MAX plus the top
+    point's closed SNM in mV when the top point does not hold; FAIL_MAX plus the lowest
+    point's SNM in mV when even the lowest point holds (the floor reached, the
+    retention not measured)."""
     if not grid:
         raise MeasureError("retention: an empty grid")
     points = sorted(grid, reverse=True)
@@ -219,9 +211,9 @@ def retention_mv(grid):
     lowest = points[0][0]
     for supply, margin in points[1:]:
         if not margin > 0:
-            break
+            return 1000.0 * lowest
         lowest = supply
-    return 1000.0 * lowest
+    return FAIL_MAX + 1000.0 * points[-1][1]
 
 
 def leak_pa(source_currents, held):
@@ -229,6 +221,9 @@ def leak_pa(source_currents, held):
     and bitline sources (ngspice gives a source's current into its + node as positive,
     so the sum is negated). FAIL_MAX plus the current in pA when the cell did not hold
     the stored state."""
+    source_currents = list(source_currents)
+    if not source_currents:
+        raise MeasureError("leakage: no source current given")
     total = -sum(source_currents)
     if not math.isfinite(total):
         raise MeasureError("leakage: a current that is not a number")

@@ -1,7 +1,4 @@
 * grotile precharge time: a 32-cell beta-1.0 column, BL written to 0, precharged for t_pre
-* Own characterisation deck (not a signoff bench): the column of extracted bitcells under
-* the extracted precharge cell; PRE_N falls at 1 ns with BL at 0 and BLB at VDD, as a write
-* leaves them; it prints how far BL and BLB stand below VDD when t_pre has passed.
 .include stimulus.spice
 .option gmin=1e-15
 Xpre bl blb pre_n vdd grotile_precharge

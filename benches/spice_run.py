@@ -1,15 +1,7 @@
-"""grotile's own ngspice runner, for the project's tests, second simulations and studies
-(signoff runs the signoff benches itself).
-
-run(body, folder, corner) writes FOLDER/deck.sp: a title, the kit's combined models at
-the corner (tt, ss, ff, ...; with mismatch when mismatch=True), the temperature, the
-parameter vdd, the netlists to include, then the body; writes FOLDER/.spiceinit as
-signoff does (one thread, ng_nomodcheck, ngbehavior=hsa); runs ngspice -b there and
-returns its output. A failed run, an error line or a missing ngspice raises RunError.
-One folder a run: the folder is emptied first.
-"""
+"""grotile's own ngspice runner for tests, second simulations and studies."""
 import os
 import re
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -38,7 +30,11 @@ def header(corner="tt", temp=85, vdd=3.3, mismatch=False, seed=1, includes=()):
     return "\n".join(lines) + "\n"
 
 
-def run(body, folder, corner="tt", temp=85, vdd=3.3, mismatch=False, seed=1, includes=(), timeout=600):
+def run(body, folder, corner="tt", temp=85, vdd=3.3, mismatch=False, seed=1, includes=()):
+    """Write FOLDER/deck.sp (title, models at the corner, .temp, vdd, includes, body) and
+    its .spiceinit, run ngspice -b there and return its output. The folder is emptied
+    first. No wall-clock limit: ngspice's own iteration limits and minimum time step
+    end a run that does not converge, and that is an error here."""
     if shutil.which("ngspice") is None:
         raise RunError("ngspice is not on PATH")
     folder = Path(folder)
@@ -51,12 +47,13 @@ def run(body, folder, corner="tt", temp=85, vdd=3.3, mismatch=False, seed=1, inc
     deck.write_text(f"* grotile own run at {corner}, {temp} C, vdd {vdd}\n"
                     + header(corner, temp, vdd, mismatch, seed, includes) + body.rstrip() + "\n.end\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"ngspice ran past {timeout} s in {folder}") from None
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     output = done.stdout + done.stderr
     (folder / "run.log").write_text(output)
+    (folder / "cpu_s.txt").write_text(f"{cpu:.3f}\n")
     found = ERRORS.search(output)
     if done.returncode != 0 or found:
         raise RunError(f"ngspice failed in {folder}: exit {done.returncode}; {found.group(0) if found else ''}")

@@ -1,15 +1,5 @@
-"""Own stand-in for signoff's lvs of the well-tap strap (grotile_tap).
-
-signoff's lvs refuses a strap whose schematic holds no device (see signoff/pending).
-This check traces the strap's GDS with KLayout and compares it with its schematic
-for nets and ports:
-  - the labelled ports are exactly the schematic's .subckt ports;
-  - each port's labels lie on one net, and no two ports share a net;
-  - every n-well piece is tied through an n+ tap and metal to VDD;
-  - the substrate is tied through a p+ tap and metal to VSS.
-Run: $PYTHON_EXE checks/tap_ties.py GDS CELL SCHEMATIC. Exit 0 and a line
-'tap ties ok' when all hold; otherwise each failure on its own line and exit 1.
-"""
+"""Ports and well ties of a cell with no device (the strap, the precharge-row filler)
+against its schematic: $PYTHON_EXE checks/tap_ties.py GDS CELL SCHEMATIC."""
 import re
 import sys
 from pathlib import Path
@@ -34,7 +24,9 @@ def schematic_ports(path, cell):
 
 
 def check(gds, cell, schematic):
-    """A list of failures, empty when the strap's ties and ports hold."""
+    """A list of failures, empty when the ports and ties hold: the labelled ports are the
+    schematic's, each on one net and none shorted; every n-well is tied to VDD; a p+
+    tap to VSS, which must be there when VSS is a port and must not be otherwise."""
     ports = schematic_ports(schematic, cell)
     layout, top = read_cell(gds, cell)
     scale = layout.dbu
@@ -89,12 +81,16 @@ def check(gds, cell, schematic):
         return every - tracer.shapes_of_net(nets[port], every, True)
 
     if shapes["nwell"].is_empty():
-        faults.append("the strap has no n-well")
+        faults.append("the cell has no n-well")
     for piece in untied("nwell", "VDD").each_merged():
         box = piece.bbox().to_dtype(scale)
         faults.append(f"the n-well at {box} is not tied to VDD")
+    if "VSS" not in ports:
+        if not shapes["ptap"].is_empty():
+            faults.append("the cell has a p+ tap but no VSS port")
+        return faults
     if shapes["ptap"].is_empty():
-        faults.append("the strap has no p+ tap")
+        faults.append("the cell has no p+ tap")
     for piece in untied("ptap", "VSS").each_merged():
         box = piece.bbox().to_dtype(scale)
         faults.append(f"the p+ tap at {box} is not tied to VSS")

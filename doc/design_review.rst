@@ -1,72 +1,295 @@
-Design review: cases from the second reading of the plan
-=========================================================
+Design reviews
+==============
 
-The second review of the plan (filed as an issue) raised three cases. Each is
-entered here in the project's own words, with what was run to test it and where it
-now stands. The first review's findings and their fixes are in ``docs/review.md``.
+Every review of grotile is one table here: the failing case, how much it matters,
+the fix or the reason for none, and the test or run that covers it. Severity is
+high where a block would be wrong or a check blind, medium where a figure or a
+budget would be wrong, low for records and wording. A row whose part is not built
+yet says so and names the part.
 
-Case 1: a VSS rail or guard ring joined only through the substrate
-------------------------------------------------------------------
+First review: the plan
+----------------------
 
-Held for the plan. Magic extracts the p-substrate as one node, so a row's VSS rail
-tied to the substrate by its strap's p+ tap reads as VSS even with no metal joining
-it to the other rails or to the ring; LVS, the pattern benches and a ring check
-that looks only at tap shapes would all pass, while on silicon each row's read
-current (16 cells of about 60 uA) would return through the taps and the substrate
-beside the user's analog.
+Three readers of the first plan (ordinary operation O, limits and mode changes L,
+budgets B), as the shared design-review page records them.
 
-State: not built yet (tiler, arrays, guard ring and ``checks/ring_taps.py`` come
-later). No simulation was run: there is no array to run it on. The rule is taken
-into the description of those parts (``docs/plan-notes.md``) and into the reasons
-of their rows in ``signoff/pending`` (``todo:cell:grotile_array_8x8_b10``,
-``todo:cell:grotile_array_16x16_b10``, ``todo:cell:grotile_ring``,
-``todo:check:ring_taps``): every VSS rail and the ring are joined in metal by the
-tiler, and the ring check traces VSS through contacts and metal alone (no
-substrate, no well), failing unless it is one net, with a test that removes one
-join.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
 
-Case 2: a failing number for one bad sample can still pass a 3-sigma row
-------------------------------------------------------------------------
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - O1, L1
+     - a tapless leaf cell fails Magic's nwell.4, LU.2 and LU.3 alone
+     - high
+     - bitcells and dummy are row cells between ``grotile_tap`` straps; the
+       precharge cell and the ring carry their own taps
+     - drc of every listed cell in ``signoff run signoff/grotile.toml``
+   * - O3, L2
+     - the pull-up x3 fault leaves the write run void
+     - high
+     - the wordline ramps to 1.5 VDD; a cell that does not flip prints a value
+       below -10000 mV
+     - ``tests/test_measure.py::test_trip_and_write_margin``; fault ``pullup_x3``
+   * - L3
+     - a retention search cannot use the post script; a one-lobe butterfly
+     - medium
+     - a fixed supply grid in the same deck; a signed SNM
+     - ``tests/test_measure.py`` (one crossing, just-closed lobe, unequal lobes
+       both orders, grid whose top fails)
+   * - L4
+     - parallel xschem runs exit 1 or cut a netlist short
+     - medium
+     - ``xschem/netlist.sh`` one cell at a time, ``~/.xschem`` made first, a
+       netlist without its ``.ends`` refused
+     - ``.ci/run`` (``make -j``, empty HOME);
+       ``tests/test_build.py::test_netlist_cut_short_is_refused``
+   * - O4
+     - CACE cannot include the signoff deck
+     - medium
+     - not built yet (CACE datasheets): per-cell xschem testbenches sharing the
+       stimulus values and ``benches/measure.py``
+     - not built yet
+   * - L5
+     - a CACE gap cannot be listed in a locked pending list
+     - low
+     - the locked ``todo:cace:*``, ``todo:study:*`` and ``todo:view:*`` rows,
+       narrowed as parts are built
+     - ``signoff lock``
+   * - O5, B5
+     - the Liberty configuration has no lock and no budget
+     - medium
+     - not built yet (Liberty of the 16x16 tile)
+     - not built yet
+   * - B2
+     - statistical rows ran at tt only
+     - high
+     - every statistical row names tt, ss and ff
+     - signoff's spec report (``doc/datasheets/grotile_bitcell.md``)
+   * - O2, B1
+     - the bitline Monte Carlo breaks the CI budget
+     - high
+     - not built yet (bitline bench): ``.ic`` sets the unselected cells
+     - not built yet
+   * - B3
+     - no budget for a 2-core machine
+     - high
+     - a CPU-minute budget; one cell-bench deck a sample; stage times printed
+     - ``.ci/run``'s stage lines; the cell bench's summed CPU time in
+       ``tests/run.sh``
+   * - B4
+     - the pattern fault adds a serial tail
+     - medium
+     - not built yet (pattern benches)
+     - not built yet
+   * - O6
+     - a ring closed in metal1 would short ports crossing it in metal1
+     - high
+     - ports leave the arrays in metal2 over the ring
+     - lvs of the arrays and columns (ports match);
+       ``checks/ring_taps.py`` on every block
 
-Held for the plan. Printing a small failing number (0 mV for a lost lobe, -1 mV
-for a cell that does not flip) for one sample in 40 leaves mean minus 3 sigma
-above the limit: 39 write margins of 816 mV and one of -1 mV give 408 mV against a
-limit of 300 mV.
+Second review: cases filed as an issue
+--------------------------------------
 
-Fixed in the cell bench's measurement module (``benches/measure.py``): a sample
-without a valid result prints a value at or below -10000 (minimum rows: read and
-hold SNM, write margin) or at or above +10000 (maximum rows: leakage, retention
-voltage, SNM spread), which fails its row alone, and which goes on past that bound
-by the analog amount measured (the closed lobe, the write's shortfall), because
-signoff refuses a figure that is the same in all 40 samples. Shown by
-``tests/test_measure.py::test_one_failing_sample_in_40_fails_the_row`` (each
-statistical figure of the cell bench, one failing sample in 40, judged with the
-sample and the population sigma, and the -1 mV contrast that would pass) and by
-the pull-up fault (``tests/faults/pullup_x3.patch``), under which every beta-2.0
-sample prints its write margin below -10000 mV and signoff's faults check sees
-``spec:write_b20`` fail.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
 
-Case 3: the CI budget is full before bitline time and Liberty are counted
--------------------------------------------------------------------------
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - S1
+     - a VSS rail or the ring joined only through the substrate passes LVS and the
+       benches (Magic extracts the substrate as one node), while a row's read
+       current would return through the taps
+     - high
+     - straps carry metal2 VSS and VDD straps; the tiler joins every strap's VSS
+       strap to the ring in metal; the ring check traces contacts and metal alone
+     - ``tests/test_ring_taps.py``: a strap joined only through the substrate,
+       and the built 16x16 with one rail's vias removed, fail "VSS open"; the
+       check passes on every built block
+   * - S2
+     - one failing sample of -1 mV in 40 passes a 3-sigma row
+     - high
+     - a sample without a valid result prints past -10000 or +10000, moved by the
+       analog amount measured
+     - ``tests/test_measure.py::test_one_failing_sample_in_40_fails_the_row``;
+       fault ``pullup_x3``
+   * - S3
+     - the CI budget is full before the bitline bench and Liberty are counted: a
+       run costs about 5 CPU-s of model load before its analyses
+     - high
+     - the bench columns have no dummy side columns; Liberty gets its own budget
+       line before it starts (``todo:view:liberty_budget``)
+     - probe ``benches/probes/columns_op.spice`` (three 34-cell columns, 612
+       devices, one ``.op``): 5.0 CPU-s at tt, run with
+       ``benches/probes/run_probe.py`` on the working tree of commit 1f1445a,
+       2026-12-25; the columns are built (``doc/blocks.md``)
 
-Held for the plan, and measured on the cell bench. A run of a deck costs mostly
-its model load:
+Third review: tiler, bitline and pattern benches, crossings
+-----------------------------------------------------------
 
-- one cell-bench run (three bitcells, all its analyses) takes about 5.3 CPU-s;
-  its 120 runs took 640 CPU-s with DRC, LVS and extraction of four cells
-  (``signoff run signoff/grotile.toml`` of the cell-bench issue, before faults);
-- model load and one ``.op`` of three 34-cell beta-1.0 columns at schematic level
-  (612 devices, the bitline bench's size without precharge) took 4.5 CPU-s
-  (own probe with ``benches/spice_run.py`` at tt, same day);
-- each fault on a statistical row re-runs that row's 120 samples: the two
-  bitcell faults took about 22 CPU-minutes together (same run, with faults:
-  1998 CPU-s in all).
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
 
-So a bitline run has about 5 CPU-s of floor before its transient, 10 CPU-minutes
-for 120 runs, and every fault on a statistical row costs as much as its row. The
-rules taken into the plan notes: the bitline columns carry no dummy side columns
-(none touches a bitline), the Liberty characterisation gets its own budget line
-within the 100 CPU-minutes, and the faults' line is counted from these figures
-(``docs/plan-notes.md``). Not built yet beyond the cell bench; the rows
-``todo:cell:grotile_column_32`` and ``todo:view:liberty_budget`` in
-``signoff/pending`` carry it.
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - a pattern run of 32 cycles of 16 ns costs 534 CPU-s before extraction
+     - high
+     - not built yet (pattern benches): a cycle of about 5 ns sized from the
+       measured precharge settling
+     - not built yet
+   * - R2
+     - a strap column leaves a 0.92 um gap between two precharge n-wells, which
+       breaks nwell.2a
+     - high
+     - ``grotile_precharge_strap`` over each inner strap column bridges the wells;
+       ``grotile_abut_precharge`` holds two precharge cells across a strap
+     - drc of the arrays and of ``grotile_abut_precharge``; a probe build of that
+       structure without the filler printed nwell.2a and nwell.8 (2026-12-25)
+   * - R3
+     - ``make check-ring`` ran only on the ring primitive, so a missing strap
+       would still print "ok"
+     - high
+     - ``make check-ring`` runs on the ring and every block; the ring-segment and
+       strap faults are planted in the tiler and judged on the 16x16
+     - faults ``ring_segment`` and ``tap_strap`` in ``signoff run``;
+       ``tests/test_ring_taps.py::test_built_block_passes``
+   * - R4
+     - the budget has no room for Liberty or crossing rows
+     - medium
+     - not built yet (Liberty, crossings): lines set from measurements
+     - not built yet
+   * - R5
+     - the bitline figure saturates at 2 ns, so a linear check of it fails a
+       correct column
+     - medium
+     - not built yet (bitline bench): the hand check compares the time to the
+       first 200 mV of BL drop with C_BL x 0.2 V / I_read
+     - not built yet
+   * - R6
+     - signoff's re-simulation of the tile's Liberty costs about 60 CPU-minutes
+     - medium
+     - not built yet (Liberty): the tile's cell names a bench with binding rows
+     - not built yet
+
+Fourth review: the landed cells and checks
+------------------------------------------
+
+Found by reading the cells, benches and checks as they stood at commit 1f1445a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - the precharge cell's bitlines sat 10 nm off the bitcell's (metal2 centre
+       0.32 um against 0.33 um), a jog at every column of a tiled block
+     - high
+     - the precharge and abutment generators take the track from the shared 6T
+       geometry; LEF rebuilt
+     - ``tests/test_build.py::test_precharge_bitlines_on_the_bitcell_tracks``;
+       ``rebuilt``
+   * - 2
+     - ``signoff/pending`` said the ring check was not written
+     - low
+     - the row was narrowed to what the arrays needed, then dropped when the
+       check ran on every block
+     - ``signoff/pending``
+   * - 3
+     - picks and limits without tests: the leakage's worse state, the held-state
+       limits, the least value of a write gap, the write trip's limit at VDD, an
+       empty leakage input read as 0 pA, the ring's contact reach and the
+       p-diffusion tap distance
+     - medium
+     - a test for each, and an empty input is an error in every function of
+       ``benches/measure.py`` (``leak_pa([])`` included); trip and gap refuse a
+       value that is not finite
+     - ``tests/test_cell_post.py::test_leakage_takes_the_worse_state_either_way``
+       and ``::test_held_state_limits`` (1 mV inside and past each limit);
+       ``tests/test_measure.py::test_gap_takes_the_least_value_anywhere``,
+       ``::test_write_trip_just_either_side_of_vdd``,
+       ``::test_empty_input_is_an_error``;
+       ``tests/test_ring_taps.py::test_contact_reach_one_step_either_side`` and
+       ``::test_pdiff_at_tap_distance_one_step_either_side``
+   * - 4
+     - the post script's only real-run test checked that figures print, not
+       their values
+     - medium
+     - the read and hold SNM of all three cells at tt, both lobes, held against a
+       brute-force largest-square search on the same curves (within 3 %; they
+       agree within 0.03 %), and the printed figures against the measures
+     - ``tests/test_cell_post.py::test_snm_against_brute_force_search`` and
+       ``::test_printed_figures_are_measures``
+   * - 5
+     - the precharge time was compared with nothing
+     - medium
+     - a hand calculation at tt from the extracted bitline capacitance (41.3 fF)
+       and the precharge devices' I-V, counted from PRE_N crossing VDD/2: 1.24 ns
+       against 1.45 ns simulated, within 25 %
+     - ``tests/test_precharge_time.py``
+   * - 6
+     - the off-current check took I0 from the sweep it checked, so Vt cancelled
+     - medium
+     - the estimate uses the model's Vth and the bin's BSIM4 parameters at the
+       design's width, length and temperature: within 1.3 % for both devices
+       (bound 1.2x); a simulation at 27 degC or at ff fails it
+     - ``tests/test_leak_hand.py``; listed miss: the pfet at W 0.42 leaks
+       0.97 times the W 0.84 one (another bin), so no off-current check can see
+       that wrong width (``xfail``)
+   * - 7
+     - ``gen/build.tcl`` said it failed a cell with DRC errors but only printed
+       the count; its error path exited 0 too
+     - medium
+     - a block (not a row cell) with Magic DRC errors now writes nothing and
+       exits 1, as does a generator error
+     - ``tests/test_build.py::test_block_with_drc_errors_is_not_written`` and
+       ``::test_generator_refuses_bad_argument``
+   * - 8
+     - CPU figures named no commit, and ``tests/run.sh`` summed ngspice's elapsed
+       time as CPU time
+     - low
+     - the cell bench writes ngspice's own CPU time (``benches/cpu_time.sh``)
+       and ``tests/run.sh`` sums that; figures name commit and date; the probe
+       deck is committed
+     - ``tests/run.sh``'s cell-bench line in ``.ci/run``
+   * - 9
+     - the runner and tests stopped ngspice and signoff after a number of seconds
+     - low
+     - no wall-clock limits: ngspice's iteration limits and minimum time step end
+       a run that does not converge, which is an error
+     - ``benches/spice_run.py``
+   * - 10
+     - two review tables in two formats and two folders of documents
+     - low
+     - this page holds every review; ``docs/`` moved into ``doc/``
+     - this page
+   * - 11
+     - the retention grid stopped at 0.2 V in 50 mV steps, so a retention voltage
+       below 0.2 V printed the floor in every sample
+     - medium
+     - the grid runs from 1.5 V to 0.5 V in 50 mV steps, to 0.2 V in 10 mV steps,
+       then 0.15 V and 0.1 V; no cell holds at 0.1 V in any of 40 samples at tt,
+       ss and ff (none holds below 0.25 V), and a grid whose lowest point holds
+       prints a failing value, never the floor; a run costs about 8 % more CPU
+     - ``tests/test_measure.py::test_retention_floor_is_a_failing_value``;
+       ``tests/test_cell_post.py::test_grid_is_the_decks`` and
+       ``::test_lowest_supply_holding_prints_a_failing_retention``; the 40-sample
+       runs ``signoff sim signoff/grotile.toml cell --corner tt|ss|ff --samples
+       40`` on the working tree of commit 1f1445a, 2026-12-25

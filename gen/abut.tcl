@@ -11,18 +11,13 @@
 #   (T tap strap, D dummy, B beta-1.0 bitcell; ' mirrored about the vertical axis;
 #   rows alternate, so each bitcell row meets a dummy row across both a VDD and a
 #   VSS rail, and each cell meets the others side by side.)
-# grotile_abut_precharge: a column of four beta-1.0 bitcell rows between straps,
-#   the lowest mirrored so that the top edge is a VDD rail, under a precharge cell.
+# grotile_abut_precharge: two columns of four beta-1.0 bitcell rows between straps,
+#   the lowest mirrored so that the top edge is a VDD rail, under two precharge cells
+#   and the filler that bridges them over the middle strap.
 # Rows are mirrored about the horizontal axis, columns about the vertical one.
 
 namespace eval grotile {}
-
-# Place a cell with its lower left corner at (x, y) um; flip "v" mirrors it about
-# the horizontal axis, "h" about the vertical one, "" leaves it.
-proc grotile::place {cell x y {flip ""}} {
-    setbox $x $y $x $y
-    if {$flip eq ""} { getcell $cell } else { getcell $cell $flip }
-}
+source [file join [file dirname [info script]] bitcell.tcl]
 
 proc grotile::abut_row {cells y flip_row x0 widths} {
     set x $x0
@@ -59,10 +54,12 @@ proc grotile::abut_dummy_draw {name args} {
                               : [list [expr {$y0 + $H - [dict get $p wl_y1]}] [expr {$y0 + $H - [dict get $p wl_y0]}]]}]
         pin WL[expr {$r - 1}] metal1 $bx [lindex $wl 0] [expr {$bx + 11.04}] [lindex $wl 1] $r input
     }
-    pin BLB0 metal2 [expr {$bx + 0.17}] $H [expr {$bx + 0.47}] [expr {4 * $H}] 4
-    pin BL0  metal2 [expr {$bx + 5.05}] $H [expr {$bx + 5.35}] [expr {4 * $H}] 5
-    pin BL1  metal2 [expr {$bx + 5.52 + 0.17}] $H [expr {$bx + 5.52 + 0.47}] [expr {4 * $H}] 6
-    pin BLB1 metal2 [expr {$bx + 5.52 + 5.05}] $H [expr {$bx + 5.52 + 5.35}] [expr {4 * $H}] 7
+    lassign [bitline_tracks $bx 1] bl0 bl0r blb0 blb0r
+    lassign [bitline_tracks [expr {$bx + 5.52}] 0] bl1 bl1r blb1 blb1r
+    pin BLB0 metal2 $blb0 $H $blb0r [expr {4 * $H}] 4
+    pin BL0  metal2 $bl0 $H $bl0r [expr {4 * $H}] 5
+    pin BL1  metal2 $bl1 $H $bl1r [expr {4 * $H}] 6
+    pin BLB1 metal2 $blb1 $H $blb1r [expr {4 * $H}] 7
     pin VDD metal2 0.55 0 0.83 [expr {5 * $H}] 8 inout power
     pin VSS metal2 0.09 0 0.37 [expr {5 * $H}] 9 inout ground
     property FIXED_BBOX "0 0 [iu $W] [iu [expr {5 * $H}]]"
@@ -74,22 +71,30 @@ proc grotile::abut_precharge_draw {name args} {
     set H [dict get $p height]
     set widths [dict create grotile_tap 0.92 grotile_bitcell_b10 5.52]
     load $name -force
-    set cells [list {grotile_tap 0} {grotile_bitcell_b10 0} {grotile_tap 0}]
+    set cells [list {grotile_tap 0} {grotile_bitcell_b10 0} {grotile_tap 0} {grotile_bitcell_b10 1} {grotile_tap 0}]
     foreach r {0 1 2 3} {
         set W [abut_row $cells [expr {$r * $H}] [expr {$r % 2 == 0}] 0 $widths]
     }
+    # two precharge cells across the middle strap, the filler bridging them
+    set second [expr {0.92 + 5.52 + 0.92}]
     place grotile_precharge 0.92 [expr {4 * $H}]
+    place grotile_precharge_strap 6.44 [expr {4 * $H}]
+    place grotile_precharge $second [expr {4 * $H}] h
     for {set r 0} {$r < 4} {incr r} {
         set y0 [expr {$r * $H}]
         set wl [expr {$r % 2 ? [list [expr {$y0 + [dict get $p wl_y0]}] [expr {$y0 + [dict get $p wl_y1]}]] \
                               : [list [expr {$y0 + $H - [dict get $p wl_y1]}] [expr {$y0 + $H - [dict get $p wl_y0]}]]}]
         pin WL$r metal1 0 [lindex $wl 0] $W [lindex $wl 1] [expr {$r + 1}] input
     }
-    pin BL  metal2 [expr {0.92 + 0.17}] 0 [expr {0.92 + 0.47}] [expr {4 * $H}] 5
-    pin BLB metal2 [expr {0.92 + 5.05}] 0 [expr {0.92 + 5.35}] [expr {4 * $H}] 6
-    pin PRE_N metal1 0.92 [expr {4 * $H + 3.02}] 6.44 [expr {4 * $H + 3.42}] 7 input
-    pin VDD metal2 0.55 0 0.83 [expr {4 * $H}] 8 inout power
-    pin VSS metal2 0.09 0 0.37 [expr {4 * $H}] 9 inout ground
+    lassign [bitline_tracks 0.92 0] bl0 bl0r blb0 blb0r
+    lassign [bitline_tracks $second 1] bl1 bl1r blb1 blb1r
+    pin BL0  metal2 $bl0 0 $bl0r [expr {4 * $H}] 5
+    pin BLB0 metal2 $blb0 0 $blb0r [expr {4 * $H}] 6
+    pin BL1  metal2 $bl1 0 $bl1r [expr {4 * $H}] 7
+    pin BLB1 metal2 $blb1 0 $blb1r [expr {4 * $H}] 8
+    pin PRE_N metal1 0.92 [expr {4 * $H + 3.02}] [expr {$second + 5.52}] [expr {4 * $H + 3.42}] 9 input
+    pin VDD metal2 0.55 0 0.83 [expr {4 * $H}] 10 inout power
+    pin VSS metal2 0.09 0 0.37 [expr {4 * $H}] 11 inout ground
     property FIXED_BBOX "0 0 [iu $W] [iu [expr {4 * $H + 5.0}]]"
     return $p
 }

@@ -93,6 +93,17 @@ proc grotile::sixt_geometry {p} {
     return [dict merge $p $g]
 }
 
+# The bitline tracks of a bitcell placed at x: {BL left, BL right, BLB left, BLB right},
+# mirrored about the vertical axis when flipped.
+proc grotile::bitline_tracks {x flipped} {
+    set g [sixt_geometry [params [bitcell_defaults]]]
+    set w [dict get $g width]
+    set near [expr {[dict get $g blc] - 0.15}]
+    set far [expr {$w - [dict get $g blc] - 0.15}]
+    if {$flipped} { lassign [list $far $near] near far }
+    return [list [expr {$x + $near}] [expr {$x + $near + 0.3}] [expr {$x + $far}] [expr {$x + $far + 0.3}]]
+}
+
 # Mirror an x coordinate of the left half about the centre for side 1.
 proc grotile::side_x {x side c} {
     expr {$side < 0 ? $x : 2.0 * $c - $x}

@@ -1,12 +1,4 @@
-# grotile: build one cell in Magic (run by the Makefile, one cell a run).
-#   magic -dnull -noconsole -rcfile $MAGICRC gen/build.tcl
-# The environment names the cell and its generator call:
-#   GROTILE_CELL  the cell's name
-#   GROTILE_GEN   the generator file under gen/
-#   GROTILE_CALL  the draw procedure and its arguments, e.g. "bitcell_draw beta 1.5"
-#   GROTILE_OUT   the build folder (default build)
-# It writes OUT/mag/CELL.mag, OUT/gds/CELL.gds and OUT/lef/CELL.lef, and exits 1 if
-# Magic's full DRC finds anything in the cell on its own.
+# grotile: build one cell in Magic, named by GROTILE_CELL, GROTILE_GEN, GROTILE_CALL, GROTILE_OUT
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here grotile.tcl]
@@ -22,22 +14,29 @@ addpath [file normalize [file join $out mag]]
 
 if {[catch {grotile::[lindex $env(GROTILE_CALL) 0] $cellname {*}[lrange $env(GROTILE_CALL) 1 end]} err]} {
     puts stderr "grotile: $cellname: $err"
-    quit -noprompt
     exit 1
 }
 select top cell
 set errors [grotile::drc_count]
 puts "grotile: $cellname: Magic full DRC alone: $errors"
 
+# A row cell has no taps and fails the full rules alone (signoff checks it between
+# straps); a block carries its own taps and must be clean, or nothing is written.
+if {[catch {property LEFclass} class]} { set class "" }
+if {$errors > 0 && ![string match CORE* $class]} {
+    puts stderr "grotile: $cellname: a block with $errors Magic DRC errors; nothing written"
+    exit 1
+}
+
 cd [file join $out mag]
 save $cellname
 cd ../gds
 gds write $cellname
 cd ../lef
-# Row cells are written with their inner metal hidden (one obstruction a layer); a
-# block (precharge, ring) keeps its real obstructions, so that the opening of the
-# ring and the space around a block stay usable.
-if {[property LEFclass] eq "BLOCK"} {
+# Row cells and arrays are written with their inner metal hidden; the precharge
+# cell and the ring keep their real obstructions, so that the ring's opening stays usable.
+if {[catch {property grotile_lef} lefview]} { set lefview "" }
+if {$class eq "BLOCK" && $lefview ne "hide"} {
     lef write $cellname
 } else {
     lef write $cellname -hide

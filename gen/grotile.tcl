@@ -112,6 +112,14 @@ proc grotile::via1 {x y {pad_dir x}} {
     }
 }
 
+# Place a cell with its lower left corner at (x, y) um; flip "v" mirrors it about
+# the horizontal axis, "h" about the vertical one, "180" both; id names the instance.
+proc grotile::place {cell x y {flip ""} {id ""}} {
+    setbox $x $y $x $y
+    if {$flip eq ""} { getcell $cell } else { getcell $cell $flip }
+    if {$id ne ""} { identify $id }
+}
+
 # Label a port on a layer over the rectangle and make it a port with its class and
 # use, numbered in the order given by the caller.
 proc grotile::pin {name layer x0 y0 x1 y1 index {class inout} {use signal}} {

@@ -1,20 +1,13 @@
-# grotile precharge-equalise cell: one bitcell column wide, on top of a column.
+# grotile precharge-equalise cell, one bitcell column wide
 #
-# Two precharge pfet_g5v0d10v5 (BL to VDD, BLB to VDD) on one p-strip and one
-# equaliser (BL to BLB) on a second strip, all three gates on PRE_N (active low).
-# The cell carries its own n-well with an n+ tap under the VDD rail. BL and BLB are
-# metal2 columns at the bitcell's x, from edge to edge, so they meet the column's
-# bitlines; VDD is a metal1 rail along the bottom edge, where it meets the VDD rail
-# of a column row whose top edge is VDD (the tiler lays the column so). PRE_N is a
-# metal1 line across the whole width, between the strips.
-#
-#   y: 0      VDD rail (metal1), n+ tap under it (the n-well encloses it by 0.33)
-#      0.9    strip A: BL | P1 | VDD | P2 | BLB          (w_pre tall)
+#   y: 0      VDD rail (metal1), n+ tap under it
+#      0.9    strip A: BL | P1 | VDD | P2 | BLB
 #      3.02   PRE_N (metal1) and the three gate contacts
-#      3.55   strip B: BL ........ | P3 | ........ BLB   (w_eq tall)
+#      3.55   strip B: BL ........ | P3 | ........ BLB
 #      5.0    top edge
 
 namespace eval grotile {}
+source [file join [file dirname [info script]] bitcell.tcl]
 
 proc grotile::precharge_defaults {} {
     return [dict create \
@@ -50,6 +43,12 @@ proc grotile::precharge_check {p} {
 proc grotile::precharge_draw {name args} {
     set p [params [precharge_defaults] {*}$args]
     precharge_check $p
+    # bitline tracks: the bitcell's metal2 columns, from the shared 6T geometry
+    set cell [sixt_geometry [params [bitcell_defaults]]]
+    if {abs([dict get $cell width] - [dict get $p width]) > 1e-9} {
+        error "precharge: width [dict get $p width] is not the bitcell's [dict get $cell width]"
+    }
+    set m2c [dict get $cell blc]
     dict with p {}
     load $name -force
     set W $width
@@ -116,7 +115,6 @@ proc grotile::precharge_draw {name args} {
     rect locali [{*}$mx $bx_end $c] [expr {$ybc - $hk}] [expr {[{*}$mx $blc $c] + $hk}] [expr {$ybc + $hk}]
 
     # BL and BLB: li1 column from strip A to strip B, mcon, metal1 pad, via1, metal2 column
-    set m2c [expr {0.32}]
     foreach {x m2} [list $blc $m2c [{*}$mx $blc $c] [{*}$mx $m2c $c]] {
         rect locali [expr {$x - $hk}] [expr {[lindex $ys 0] - $hk - $li_encl}] [expr {$x + $hk}] [expr {$ybc + $hk + $li_encl}]
         cut mcon $x $bl_via_y

@@ -1,11 +1,4 @@
-# grotile guard ring: a closed p+ (thick-oxide) substrate ring around an array,
-# contacted to li1 and metal1 all round, tied to VSS.
-#
-# Built from four straight segments and four corners, each a piece of tap, li1 and
-# metal1 of the ring's width, with its own contacts: li1 and metal1 close the ring
-# as the tap does. The inner opening is inner_w by inner_h (on the 0.005 um grid),
-# its lower left corner at (ring_w, ring_w). The VSS port is labelled on the bottom
-# segment's metal1. Ports that leave an array cross the ring in metal2 or metal3.
+# grotile guard ring: a closed p+ substrate ring, contacted to li1 and metal1 all round
 
 namespace eval grotile {}
 
@@ -49,6 +42,18 @@ proc grotile::ring_piece {x0 y0 x1 y1 pitch} {
     }
 }
 
+# The eight pieces of a ring whose outer lower left corner is (x, y): four corners,
+# then the bottom, top, left and right segments, each {x0 y0 x1 y1}.
+proc grotile::ring_pieces {x y inner_w inner_h w} {
+    set X [expr {$x + $inner_w + 2 * $w}]
+    set Y [expr {$y + $inner_h + 2 * $w}]
+    set xi [expr {$x + $w}]; set yi [expr {$y + $w}]
+    set xo [expr {$X - $w}]; set yo [expr {$Y - $w}]
+    return [list \
+        [list $x $y $xi $yi] [list $xo $y $X $yi] [list $x $yo $xi $Y] [list $xo $yo $X $Y] \
+        [list $xi $y $xo $yi] [list $xi $yo $xo $Y] [list $x $yi $xi $yo] [list $xo $yi $X $yo]]
+}
+
 proc grotile::ring_draw {name args} {
     set p [params [ring_defaults] {*}$args]
     ring_check $p
@@ -57,15 +62,9 @@ proc grotile::ring_draw {name args} {
     set w $ring_w
     set X [expr {$inner_w + 2 * $w}]
     set Y [expr {$inner_h + 2 * $w}]
-    # corners
-    foreach {x y} [list 0 0 [expr {$X - $w}] 0 0 [expr {$Y - $w}] [expr {$X - $w}] [expr {$Y - $w}]] {
-        ring_piece $x $y [expr {$x + $w}] [expr {$y + $w}] $pitch
+    foreach piece [ring_pieces 0 0 $inner_w $inner_h $w] {
+        ring_piece {*}$piece $pitch
     }
-    # straight segments: bottom, top, left, right
-    ring_piece $w 0 [expr {$X - $w}] $w $pitch
-    ring_piece $w [expr {$Y - $w}] [expr {$X - $w}] $Y $pitch
-    ring_piece 0 $w $w [expr {$Y - $w}] $pitch
-    ring_piece [expr {$X - $w}] $w $X [expr {$Y - $w}] $pitch
 
     # VSS labelled on each straight segment's metal1: one port of four pieces
     pin VSS metal1 $w 0 [expr {$X - $w}] $w 1 inout ground

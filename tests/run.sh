@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
-# make test: the project's own tests (pytest), then signoff run whole on every
-# configuration, then the open list signoff/pending. Exits non-zero when a test
-# fails, when pytest collects no test, or when signoff's verdict is FAIL or ERROR.
+# make test: own layout checks, pytest, signoff on every configuration, the open list
 set -uo pipefail
 cd "$(dirname "$0")/.."
 PY=${GROTILE_PYTHON:-build/venv/bin/python}
 [ -x "$PY" ] || { echo "run.sh: no Python at $PY; .ci/run makes build/venv" >&2; exit 1; }
 status=0
+
+make -s check-ring check-tap || status=1
+
 t0=$(date +%s)
 "$PY" -m pytest -q -p no:cacheprovider tests
 code=$?
@@ -23,12 +24,13 @@ for config in signoff/grotile.toml; do
     echo "signoff $config: exit $code"
     [ $code -eq 0 ] || status=1
 done
-# the cell bench's cost: ngspice's elapsed time summed over its runs (one thread each)
-logs=(build/signoff/grotile/spec/cell/*/run.log)
-if [ -e "${logs[0]}" ]; then
-    awk '/^Total elapsed time \(seconds\) =/ {sum += $6; n++} END {printf "cell bench: %d runs, ngspice elapsed %.0f s summed (%.1f CPU-minutes at one thread a run)\n", n, sum, sum / 60}' "${logs[@]}"
+# the cell bench's cost: ngspice's own CPU time, written by each run (benches/cpu_time.sh)
+runs=(build/signoff/grotile/spec/cell/*/)
+cpu=(build/signoff/grotile/spec/cell/*/cpu_s.txt)
+if [ -e "${cpu[0]}" ] && [ ${#cpu[@]} -eq ${#runs[@]} ]; then
+    awk '{sum += $1; n++} END {printf "cell bench: %d runs, ngspice CPU %.0f s summed (%.1f CPU-minutes)\n", n, sum, sum / 60}' "${cpu[@]}"
 else
-    echo "cell bench: no run logs in build/signoff/grotile/spec/cell"
+    echo "cell bench: ${#runs[@]} run folders but ${#cpu[@]} CPU-time files in build/signoff/grotile/spec/cell"
     status=1
 fi
 echo "--- signoff/pending: what is not met yet ---"

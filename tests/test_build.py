@@ -1,6 +1,6 @@
-"""Tests of the build flow (gen/build.tcl under Magic, xschem/netlist.sh) and of the
-fault patches: what make and signoff rely on."""
+"""Tests of the build flow, the generators' geometry and the fault patches."""
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -15,7 +15,7 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/
 def build(cell, gen, call, out):
     env = dict(os.environ, GROTILE_CELL=cell, GROTILE_GEN=gen, GROTILE_CALL=call, GROTILE_OUT=str(out))
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "gen" / "build.tcl")],
-                          cwd=ROOT, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+                          cwd=ROOT, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert (out / "gds" / f"{cell}.gds").is_file(), done.stdout[-2000:] + done.stderr[-2000:]
     layout = db.Layout()
     layout.read(str(out / "gds" / f"{cell}.gds"))
@@ -35,8 +35,9 @@ def test_generator_refuses_bad_argument(tmp_path):
     """A draw call with an argument that no generator knows fails and writes nothing."""
     env = dict(os.environ, GROTILE_CELL="grotile_ring", GROTILE_GEN="ring.tcl", GROTILE_CALL="ring_draw nokit_width 3",
                GROTILE_OUT=str(tmp_path))
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "gen" / "build.tcl")],
-                   cwd=ROOT, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "gen" / "build.tcl")],
+                          cwd=ROOT, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode != 0 and "unknown parameter" in done.stdout + done.stderr
     assert not (tmp_path / "gds" / "grotile_ring.gds").exists()
 
 
@@ -52,7 +53,7 @@ def test_fault_patch_applies_and_says_so(patch, tmp_path):
     """Each planted fault says in its first line that it is a deliberate test bug and
     applies cleanly to a copy of the tracked sources."""
     assert patch.read_text().splitlines()[0].startswith("Deliberate test bug"), f"{patch.name}: first line"
-    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    files = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
     for name in files:
         target = tmp_path / name
         target.parent.mkdir(parents=True, exist_ok=True)
@@ -60,3 +61,56 @@ def test_fault_patch_applies_and_says_so(patch, tmp_path):
             shutil.copy(ROOT / name, target)
     done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0 and "FAILED" not in done.stdout and "fuzz" not in done.stdout, done.stdout
+
+
+def test_block_with_drc_errors_is_not_written(tmp_path):
+    """A block (here the ring with its contacts 0.3 um apart, under the licon spacing)
+    fails its build and leaves no GDS; a row cell's errors alone do not stop it."""
+    env = dict(os.environ, GROTILE_CELL="grotile_ring", GROTILE_GEN="ring.tcl", GROTILE_CALL="ring_draw pitch 0.3",
+               GROTILE_OUT=str(tmp_path))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "gen" / "build.tcl")],
+                          cwd=ROOT, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode != 0 and "Magic DRC errors" in done.stdout + done.stderr, done.stdout[-1500:]
+    assert not (tmp_path / "gds" / "grotile_ring.gds").exists()
+
+
+def met2_of(lef, pin):
+    """The met2 rectangles of a pin in a LEF file, as (x0, x1) pairs."""
+    text = Path(lef).read_text()
+    body = text.split(f"PIN {pin}\n", 1)[1].split(f"END {pin}", 1)[0]
+    layers = re.split(r"LAYER (\w+) ;", body)
+    rects = []
+    for layer, shapes in zip(layers[1::2], layers[2::2]):
+        if layer == "met2":
+            rects += [(float(a), float(c)) for a, _, c, _ in re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", shapes)]
+    return rects
+
+
+@pytest.mark.parametrize("pin", ["BL", "BLB"])
+def test_precharge_bitlines_on_the_bitcell_tracks(pin):
+    """The precharge cell's metal2 bitlines lie exactly on every bitcell's, so the tiler
+    stacks them without a jog."""
+    precharge = met2_of(ROOT / "views" / "lef" / "grotile_precharge.lef", pin)
+    for beta in ("10", "15", "20"):
+        cell = met2_of(ROOT / "views" / "lef" / f"grotile_bitcell_b{beta}.lef", pin)
+        assert precharge == cell and len(cell) == 1, f"{pin}: precharge {precharge}, bitcell b{beta} {cell}"
+
+
+@pytest.mark.parametrize("call, says", [
+    ("tiler_draw rows 0 cols 8", "rows must be a whole number"),
+    ("tiler_draw rows 8 cols 2.5", "cols must be a whole number"),
+    ("tiler_draw rows 8 cols 8 beta 1.2", "unknown beta"),
+    ("tiler_draw rows 32 cols 2 kind column", "a column has one column"),
+    ("tiler_draw rows 8 cols 8 kind nokit", "unknown kind"),
+])
+def test_tiler_refuses_bad_argument(tmp_path, call, says):
+    """The tiler names the bad argument and builds nothing."""
+    (tmp_path / "mag").mkdir()
+    for cell in ("grotile_tap", "grotile_dummy", "grotile_bitcell_b10", "grotile_precharge", "grotile_precharge_strap"):
+        shutil.copy(ROOT / "build" / "mag" / f"{cell}.mag", tmp_path / "mag")
+    env = dict(os.environ, GROTILE_CELL="grotile_array_nokit", GROTILE_GEN="tiler.tcl", GROTILE_CALL=call,
+               GROTILE_OUT=str(tmp_path))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "gen" / "build.tcl")],
+                          cwd=ROOT, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode != 0 and says in done.stdout + done.stderr, done.stdout[-1500:] + done.stderr[-500:]
+    assert not (tmp_path / "gds" / "grotile_array_nokit.gds").exists()

@@ -1,6 +1,4 @@
-"""Tests of benches/measure.py, the curve arithmetic of the cell bench: butterfly SNM,
-write trip and margin, retention, leakage, spread, wrdata files, and the failing values
-that a statistical row must not average away."""
+"""Tests of benches/measure.py on inputs with answers known by hand."""
 import sys
 from pathlib import Path
 
@@ -136,30 +134,78 @@ def test_trip_and_write_margin():
         measure.trip(wl, q, qb, falling=True)  # Q starts low: nothing to write to 0
 
 
+def test_gap_takes_the_least_value_anywhere():
+    """Q - QB of 2.0, 1.2, 0.3, 0.9, 1.6 V has its least value, 0.3 V, in the middle, in
+    either order of the points; a flip in the middle (-0.4 V) is the least too. The
+    rising side reads QB - Q: with Q and QB swapped it is 0.3 V again, and on the
+    unswapped curve it is -2.0 V."""
+    qb = np.full(5, 0.5)
+    q = qb + np.array([2.0, 1.2, 0.3, 0.9, 1.6])
+    assert measure.gap(q, qb, falling=True) == pytest.approx(0.3), "the least Q - QB is 0.3 V, in the middle"
+    assert measure.gap(q[::-1], qb[::-1], falling=True) == pytest.approx(0.3), "reversed, the least is still 0.3 V"
+    assert measure.gap(qb, q, falling=False) == pytest.approx(0.3), "the rising side reads QB - Q: 0.3 V"
+    assert measure.gap(q, qb, falling=False) == pytest.approx(-2.0), "QB - Q of this curve is at least -2.0 V"
+
+    flipped = qb + np.array([1.0, 0.6, -0.4, 0.2, 0.8])
+    assert measure.gap(flipped, qb, falling=True) == pytest.approx(-0.4), "a flip in the middle gives -0.4 V"
+    assert measure.gap(flipped[::-1], qb, falling=True) == pytest.approx(-0.4), "reversed, still -0.4 V"
+
+
+def test_write_trip_just_either_side_of_vdd():
+    """A trip 1 mV below VDD (3.299 V) is a margin of 1 mV; 1 mV above (3.301 V) fails,
+    FAIL_MIN less 1 mV; exactly at VDD is a margin of 0; on either side of the write."""
+    for trips in ([3.299, 1.0], [1.0, 3.299]):
+        assert measure.write_margin_mv(3.3, trips) == pytest.approx(1.0), f"trips {trips}: 1 mV below VDD is 1 mV"
+    for trips in ([3.301, 1.0], [1.0, 3.301]):
+        assert measure.write_margin_mv(3.3, trips) == pytest.approx(measure.FAIL_MIN - 1.0), \
+            f"trips {trips}: 1 mV above VDD must fail with FAIL_MIN - 1 mV"
+    assert measure.write_margin_mv(3.3, [3.3, 1.0]) == pytest.approx(0.0, abs=1e-9), "a trip at VDD is a margin of 0"
+
+
 # 6. Retention voltage
 
 def test_retention_on_grid():
-    """The lowest supply of the unbroken run of holding points from the top of the grid
-    0.2 .. 1.5 V: 350 mV when SNM > 0 from 0.35 V up; FAIL_MAX when 1.5 V does not hold;
-    450 mV when 0.4 V fails below a run from 0.45 V (0.3 V holding again does not count);
-    the same answer in either order; a repeated supply or an empty grid is an error."""
-    from_035 = inputs.retention_grid(lambda v: v - 0.33)
-    assert measure.retention_mv(from_035) == pytest.approx(350.0), "holding from 0.35 V up gives 350 mV"
+    """The lowest supply of the unbroken run of holding points from the top of the
+    bench's grid (0.1 .. 1.5 V): 340 mV when SNM > 0 from 0.34 V up; FAIL_MAX when
+    1.5 V does not hold; 410 mV when 0.4 V fails below a run from 0.41 V (0.3 V holding
+    again does not count); the same answer in either order; a repeated supply or an
+    empty grid is an error."""
+    from_034 = inputs.retention_grid(lambda v: v - 0.33)
+    assert measure.retention_mv(from_034) == pytest.approx(340.0), "holding from 0.34 V up gives 340 mV"
 
     top_fails = inputs.retention_grid(lambda v: -0.01 if v == 1.5 else 0.1)
     assert measure.retention_mv(top_fails) == pytest.approx(measure.FAIL_MAX + 10.0), \
         "a grid whose top point fails (SNM -10 mV) must give FAIL_MAX + 10 mV"
 
     hole = inputs.retention_grid(lambda v: -0.01 if v == 0.4 or v < 0.3 else 0.05)
-    assert measure.retention_mv(hole) == pytest.approx(450.0), \
-        f"0.4 V fails, so the run from the top ends at 0.45 V, got {measure.retention_mv(hole)}"
+    assert measure.retention_mv(hole) == pytest.approx(410.0), \
+        f"0.4 V fails, so the run from the top ends at 0.41 V, got {measure.retention_mv(hole)}"
     assert measure.retention_mv(sorted(hole)) == measure.retention_mv(sorted(hole, reverse=True)), \
         "ascending and descending grids must give the same retention"
 
     with pytest.raises(measure.MeasureError):
-        measure.retention_mv(from_035 + [(1.0, 0.2)])
+        measure.retention_mv(from_034 + [(1.0, 0.2)])
     with pytest.raises(measure.MeasureError):
         measure.retention_mv([])
+
+
+def test_retention_floor_is_a_failing_value():
+    """A grid that holds down to its lowest point (0.1 V) has not measured the retention:
+    FAIL_MAX plus the lowest point's SNM in mV, whether that point just holds (0.1 mV)
+    or clearly holds (5 and 8 mV, which must differ). A lowest point just failing (0 and
+    -0.1 mV) gives the next supply up, 150 mV. The order of the grid does not matter."""
+    def floor(lowest):
+        return inputs.retention_grid(lambda v: lowest if v == 0.1 else 0.05)
+
+    assert measure.retention_mv(floor(1e-4)) == pytest.approx(measure.FAIL_MAX + 0.1), \
+        "a lowest point that just holds must give FAIL_MAX + 0.1 mV, not the floor"
+    for lowest in (0.0, -1e-4):
+        assert measure.retention_mv(floor(lowest)) == pytest.approx(150.0), \
+            f"a lowest point at SNM {lowest} V fails, so the retention is 150 mV"
+    five, eight = measure.retention_mv(floor(0.005)), measure.retention_mv(floor(0.008))
+    assert five == pytest.approx(measure.FAIL_MAX + 5.0) and eight == pytest.approx(measure.FAIL_MAX + 8.0), \
+        f"the floor's value must move with the lowest SNM: {five}, {eight}"
+    assert measure.retention_mv(sorted(floor(0.005))) == five, "an ascending grid gives the same value"
 
 
 # 7. Leakage
@@ -173,6 +219,9 @@ def test_leak_from_source_currents():
         "a cell that did not hold must give FAIL_MAX plus its current"
     with pytest.raises(measure.MeasureError):
         measure.leak_pa([float("nan"), 0.0, 0.0], held=True)
+    for held in (True, False):
+        with pytest.raises(measure.MeasureError):
+            measure.leak_pa([], held=held)
 
 
 # 8. Read SNM spread
@@ -247,3 +296,31 @@ def test_failing_snm_moves_with_the_sample():
     more = measure.snm(*inputs.butterfly((0.1, 0.9), (0.1, 0.9), shift_a=0.300))
     assert measure.snm_mv(more) < measure.snm_mv(little) <= measure.FAIL_MIN, \
         f"more closure must print lower: {measure.snm_mv(little)}, {measure.snm_mv(more)}"
+
+
+# 11. Empty and non-finite inputs
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.leak_pa([], held=True),
+    lambda: measure.snm([], [], [], []),
+    lambda: measure.trip([], [], [], falling=True),
+    lambda: measure.gap([], [], falling=True),
+    lambda: measure.write_margin_mv(3.3, []),
+    lambda: measure.write_margin_mv(3.3, [1.0], []),
+    lambda: measure.retention_mv([]),
+    lambda: measure.column({}, "v(q10)"),
+], ids=["leak_pa", "snm", "trip", "gap", "write_margin", "write_margin_gaps", "retention", "column"])
+def test_empty_input_is_an_error(call):
+    with pytest.raises(measure.MeasureError):
+        call()
+
+
+def test_value_not_finite_is_an_error():
+    """A NaN in a write ramp is refused by trip and gap."""
+    wl, q, qb = inputs.write_ramp(2.0)
+    q = q.copy()
+    q[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.trip(wl, q, qb, falling=True)
+    with pytest.raises(measure.MeasureError):
+        measure.gap(q, qb, falling=True)

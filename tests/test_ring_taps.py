@@ -65,6 +65,28 @@ def test_ndiff_past_tap_distance_fails(tmp_path):
     assert code == 1 and "tap missing: 1 n-diffusion pieces farther than 2 um" in out
 
 
+@pytest.mark.parametrize("gap, ok", [(2.0, True), (2.005, False)])
+def test_contact_reach_one_step_either_side(tmp_path, gap, ok):
+    """Two contacts 2.0 um apart edge to edge leave no stretch of the ring farther than
+    1 um from both; one grid step more leaves one."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", contact_gap=gap))
+    if ok:
+        assert code == 0, out
+    else:
+        assert code == 1 and "ring contacts missing" in out, out
+
+
+@pytest.mark.parametrize("distance, ok", [("2.6", True), ("2.595", False)])
+def test_pdiff_at_tap_distance_one_step_either_side(tmp_path, distance, ok):
+    """A p-diffusion whose far edge lies 2.6 um from the n+ tap passes at 2.6 um and
+    fails one grid step shorter."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", pdiff_x1=3.6), ring_layouts.CELL, "--tap-distance", distance)
+    if ok:
+        assert code == 0, out
+    else:
+        assert code == 1 and "tap missing: 1 p-diffusion" in out, out
+
+
 def test_pdiff_far_from_ntap_fails(tmp_path):
     """A p-diffusion 3.1 um from the n+ tap fails at --tap-distance 2."""
     code, out = run(ring_layouts.draw(tmp_path / "t.gds", pdiff_far=True), ring_layouts.CELL, "--tap-distance", "2")
@@ -150,3 +172,38 @@ def test_empty_well_fails(tmp_path):
     """An n-well with no n+ tap, even with nothing in it: 'tap missing'."""
     code, out = run(ring_layouts.draw(tmp_path / "empty.gds", empty_well=True))
     assert code == 1 and "tap missing" in out and "holds no n+ tap" in out, out
+
+
+BLOCKS = ["grotile_array_8x8_b10", "grotile_array_16x16_b10", "grotile_column_32_b10", "grotile_column_32_b15",
+          "grotile_column_32_b20"]
+TAP_DISTANCE = "8"
+
+
+@pytest.mark.parametrize("cell", BLOCKS)
+def test_built_block_passes(cell):
+    """Every array and column passes at the project's tap distance."""
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert gds.is_file(), f"run make first: {gds} is missing"
+    code, out = run(gds, cell, "--tap-distance", TAP_DISTANCE)
+    assert code == 0 and "ring and taps ok" in out and "every n+ tap on VDD" in out, out
+
+
+def test_array_rail_joined_only_through_substrate_fails(tmp_path):
+    """The 16x16 with one VSS rail's vias to the straps removed: that rail and the
+    straps' p+ taps on it meet VSS only through the substrate."""
+    import array_variants
+    removed = array_variants.rail_joins_cut(ROOT / "build" / "gds" / f"{array_variants.CELL}.gds", tmp_path / "a.gds")
+    assert removed == 18, f"the rail is shared by two rows of nine straps, {removed} vias removed"
+    code, out = run(tmp_path / "a.gds", array_variants.CELL, "--tap-distance", TAP_DISTANCE)
+    assert code == 1 and "VSS open" in out and "tap missing" not in out, out
+
+
+def test_array_strap_column_removed_fails(tmp_path):
+    """The 16x16 without one inner strap column: diffusions beside the gap lie farther
+    than the tap distance from a tap."""
+    import array_variants
+    removed = array_variants.strap_column_removed(ROOT / "build" / "gds" / f"{array_variants.CELL}.gds",
+                                                  tmp_path / "a.gds")
+    assert removed == 18, f"a strap column has 18 rows, {removed} straps removed"
+    code, out = run(tmp_path / "a.gds", array_variants.CELL, "--tap-distance", TAP_DISTANCE)
+    assert code == 1 and "tap missing" in out, out

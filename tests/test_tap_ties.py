@@ -1,4 +1,4 @@
-"""Tests of checks/tap_ties.py, the stand-in for the strap's lvs."""
+"""Tests of checks/tap_ties.py on the strap and the precharge-row filler."""
 import subprocess
 import sys
 from pathlib import Path
@@ -80,3 +80,29 @@ def test_schematic_of_other_cell_fails(built, tmp_path):
     other.write_text(".subckt nokit_tap WL VDD VSS\n.ends\n")
     with pytest.raises(tap_ties.CheckError):
         tap_ties.check(built, "grotile_tap", other)
+
+
+FILLER = ROOT / "build" / "gds" / "grotile_precharge_strap.gds"
+FILLER_SCHEMATIC = ROOT / "build" / "netlist" / "grotile_precharge_strap.spice"
+
+
+def run_filler(gds):
+    done = subprocess.run([sys.executable, str(ROOT / "checks" / "tap_ties.py"), str(gds), "grotile_precharge_strap",
+                           str(FILLER_SCHEMATIC)], capture_output=True, text=True)
+    return done.returncode, done.stdout
+
+
+def test_built_filler_passes():
+    assert FILLER.is_file() and FILLER_SCHEMATIC.is_file(), "run make first: the filler's GDS and netlist are missing"
+    code, out = run_filler(FILLER)
+    assert code == 0 and "tap ties ok" in out, out
+
+
+def test_filler_without_ntap_fails(tmp_path):
+    code, out = run_filler(tap_variants.without_tap(FILLER, tmp_path / "f.gds", in_well=True))
+    assert code == 1 and "not tied to VDD" in out, out
+
+
+def test_filler_with_ptap_fails(tmp_path):
+    code, out = run_filler(tap_variants.with_ptap(FILLER, tmp_path / "f.gds"))
+    assert code == 1 and "p+ tap but no VSS port" in out, out

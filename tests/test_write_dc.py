@@ -1,9 +1,5 @@
-"""Second simulation of the cell bench's write figure: the write trip by a DC sweep of
-the wordline against the bench's transient ramp (1 us from 0 to 1.5 VDD), on the
-schematic netlists at tt, 85 degC, 3.3 V, without mismatch."""
+"""Write trip by a DC sweep of the wordline against the cell bench's ramp."""
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -28,21 +24,9 @@ def dc_trip(cell, falling, folder):
     return measure.trip(block["v(wl)"], block["v(q)"], block["v(qb)"], falling)
 
 
-@pytest.fixture(scope="module")
-def bench_figures(tmp_path_factory):
-    """The cell bench's figures on the schematic netlists at tt, sample 0 (no mismatch)."""
-    assert shutil.which("signoff"), "signoff is not on PATH"
-    out = tmp_path_factory.mktemp("cell_sim")
-    done = subprocess.run(["signoff", "sim", "signoff/grotile.toml", "cell", "--corner", "tt", "--schematic", "--samples", "0",
-                           "--out", str(out)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
-    line = next((line for line in done.stdout.splitlines() if line.startswith("cell tt:")), None)
-    assert line, f"no figures from signoff sim:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}"
-    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
-
-
 @pytest.mark.parametrize("beta", ["10", "15", "20"])
-def test_write_trip_dc_against_ramp(beta, bench_figures, tmp_path):
+def test_write_trip_dc_against_ramp(beta, cell_bench_tt, tmp_path):
+    bench_figures = cell_bench_tt[1]
     trips = [dc_trip(f"grotile_bitcell_b{beta}", falling, tmp_path / f"side{int(falling)}") for falling in (True, False)]
     assert all(trip is not None for trip in trips), f"the DC sweep never flips the cell: {trips}"
     dc_margin = 1000 * (VDD - max(trips))

@@ -1,8 +1,4 @@
-* The off devices of a bitcell holding Q = 1 (Q at vdd, QB at 0, WL at 0, BL and BLB at
-* vdd), each alone with its own sources: PD_L (nfet W 0.84, drain Q), PU_R (pfet W 0.84,
-* drain QB, source and n-well at VDD) and AX_R (nfet from BLB to QB, gate WL) at the
-* three access widths. Each current is the one its vdd source delivers
-* (tests/test_leak_hand.py; spice_run adds the models at the corner, .temp and vdd).
+* Off devices of a bitcell holding Q = 1, each alone with its own vdd source
 .option gmin=1e-15 abstol=1e-15
 
 * PD_L: drain at Q = vdd, gate at QB = 0

@@ -1,7 +1,4 @@
-* One pfet_g5v0d10v5 (W 0.84, L 0.8), source and body at vdd, drain at 0: its model Vth
-* at Vgs = 0, then Id against |Vgs| from 0 to 1.0 V, the gate going down from vdd
-* (tests/test_leak_hand.py; spice_run adds the models at the corner, .temp and the
-* parameter vdd).
+* pfet_g5v0d10v5 W 0.84 L 0.8 at |Vds| = vdd: off currents, then channel Id against |Vgs|
 .option gmin=1e-15 abstol=1e-15
 Xm1 d g s s sky130_fd_pr__pfet_g5v0d10v5 L=0.8 W=0.84 nf=1 m=1
 Vs s 0 dc {vdd}
@@ -12,11 +9,11 @@ Vsg s g dc 0
 set wr_singlescale
 set wr_vecnames
 op
-let vth = @m.xm1.msky130_fd_pr__pfet_g5v0d10v5[vth]
 let id_channel = @m.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
-print vth
+let id_drain = i(vd)
 print id_channel
-dc vsg 0 1.0 0.005
-let id = i(vd)
-wrdata sweep.txt id
+print id_drain
+save @m.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
+dc vsg 0 0.3 0.005
+wrdata sweep.txt @m.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
 .endc

@@ -1,9 +1,4 @@
-"""Synthetic inputs for the tests of benches/measure.py: butterfly curves, write
-ramps and retention grids whose answers are known by hand.
-
-Each butterfly is two sweeps as the cell bench runs them: curve A forces Q and reads
-QB, curve B forces QB and reads Q, each swept over the supply in steps of 1/1000 of it.
-"""
+"""Butterflies, write ramps and retention grids with answers known by hand."""
 import numpy as np
 
 SWEEP = np.linspace(0.0, 1.0, 1001)
@@ -51,9 +46,10 @@ def held_ramp(vdd=3.3, top=4.95, points=496):
     return wl, np.full_like(wl, vdd), np.zeros_like(wl)
 
 
-RETENTION_SUPPLIES = [round(0.2 + 0.05 * k, 2) for k in range(27)]  # 0.2 .. 1.5 V
+# the cell bench's retention grid: 0.1 and 0.15 V, 10 mV steps from 0.2 V, 50 mV from 0.45 V
+RETENTION_SUPPLIES = [0.1, 0.15] + [round(0.2 + 0.01 * k, 2) for k in range(25)] + [round(0.45 + 0.05 * k, 2) for k in range(22)]
 
 
 def retention_grid(margin):
-    """[(supply, hold SNM)] over 0.2 .. 1.5 V in 50 mV steps, margin(supply) giving the SNM."""
+    """[(supply, hold SNM)] over the bench's grid, margin(supply) giving the SNM."""
     return [(supply, margin(supply)) for supply in RETENTION_SUPPLIES]

@@ -40,7 +40,7 @@ def _device(layout, cell, implant, x0, y0, x1, y1):
 
 def draw(target, gap=(), ndiff_top=2.4, pdiff_far=False, bare_well=False, strap_joined=True,
          vdd_island=False, shorted=False, outside_device=False, bare_side=False, unimplanted=False,
-         ptap_in_well=False, empty_well=False):
+         ptap_in_well=False, empty_well=False, contact_gap=None, pdiff_x1=None):
     """Write the layout to target and return target.
 
     gap: ring layers ("tap", "li1", "met1") cut by one 0.005 um step on the right side;
@@ -55,7 +55,11 @@ def draw(target, gap=(), ndiff_top=2.4, pdiff_far=False, bare_well=False, strap_
     bare_side: the ring's left side without its licons and mcons;
     unimplanted: a diffusion with neither nsdm nor psdm inside the ring;
     ptap_in_well: a p+ tap drawn inside the n-well block;
-    empty_well: a second n-well with nothing in it.
+    empty_well: a second n-well with nothing in it;
+    contact_gap: the ring's right side has its second contact pair this far above the
+    first one's top edge (edge to edge, um), the rest 0.5 um apart above it;
+    pdiff_x1: the pfet's p-diffusion stretched right to this x in the n-well block, so
+    that its far edge lies pdiff_x1 - 1.0 um from the n+ tap.
     """
     layout = db.Layout()
     layout.dbu = 0.001
@@ -74,12 +78,18 @@ def draw(target, gap=(), ndiff_top=2.4, pdiff_far=False, bare_well=False, strap_
         for x, y in ((0.5 + 0.5 * i, 0.3), (0.5 + 0.5 * i, 7.7)):
             _cut(layout, top, LICON, x, y)
             _cut(layout, top, MCON, x, y)
+    right = [1.0 + 0.5 * i for i in range(13)]
+    if contact_gap is not None:
+        second = 1.0 + 0.17 + contact_gap
+        right = [1.0] + [second + 0.5 * k for k in range(13) if second + 0.5 * k <= 7.0]
     for i in range(13):
-        for x, y in ((0.3, 1.0 + 0.5 * i), (11.7, 1.0 + 0.5 * i)):
-            if bare_side and x < 1:
-                continue
-            _cut(layout, top, LICON, x, y)
-            _cut(layout, top, MCON, x, y)
+        if bare_side:
+            continue
+        _cut(layout, top, LICON, 0.3, 1.0 + 0.5 * i)
+        _cut(layout, top, MCON, 0.3, 1.0 + 0.5 * i)
+    for y in right:
+        _cut(layout, top, LICON, 11.7, y)
+        _cut(layout, top, MCON, 11.7, y)
     top.shapes(layout.layer(*MET1_LABEL)).insert(db.DText("VSS", db.DTrans(db.DVector(6.0, 0.3))))
 
     # an nfet near the ring's bottom, a p+ strap up left with its rail to the ring
@@ -104,7 +114,9 @@ def draw(target, gap=(), ndiff_top=2.4, pdiff_far=False, bare_well=False, strap_
     _rect(layout, block, NWELL, 0, 0, 4.5, 5.0)
     _tap(layout, block, NSDM, 0.5, 0.5, 1.0, 4.5, [1.0 + 0.5 * i for i in range(7)])
     block.shapes(layout.layer(*MET1_LABEL)).insert(db.DText("VDD", db.DTrans(db.DVector(0.75, 2.5))))
-    if pdiff_far:
+    if pdiff_x1 is not None:
+        _device(layout, block, PSDM, 1.5, 1.5, pdiff_x1, 2.5)
+    elif pdiff_far:
         _device(layout, block, PSDM, 3.3, 1.5, 4.1, 2.5)
     else:
         _device(layout, block, PSDM, 1.5, 1.5, 2.5, 2.5)

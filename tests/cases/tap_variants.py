@@ -1,8 +1,4 @@
-"""Broken copies of the built well-tap strap, for the tests of checks/tap_ties.py.
-
-Each function reads build/gds/grotile_tap.gds, changes one thing with KLayout and
-writes the copy to the folder given; nothing here is committed as GDS.
-"""
+"""Broken copies of the built strap and filler for the tests of checks/tap_ties.py."""
 import klayout.db as db
 
 CELL = "grotile_tap"
@@ -13,7 +9,7 @@ LABEL_LAYERS = [(67, 5), (67, 16), (68, 5), (68, 16), (69, 5), (69, 16)]
 def _load(source):
     layout = db.Layout()
     layout.read(str(source))
-    return layout, layout.cell(CELL)
+    return layout, layout.top_cell()
 
 
 def _save(layout, target):
@@ -30,6 +26,14 @@ def without_tap(source, target, in_well):
         inside = not (db.Region(shape.polygon) & wells).is_empty()
         if inside == in_well:
             taps.erase(shape)
+    return _save(layout, target)
+
+
+def with_ptap(source, target):
+    """A p+ tap with its implant in the corner of the cell."""
+    layout, top = _load(source)
+    top.shapes(layout.layer(*TAP)).insert(db.DBox(0.1, 4.5, 0.4, 4.8))
+    top.shapes(layout.layer(94, 20)).insert(db.DBox(0.0, 4.4, 0.5, 4.9))
     return _save(layout, target)
 
 

@@ -1,8 +1,4 @@
-"""Draw a PNG of a built cell's GDS with KLayout, for the docs.
-
-Run: build/venv/bin/python docs/render_layout.py build/gds/CELL.gds docs/img/CELL.png
-The PNGs in docs/img/ are made by this script from the GDS that 'make' builds.
-"""
+"""PNG of a built cell's GDS for the docs: render_layout.py GDS PNG [X0 Y0 X1 Y1]."""
 import sys
 
 import klayout.db as db
@@ -17,7 +13,7 @@ SHOWN = [
 ]
 
 
-def render(gds, png, width=900):
+def render(gds, png, width=900, window=None):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -32,13 +28,13 @@ def render(gds, png, width=900):
         props.dither_pattern = 1 if name in ("nwell", "hvi") else 2 if name.startswith("met") else 3
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    box = view.active_cellview().layout().top_cell().dbbox().enlarged(0.2, 0.2)
+    box = view.active_cellview().layout().top_cell().dbbox().enlarged(0.2, 0.2) if window is None else db.DBox(*window)
     height = int(width * box.height() / box.width())
     view.zoom_box(box)
     view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: render_layout.py GDS PNG")
-    render(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 7):
+        sys.exit("usage: render_layout.py GDS PNG [X0 Y0 X1 Y1]")
+    render(sys.argv[1], sys.argv[2], window=[float(v) for v in sys.argv[3:]] or None)

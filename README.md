@@ -16,9 +16,11 @@ sky130A kit under `$PDK_ROOT`, default `/opt/pdk`), from a fresh clone:
     make test           # runs the project's tests, signoff on every configuration, prints signoff/pending
 
 `make views` copies the LEF that `make` built into `views/lef/` (the committed
-copies, which signoff holds equal to the built ones). `make check-ring` and
-`make check-tap` run the own layout checks on the built ring and strap. Nothing built
-is committed.
+copies, which signoff holds equal to the built ones). `make check-ring` runs the own
+ring and tap check on the ring and on every array and column at the project's tap
+distance (8 um); `make check-tap` checks the ports and well ties of the two cells
+with no device (the strap and the precharge-row filler). `make test` runs both.
+Nothing built is committed.
 
 ## Tools the project needs
 
@@ -38,16 +40,24 @@ is committed.
 | grotile_tap | `gen/tap.tcl` | `xschem/grotile_tap.sch` | WL VDD VSS | row cell (the strap) |
 | grotile_dummy | `gen/dummy.tcl` | `xschem/grotile_dummy.sch` | VDD VSS | row cell |
 | grotile_precharge | `gen/precharge.tcl` | `xschem/grotile_precharge.sch` | BL BLB PRE_N VDD | block, own tap |
+| grotile_precharge_strap | `gen/precharge_strap.tcl` | `xschem/grotile_precharge_strap.sch` | PRE_N VDD | block (precharge-row filler over a strap), own tap |
 | grotile_ring | `gen/ring.tcl` (inner width, height) | `xschem/grotile_ring.sch` | VSS | block |
+| grotile_array_8x8_b10, grotile_array_16x16_b10 | `gen/tiler.tcl` (rows, cols, beta, kind array) | `xschem/blocks_sch.tcl` writes them | WL[r] BL[c] BLB[c] PRE_N VDD VSS | block |
+| grotile_column_32_b10, _b15, _b20 | `gen/tiler.tcl` (kind column) | `xschem/blocks_sch.tcl` writes them | WL[r] BL[0] BLB[0] PRE_N VDD VSS | block (the bitline bench's load) |
 | grotile_abut_dummy, grotile_abut_precharge | `gen/abut.tcl` | `xschem/abut_sch.py` writes them | | test structures |
 
-`gen/grotile.tcl` holds the kit's rules and the paint helpers; `gen/build.tcl` runs
-one generator in Magic. Row cells sit on the site `grotile_site`
-(`views/lef/grotile_site.lef`) and are checked by signoff between grotile_tap straps.
-Each cell has an xschem symbol beside its schematic and a LEF in `views/lef/`.
-Pages: `docs/bitcell.md`, `docs/cells.md`, `docs/datasheets/grotile_bitcell.md`; the
-review tables: `docs/review.md` (first review) and `doc/design_review.rst` (second);
-rules taken on for parts not built yet: `docs/plan-notes.md`.
+`gen/grotile.tcl` holds the kit's rules and the paint and placement helpers;
+`gen/build.tcl` runs one generator in Magic and refuses to write a block (anything
+but a row cell) that Magic's full DRC faults. Row cells sit on the site
+`grotile_site` (`views/lef/grotile_site.lef`) and are checked by signoff between
+grotile_tap straps. Each cell and block has an xschem symbol beside its schematic
+and a LEF in `views/lef/`.
+
+Pages, in `doc/`: `bitcell.md` (bitcell and strap), `cells.md` (dummy, precharge,
+filler, ring, abutment structures), `blocks.md` (arrays and columns: floor plan,
+wiring, tap distance, figures), `datasheets/grotile_bitcell.md`,
+`design_review.rst` (every review as one table) and `plan-notes.md` (rules taken on
+for parts not built yet).
 
 ## Benches
 
@@ -59,20 +69,28 @@ rules taken on for parts not built yet: `docs/plan-notes.md`.
 - `benches/precharge.spice`: own characterisation of the precharge time on a
   32-cell column (run by `tests/test_precharge_time.py`).
 - `benches/spice_run.py`: the project's own ngspice runner (one folder and one
-  thread a run, the kit's combined models, the `.spiceinit` that signoff writes).
+  thread a run, the kit's combined models, the `.spiceinit` that signoff writes,
+  no wall-clock limit; it records each run's CPU time).
+- `benches/cpu_time.sh`: called from a deck, writes ngspice's own CPU time into the
+  run folder; `tests/run.sh` sums it over the cell bench's runs.
+- `benches/probes/`: probe decks behind figures quoted in the docs, run with
+  `benches/probes/run_probe.py`.
 
 ## Checks and tests
 
-`make test` runs pytest on `tests/` (inputs in `tests/cases/`, fault patches in
-`tests/faults/`): the measurement module against hand-calculated butterflies and
-failing inputs; the post script on a real run and on broken curve files; the
-write trip against a DC sweep; the leakage against the off devices and the
-exponential law; the precharge time; the build flow; the fault patches; and the two
-own layout checks, `checks/tap_ties.py` (the strap's ports and well ties, standing in
-for its lvs) and `checks/ring_taps.py` (ring closed in tap, li1 and metal1; taps
-within reach of every diffusion; VSS and VDD joined through metal, not the
-substrate). Faults of the specification are `[[fault]]` entries of
-`signoff/grotile.toml`.
+`make test` runs `make check-ring` and `make check-tap`, then pytest on `tests/`
+(inputs in `tests/cases/`, fault patches in `tests/faults/`): the measurement module
+against hand-calculated butterflies, limits one step either side and failing
+inputs; the post script on a real run (its SNMs against a brute-force square
+search) and on broken curve files; the write trip against a DC sweep; the off
+currents against the subthreshold law with the model's parameters, and the cell's
+leakage against its off devices; the precharge time against a hand calculation;
+the build flow, the generators' and the tiler's refusals; the fault patches; and
+the two own layout checks, `checks/tap_ties.py` (ports and well ties of the cells
+with no device, standing in for their lvs) and `checks/ring_taps.py` (ring closed in
+tap, li1 and metal1; taps within the tap distance of every diffusion; VSS and VDD
+joined through metal, not the substrate), on the built blocks and on broken copies.
+Faults of the specification are `[[fault]]` entries of `signoff/grotile.toml`.
 
 ## Reading signoff/pending
 
@@ -85,10 +103,12 @@ removed only when what it names is met; signoff fails a row under which nothing
 fails. No release while the list holds a row. `make test` prints the list last.
 
 Open 'tool:' rows now:
-- `grotile:lvs:grotile_tap` and `grotile:lvs:grotile_ring`: signoff's lvs refuses a
-  cell whose schematic holds no device, and a strap or a ring of tap has none.
-  Standing in: `checks/tap_ties.py` and `checks/ring_taps.py` (with their tests),
-  and the lvs of the bitcells between straps and of the abutment structures.
+- `grotile:lvs:grotile_tap`, `grotile:lvs:grotile_ring` and
+  `grotile:lvs:grotile_precharge_strap`: signoff's lvs refuses a cell whose
+  schematic holds no device, and a strap, a ring of tap or the precharge-row filler
+  has none. Standing in: `checks/tap_ties.py` and `checks/ring_taps.py` (with their
+  tests), and the lvs of the arrays, columns and abutment structures, which hold
+  all three in place.
 
 ## Netlists
 

@@ -4,7 +4,7 @@ Figures come from `make` (the generators), from `signoff run signoff/grotile.tom
 (drc, lvs, pex, lef and rebuilt) run by `.ci/run` on a fresh clone of commit 0f29234
 on 2026-12-25 (report `build/signoff/grotile/report.json`), and from
 `pytest -s tests/test_precharge_time.py` on the same tree and day (extracted netlists
-written by `signoff extract`). The PNGs are drawn from the built GDS by `docs/render_layout.py`.
+written by `signoff extract`). The PNGs are drawn from the built GDS by `doc/render_layout.py`.
 
 ## grotile_dummy (gen/dummy.tcl)
 
@@ -31,23 +31,38 @@ bodies on VDD and gates on PRE_N (active low):
 | MP2 precharge | BLB | VDD | 2.0 | 0.5 |
 | MP3 equaliser | BL | BLB | 1.0 | 0.5 |
 
-Its own n-well holds an n+ tap under the VDD rail. BL and BLB are metal2 columns at
-the bitcell's x from edge to edge; PRE_N is a metal1 line across the width; VDD is
-the metal1 rail along the bottom edge. Signoff: drc, lvs, pex and lef pass.
+Its own n-well holds an n+ tap under the VDD rail. BL and BLB are metal2 columns from
+edge to edge at x 0.18 to 0.48 um and 5.04 to 5.34 um, the bitcell's tracks: the
+generator takes them from the shared 6T geometry of `gen/bitcell.tcl`, so a column
+of cells meets its precharge cell without a jog (`tests/test_build.py` holds the two
+LEFs equal). PRE_N is a metal1 line across the width; VDD is the metal1 rail along
+the bottom edge. Signoff: drc, lvs, pex and lef pass.
 
-Precharge time: the bitline bench will precharge for t_pre = 10 ns
-(`benches/stimulus.spice`). A 32-cell beta-1.0 column of extracted bitcells under the
-extracted precharge cell, BL written to 0 and BLB at VDD, PRE_N falling at 1 ns
-(`benches/precharge.spice`, 85 degC, 3.3 V):
+Precharge time: a 32-cell beta-1.0 column of extracted bitcells under the extracted
+precharge cell, BL written to 0 and BLB at VDD, PRE_N falling from VDD to 0 over
+1 ns (`benches/precharge.spice`, 85 degC, 3.3 V). The time is counted from PRE_N
+crossing VDD/2 on its fall until BL is within 1 mV of VDD:
 
-| corner | BL within 1 mV of VDD after | BL below VDD at t_pre | BLB below VDD at t_pre |
+| corner | BL within 1 mV of VDD after | BL below VDD at t_pre (10 ns) | BLB below VDD at t_pre |
 |---|---|---|---|
 | ss | 1.63 ns | 0.0002 mV | 0.0006 mV |
 | tt | 1.45 ns | 0.0004 mV | 0.0011 mV |
 | ff | 1.41 ns | 0.0020 mV | 0.0007 mV |
 
-(run: `pytest -s tests/test_precharge_time.py`, which asserts each bitline within
-1 mV of VDD at t_pre at every corner.)
+At tt the time is held against a hand calculation. The bitline holds 41.3 fF:
+20.1 fF of wiring (the capacitors on BL in the extracted netlists, 32 bitcells and
+the precharge cell) and 21.3 fF in the devices' junctions and overlaps (the rest of
+a charge run with a 10 uA source, precharge off). MP1 and MP3 together deliver
+439 uA with BL at 0 and 3.7 uA 10 mV below VDD (a DC sweep of the extracted cell,
+BLB held at VDD). Integrating C dV/dt = I(PRE_N, BL) with PRE_N falling over its
+1 ns edge gives 1.24 ns, against 1.45 ns simulated (ratio 1.17; the test allows
+25 % either way, which also catches counting from either end of the PRE_N edge).
+The hand figure is fast mainly because BLB droops to about 3.0 V while MP3 shares
+BL's charge, which the single-node calculation leaves out.
+
+(run: `build/venv/bin/python -m pytest -q -s tests/test_precharge_time.py` on the
+working tree of commit 1f1445a, 2026-12-25; it asserts each bitline within 1 mV of
+VDD at t_pre at every corner and the hand check at tt.)
 
 ![grotile_precharge](img/grotile_precharge.png)
 

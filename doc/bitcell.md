@@ -5,7 +5,7 @@ Figures below come from `make` (the generators) and from
 0f29234 on 2026-12-25 (report `build/signoff/grotile/report.json`, figures
 `CELL.area_um2` of the lvs check and `CELL.wiring_fF` of the pex check; the same
 figures as the first run of commit 29aa9c7, which added this page).
-The PNGs are drawn from the built GDS by `docs/render_layout.py`.
+The PNGs are drawn from the built GDS by `doc/render_layout.py`.
 
 ## Bitcell: grotile_bitcell_b10, _b15, _b20
 
@@ -35,8 +35,8 @@ n-diffusion; the n-diffusion strip BL | AX_L | Q | PD_L | VSS | PD_R | QB | AX_R
 (Q to the right gate at 2.15 um, QB to the left gate at 2.49 um); the n-well from
 2.45 um to the top edge, drawn to both side edges; the p-diffusion strip
 Q | PU_L | VDD | PU_R | QB (2.90 to 3.74 um); the VDD rail (metal1, 3.74 to 4.14 um).
-BL and BLB are metal2 columns 0.30 um wide at each side (x 0.17 to 0.47 um and
-5.05 to 5.35 um); Q and QB are labelled on li1 so that benches can force them.
+BL and BLB are metal2 columns 0.30 um wide at each side (x 0.18 to 0.48 um and
+5.04 to 5.34 um); Q and QB are labelled on li1 so that benches can force them.
 The diffusion stands 0.185 um from the side edges, the tap strap's p+ tap as far
 from its own: together the kit's 0.37 um n-diffusion to p-tap distance, with the
 thick-oxide (HVI) regions of both meeting on the cell edge.
