@@ -10,5 +10,10 @@
 .param r_on=1m
 .param r_hold=1k
 .param r_off=1e16
-* Bitline bench and precharge: PRE_N low for t_pre before the wordline rises.
-.param t_pre=10n
+* Bitline and pattern benches: PRE_N low for t_pre (1.63 ns to 1 mV at ss), then
+* wordline and precharge edges of t_fast; the bitlines are sensed t_read after the
+* wordline crosses VDD/2; a pattern cycle lasts t_cycle.
+.param t_pre=2n
+.param t_fast=100p
+.param t_read=2n
+.param t_cycle=5n

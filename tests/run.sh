@@ -24,15 +24,30 @@ for config in signoff/grotile.toml; do
     echo "signoff $config: exit $code"
     [ $code -eq 0 ] || status=1
 done
-# the cell bench's cost: ngspice's own CPU time, written by each run (benches/cpu_time.sh)
-runs=(build/signoff/grotile/spec/cell/*/)
-cpu=(build/signoff/grotile/spec/cell/*/cpu_s.txt)
-if [ -e "${cpu[0]}" ] && [ ${#cpu[@]} -eq ${#runs[@]} ]; then
-    awk '{sum += $1; n++} END {printf "cell bench: %d runs, ngspice CPU %.0f s summed (%.1f CPU-minutes)\n", n, sum, sum / 60}' "${cpu[@]}"
-else
-    echo "cell bench: ${#runs[@]} run folders but ${#cpu[@]} CPU-time files in build/signoff/grotile/spec/cell"
-    status=1
-fi
+# each bench's and each fault's cost: ngspice's own CPU time, written by every run
+# (benches/cpu_time.sh); a bench with a run folder but no CPU-time file fails
+cpu_sum() {
+    local what=$1; shift
+    local runs=("$@") cpu=() run
+    for run in "${runs[@]}"; do [ -e "$run/cpu_s.txt" ] && cpu+=("$run/cpu_s.txt"); done
+    if [ ${#cpu[@]} -ne ${#runs[@]} ]; then
+        echo "cpu $what: ${#runs[@]} runs but ${#cpu[@]} CPU-time files"
+        return 1
+    fi
+    awk -v what="$what" '{sum += $1; n++} END {printf "cpu %s: %d runs, ngspice %.0f CPU-s (%.1f CPU-minutes)\n", what, n, sum, sum / 60}' "${cpu[@]}"
+}
+report=build/signoff/grotile
+for bench in cell bitline pattern_checkerboard pattern_inverse pattern_walking; do
+    runs=("$report"/spec/$bench/*/)
+    if [ -d "${runs[0]}" ]; then cpu_sum "bench $bench" "${runs[@]}" || status=1
+    else echo "cpu bench $bench: no runs in $report/spec/$bench"; status=1; fi
+done
+for fault in "$report"/faults/*/; do
+    name=$(basename "$fault")
+    runs=("$fault"run/spec/*/*/)
+    if [ -d "${runs[0]}" ]; then cpu_sum "fault $name" "${runs[@]}" || status=1
+    else echo "cpu fault $name: no simulation (a build and a check)"; fi
+done
 echo "--- signoff/pending: what is not met yet ---"
 cat signoff/pending
 exit $status

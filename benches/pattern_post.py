@@ -1,0 +1,102 @@
+"""Post script of the pattern benches: errors and min_diff_mv from pattern_waves.txt."""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+SIZE = 16
+MARGIN_MV = 100.0
+STIMULUS = Path(__file__).resolve().parent / "stimulus.spice"
+
+PATTERNS = {
+    "checkerboard": lambda row, col: (row + col) % 2,
+    "inverse": lambda row, col: 1 - (row + col) % 2,
+    "walking": lambda row, col: int(row == col),
+}
+
+
+def stimulus(name):
+    """A time parameter of benches/stimulus.spice in seconds."""
+    found = re.search(rf"^\.param {name}=([\d.]+)([pn])\s*$", STIMULUS.read_text(), re.M)
+    if not found:
+        raise measure.MeasureError(f"stimulus.spice names no {name}")
+    return float(found[1]) * {"p": 1e-12, "n": 1e-9}[found[2]]
+
+
+def signed_mv(bit, bl, blb):
+    """The read differential in mV, positive when it has the stored bit's sign: a 1
+    (Q high) discharges BLB, a 0 discharges BL."""
+    return 1000.0 * ((bl - blb) if bit else (blb - bl))
+
+
+def crossings(time, wave, level):
+    """The times at which a wave rises through a level, interpolated."""
+    above = wave >= level
+    found = []
+    for i in np.nonzero(~above[:-1] & above[1:])[0]:
+        share = (level - wave[i]) / (wave[i + 1] - wave[i])
+        found.append(float(time[i] + share * (time[i + 1] - time[i])))
+    return found
+
+
+def reads(block, vdd, read_delay, size=SIZE):
+    """{(row, col): (BL, BLB) at the sense instant of the row's read}, or None for a row
+    whose wordline does not rise three times (to set, to write, to read)."""
+    time = measure.column(block, "time")
+    found = {}
+    for row in range(size):
+        rises = crossings(time, measure.column(block, f"v(wl{row})"), vdd / 2)
+        if len(rises) != 3:
+            for col in range(size):
+                found[row, col] = None
+            continue
+        sense = rises[2] + read_delay
+        if sense > time[-1]:
+            raise measure.MeasureError(f"the waves end at {time[-1]:.4g} s, before row {row}'s sense at {sense:.4g} s")
+        for col in range(size):
+            found[row, col] = (float(np.interp(sense, time, measure.column(block, f"v(bl{col})"))),
+                               float(np.interp(sense, time, measure.column(block, f"v(blb{col})"))))
+    return found
+
+
+def figures(pattern, sensed):
+    """(errors, min_diff_mv): a bit is wrong when its signed differential is under
+    MARGIN_MV or its read was never sensed, which counts at measure.FAIL_MIN."""
+    if pattern not in PATTERNS:
+        raise measure.MeasureError(f"no pattern {pattern}")
+    if not sensed:
+        raise measure.MeasureError("no read sensed")
+    diffs = []
+    for (row, col), pair in sorted(sensed.items()):
+        diffs.append(measure.FAIL_MIN if pair is None else signed_mv(PATTERNS[pattern](row, col), *pair))
+    return sum(diff < MARGIN_MV for diff in diffs), min(diffs)
+
+
+def main(argv):
+    if len(argv) == 2 and "SIGNOFF_DIR" in os.environ and "SIGNOFF_VDD" in os.environ:
+        folder, vdd = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
+    elif len(argv) == 4:
+        folder, vdd = argv[2], argv[3]
+    else:
+        print("usage: pattern_post.py PATTERN [FOLDER VDD] (or SIGNOFF_DIR and SIGNOFF_VDD set)", file=sys.stderr)
+        return 2
+    try:
+        blocks = measure.read_blocks(Path(folder) / "pattern_waves.txt")
+        if len(blocks) != 1:
+            raise measure.MeasureError(f"pattern_waves.txt holds {len(blocks)} blocks, not 1")
+        errors, least = figures(argv[1], reads(blocks[0], float(vdd), stimulus("t_read")))
+    except (measure.MeasureError, ValueError) as error:
+        print(f"pattern_post: cannot measure: {error}", file=sys.stderr)
+        return 1
+    print(f"errors = {errors}")
+    print(f"min_diff_mv = {least:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
