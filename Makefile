@@ -54,7 +54,7 @@ VIEWS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all layouts netlists views test clean check-ring check-tap
+.PHONY: all layouts netlists views test clean check-ring check-tap crossings
 .SECONDEXPANSION:
 all: layouts netlists
 
@@ -96,6 +96,10 @@ check-tap: $(TIES_CHECKED:%=$(BUILD)/gds/%.gds) netlists
 	@status=0; for cell in $(TIES_CHECKED); do \
 	    $(PYTHON) checks/tap_ties.py $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/netlist/$$cell.spice || status=1; \
 	done; exit $$status
+
+# every bench at the five crossings of the operating range (outside CI): build/crossings, doc/crossings.md
+crossings: all
+	bash benches/crossings.sh
 
 clean:
 	rm -rf $(BUILD)

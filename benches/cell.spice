@@ -79,7 +79,7 @@ wrdata cell_write.txt v(wl) v(q10) v(qb10) v(q15) v(qb15) v(q20) v(qb20)
 alter rq10 = 1e-3
 alter rq15 = 1e-3
 alter rq20 = 1e-3
-dc vs 0 1 0.0025
+dc vs 0 1 0.005
 wrdata cell_read.txt v(vdd10) v(q10) v(qb10) v(q15) v(qb15) v(q20) v(qb20)
 alter rq10 = 1e16
 alter rq15 = 1e16
@@ -87,7 +87,7 @@ alter rq20 = 1e16
 alter rqb10 = 1e-3
 alter rqb15 = 1e-3
 alter rqb20 = 1e-3
-dc vs 0 1 0.0025
+dc vs 0 1 0.005
 wrdata cell_read.txt v(vdd10) v(q10) v(qb10) v(q15) v(qb15) v(q20) v(qb20)
 alter rqb10 = 1e16
 alter rqb15 = 1e16
@@ -113,12 +113,16 @@ alter rdn15 = 1e16
 alter rdn20 = 1e16
 
 * 4. hold butterflies, WL low, on the retention grid (1.5 V is the hold row)
-* The sweep step is 0.5 % of the supply for the hold row and 1 % below it, to save run
-* time; at 0.5 V and below, where the retention is read, 1 % moves the SNM by under 1 mV.
-foreach sup 1.5 1.45 1.4 1.35 1.3 1.25 1.2 1.15 1.1 1.05 1.0 0.95 0.9 0.85 0.8 0.75 0.7 0.65 0.6 0.55 0.5
+* To save run time the grid steps 100 mV down to 0.5 V, where every cell holds with a
+* wide margin, and the sweep step is 2 % of the supply there; 0.5 % for the hold row,
+* 1 % at 0.5 V and below, where the retention is read (under 1 mV of SNM).
+foreach sup 1.5 1.4 1.3 1.2 1.1 1.0 0.9 0.8 0.7 0.6 0.5
 + 0.45 0.44 0.43 0.42 0.41 0.4 0.39 0.38 0.37 0.36 0.35 0.34 0.33 0.32 0.31 0.3 0.29 0.28 0.27 0.26 0.25
 + 0.24 0.23 0.22 0.21 0.2 0.15 0.1
   set step = 0.01
+  if $sup gt 0.5
+    set step = 0.02
+  end
   if $sup ge 1.5
     set step = 0.005
   end

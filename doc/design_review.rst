@@ -72,8 +72,9 @@ budgets B), as the shared design-review page records them.
    * - O2, B1
      - the bitline Monte Carlo breaks the CI budget
      - high
-     - not built yet (bitline bench): ``.ic`` sets the unselected cells
-     - not built yet
+     - ``.ic`` sets the 32 cells of each column; a run is a precharge and one read
+       (2.45 ns), with the KLU solver
+     - the bitline bench's summed CPU time in ``tests/run.sh`` (``.ci/run``)
    * - B3
      - no budget for a 2-core machine
      - high
@@ -83,8 +84,9 @@ budgets B), as the shared design-review page records them.
    * - B4
      - the pattern fault adds a serial tail
      - medium
-     - not built yet (pattern benches)
-     - not built yet
+     - the contact fault re-runs one pattern at ss and ff (two runs); the two
+       bitcell faults are judged on own one-run rows at their rows' worst corners
+     - the faults' CPU times in ``tests/run.sh``
    * - O6
      - a ring closed in metal1 would short ports crossing it in metal1
      - high
@@ -147,9 +149,11 @@ Third review: tiler, bitline and pattern benches, crossings
    * - R1
      - a pattern run of 32 cycles of 16 ns costs 534 CPU-s before extraction
      - high
-     - not built yet (pattern benches): a cycle of about 5 ns sized from the
-       measured precharge settling
-     - not built yet
+     - 5 ns cycles sized from the measured precharge settling (2 ns precharge,
+       2.3 ns wordline); KLU in place of the sparse solver; a 200 ps step cap.
+       An extracted run then costs 96 to 127 CPU-s (own runs at ff and ss,
+       2026-12-25), against 619 CPU-s with the first deck (20 ps cap, sparse)
+     - the pattern decks' CPU times in ``tests/run.sh``
    * - R2
      - a strap column leaves a 0.92 um gap between two precharge n-wells, which
        breaks nwell.2a
@@ -169,15 +173,20 @@ Third review: tiler, bitline and pattern benches, crossings
    * - R4
      - the budget has no room for Liberty or crossing rows
      - medium
-     - not built yet (Liberty, crossings): lines set from measurements
-     - not built yet
+     - measured in CI on a fresh clone of commit e107a1d (8 cores, ngspice's own
+       CPU time): cell bench 13.0 CPU-minutes (thinned since, see the fourth
+       review's case 11), bitline 8.1, the three pattern decks 12.8, the faults
+       4.8 in simulation; 50.6 CPU-minutes for the whole of ``.ci/run``. The
+       Liberty line is set when that work starts (``todo:view:liberty_budget``)
+     - ``tests/run.sh``'s cpu lines in ``.ci/run``
    * - R5
      - the bitline figure saturates at 2 ns, so a linear check of it fails a
        correct column
      - medium
-     - not built yet (bitline bench): the hand check compares the time to the
-       first 200 mV of BL drop with C_BL x 0.2 V / I_read
-     - not built yet
+     - the hand check compares the time to the first 200 mV of BL drop with
+       C_BL x 0.2 V / I_read: 98 ps against 119 ps for beta 1.0 at tt, within
+       1.4 for all three
+     - ``tests/test_bitline_hand.py``
    * - R6
      - signoff's re-simulation of the tile's Liberty costs about 60 CPU-minutes
      - medium
@@ -284,12 +293,55 @@ Found by reading the cells, benches and checks as they stood at commit 1f1445a.
      - the retention grid stopped at 0.2 V in 50 mV steps, so a retention voltage
        below 0.2 V printed the floor in every sample
      - medium
-     - the grid runs from 1.5 V to 0.5 V in 50 mV steps, to 0.2 V in 10 mV steps,
+     - the grid runs from 1.5 V to 0.5 V in 100 mV steps, to 0.2 V in 10 mV steps,
        then 0.15 V and 0.1 V; no cell holds at 0.1 V in any of 40 samples at tt,
        ss and ff (none holds below 0.25 V), and a grid whose lowest point holds
-       prints a failing value, never the floor; a run costs about 8 % more CPU
+       prints a failing value, never the floor. The first extension (50 mV steps
+       above 0.5 V) put the bench at 13.0 CPU-minutes in CI, past its 11-minute
+       line, so the grid above 0.5 V, where every cell holds with 150 mV or more,
+       was thinned
      - ``tests/test_measure.py::test_retention_floor_is_a_failing_value``;
        ``tests/test_cell_post.py::test_grid_is_the_decks`` and
        ``::test_lowest_supply_holding_prints_a_failing_retention``; the 40-sample
        runs ``signoff sim signoff/grotile.toml cell --corner tt|ss|ff --samples
        40`` on the working tree of commit 1f1445a, 2026-12-25
+
+Fifth review: found while building the bitline and pattern benches
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - the two columns of a pair between straps face each other with their BL
+       tracks 0.36 um apart: 6.9 fF of the 15.3 fF of wiring on BL[5] of the
+       16x16 is to BL[4], so when one column reads a 0 its neighbour's high BL
+       sags by about 1 V (to 2.6 V in 2 ns)
+     - medium
+     - none yet: the pattern margins stay above 2.59 V; there is no room for a
+       shield between the tracks (0.36 um against 0.42 um for a 0.14 um wire
+       and its spaces). A sense amplifier firing at 100 mV would see about 20 %
+       of its neighbour's swing; the Liberty work must time against it
+     - ``pattern_walking`` at ff: BL[5] at 2.61 V at the sense instant of row 5
+   * - P2
+     - an ``.ic`` on the cells' inner nodes cannot stand under a layout fault
+       (signoff names only the top cell's labels there), and without it a cell
+       with a missing BL contact could be written from a metastable start
+     - high
+     - the pattern decks have no inner ``.ic``: a first cycle writes 1 into every
+       cell through all wordlines, so a cell that cannot take a 0 keeps its 1
+     - fault ``bitline_contact_pattern`` (checkerboard: 1 wrong bit, -3414 mV
+       at ss in an own run of the patched copy)
+   * - P3
+     - ngspice's default sparse solver spent half of a pattern run factoring the
+       array's 10,761 equations
+     - medium
+     - ``.options klu`` in the bitline and pattern decks: the same iterations in
+       half the time (a 4-cycle probe: 23 against 39 CPU-s)
+     - the pattern decks' CPU times

@@ -86,7 +86,7 @@ def test_no_arguments_is_usage(tmp_path):
 # retention grid
 
 def test_grid_is_the_decks():
-    """The post script's grid is the supply list of the deck's hold loop, 49 supplies
+    """The post script's grid is the supply list of the deck's hold loop, 39 supplies
     from 1.5 V (the hold row) down to 0.1 V."""
     deck = (ROOT / "benches" / "cell.spice").read_text().splitlines()
     first = next(n for n, line in enumerate(deck) if line.startswith("foreach sup "))
@@ -96,7 +96,7 @@ def test_grid_is_the_decks():
             break
         words += line[1:].split()
     assert [float(word) for word in words] == cell_post.GRID, "the deck's grid and cell_post.GRID differ"
-    assert len(cell_post.GRID) == 49 and cell_post.GRID[0] == 1.5 == cell_post.HOLD_SUPPLY and min(cell_post.GRID) == 0.1
+    assert len(cell_post.GRID) == 39 and cell_post.GRID[0] == 1.5 == cell_post.HOLD_SUPPLY and min(cell_post.GRID) == 0.1
 
 
 def test_cut_short_hold_grid_fails(curves, tmp_path):
@@ -104,7 +104,7 @@ def test_cut_short_hold_grid_fails(curves, tmp_path):
     folder = copy(curves, tmp_path)
     lines = (folder / "cell_hold.txt").read_text().splitlines()
     headers = [n for n, line in enumerate(lines) if "v(vdd10)" in line]
-    assert len(headers) == 98, f"the grid holds 49 supplies of two sweeps, found {len(headers)} headers"
+    assert len(headers) == 78, f"the grid holds 39 supplies of two sweeps, found {len(headers)} headers"
     (folder / "cell_hold.txt").write_text("\n".join(lines[:headers[-1]]) + "\n")
     code, figures, err = post(folder)
     assert code == 1 and not figures and "blocks" in err, f"a cut grid must fail: {figures} {err}"

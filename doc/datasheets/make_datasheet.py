@@ -17,7 +17,7 @@ CONDITIONS = {
         "wordline and bitlines at VDD; hold SNM at 1.5 V with the wordline low; write trip on a\n"
         "wordline ramp from 0 to 1.5 VDD in 1 us, the worse side; leakage from VDD and both\n"
         "bitlines at VDD, wordline low, gmin 1e-15, the worse stored state; retention on a grid\n"
-        "from 1.5 V down to 0.5 V in 50 mV steps, to 0.2 V in 10 mV steps, then 0.15 and 0.1 V,\n"
+        "from 1.5 V down to 0.5 V in 100 mV steps, to 0.2 V in 10 mV steps, then 0.15 and 0.1 V,\n"
         "where no cell holds). A sample without a valid result prints a value past -10000\n"
         "(minimum rows) or +10000 (maximum rows)."),
 }

@@ -47,7 +47,7 @@ def held_ramp(vdd=3.3, top=4.95, points=496):
 
 
 # the cell bench's retention grid: 0.1 and 0.15 V, 10 mV steps from 0.2 V, 50 mV from 0.45 V
-RETENTION_SUPPLIES = [0.1, 0.15] + [round(0.2 + 0.01 * k, 2) for k in range(25)] + [round(0.45 + 0.05 * k, 2) for k in range(22)]
+RETENTION_SUPPLIES = [0.1, 0.15] + [round(0.2 + 0.01 * k, 2) for k in range(26)] + [round(0.5 + 0.1 * k, 2) for k in range(11)]
 
 
 def retention_grid(margin):

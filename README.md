@@ -66,13 +66,22 @@ for parts not built yet).
   bitcells; one run a mismatch sample). The curve arithmetic is
   `benches/measure.py`, shared with the tests (and later CACE and the studies);
   `benches/stimulus.spice` holds the stimulus values.
+- `benches/bitline.spice` (written by `benches/bitline_deck.tcl`): the signoff
+  bench `bitline`, a read of row 0 in each of the three extracted 32-cell columns,
+  the 31 other cells holding the adverse data; BLB minus BL 2 ns after the wordline
+  crosses VDD/2. One run a mismatch sample.
+- `benches/pattern_checkerboard.spice`, `_inverse`, `_walking` (written by
+  `benches/pattern_deck.tcl`) with `benches/pattern_post.py`: the pattern benches
+  on the extracted 16x16, a cycle setting every cell to 1, 16 write cycles and 16
+  read cycles of 5 ns; wrong bits and the least signed differential.
 - `benches/precharge.spice`: own characterisation of the precharge time on a
   32-cell column (run by `tests/test_precharge_time.py`).
 - `benches/spice_run.py`: the project's own ngspice runner (one folder and one
   thread a run, the kit's combined models, the `.spiceinit` that signoff writes,
   no wall-clock limit; it records each run's CPU time).
 - `benches/cpu_time.sh`: called from a deck, writes ngspice's own CPU time into the
-  run folder; `tests/run.sh` sums it over the cell bench's runs.
+  run folder; `tests/run.sh` sums it for every bench and every fault.
+- `doc/plot_reads.py`: the plots of a bitline read and a pattern read cycle.
 - `benches/probes/`: probe decks behind figures quoted in the docs, run with
   `benches/probes/run_probe.py`.
 
@@ -82,7 +91,8 @@ for parts not built yet).
 (inputs in `tests/cases/`, fault patches in `tests/faults/`): the measurement module
 against hand-calculated butterflies, limits one step either side and failing
 inputs; the post script on a real run (its SNMs against a brute-force square
-search) and on broken curve files; the write trip against a DC sweep; the off
+search) and on broken curve files; the write trip against a DC sweep; the bitline discharge against
+C_BL x 0.2 V / I_read; the pattern arithmetic; the off
 currents against the subthreshold law with the model's parameters, and the cell's
 leakage against its off devices; the precharge time against a hand calculation;
 the build flow, the generators' and the tiler's refusals; the fault patches; and

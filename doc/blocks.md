@@ -111,8 +111,8 @@ gap; "tap missing"). Its tests build broken copies of the built 16 x 16
 
 ## Figures
 
-From `signoff run signoff/grotile.toml --only drc,lvs,pex` on the working tree of
-this change (parent commit 1f1445a), 2026-12-25. Area is signoff's figure, the
+From `signoff run signoff/grotile.toml` in `.ci/run` on a fresh clone of commit
+87c9867, 2026-12-25, and again of e107a1d with the same figures. Area is signoff's figure, the
 bounding box of the block; the array efficiency is the core bitcells' area (22.853
 um2 each) over it.
 
@@ -124,8 +124,73 @@ um2 each) over it.
 
 drc (the kit's KLayout deck and Magic's full rules), lvs and pex of all fifteen
 listed cells, the five blocks with the leaf cells and test structures, took 20.5
-CPU-s (6.9 s wall, 18.6 s user and 1.9 s system, `/usr/bin/time` on the same
-command); the blocks pass all three.
+CPU-s (6.9 s wall, 18.6 s user and 1.9 s system, `/usr/bin/time` on
+`signoff run signoff/grotile.toml --only drc,lvs,pex` on the working tree before
+commit 87c9867); the blocks pass all three.
+
+## Bench figures
+
+Two benches load these blocks, both on the extracted netlists, with drivers and
+sensing that are the bench's own ideal sources (`benches/stimulus.spice` holds the
+timing).
+
+The bitline bench (`benches/bitline.spice`, written by `benches/bitline_deck.tcl`)
+holds the three columns in one deck. `.ic` puts 0 in row 0 of each column, so that
+it discharges BL, and 1 in the 31 other cells, the data that fights the read. PRE_N
+is low for 2 ns, rises over 100 ps, and WL[0] rises 100 ps later over 100 ps; the
+figure is BLB minus BL 2 ns after WL[0] crosses VDD/2. The rising PRE_N kicks both
+bitlines about 170 mV above VDD through the precharge devices' gate overlap before
+the read starts.
+
+![one read of each beta at ss](img/bitline_read_ss.png)
+
+The pattern benches (`benches/pattern_checkerboard.spice`, `_inverse`, `_walking`,
+written by `benches/pattern_deck.tcl`) run the 16 x 16 through 33 cycles of 5 ns: a
+first cycle writes 1 into every cell through all wordlines, then 16 write cycles
+(one row each) and 16 read cycles. Every cycle precharges for 2 ns; a write
+switches the data onto every column through 100 ohm while the row's wordline is
+high, and a read senses BLB minus BL 2 ns after the wordline crosses VDD/2.
+`benches/pattern_post.py` signs that differential by the stored bit (a 1, Q high,
+discharges BLB) and counts a bit wrong when it is under 100 mV. Checkerboard stores
+(r + c) mod 2, inverse its complement, walking ones a 1 at column r of row r. The
+plot shows the read of row 5: the high BL of every column that reads a 1 sags to
+about 2.6 V, pulled by its neighbour's BL, which faces it 0.36 um away and falls to
+0 (6.9 fF of coupling, the design review's P1).
+
+![the read of row 5 in the checkerboard at ss](img/pattern_read_ss.png)
+
+From `signoff run signoff/grotile.toml` in `.ci/run` on a fresh clone of commit
+e107a1d, 2026-12-25 (mean - 3 sigma / mean + 3 sigma of 40 samples for the bitline
+rows; one run for the pattern rows):
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| bitline_b10 | at least 100 mV | 3007 / 3038 | 2858 / 2898 | 3125 / 3147 |
+| bitline_b15 | at least 100 mV | 2875 / 2924 | 2676 / 2739 | 3034 / 3069 |
+| bitline_b20 | at least 100 mV | 2705 / 2768 | 2449 / 2527 | 2914 / 2961 |
+| pattern_checkerboard (errors, least differential) | 0 bits, at least 100 mV | | 0, 2598 mV | 0, 2596 mV |
+| pattern_inverse | 0 bits, at least 100 mV | | 0, 2598 mV | 0, 2594 mV |
+| pattern_walking | 0 bits, at least 100 mV | | 0, 2598 mV | 0, 2596 mV |
+
+At the sense instant the discharged bitline is near ground, so the figures measure
+the read's completion more than its speed. The early discharge is checked by hand
+instead (`tests/test_bitline_hand.py`, at tt without mismatch): the time from WL[0]
+crossing VDD/2 to the first 200 mV of BL drop against C_BL x 0.2 V / I_read, with
+C_BL from a 10 uA sink on the column's BL over 200 mV below VDD - 50 mV and I_read
+from a DC run of the selected cell at BL = VDD - 0.1 V.
+
+| column | C_BL fF (wiring) | I_read uA | hand ps | simulated ps |
+|---|---|---|---|---|
+| grotile_column_32_b10 | 49.4 (29.0) | 100.6 | 98 | 119 |
+| grotile_column_32_b15 | 44.6 (29.1) | 81.1 | 110 | 133 |
+| grotile_column_32_b20 | 42.1 (29.1) | 68.4 | 123 | 148 |
+
+(`build/venv/bin/python -m pytest -q -s tests/test_bitline_hand.py` on the tree of
+commit e107a1d, 2026-12-25; the test allows a factor of 1.4 either way.)
+
+Cost, from the same CI run (ngspice's own CPU time, summed by `tests/run.sh`): the
+bitline bench 120 runs in 8.1 CPU-minutes, each pattern deck 2 runs in 4.2 to 4.3
+CPU-minutes, the bitline-contact fault's two pattern runs 4.6 CPU-minutes.
 
 ## Sign-off state
 
