@@ -8,6 +8,7 @@ jobs=$(nproc)
 status=0
 rm -rf "$out"
 mkdir -p "$out"
+echo "$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- benches gen xschem signoff || echo ' with uncommitted changes'), $(date -u +%F)" > "$out/commit.txt"
 
 run() {
     local name=$1; shift

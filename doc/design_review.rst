@@ -345,3 +345,35 @@ Fifth review: found while building the bitline and pattern benches
      - ``.options klu`` in the bitline and pattern decks: the same iterations in
        half the time (a 4-cycle probe: 23 against 39 CPU-s)
      - the pattern decks' CPU times
+
+Sixth review: found while running the crossings
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - X1
+     - at slow and cold (-40 degC, 3.0 V) the first point of a low-supply hold
+       sweep often has no easy operating point: 21 of the 42 cell-bench runs
+       there needed gmin stepping, and in 11 it failed and true gmin or source
+       stepping took over
+     - low
+     - none needed: every stepped point's hold SNM lies within 10 mV of the line
+       through its grid neighbours (23 points), so no figure rests on a wrong
+       solution; a run that does not converge at all is still an error
+     - ``doc/crossings.md`` (operating points), from ``make crossings`` on the
+       tree of commit 481a0c2; ``tests/test_crossings_report.py``
+   * - X2
+     - the read SNM spread between beta 1.0 and 2.0 (a stretch row) misses its
+       20 % at every crossing, 29 % to 39 %, as it does at the specification's
+       corners
+     - low
+     - none: it is a stretch row and gates nothing; the SNM against VDD study
+       sets it against the reference paper
+     - ``doc/crossings.md`` (misses)

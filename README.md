@@ -20,7 +20,10 @@ copies, which signoff holds equal to the built ones). `make check-ring` runs the
 ring and tap check on the ring and on every array and column at the project's tap
 distance (8 um); `make check-tap` checks the ports and well ties of the two cells
 with no device (the strap and the precharge-row filler). `make test` runs both.
-Nothing built is committed.
+`make crossings` (outside CI, about 55 CPU-minutes) runs every bench at the five
+crossings of the operating range with `signoff/crossings.toml` and writes
+`doc/crossings.md` and the crossing tables of the block pages. Nothing built is
+committed.
 
 ## Tools the project needs
 

@@ -63,3 +63,175 @@ review, case 1). No device; signoff's lvs refuses it on that ground (see
 From the same run: drc (KLayout deck and Magic full rules, each bitcell placed
 between straps), lvs of the three bitcells, pex, lef and rebuilt pass; the
 strap's lvs is a 'tool:' row.
+
+## Crossings of the operating range
+
+The cell bench at the five crossings that CI does not visit, nominal and over 40
+mismatch samples, against the specification's rows (the conditions, the commands
+and their cost are in `doc/crossings.md`). Every binding row holds at every
+crossing; the lowest margins are the read SNM of beta 1.0 at fast and hot, the
+write margin of beta 2.0 at slow and cold, and the leakage at fast and hot with
+3.6 V.
+
+<!-- crossings: cell -->
+<!-- Written by doc/crossings_report.py from make crossings on the tree of commit 481a0c2, 2026-12-25. -->
+
+| crossing | figure | value | limit | status | run |
+|---|---|---|---|---|---|
+| slow_cold | read_snm_b10_mv | 503.1 mV | at least 200 mV | met | nominal |
+| slow_cold | read_snm_b10_mv | 477.1 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| slow_cold | hold_snm_b10_mv | 625.5 mV | at least 100 mV | met | nominal |
+| slow_cold | hold_snm_b10_mv | 599.5 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| slow_cold | write_b10_mv | 1204 mV | at least 300 mV | met | nominal |
+| slow_cold | write_b10_mv | 1170 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| slow_cold | leak_b10_pa | 0.01682 pA | at most 200 pA | met | nominal |
+| slow_cold | leak_b10_pa | 0.01735 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| slow_cold | drv_b10_mv | 390 mV | at most 1000 mV | met (stretch) | nominal |
+| slow_cold | drv_b10_mv | 460.2 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| slow_cold | read_snm_b15_mv | 629.5 mV | at least 200 mV | met | nominal |
+| slow_cold | read_snm_b15_mv | 604.3 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| slow_cold | hold_snm_b15_mv | 625.5 mV | at least 100 mV | met | nominal |
+| slow_cold | hold_snm_b15_mv | 598.4 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| slow_cold | write_b15_mv | 978.4 mV | at least 300 mV | met | nominal |
+| slow_cold | write_b15_mv | 928 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| slow_cold | leak_b15_pa | 0.01673 pA | at most 200 pA | met | nominal |
+| slow_cold | leak_b15_pa | 0.01733 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| slow_cold | drv_b15_mv | 390 mV | at most 1000 mV | met (stretch) | nominal |
+| slow_cold | drv_b15_mv | 456.5 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| slow_cold | read_snm_b20_mv | 713.4 mV | at least 200 mV | met | nominal |
+| slow_cold | read_snm_b20_mv | 690.6 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| slow_cold | hold_snm_b20_mv | 625.5 mV | at least 100 mV | met | nominal |
+| slow_cold | hold_snm_b20_mv | 599.6 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| slow_cold | write_b20_mv | 768.6 mV | at least 300 mV | met | nominal |
+| slow_cold | write_b20_mv | 728.7 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| slow_cold | leak_b20_pa | 0.01669 pA | at most 200 pA | met | nominal |
+| slow_cold | leak_b20_pa | 0.01724 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| slow_cold | drv_b20_mv | 390 mV | at most 1000 mV | met (stretch) | nominal |
+| slow_cold | drv_b20_mv | 452 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| slow_cold | read_snm_spread_pct | 29.48 % | at most 20 % | missed (stretch) | nominal |
+| fast_hot_low | read_snm_b10_mv | 373.9 mV | at least 200 mV | met | nominal |
+| fast_hot_low | read_snm_b10_mv | 347.3 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| fast_hot_low | hold_snm_b10_mv | 653.3 mV | at least 100 mV | met | nominal |
+| fast_hot_low | hold_snm_b10_mv | 633.6 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| fast_hot_low | write_b10_mv | 1282 mV | at least 300 mV | met | nominal |
+| fast_hot_low | write_b10_mv | 1244 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| fast_hot_low | leak_b10_pa | 42.5 pA | at most 200 pA | met | nominal |
+| fast_hot_low | leak_b10_pa | 57.36 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| fast_hot_low | drv_b10_mv | 270 mV | at most 1000 mV | met (stretch) | nominal |
+| fast_hot_low | drv_b10_mv | 322 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| fast_hot_low | read_snm_b15_mv | 488.5 mV | at least 200 mV | met | nominal |
+| fast_hot_low | read_snm_b15_mv | 462.9 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| fast_hot_low | hold_snm_b15_mv | 653.3 mV | at least 100 mV | met | nominal |
+| fast_hot_low | hold_snm_b15_mv | 632.5 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| fast_hot_low | write_b15_mv | 1063 mV | at least 300 mV | met | nominal |
+| fast_hot_low | write_b15_mv | 1014 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| fast_hot_low | leak_b15_pa | 41.1 pA | at most 200 pA | met | nominal |
+| fast_hot_low | leak_b15_pa | 56.91 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| fast_hot_low | drv_b15_mv | 270 mV | at most 1000 mV | met (stretch) | nominal |
+| fast_hot_low | drv_b15_mv | 325.6 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| fast_hot_low | read_snm_b20_mv | 560.2 mV | at least 200 mV | met | nominal |
+| fast_hot_low | read_snm_b20_mv | 537.6 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| fast_hot_low | hold_snm_b20_mv | 653.3 mV | at least 100 mV | met | nominal |
+| fast_hot_low | hold_snm_b20_mv | 632.9 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| fast_hot_low | write_b20_mv | 880.4 mV | at least 300 mV | met | nominal |
+| fast_hot_low | write_b20_mv | 839.9 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| fast_hot_low | leak_b20_pa | 40.32 pA | at most 200 pA | met | nominal |
+| fast_hot_low | leak_b20_pa | 55.61 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| fast_hot_low | drv_b20_mv | 270 mV | at most 1000 mV | met (stretch) | nominal |
+| fast_hot_low | drv_b20_mv | 326.6 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| fast_hot_low | read_snm_spread_pct | 33.26 % | at most 20 % | missed (stretch) | nominal |
+| fast_hot_high | read_snm_b10_mv | 371.1 mV | at least 200 mV | met | nominal |
+| fast_hot_high | read_snm_b10_mv | 344.5 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| fast_hot_high | hold_snm_b10_mv | 653.3 mV | at least 100 mV | met | nominal |
+| fast_hot_high | hold_snm_b10_mv | 633.6 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| fast_hot_high | write_b10_mv | 1615 mV | at least 300 mV | met | nominal |
+| fast_hot_high | write_b10_mv | 1581 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| fast_hot_high | leak_b10_pa | 45.36 pA | at most 200 pA | met | nominal |
+| fast_hot_high | leak_b10_pa | 61.23 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| fast_hot_high | drv_b10_mv | 270 mV | at most 1000 mV | met (stretch) | nominal |
+| fast_hot_high | drv_b10_mv | 322 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| fast_hot_high | read_snm_b15_mv | 518.8 mV | at least 200 mV | met | nominal |
+| fast_hot_high | read_snm_b15_mv | 493.6 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| fast_hot_high | hold_snm_b15_mv | 653.3 mV | at least 100 mV | met | nominal |
+| fast_hot_high | hold_snm_b15_mv | 632.5 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| fast_hot_high | write_b15_mv | 1326 mV | at least 300 mV | met | nominal |
+| fast_hot_high | write_b15_mv | 1278 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| fast_hot_high | leak_b15_pa | 43.9 pA | at most 200 pA | met | nominal |
+| fast_hot_high | leak_b15_pa | 60.79 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| fast_hot_high | drv_b15_mv | 270 mV | at most 1000 mV | met (stretch) | nominal |
+| fast_hot_high | drv_b15_mv | 325.6 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| fast_hot_high | read_snm_b20_mv | 609.3 mV | at least 200 mV | met | nominal |
+| fast_hot_high | read_snm_b20_mv | 587 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| fast_hot_high | hold_snm_b20_mv | 653.3 mV | at least 100 mV | met | nominal |
+| fast_hot_high | hold_snm_b20_mv | 632.9 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| fast_hot_high | write_b20_mv | 1080 mV | at least 300 mV | met | nominal |
+| fast_hot_high | write_b20_mv | 1042 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| fast_hot_high | leak_b20_pa | 43.08 pA | at most 200 pA | met | nominal |
+| fast_hot_high | leak_b20_pa | 59.41 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| fast_hot_high | drv_b20_mv | 270 mV | at most 1000 mV | met (stretch) | nominal |
+| fast_hot_high | drv_b20_mv | 326.6 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| fast_hot_high | read_snm_spread_pct | 39.09 % | at most 20 % | missed (stretch) | nominal |
+| passives_slow | read_snm_b10_mv | 372.9 mV | at least 200 mV | met | nominal |
+| passives_slow | read_snm_b10_mv | 346 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| passives_slow | hold_snm_b10_mv | 653.3 mV | at least 100 mV | met | nominal |
+| passives_slow | hold_snm_b10_mv | 633.6 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| passives_slow | write_b10_mv | 1450 mV | at least 300 mV | met | nominal |
+| passives_slow | write_b10_mv | 1413 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| passives_slow | leak_b10_pa | 43.89 pA | at most 200 pA | met | nominal |
+| passives_slow | leak_b10_pa | 59.23 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| passives_slow | drv_b10_mv | 270 mV | at most 1000 mV | met (stretch) | nominal |
+| passives_slow | drv_b10_mv | 322 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| passives_slow | read_snm_b15_mv | 504 mV | at least 200 mV | met | nominal |
+| passives_slow | read_snm_b15_mv | 478.7 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| passives_slow | hold_snm_b15_mv | 653.3 mV | at least 100 mV | met | nominal |
+| passives_slow | hold_snm_b15_mv | 632.5 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| passives_slow | write_b15_mv | 1194 mV | at least 300 mV | met | nominal |
+| passives_slow | write_b15_mv | 1145 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| passives_slow | leak_b15_pa | 42.46 pA | at most 200 pA | met | nominal |
+| passives_slow | leak_b15_pa | 58.79 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| passives_slow | drv_b15_mv | 270 mV | at most 1000 mV | met (stretch) | nominal |
+| passives_slow | drv_b15_mv | 325.6 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| passives_slow | read_snm_b20_mv | 585.2 mV | at least 200 mV | met | nominal |
+| passives_slow | read_snm_b20_mv | 562.7 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| passives_slow | hold_snm_b20_mv | 653.3 mV | at least 100 mV | met | nominal |
+| passives_slow | hold_snm_b20_mv | 632.9 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| passives_slow | write_b20_mv | 983 mV | at least 300 mV | met | nominal |
+| passives_slow | write_b20_mv | 940.5 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| passives_slow | leak_b20_pa | 41.66 pA | at most 200 pA | met | nominal |
+| passives_slow | leak_b20_pa | 57.45 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| passives_slow | drv_b20_mv | 270 mV | at most 1000 mV | met (stretch) | nominal |
+| passives_slow | drv_b20_mv | 326.6 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| passives_slow | read_snm_spread_pct | 36.28 % | at most 20 % | missed (stretch) | nominal |
+| transistors_slow | read_snm_b10_mv | 425.5 mV | at least 200 mV | met | nominal |
+| transistors_slow | read_snm_b10_mv | 398.5 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| transistors_slow | hold_snm_b10_mv | 657.9 mV | at least 100 mV | met | nominal |
+| transistors_slow | hold_snm_b10_mv | 636.3 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| transistors_slow | write_b10_mv | 1401 mV | at least 300 mV | met | nominal |
+| transistors_slow | write_b10_mv | 1362 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| transistors_slow | leak_b10_pa | 11.09 pA | at most 200 pA | met | nominal |
+| transistors_slow | leak_b10_pa | 14.83 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| transistors_slow | drv_b10_mv | 300 mV | at most 1000 mV | met (stretch) | nominal |
+| transistors_slow | drv_b10_mv | 346.6 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| transistors_slow | read_snm_b15_mv | 569 mV | at least 200 mV | met | nominal |
+| transistors_slow | read_snm_b15_mv | 543.5 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| transistors_slow | hold_snm_b15_mv | 657.9 mV | at least 100 mV | met | nominal |
+| transistors_slow | hold_snm_b15_mv | 634.4 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| transistors_slow | write_b15_mv | 1114 mV | at least 300 mV | met | nominal |
+| transistors_slow | write_b15_mv | 1065 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| transistors_slow | leak_b15_pa | 9.781 pA | at most 200 pA | met | nominal |
+| transistors_slow | leak_b15_pa | 13.4 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| transistors_slow | drv_b15_mv | 300 mV | at most 1000 mV | met (stretch) | nominal |
+| transistors_slow | drv_b15_mv | 348.1 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| transistors_slow | read_snm_b20_mv | 661.5 mV | at least 200 mV | met | nominal |
+| transistors_slow | read_snm_b20_mv | 638.9 mV | at least 200 mV | met | 40 samples, 3 sigma |
+| transistors_slow | hold_snm_b20_mv | 657.9 mV | at least 100 mV | met | nominal |
+| transistors_slow | hold_snm_b20_mv | 635.1 mV | at least 100 mV | met | 40 samples, 3 sigma |
+| transistors_slow | write_b20_mv | 861.9 mV | at least 300 mV | met | nominal |
+| transistors_slow | write_b20_mv | 816.8 mV | at least 300 mV | met | 40 samples, 3 sigma |
+| transistors_slow | leak_b20_pa | 9.169 pA | at most 200 pA | met | nominal |
+| transistors_slow | leak_b20_pa | 12.42 pA | at most 200 pA | met | 40 samples, 3 sigma |
+| transistors_slow | drv_b20_mv | 300 mV | at most 1000 mV | met (stretch) | nominal |
+| transistors_slow | drv_b20_mv | 344.7 mV | at most 1000 mV | met (stretch) | 40 samples, 3 sigma |
+| transistors_slow | read_snm_spread_pct | 35.67 % | at most 20 % | missed (stretch) | nominal |
+
+<!-- end of crossings: cell -->
