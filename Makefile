@@ -103,3 +103,6 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD)
+
+# CACE datasheets of the bitcells (outside CI): make cace
+include cace/cace.mk

@@ -50,9 +50,10 @@ budgets B), as the shared design-review page records them.
    * - O4
      - CACE cannot include the signoff deck
      - medium
-     - not built yet (CACE datasheets): per-cell xschem testbenches sharing the
-       stimulus values and ``benches/measure.py``
-     - not built yet
+     - per-cell CACE datasheets (``cace/``) with one xschem testbench that shares
+       the stimulus values and ``benches/measure.py``; the figures agree with the
+       plain deck within 0.5 % at tt; schematic netlists only (``todo:cace:*``)
+     - ``tests/test_cace_agreement.py``; ``make cace``
    * - L5
      - a CACE gap cannot be listed in a locked pending list
      - low

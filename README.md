@@ -88,6 +88,20 @@ for parts not built yet).
 - `benches/probes/`: probe decks behind figures quoted in the docs, run with
   `benches/probes/run_probe.py`.
 
+## CACE and the studies
+
+- `cace/`: CACE datasheets of the three bitcells (typical point, temperature,
+  supply and 40-sample mismatch at tt, ss, ff, with plots), on the schematic
+  netlists; `make cace` runs them outside CI; `cace/README.md` says what they
+  cover. `tests/test_cace_agreement.py` holds their figures to the plain cell
+  bench's within 1 %.
+- `study/snm_vs_vdd/`: read and hold SNM of the three extracted bitcells from 1.0 V
+  to 3.3 V, the read current they trade it for, and Vt, set against 'Noise Margin
+  and Leakage in Ultra-Low Leakage SRAM Cell Design' (Sections II and III).
+- `study/leakage_ensemble/`: the leakage of ensembles of 1 to 1024 cells drawn from
+  a Monte Carlo pool of the extracted cell, at this kit's threshold spread and at
+  the paper's (its Section IV).
+
 ## Checks and tests
 
 `make test` runs `make check-ring` and `make check-tap`, then pytest on `tests/`
