@@ -1,20 +1,4 @@
-# grotile abutment blocks: small layouts that lay the leaf cells side by side in
-# every mirror the tiler uses, so that signoff checks their junctions (drc, lvs,
-# extraction) as it checks any listed cell. They are test structures, not products.
-#
-# grotile_abut_dummy: five rows between tap straps,
-#     dummy row (mirrored)            T | D   | D'  | D   | D'  | T
-#     bitcell row                     T | D   | B'  | B   | D'  | T
-#     bitcell row (mirrored)          T | D   | B'  | B   | D'  | T
-#     bitcell row                     T | D   | B'  | B   | D'  | T
-#     dummy row (mirrored)            T | D   | D'  | D   | D'  | T
-#   (T tap strap, D dummy, B beta-1.0 bitcell; ' mirrored about the vertical axis;
-#   rows alternate, so each bitcell row meets a dummy row across both a VDD and a
-#   VSS rail, and each cell meets the others side by side.)
-# grotile_abut_precharge: two columns of four beta-1.0 bitcell rows between straps,
-#   the lowest mirrored so that the top edge is a VDD rail, under two precharge cells
-#   and the filler that bridges them over the middle strap.
-# Rows are mirrored about the horizontal axis, columns about the vertical one.
+# grotile abutment test structures: the leaf cells side by side in the tiler's mirrors
 
 namespace eval grotile {}
 source [file join [file dirname [info script]] bitcell.tcl]

@@ -1,15 +1,4 @@
-# grotile bitcell: a thick-oxide 6T row cell; beta set by the access width alone.
-#
-# Topology, left to right, on one n-diffusion strip:
-#   BL | AX_L | Q | PD_L | VSS | PD_R | QB | AX_R | BLB
-# and above it, in the n-well, one p-diffusion strip:
-#   Q | PU_L | VDD | PU_R | QB
-# PD_L and PU_L share one vertical poly gate (net QB), PD_R and PU_R another (net Q).
-# The cross-coupling runs in li1 between the strips (Q to the right gate at y1, QB
-# to the left gate at y2); the access gates drop to poly contacts under the strip
-# and meet the wordline (metal1) there; BL and BLB rise to metal2 at the side edges.
-# Rails: VSS (metal1) at the bottom, VDD (metal1) at the top. No taps: the cell is a
-# row cell between grotile_tap straps.
+# grotile bitcell: a thick-oxide 6T row cell, beta set by the access width alone
 
 namespace eval grotile {}
 

@@ -1,10 +1,4 @@
-# grotile: kit rules and paint helpers shared by every cell generator.
-#
-# Thick-oxide (g5v0d10v5) devices under sky130's ordinary logic rules; no SRAM-rule
-# layer is used. The numbers are the kit's, as Magic's sky130A tech file states them
-# (rule names in brackets); every generator merges this one dictionary with its own
-# defaults before it paints, as the kit's device generators do.
-# Units: micrometres; Magic's internal grid is 0.005 um.
+# grotile: the kit's rules (um, from Magic's sky130A tech file) and the paint helpers
 
 namespace eval grotile {
     variable rules [dict create \

@@ -20,6 +20,23 @@ CONDITIONS = {
         "from 1.5 V down to 0.5 V in 100 mV steps, to 0.2 V in 10 mV steps, then 0.15 and 0.1 V,\n"
         "where no cell holds). A sample without a valid result prints a value past -10000\n"
         "(minimum rows) or +10000 (maximum rows)."),
+    "grotile_column_32": (
+        "Conditions: `benches/bitline.spice` on the three extracted columns in one deck, one run\n"
+        "a sample; row 0 holds 0 and the 31 other cells 1 (`.ic`); PRE_N low for 2 ns, WL[0]\n"
+        "rising over 100 ps; BLB minus BL 2 ns after WL[0] crosses VDD/2. Layout, ports and the\n"
+        "hand check of the early discharge: `doc/blocks.md`."),
+    "grotile_array_16x16_b10": (
+        "Conditions: `benches/pattern_checkerboard.spice`, `_inverse`, `_walking` and\n"
+        "`benches/pattern_post.py` on the extracted array: a cycle writing 1 into every cell,\n"
+        "16 write cycles and 16 read cycles of 5 ns; a bit is wrong when BLB minus BL, signed\n"
+        "by the stored bit, is under 100 mV 2 ns after its wordline crosses VDD/2. Layout,\n"
+        "ports, tap distance and the crossings: `doc/blocks.md`.\n\n"
+        "Standby current of the tile (no row of the specification; 3.3 V, 85 degC, PRE_N at VDD,\n"
+        "wordlines low, bitlines at VDD, the kit's mismatch): 11.37 nA at ff and 5.66 nA at tt with\n"
+        "every cell holding the same data (mean of 32 and 8 direct runs of the extracted tile),\n"
+        "12.0 nA at ff and 6.0 nA at tt for the worst data pattern (from the 32,768-cell pools);\n"
+        "`study/leakage_ensemble/run_study.py array` and the pools of `study/leakage_ensemble`,\n"
+        "commits d634074 and 16c6c7d with the study's uncommitted files, 2026-12-25."),
 }
 
 

@@ -58,9 +58,11 @@ and a LEF in `views/lef/`.
 
 Pages, in `doc/`: `bitcell.md` (bitcell and strap), `cells.md` (dummy, precharge,
 filler, ring, abutment structures), `blocks.md` (arrays and columns: floor plan,
-wiring, tap distance, figures), `datasheets/grotile_bitcell.md`,
-`design_review.rst` (every review as one table) and `plan-notes.md` (rules taken on
-for parts not built yet).
+wiring, tap distance, bench figures), `crossings.md` (every bench at the crossings
+of the operating range), the datasheets `datasheets/grotile_bitcell.md`,
+`grotile_column_32.md` and `grotile_array_16x16_b10.md` (written by
+`datasheets/make_datasheet.py` from a signoff run), `design_review.rst` (every
+review as one table) and `plan-notes.md` (rules taken on for parts not built yet).
 
 ## Benches
 

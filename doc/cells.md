@@ -94,6 +94,19 @@ and settling within t_pre.
 
 ![grotile_precharge](img/grotile_precharge.png)
 
+## grotile_precharge_strap (gen/precharge_strap.tcl)
+
+The precharge-row filler over a strap column: 0.92 um x 5.00 um (4.6 um2, signoff
+lvs figure), the strap's width and the precharge cell's height. It holds no device:
+an n-well over the whole cell, which bridges the n-wells of the precharge cells on
+either side (left open, the 0.92 um gap breaks nwell.2a and nwell.8), an n+ tap with
+one contact tied through li1 to the VDD rail, and the VDD rail (metal1, 0 to
+0.62 um) and PRE_N (metal1, 3.02 to 3.42 um) carried through. Ports PRE_N and VDD.
+Signoff (the CI run of commit 16c6c7d): drc, pex and lef pass; its lvs is a 'tool:' row (the schematic holds no
+device), with `checks/tap_ties.py` standing in.
+
+![grotile_precharge_strap](img/grotile_precharge_strap.png)
+
 ## grotile_ring (gen/ring.tcl)
 
 A closed p+ (thick-oxide) substrate ring, contacted to li1 and metal1 all round and
@@ -116,9 +129,10 @@ lvs against schematics written apart, `xschem/abut_sch.py`, and extraction):
   three bitcell rows (two beta-1.0 bitcells between dummies, rows mirrored in turn) and
   a dummy row; each cell meets the others side by side and mirrored, and each bitcell
   row meets a dummy row across a VDD and a VSS rail;
-- grotile_abut_precharge (7.36 um x 21.56 um): a column of four beta-1.0 bitcell rows
-  between straps, the lowest mirrored so that the top edge is a VDD rail, under a
-  precharge cell.
+- grotile_abut_precharge (13.80 um x 21.56 um, 297.5 um2 in the CI run of commit 16c6c7d): two columns of four beta-1.0 bitcell
+  rows between straps (T | B | T | B' | T), the lowest row mirrored so that the top
+  edge is a VDD rail, under two precharge cells and the filler that bridges their
+  n-wells over the middle strap.
 
 Both pass drc and lvs in the run named above; LVS shows that the dummies touch no
 wordline or bitline and that the precharge meets the column's bitlines and rail.
