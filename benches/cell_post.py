@@ -54,12 +54,13 @@ def leakage(blocks, cell, vdd):
     return worst
 
 
+def curves(folder):
+    """The blocks of the run folder's four curve files: write, read, leakage, hold."""
+    return tuple(measure.read_blocks(Path(folder) / f"cell_{name}.txt") for name in ("write", "read", "leak", "hold"))
+
+
 def figures(folder, vdd):
-    folder = Path(folder)
-    write = measure.read_blocks(folder / "cell_write.txt")
-    read = measure.read_blocks(folder / "cell_read.txt")
-    leak = measure.read_blocks(folder / "cell_leak.txt")
-    hold = measure.read_blocks(folder / "cell_hold.txt")
+    write, read, leak, hold = curves(folder)
     if len(write) != 1 or len(read) != 2 or len(hold) % 2:
         raise measure.MeasureError(f"blocks: write {len(write)}, read {len(read)}, hold {len(hold)}")
     out = {}

@@ -59,6 +59,17 @@ def read_blocks(path):
     return blocks
 
 
+def write_blocks(path, blocks, digits=10):
+    """Write blocks as read_blocks reads them (and ngspice's wrdata writes them): a
+    header of names, then rows."""
+    lines = []
+    for block in blocks:
+        names = list(block)
+        lines.append(" ".join(names))
+        lines += [" ".join(f"{value:.{digits}e}" for value in row) for row in zip(*(block[name] for name in names))]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def _is_number(word):
     try:
         float(word)

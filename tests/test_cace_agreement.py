@@ -212,17 +212,8 @@ def single_cell(source, folder, suffix):
             names = list(block)
             kept = [names[0]] + [vector for vector in names[1:] if vector in rename or vector == "v(wl)"]
             blocks.append({rename.get(vector, vector): block[vector] for vector in kept})
-        write_blocks(folder / name, blocks)
+        measure.write_blocks(folder / name, blocks)
     return folder
-
-
-def write_blocks(path, blocks):
-    """Blocks as ngspice's wrdata writes them: a header of names, then rows."""
-    lines = []
-    for block in blocks:
-        lines.append(" ".join(block))
-        lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*block.values())]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def figures_script(folder, *args):
@@ -260,13 +251,13 @@ def test_figures_script_refuses_spoiled_curves(spoil, cell_bench_tt, tmp_path):
     elif spoil == "garbled read file":
         shutil.copy(ROOT / "tests" / "cases" / "cace_read_garbled.txt", folder / "cell_read.txt")
     elif spoil == "hold grid short of a supply":
-        write_blocks(hold, measure.read_blocks(hold)[:-2])
+        measure.write_blocks(hold, measure.read_blocks(hold)[:-2])
     elif spoil == "a supply swept twice":
         blocks = measure.read_blocks(hold)
-        write_blocks(hold, blocks + blocks[:2])
+        measure.write_blocks(hold, blocks + blocks[:2])
     else:
         read = folder / "cell_read.txt"
-        write_blocks(read, measure.read_blocks(read)[:1])
+        measure.write_blocks(read, measure.read_blocks(read)[:1])
     code, output = figures_script(folder, "3.3", "cell_bench_0.data")
     assert code == 1, output
     assert "cannot measure" in output

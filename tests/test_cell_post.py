@@ -36,16 +36,6 @@ def copy(curves, tmp_path):
     return tmp_path
 
 
-def write_blocks(path, blocks):
-    """Blocks as ngspice's wrdata writes them: a header of names, then rows."""
-    lines = []
-    for block in blocks:
-        names = list(block)
-        lines.append(" ".join(names))
-        lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*(block[name] for name in names))]
-    path.write_text("\n".join(lines) + "\n")
-
-
 # whole runs and unreadable inputs
 
 def test_whole_run_prints_every_figure(curves):
@@ -132,7 +122,7 @@ def test_lowest_supply_holding_prints_a_failing_retention(curves, tmp_path):
         for block in hold[:2]:
             scaled.append({name: values if name == "v-sweep" else values * supply / cell_post.HOLD_SUPPLY
                            for name, values in block.items()})
-    write_blocks(folder / "cell_hold.txt", scaled)
+    measure.write_blocks(folder / "cell_hold.txt", scaled)
     code, figures, err = post(folder)
     assert code == 0, err
     for cell in cell_post.CELLS:

@@ -107,15 +107,6 @@ def test_stepping_notes_counted_by_analysis(tmp_path):
     assert crossings_report.neighbours(tmp_path, 2) == ("", "not a hold sweep")
 
 
-def write_blocks(path, blocks):
-    with open(path, "w") as handle:
-        for block in blocks:
-            names = list(block)
-            handle.write(" ".join(names) + "\n")
-            for row in zip(*(block[name] for name in names)):
-                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-
-
 @pytest.mark.parametrize("broken", [False, True])
 def test_stepped_point_against_its_grid_neighbours(cell_bench_tt, tmp_path, broken):
     """On the real hold curves at tt the sweep pair at 0.44 V (analyses 29 and 30) agrees
@@ -130,7 +121,7 @@ def test_stepped_point_against_its_grid_neighbours(cell_bench_tt, tmp_path, brok
             copy = dict(blocks[offset])
             copy["v(vdd10)"] = blocks[24 + offset]["v(vdd10)"]
             blocks[24 + offset] = copy
-    write_blocks(tmp_path / "cell_hold.txt", blocks)
+    measure.write_blocks(tmp_path / "cell_hold.txt", blocks)
     found, verdict = crossings_report.neighbours(tmp_path, 5 + 24)
     assert "0.44 V" in found and verdict == ("no" if broken else "yes"), found
 

@@ -324,3 +324,12 @@ def test_value_not_finite_is_an_error():
         measure.trip(wl, q, qb, falling=True)
     with pytest.raises(measure.MeasureError):
         measure.gap(q, qb, falling=True)
+
+
+def test_write_blocks_reads_back(tmp_path):
+    """Two blocks written by write_blocks read back equal, names lower-cased."""
+    blocks = [{"v(a)": np.array([0.0, 1.5]), "v(b)": np.array([3.3, -2e-12])}, {"time": np.array([1e-9, 2e-9, 3e-9])}]
+    measure.write_blocks(tmp_path / "w.txt", blocks)
+    back = measure.read_blocks(tmp_path / "w.txt")
+    assert len(back) == 2 and list(back[0]) == ["v(a)", "v(b)"]
+    assert all(np.allclose(back[i][k], blocks[i][k], rtol=1e-9, atol=0) for i in (0, 1) for k in blocks[i])

@@ -19,16 +19,6 @@ GARBLED = CASES / "snm_study_garbled.txt"
 TABLE = ROOT / "study" / "snm_vs_vdd" / "snm_vs_vdd.csv"
 
 
-def write_blocks(path, blocks):
-    """Blocks as ngspice's wrdata writes them: a header of names, then rows."""
-    lines = []
-    for block in blocks:
-        names = list(block)
-        lines.append(" ".join(names))
-        lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*(block[name] for name in names))]
-    path.write_text("\n".join(lines) + "\n")
-
-
 # second method: largest square by brute force on a grid
 
 def brute_square(q_swept, qb_read, qb_swept, q_read, lobe, step=0.001):
@@ -160,20 +150,20 @@ def op_block(q, qb, current, bl=3.3):
 
 def test_read_current_sign_and_state(tmp_path):
     """ngspice gives the current into the source's + node; out of BL is its negative."""
-    write_blocks(tmp_path / "snm_op.txt", [op_block(0.4, 3.3, -1.0e-4)])
+    measure.write_blocks(tmp_path / "snm_op.txt", [op_block(0.4, 3.3, -1.0e-4)])
     assert study.read_currents(tmp_path) == {beta: pytest.approx(1.0e-4) for beta in study.BETAS}
 
-    write_blocks(tmp_path / "snm_op.txt", [op_block(0.4, 3.3, 1.0e-4)])
+    measure.write_blocks(tmp_path / "snm_op.txt", [op_block(0.4, 3.3, 1.0e-4)])
     with pytest.raises(measure.MeasureError, match="no current"):
         study.read_currents(tmp_path)
 
 
 def test_read_current_refuses_a_cell_not_holding_q_low(tmp_path):
     """0.2 VDD is the limit of a low Q: 0.65 V passes, 0.67 V fails; Q high fails."""
-    write_blocks(tmp_path / "snm_op.txt", [op_block(0.65, 3.3, -1.0e-4)])
+    measure.write_blocks(tmp_path / "snm_op.txt", [op_block(0.65, 3.3, -1.0e-4)])
     study.read_currents(tmp_path)
     for q, qb in ((0.67, 3.3), (3.3, 0.0)):
-        write_blocks(tmp_path / "snm_op.txt", [op_block(q, qb, -1.0e-4)])
+        measure.write_blocks(tmp_path / "snm_op.txt", [op_block(q, qb, -1.0e-4)])
         with pytest.raises(measure.MeasureError, match="does not hold"):
             study.read_currents(tmp_path)
 
@@ -238,19 +228,19 @@ def vt_blocks(device, drains, vt=0.7):
 
 
 def test_thresholds_read_both_devices(tmp_path):
-    write_blocks(tmp_path / "vt_nfet.txt", vt_blocks("nfet", study.VT_DRAINS, 0.7))
-    write_blocks(tmp_path / "vt_pfet.txt", vt_blocks("pfet", study.VT_DRAINS, 0.85))
+    measure.write_blocks(tmp_path / "vt_nfet.txt", vt_blocks("nfet", study.VT_DRAINS, 0.7))
+    measure.write_blocks(tmp_path / "vt_pfet.txt", vt_blocks("pfet", study.VT_DRAINS, 0.85))
     found = study.thresholds(tmp_path)
     assert found[("nfet", 0.1)] == pytest.approx(0.7, abs=1e-6)
     assert found[("pfet", 3.3)] == pytest.approx(0.85, abs=1e-6)
 
 
 def test_thresholds_refuse_wrong_drain_missing_or_garbled(tmp_path):
-    write_blocks(tmp_path / "vt_nfet.txt", vt_blocks("nfet", (3.3, 0.1)))
-    write_blocks(tmp_path / "vt_pfet.txt", vt_blocks("pfet", study.VT_DRAINS))
+    measure.write_blocks(tmp_path / "vt_nfet.txt", vt_blocks("nfet", (3.3, 0.1)))
+    measure.write_blocks(tmp_path / "vt_pfet.txt", vt_blocks("pfet", study.VT_DRAINS))
     with pytest.raises(measure.MeasureError, match="drain"):
         study.thresholds(tmp_path)
-    write_blocks(tmp_path / "vt_nfet.txt", vt_blocks("nfet", (0.1,)))
+    measure.write_blocks(tmp_path / "vt_nfet.txt", vt_blocks("nfet", (0.1,)))
     with pytest.raises(measure.MeasureError, match="blocks"):
         study.thresholds(tmp_path)
     (tmp_path / "vt_nfet.txt").write_text(GARBLED.read_text())

@@ -40,11 +40,7 @@ def hold_grid(blocks):
 
 def figures(folder, vdd):
     """{name: value} in V (margins, retention) and A (leakage) from the run folder's curves."""
-    folder = Path(folder)
-    write = measure.read_blocks(folder / "cell_write.txt")
-    read = measure.read_blocks(folder / "cell_read.txt")
-    leak = measure.read_blocks(folder / "cell_leak.txt")
-    hold = measure.read_blocks(folder / "cell_hold.txt")
+    write, read, leak, hold = cell_post.curves(folder)
     if len(write) != 1 or len(read) != 2:
         raise measure.MeasureError(f"blocks: write {len(write)}, read {len(read)}")
     grid = hold_grid(hold)

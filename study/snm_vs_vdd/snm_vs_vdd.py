@@ -518,14 +518,10 @@ def summary(rows, corners, vts, samples, checks, out):
 
 def write_case(out):
     """The 1.0 V butterflies of the nominal run (read pair, then hold pair) as a test input."""
-    text = []
+    blocks = []
     for mode in MODES:
-        blocks = measure.read_blocks(Path(out) / "nominal" / f"snm_{mode}.txt")[:2]
-        for block in blocks:
-            names = list(block)
-            text.append(" ".join(names))
-            text += [" ".join(f"{value:.6g}" for value in row) for row in zip(*(block[name] for name in names))]
-    CASE.write_text("\n".join(text) + "\n")
+        blocks += measure.read_blocks(Path(out) / "nominal" / f"snm_{mode}.txt")[:2]
+    measure.write_blocks(CASE, blocks, digits=5)
 
 
 def main(argv):
