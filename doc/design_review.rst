@@ -152,8 +152,9 @@ Third review: tiler, bitline and pattern benches, crossings
      - high
      - 5 ns cycles sized from the measured precharge settling (2 ns precharge,
        2.3 ns wordline); KLU in place of the sparse solver; a 200 ps step cap.
-       An extracted run then costs 96 to 127 CPU-s (own runs at ff and ss,
-       2026-12-25), against 619 CPU-s with the first deck (20 ps cap, sparse)
+       An extracted run then costs 96 to 127 CPU-s (own runs at ff and ss on
+       the working tree after commit 87c9867, 2026-12-25), against 619 CPU-s
+       with the first deck (20 ps cap, sparse; same tree)
      - the pattern decks' CPU times in ``tests/run.sh``
    * - R2
      - a strap column leaves a 0.92 um gap between two precharge n-wells, which
@@ -177,8 +178,11 @@ Third review: tiler, bitline and pattern benches, crossings
      - measured in CI on a fresh clone of commit e107a1d (8 cores, ngspice's own
        CPU time): cell bench 13.0 CPU-minutes (thinned since, see the fourth
        review's case 11), bitline 8.1, the three pattern decks 12.8, the faults
-       4.8 in simulation; 50.6 CPU-minutes for the whole of ``.ci/run``. The
-       Liberty line is set when that work starts (``todo:view:liberty_budget``)
+       4.8 in simulation; 50.6 CPU-minutes for the whole of ``.ci/run``. On two
+       cores (``taskset -c 0,1``, a fresh clone of commit 481a0c2): cell bench
+       10.0, bitline 9.6, pattern decks 12.5, faults 4.3 CPU-minutes, 49.6
+       CPU-minutes and 29.5 minutes wall for the whole run. The Liberty line is
+       set when that work starts (``todo:view:liberty_budget``)
      - ``tests/run.sh``'s cpu lines in ``.ci/run``
    * - R5
      - the bitline figure saturates at 2 ns, so a linear check of it fails a
@@ -344,7 +348,8 @@ Fifth review: found while building the bitline and pattern benches
        array's 10,761 equations
      - medium
      - ``.options klu`` in the bitline and pattern decks: the same iterations in
-       half the time (a 4-cycle probe: 23 against 39 CPU-s)
+       half the time (a 4-cycle probe on the working tree after commit 87c9867,
+       2026-12-25: 23 against 39 CPU-s)
      - the pattern decks' CPU times
 
 Sixth review: found while running the crossings
