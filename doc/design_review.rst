@@ -181,8 +181,12 @@ Third review: tiler, bitline and pattern benches, crossings
        4.8 in simulation; 50.6 CPU-minutes for the whole of ``.ci/run``. On two
        cores (``taskset -c 0,1``, a fresh clone of commit 481a0c2): cell bench
        10.0, bitline 9.6, pattern decks 12.5, faults 4.3 CPU-minutes, 49.6
-       CPU-minutes and 29.5 minutes wall for the whole run. The Liberty line is
-       set when that work starts (``todo:view:liberty_budget``)
+       CPU-minutes and 29.5 minutes wall for the whole run; of commit cb036fc:
+       11.5, 10.8, 13.0 and 4.5, 55 CPU-minutes and 32.1 minutes wall. The same
+       deck thus lands either side of the cell bench's 11-minute line (a finding
+       for the next review: the hold sweeps below 0.5 V are its largest part);
+       the whole run stays near half of its 100. The Liberty line is set when
+       that work starts (``todo:view:liberty_budget``)
      - ``tests/run.sh``'s cpu lines in ``.ci/run``
    * - R5
      - the bitline figure saturates at 2 ns, so a linear check of it fails a
