@@ -10,7 +10,7 @@ CELLS = ("10", "15", "20")
 # write timeline of the deck (stimulus.spice: t_reset 20n, t_ramp 1u): the two WL ramps
 RAMPS = {"a": (40e-9, 1040e-9), "b": (1100e-9, 2100e-9)}
 HOLD_SUPPLY = 1.5
-# the deck's retention grid: 50 mV steps down to 0.45 V, 10 mV to 0.2 V, then 0.15 and 0.1 V
+# the deck's retention grid: 100 mV steps down to 0.5 V, 10 mV from 0.45 to 0.2 V, then 0.15 and 0.1 V
 GRID = [round(1.5 - 0.1 * i, 2) for i in range(11)] + [round(0.45 - 0.01 * i, 2) for i in range(26)] + [0.15, 0.1]
 
 

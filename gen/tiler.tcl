@@ -18,9 +18,6 @@ proc grotile::tiler_defaults {} {
         ring_pitch  0.50  \
         stub        0.50  \
         wl_via_x    0.30  \
-        pre_h       5.00  \
-        pren_y0     3.02  \
-        pren_y1     3.42  \
     ]
 }
 
@@ -63,6 +60,8 @@ proc grotile::tiler_draw {name args} {
     set tap [tap_defaults]
     set cell_w [dict get [bitcell_defaults] width]
     set tap_w [dict get $tap width]
+    set pre [precharge_defaults]
+    set pre_h [dict get $pre pheight]
     set H $height
     set columns [tiler_columns $p]
     set nrows [expr {$rows + 2}]
@@ -117,7 +116,6 @@ proc grotile::tiler_draw {name args} {
 
     # precharge row: a precharge cell over each core column, a filler over each inner strap
     set x $ox
-    set first 1
     foreach column $columns {
         lassign $column what index mirrored
         set w [expr {$what eq "tap" ? $tap_w : $cell_w}]
@@ -197,8 +195,8 @@ proc grotile::tiler_draw {name args} {
     rect metal2 [expr {$vdd_c - $hm}] $pre_y [expr {$vdd_c + $hm}] $top
 
     # PRE_N: met1 on past the last precharge cell, via1, met2 out over the top of the ring
-    set pren_y0 [expr {$pre_y + [dict get $p pren_y0]}]
-    set pren_y1 [expr {$pre_y + [dict get $p pren_y1]}]
+    set pren_y0 [expr {$pre_y + [dict get $pre pren_y0]}]
+    set pren_y1 [expr {$pre_y + [dict get $pre pren_y1]}]
     set pren_c [expr {($pren_y0 + $pren_y1) / 2.0}]
     set pren_x [expr {[lindex $tap_x end] + $tap_w / 2.0}]
     rect metal1 $last_pre $pren_y0 [expr {$pren_x + 0.16}] $pren_y1
