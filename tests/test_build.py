@@ -41,11 +41,59 @@ def test_generator_refuses_bad_argument(tmp_path):
     assert not (tmp_path / "gds" / "grotile_ring.gds").exists()
 
 
-def test_netlist_cut_short_is_refused(tmp_path):
-    """netlist.sh takes a netlist only when every .subckt is closed: a schematic that
-    does not exist, or a cut netlist, leaves no netlist behind."""
+def fake_xschem(folder, netlist, lines):
+    """An xschem stand-in on PATH that writes the first LINES lines of a real netlist
+    where netlist.sh asks for it, and exits 0."""
+    folder.mkdir()
+    script = folder / "xschem"
+    script.write_text("#!/usr/bin/env bash\n"
+                      "while [ $# -gt 0 ]; do case $1 in -o) out=$2; shift;; --netlist_filename) name=$2; shift;; esac; shift; done\n"
+                      f"head -n {lines} {netlist} > \"$out/$name\"\n")
+    script.chmod(0o755)
+    return dict(os.environ, PATH=f"{folder}:{os.environ['PATH']}")
+
+
+@pytest.fixture(scope="module")
+def array_netlist():
+    """The 8x8's LVS netlist as make wrote it, without its .end: several .subckt blocks."""
+    built = ROOT / "build" / "netlist" / "grotile_array_8x8_b10.spice"
+    assert built.is_file(), f"no {built} (make netlists)"
+    lines = built.read_text().splitlines()
+    assert lines[-1].lower() == ".end" and sum(l.lower().startswith(".subckt") for l in lines) >= 3
+    return lines[:-1]
+
+
+def test_netlist_of_a_missing_schematic_is_refused(tmp_path):
     done = subprocess.run(["bash", "xschem/netlist.sh", "nokit_cell", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0 and not (tmp_path / "nokit_cell.spice").exists()
+
+
+@pytest.mark.parametrize("where", ["before the last .ends", "after the top cell's .ends"])
+def test_netlist_cut_short_is_refused(array_netlist, tmp_path, where):
+    """A real hierarchical netlist cut inside its last cell, or just after the top
+    cell's .ends (every block closed, the cells it places missing), leaves no netlist."""
+    source = tmp_path / "whole.spice"
+    source.write_text("\n".join(array_netlist) + "\n")
+    ends = [i for i, line in enumerate(array_netlist) if line.lower().startswith(".ends")]
+    lines = ends[-1] if where == "before the last .ends" else ends[0] + 1
+    out = tmp_path / "out"
+    env = fake_xschem(tmp_path / "bin", source, lines)
+    done = subprocess.run(["bash", "xschem/netlist.sh", "grotile_array_8x8_b10", str(out)], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "cut short" in done.stderr, done.stderr
+    assert not (out / "grotile_array_8x8_b10.spice").exists()
+
+
+def test_netlist_whole_is_taken(array_netlist, tmp_path):
+    """The same stand-in with the whole netlist gives the netlist with its .end."""
+    source = tmp_path / "whole.spice"
+    source.write_text("\n".join(array_netlist) + "\n")
+    out = tmp_path / "out"
+    env = fake_xschem(tmp_path / "bin", source, len(array_netlist))
+    done = subprocess.run(["bash", "xschem/netlist.sh", "grotile_array_8x8_b10", str(out)], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (out / "grotile_array_8x8_b10.spice").read_text().splitlines()[-1] == ".end"
 
 
 @pytest.mark.parametrize("patch", sorted((ROOT / "tests" / "faults").glob("*.patch")), ids=lambda p: p.stem)

@@ -97,6 +97,18 @@ def test_lobe_just_open_and_just_closed():
     assert measure.snm_mv(closed) <= measure.FAIL_MIN, f"the bench must print FAIL_MIN or less, got {measure.snm_mv(closed)}"
 
 
+def test_three_metastable_crossings_split_at_the_middle_one():
+    """d(c) of six half-sine bumps, + 0.2, - 0.2, + 1.0, - 1.0, + 0.2, - 0.2, falls through
+    zero three times. Split at the middle fall, the upper-left lobe holds the + 1.0 bump
+    and the lower-right the - 1.0 bump, each a square of side 0.5; split at the first or
+    the last fall, one lobe keeps only a 0.2 bump (side 0.1)."""
+    found = measure.snm(*inputs.wiggle_butterfly([0.2, 0.2, 1.0, 1.0, 0.2, 0.2]))
+    assert found.crossings == 5 and found.metastable, f"six bumps cross zero five times: {found}"
+    assert near(found.lobes[0], 0.5, rel=0.002) and near(found.lobes[1], 0.5, rel=0.002), \
+        f"split at the middle fall, both lobes are 0.5: {found.lobes}"
+    assert near(found.snm, 0.5, rel=0.002), f"the SNM is 0.5, measured {found.snm}"
+
+
 # 5. Write trip and write margin
 
 def test_trip_and_write_margin():

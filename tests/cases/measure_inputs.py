@@ -31,6 +31,19 @@ def line_butterfly(offset, slope):
     return SWEEP, offset - slope * SWEEP, SWEEP, offset - slope * SWEEP
 
 
+def wiggle_butterfly(amplitudes, width=0.25, base=1.0, points=3001):
+    """Curves whose difference d along c = Q - QB is a run of half-sine bumps of
+    alternating sign, the first positive, one a width, with the given amplitudes: six
+    bumps cross zero falling three times. Curve B is the line Q + QB = base, curve A
+    lies d above it in Q + QB."""
+    c = np.linspace(-width * len(amplitudes) / 2, width * len(amplitudes) / 2, points)
+    index = np.minimum(((c - c[0]) / width).astype(int), len(amplitudes) - 1)
+    sign = np.where(index % 2 == 0, 1.0, -1.0)
+    d = sign * np.asarray(amplitudes, float)[index] * np.abs(np.sin(np.pi * (c - c[0]) / width))
+    ta, tb = base + d, np.full_like(c, base)
+    return (ta + c) / 2, (ta - c) / 2, (tb - c) / 2, (tb + c) / 2
+
+
 def write_ramp(trip, rising=False, vdd=3.3, top=4.95, width=0.02, points=496):
     """(wl, q, qb) of a write: WL ramps 0..top, Q falls from vdd to 0 (or rises from 0
     to vdd) as a steep tanh centred on WL = trip, QB the mirror of Q."""

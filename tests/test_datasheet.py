@@ -1,0 +1,101 @@
+"""Tests of doc/datasheets/make_datasheet.py on a part of a real run's spec folder."""
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "doc" / "datasheets" / "make_datasheet.py"
+# four rows of the spec folder of signoff run signoff/grotile.toml on the tree of commit 78fecc1
+CASES = ROOT / "tests" / "cases"
+PREFIXES = ["read_snm_b10", "area_b10", "pattern_walking_16x16_b10", "snm_beta_spread"]
+
+
+def run_folder(tmp_path, values=None, table=None):
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    for name, text, case in (("values.csv", values, "datasheet_values.csv"), ("table.md", table, "datasheet_table.md")):
+        if text is None:
+            shutil.copy(CASES / case, spec / name)
+        elif text is not False:
+            (spec / name).write_text(text)
+    return spec.parent
+
+
+def make(folder, tmp_path, prefixes=PREFIXES):
+    out = tmp_path / "grotile_test.md"
+    done = subprocess.run([sys.executable, str(SCRIPT), str(folder), "a named run", str(out), *prefixes],
+                          capture_output=True, text=True)
+    return done.returncode, out.read_text() if out.exists() else None, done.stderr
+
+
+def lines_of(case):
+    return (CASES / case).read_text().splitlines(keepends=True)
+
+
+def test_page_from_a_real_run(tmp_path):
+    code, page, err = make(run_folder(tmp_path), tmp_path)
+    assert code == 0, err
+    assert "| read_snm_b10 | at least 200 mV | 372.5 / 411.6 | 398.5 / 437.7 | 346 / 384.9 | 346.02 mV (ff, 3sigma of 40 samples) | met |" in page
+    assert "| area_b10 | at most 90 um2 | 22.85 (layout) |" in page
+    assert "| pattern_walking_16x16_b10 | at most 0 bits |  | 0 | 0 |" in page
+    assert "| snm_beta_spread (stretch) | at most 20 % | 35.91 | 35.67 | 36.28 |" in page
+    assert "a named run" in page
+
+
+@pytest.mark.parametrize("which", ["values.csv", "table.md"])
+def test_missing_file_fails(tmp_path, which):
+    folder = run_folder(tmp_path, **{("values" if which == "values.csv" else "table"): False})
+    code, page, err = make(folder, tmp_path)
+    assert code == 1 and page is None and which in err
+
+
+def test_one_line_garbled_table_fails(tmp_path):
+    code, page, err = make(run_folder(tmp_path, table="| read SNM | 346 |\n"), tmp_path)
+    assert code == 1 and page is None and "not signoff's table" in err
+
+
+def test_table_row_with_a_column_missing_fails(tmp_path):
+    table = lines_of("datasheet_table.md")
+    table[2] = table[2].replace("| met |", "|")
+    code, page, err = make(run_folder(tmp_path, table="".join(table)), tmp_path)
+    assert code == 1 and page is None and "columns" in err
+
+
+def test_row_not_in_the_table_fails(tmp_path):
+    table = lines_of("datasheet_table.md")
+    code, page, err = make(run_folder(tmp_path, table="".join(table[:2] + table[3:])), tmp_path)
+    assert code == 1 and page is None and "not in the run's table" in err
+
+
+def test_statistical_row_with_one_end_fails(tmp_path):
+    """A statistical row with one value at a corner would print a bare value under the
+    'mean - 3 sigma / mean + 3 sigma' heading."""
+    values = [line for line in lines_of("datasheet_values.csv") if "384.88" not in line]
+    code, page, err = make(run_folder(tmp_path, values="".join(values)), tmp_path)
+    assert code == 1 and page is None and "read_snm_b10 at ff: 1 values" in err
+
+
+def test_garbled_value_fails(tmp_path):
+    values = "".join(lines_of("datasheet_values.csv")).replace("22.8528", "22.8x28")
+    code, page, err = make(run_folder(tmp_path, values=values), tmp_path)
+    assert code == 1 and page is None and "no number" in err
+
+
+def test_values_without_header_fail(tmp_path):
+    values = "".join(lines_of("datasheet_values.csv")[1:])
+    code, page, err = make(run_folder(tmp_path, values=values), tmp_path)
+    assert code == 1 and page is None and "header" in err
+
+
+def test_value_at_a_corner_the_row_does_not_name_fails(tmp_path):
+    values = "".join(lines_of("datasheet_values.csv")) + "pattern_walking_16x16_b10,tt,0.0,bits,layout\n"
+    code, page, err = make(run_folder(tmp_path, values=values), tmp_path)
+    assert code == 1 and page is None and "does not name" in err
+
+
+def test_prefix_matching_no_row_fails(tmp_path):
+    code, page, err = make(run_folder(tmp_path), tmp_path, prefixes=["nokit_row"])
+    assert code == 1 and page is None and "no row" in err
