@@ -1,15 +1,18 @@
 # grotile bitcell and tap strap
 
-Figures below come from `make` (the generators) and from
-`signoff run signoff/grotile.toml` run by `.ci/run` on a fresh clone of commit
-0f29234 on 2026-12-25 (report `build/signoff/grotile/report.json`, figures
-`CELL.area_um2` of the lvs check and `CELL.wiring_fF` of the pex check; the same
-figures as the first run of commit 29aa9c7, which added this page).
-The PNGs are drawn from the built GDS by `doc/render_layout.py`.
+The bitcell is a 6T cell of thick-oxide devices, drawn by one generator in three betas
+at one pitch. It has no taps of its own: it is a row cell that sits between
+`grotile_tap` straps, which tie the substrate to VSS and the n-well to VDD, on the site
+`grotile_site`, with VDD and VSS rails that run across the row.
 
 ## Bitcell: grotile_bitcell_b10, _b15, _b20
 
 One generator, `gen/bitcell.tcl`, beta as argument; one pitch for all three.
+
+The area and wiring figures are those of `signoff run signoff/grotile.toml` in CI on a
+fresh clone of commit 0f29234 (report `build/signoff/grotile/report.json`, figures
+`CELL.area_um2` of lvs and `CELL.wiring_fF` of pex); the layout pictures are drawn
+from the built GDS by `doc/render_layout.py`.
 
 | figure | value | run |
 |---|---|---|
