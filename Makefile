@@ -97,9 +97,10 @@ check-tap: $(TIES_CHECKED:%=$(BUILD)/gds/%.gds) netlists
 	    $(PYTHON) checks/tap_ties.py $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/netlist/$$cell.spice || status=1; \
 	done; exit $$status
 
-# every bench at the five crossings of the operating range (outside CI): build/crossings, doc/crossings.md
+# signoff's rows at the five crossings of the operating range (outside CI): build/crossings, doc/crossings.md
+CROSSINGS_JOBS ?= 3
 crossings: all
-	bash benches/crossings.sh
+	bash benches/crossings.sh $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf $(BUILD)
