@@ -194,70 +194,11 @@ CPU-minutes, the bitline-contact fault's two pattern runs 4.6 CPU-minutes.
 
 ## Crossings of the operating range
 
-The bitline bench and the three pattern benches ran once, without mismatch, at each
-of the five crossings that CI does not visit (conditions, commands and cost in
-`doc/crossings.md`). Every row holds at every crossing.
-
 <!-- crossings: bitline -->
-<!-- Written by doc/crossings_report.py from make crossings on the tree of commit 481a0c2, 2026-12-25. -->
-
-| crossing | figure | value | limit | status | run |
-|---|---|---|---|---|---|
-| slow_cold | b10_diff_mv | 2900 mV | at least 100 mV | met | nominal |
-| slow_cold | b15_diff_mv | 2809 mV | at least 100 mV | met | nominal |
-| slow_cold | b20_diff_mv | 2660 mV | at least 100 mV | met | nominal |
-| fast_hot_low | b10_diff_mv | 2762 mV | at least 100 mV | met | nominal |
-| fast_hot_low | b15_diff_mv | 2666 mV | at least 100 mV | met | nominal |
-| fast_hot_low | b20_diff_mv | 2544 mV | at least 100 mV | met | nominal |
-| fast_hot_high | b10_diff_mv | 3492 mV | at least 100 mV | met | nominal |
-| fast_hot_high | b15_diff_mv | 3417 mV | at least 100 mV | met | nominal |
-| fast_hot_high | b20_diff_mv | 3314 mV | at least 100 mV | met | nominal |
-| passives_slow | b10_diff_mv | 3136 mV | at least 100 mV | met | nominal |
-| passives_slow | b15_diff_mv | 3052 mV | at least 100 mV | met | nominal |
-| passives_slow | b20_diff_mv | 2938 mV | at least 100 mV | met | nominal |
-| transistors_slow | b10_diff_mv | 2879 mV | at least 100 mV | met | nominal |
-| transistors_slow | b15_diff_mv | 2708 mV | at least 100 mV | met | nominal |
-| transistors_slow | b20_diff_mv | 2489 mV | at least 100 mV | met | nominal |
-
 <!-- end of crossings: bitline -->
 
-<!-- crossings: pattern_ -->
-<!-- Written by doc/crossings_report.py from make crossings on the tree of commit 481a0c2, 2026-12-25. -->
-
-| crossing | figure | value | limit | status | run |
-|---|---|---|---|---|---|
-| slow_cold | errors | 0 bits | at most 0 bits | met | nominal |
-| slow_cold | min_diff_mv | 2371 mV | at least 100 mV | met | nominal |
-| fast_hot_low | errors | 0 bits | at most 0 bits | met | nominal |
-| fast_hot_low | min_diff_mv | 2354 mV | at least 100 mV | met | nominal |
-| fast_hot_high | errors | 0 bits | at most 0 bits | met | nominal |
-| fast_hot_high | min_diff_mv | 2833 mV | at least 100 mV | met | nominal |
-| passives_slow | errors | 0 bits | at most 0 bits | met | nominal |
-| passives_slow | min_diff_mv | 2596 mV | at least 100 mV | met | nominal |
-| transistors_slow | errors | 0 bits | at most 0 bits | met | nominal |
-| transistors_slow | min_diff_mv | 2598 mV | at least 100 mV | met | nominal |
-| slow_cold | errors | 0 bits | at most 0 bits | met | nominal |
-| slow_cold | min_diff_mv | 2371 mV | at least 100 mV | met | nominal |
-| fast_hot_low | errors | 0 bits | at most 0 bits | met | nominal |
-| fast_hot_low | min_diff_mv | 2355 mV | at least 100 mV | met | nominal |
-| fast_hot_high | errors | 0 bits | at most 0 bits | met | nominal |
-| fast_hot_high | min_diff_mv | 2831 mV | at least 100 mV | met | nominal |
-| passives_slow | errors | 0 bits | at most 0 bits | met | nominal |
-| passives_slow | min_diff_mv | 2594 mV | at least 100 mV | met | nominal |
-| transistors_slow | errors | 0 bits | at most 0 bits | met | nominal |
-| transistors_slow | min_diff_mv | 2598 mV | at least 100 mV | met | nominal |
-| slow_cold | errors | 0 bits | at most 0 bits | met | nominal |
-| slow_cold | min_diff_mv | 2371 mV | at least 100 mV | met | nominal |
-| fast_hot_low | errors | 0 bits | at most 0 bits | met | nominal |
-| fast_hot_low | min_diff_mv | 2354 mV | at least 100 mV | met | nominal |
-| fast_hot_high | errors | 0 bits | at most 0 bits | met | nominal |
-| fast_hot_high | min_diff_mv | 2831 mV | at least 100 mV | met | nominal |
-| passives_slow | errors | 0 bits | at most 0 bits | met | nominal |
-| passives_slow | min_diff_mv | 2596 mV | at least 100 mV | met | nominal |
-| transistors_slow | errors | 0 bits | at most 0 bits | met | nominal |
-| transistors_slow | min_diff_mv | 2598 mV | at least 100 mV | met | nominal |
-
-<!-- end of crossings: pattern_ -->
+<!-- crossings: pattern -->
+<!-- end of crossings: pattern -->
 
 ## Sign-off state
 

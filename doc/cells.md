@@ -64,32 +64,11 @@ BL's charge, which the single-node calculation leaves out.
 working tree of commit 1f1445a, 2026-12-25; it asserts each bitline within 1 mV of
 VDD at t_pre at every corner and the hand check at tt.)
 
-Crossings of the operating range: the same precharge-time deck, without mismatch, at
-the five crossings that CI does not visit (conditions and commands in
-`doc/crossings.md`); the limits are the ones the test asserts, 1 mV at t_pre (2 ns)
-and settling within t_pre.
+At the crossings of the operating range, the same deck runs once without mismatch,
+and signoff holds it to the same own limits as own rows of the crossings
+configuration (at most 1 mV short of VDD at t_pre, BL settled within t_pre = 2 ns).
 
 <!-- crossings: precharge -->
-<!-- Written by doc/crossings_report.py from make crossings on the tree of commit 481a0c2, 2026-12-25. -->
-
-| crossing | figure | value | limit | status | run |
-|---|---|---|---|---|---|
-| slow_cold | bl_short_mv | 0.001051 mV | at most 1 mV | met | nominal |
-| slow_cold | blb_short_mv | 0.001051 mV | at most 1 mV | met | nominal |
-| slow_cold | bl_settle | 1.497e-09 s | at most 2e-09 s | met | nominal |
-| fast_hot_low | bl_short_mv | 7.497e-05 mV | at most 1 mV | met | nominal |
-| fast_hot_low | blb_short_mv | -0.001295 mV | at most 1 mV | met | nominal |
-| fast_hot_low | bl_settle | 1.282e-09 s | at most 2e-09 s | met | nominal |
-| fast_hot_high | bl_short_mv | 0.002153 mV | at most 1 mV | met | nominal |
-| fast_hot_high | blb_short_mv | 0.0008962 mV | at most 1 mV | met | nominal |
-| fast_hot_high | bl_settle | 1.337e-09 s | at most 2e-09 s | met | nominal |
-| passives_slow | bl_short_mv | 0.002634 mV | at most 1 mV | met | nominal |
-| passives_slow | blb_short_mv | 0.001335 mV | at most 1 mV | met | nominal |
-| passives_slow | bl_settle | 1.406e-09 s | at most 2e-09 s | met | nominal |
-| transistors_slow | bl_short_mv | 0.007541 mV | at most 1 mV | met | nominal |
-| transistors_slow | blb_short_mv | 0.007972 mV | at most 1 mV | met | nominal |
-| transistors_slow | bl_settle | 1.629e-09 s | at most 2e-09 s | met | nominal |
-
 <!-- end of crossings: precharge -->
 
 ![grotile_precharge](img/grotile_precharge.png)
