@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -45,6 +46,19 @@ def transient(netlists, tmp_path_factory):
             found[corner] = spice_run.values(spice_run.run(body, folder, corner, vdd=VDD, includes=netlists))
         return found[corner]
     return run
+
+
+def own_limit(figure):
+    """The max of the own row of signoff/crossings.toml that holds FIGURE."""
+    rows = [row for row in tomllib.loads((ROOT / "signoff" / "crossings.toml").read_text()).get("spec", [])
+            if row["figure"] == figure]
+    assert len(rows) == 1 and "max" in rows[0], f"signoff/crossings.toml holds no single max row of {figure}"
+    return float(rows[0]["max"])
+
+
+def within(value, bound):
+    """A figure at most its bound, as signoff's max, and not negative."""
+    return 0 <= value <= bound
 
 
 def stimulus(name):
@@ -145,9 +159,22 @@ def test_bitlines_reach_vdd_in_t_pre(corner, transient):
     t_pre = stimulus("t_pre")
     print(f"{corner}: BL {figures['bl_short_mv']:.2e} mV and BLB {figures['blb_short_mv']:.2e} mV below VDD after "
           f"{t_pre * 1e9:g} ns; BL within 1 mV {figures['bl_settle'] * 1e9:.2f} ns after PRE_N crosses VDD/2")
-    assert 0 <= figures["bl_short_mv"] < 1.0, f"{corner}: BL stands {figures['bl_short_mv']} mV below VDD after t_pre"
-    assert 0 <= figures["blb_short_mv"] < 1.0, f"{corner}: BLB stands {figures['blb_short_mv']} mV below VDD after t_pre"
-    assert figures["bl_settle"] < t_pre, f"{corner}: BL takes {figures['bl_settle']} s to come within 1 mV"
+    for name in ("bl_short_mv", "blb_short_mv", "bl_settle"):
+        assert within(figures[name], own_limit(f"precharge.{name}")), \
+            f"{corner}: {name} is {figures[name]}, past its own limit {own_limit(f'precharge.{name}')}"
+
+
+def test_settle_limit_is_t_pre():
+    assert own_limit("precharge.bl_settle") == pytest.approx(stimulus("t_pre"), rel=1e-9)
+
+
+@pytest.mark.parametrize("name, value, expected", [("bl_short_mv", 1.0, True), ("bl_short_mv", 1.001, False),
+                                                   ("blb_short_mv", 1.0, True), ("blb_short_mv", 1.001, False),
+                                                   ("bl_settle", 2.0e-9, True), ("bl_settle", 2.001e-9, False),
+                                                   ("bl_short_mv", -0.001, False)])
+def test_own_limits_one_step_either_side(name, value, expected):
+    """The own rows' bound holds as signoff's 'at most', and a bitline above VDD is no pass."""
+    assert within(value, own_limit(f"precharge.{name}")) is expected
 
 
 # hand check at tt
