@@ -10,18 +10,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "crossings.toml"
-# block, its benches, its page, and what its line names
+# bench prefix, heading, block page, what its line names
 BLOCKS = [
     ("cell", "Bitcells (cell bench)", "bitcell.md", "the cell bench, nominal and over 40 mismatch samples,"),
-    ("precharge", "Precharge cell (32-cell column of leaf cells)", "cells.md", "the precharge time (own limits)"),
+    ("precharge", "Precharge cell (32-cell column of leaf cells)", "cells.md", "the precharge bench (own limits)"),
     ("bitline", "Bench columns (bitline bench)", "blocks.md", "the bitline bench"),
     ("pattern", "16x16 array (pattern benches)", "blocks.md", "the three pattern benches"),
 ]
 MARK = "<!-- crossings: {} -->"
 END = "<!-- end of crossings: {} -->"
-TABLE_HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
-STATUS = re.compile(r"(met|missed)( \(stretch\))?")
+STRETCH = re.compile(r"stretch row (\w+), (met|missed): ")
 TIME = re.compile(r"([\d.]+) s wall, ([\d.]+) s user, ([\d.]+) s system")
 AGREE_MV = 10.0  # a stepped point's hold SNM from the line through its grid neighbours
 FIRST_HOLD = 5  # analyses of the cell bench before its hold sweeps
@@ -92,17 +91,18 @@ def report(path):
     return verdict, spec
 
 
-def table(path):
-    """{row: (limit, unit, status)} of signoff's spec/table.md."""
-    lines = Path(path).read_text().splitlines()
-    if len(lines) < 2 or lines[0].strip() != TABLE_HEAD:
-        raise ReportError(f"{path} does not open with signoff's table head")
+def statuses(spec):
+    """{row: signoff's word for it} from the spec check's items (binding rows) and its
+    notes on stretch rows."""
     found = {}
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 8:
-            raise ReportError(f"{path}: a line that is no row of the table: {line!r}")
-        found[cells[0]] = (cells[1], cells[3], cells[7])
+    for item in spec["items"]:
+        if item["status"] not in ("pass", "fail"):
+            raise ReportError(f"row {item['name']}: signoff's item says '{item['status']}'")
+        found[item["name"]] = "met" if item["status"] == "pass" else "missed"
+    for note in spec.get("notes", []):
+        match = STRETCH.match(note) if isinstance(note, str) else None
+        if match:
+            found[match[1]] = f"{match[2]} (stretch)"
     return found
 
 
@@ -213,6 +213,11 @@ def operating_points(run, crossings):
     return lines, disagreeing
 
 
+def limit(row):
+    bounds = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
+    return " and ".join(bound for bound in bounds if bound) + (f" {row['unit']}" if row.get("unit") else "")
+
+
 def conditions(corner):
     passives = f"{corner['res']} R and C" if "res" in corner else "typical R and C"
     return f"| {corner['name']} | {corner['process']} | {passives} | {corner['vdd']:.1f} V | {corner['temp']:g} degC |"
@@ -241,7 +246,7 @@ def page(run_folder, config=CONFIG):
     crossings, rows, benches = configuration(config)
     judged_rows = at_crossings(rows, crossings, benches)
     verdict, spec = report(run / "report.json")
-    statuses = table(run / "spec" / "table.md")
+    judged_by = statuses(spec)
     found = values(run / "spec" / "values.csv")
     made = (folder / "commit.txt").read_text().strip()
     command = (folder / "command.txt").read_text().strip()
@@ -267,10 +272,10 @@ def page(run_folder, config=CONFIG):
     lines += [conditions(corner) for corner in crossings.values()]
     lines += ["", f"The run is `{command}`, made by `make crossings` on the tree of commit {made}. It cost "
               f"{cpu / 60:.1f} CPU-minutes and {wall / 60:.1f} minutes wall. It judges the specification's rows at "
-              "tt, ss and ff as well, since the crossings configuration includes the library's. signoff's verdict "
-              f"is **SIGNOFF {verdict}**, its spec check "
-              f"{spec.get('status', 'unknown')} with {sum(i['status'] == 'pass' for i in spec['items'])} of "
-              f"{len(spec['items'])} items passed.", ""]
+              "tt, ss and ff as well, since the crossings configuration includes the library's. Its last line is "
+              f"**SIGNOFF {verdict}**, and its spec check {'passes' if spec.get('status') == 'pass' else 'fails'} with "
+              f"{sum(item['status'] == 'pass' for item in spec['items'])} of {len(spec['items'])} items passed (a run "
+              "of some checks alone ends PARTIAL when none fails, FAIL when one does).", ""]
 
     summaries = {}
     for key, title, _, what in BLOCKS:
@@ -280,14 +285,12 @@ def page(run_folder, config=CONFIG):
         for row, bench in judged_rows:
             if block_of(bench) != key:
                 continue
-            if row["name"] not in statuses:
-                raise ReportError(f"row {row['name']} is not in signoff's table")
-            limit, unit, status = statuses[row["name"]]
-            if not STATUS.fullmatch(status):
-                raise ReportError(f"row {row['name']}: signoff's table says '{status}'")
+            if row["name"] not in judged_by:
+                raise ReportError(f"row {row['name']} has no item or stretch note in signoff's report")
+            status = judged_by[row["name"]]
             shown = figures(row, crossings, found)
             run_kind = f"{row['samples']} samples" if "samples" in row else "nominal"
-            lines.append(f"| {row['name']} | {limit} {unit} | {run_kind} | "
+            lines.append(f"| {row['name']} | {limit(row)} | {run_kind} | "
                          + " | ".join(cell(shown[c]) for c in crossings) + f" | {status} |")
             judged[row["name"]] = (status, row)
         everywhere = [row["name"] for name, (_, row) in judged.items() if "corners" not in row]
@@ -308,7 +311,7 @@ def page(run_folder, config=CONFIG):
     else:
         lines.append("None: signoff finds every binding row met, at the crossings and at tt, ss and ff.")
     if stretch:
-        lines += ["", "Stretch rows, which gate nothing:", ""] + [f"- {note}" for note in stretch]
+        lines += ["", "Stretch rows, which gate nothing:", ""] + [f"- {note.removeprefix('stretch row ')}" for note in stretch]
     return "\n".join(lines) + "\n", summaries, disagreeing
 
 

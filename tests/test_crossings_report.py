@@ -19,16 +19,13 @@ JUDGED = crossings_report.at_crossings(ROWS, CROSSINGS, BENCHES)
 STEPPED = "Note: Starting dynamic gmin stepping\n"
 
 
-def limit(row):
-    return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
-
-
 def run(folder, value=lambda row, crossing: 50.0, ends=(40.0, 60.0), drop=None, status=None, logs=("slow_cold",)):
     """A folder as make crossings leaves it, every row at every crossing; DROP(row, where)
-    leaves a line of values.csv out, STATUS gives a row another status in table.md."""
+    leaves a line of values.csv out, STATUS gives a row another word in report.json ('met',
+    'missed', None for no word at all, or any other status of its item)."""
     spec = folder / "signoff" / "spec"
     spec.mkdir(parents=True)
-    values, table, items = ["row,where,value,unit,netlist"], [crossings_report.TABLE_HEAD, "|---|" * 1 + "---|" * 7], []
+    values, items, notes = ["row,where,value,unit,netlist"], [], []
     for row, bench in JUDGED:
         unit = row.get("unit", "")
         for crossing in CROSSINGS:
@@ -40,16 +37,17 @@ def run(folder, value=lambda row, crossing: 50.0, ends=(40.0, 60.0), drop=None, 
                 found = [f"{row['name']},{where},{value(row, crossing)},{unit},layout"]
             if drop is None or not drop(row, where):
                 values += found
-        state = (status or {}).get(row["name"], "met (stretch)" if row.get("stretch") else "met")
-        table.append(f"| {row['name']} | {limit(row)} | 50 | {unit} | slow_cold | 40 | 60 | {state} |")
-        if not row.get("stretch"):
-            items.append({"name": row["name"], "status": "fail" if state == "missed" else "pass", "text": "50"})
+        state = (status or {}).get(row["name"], "met")
+        if state is None:
+            continue
+        if row.get("stretch"):
+            notes.append(f"stretch row {row['name']}, {state}: 50 (at most 20) at slow_cold; 5 values from 40 to 60")
+        else:
+            items.append({"name": row["name"], "status": {"met": "pass", "missed": "fail"}.get(state, state),
+                          "text": "50 (limit) at slow_cold"})
     (spec / "values.csv").write_text("\n".join(values) + "\n")
-    (spec / "table.md").write_text("\n".join(table) + "\n")
     items.append({"name": "corners", "status": "pass", "text": ", ".join(CROSSINGS)})
-    notes = [f"stretch row {name}, missed: 35 % (at most 20) at ff" for name, state in (status or {}).items()
-             if state == "missed (stretch)"]
-    failed = any(item["status"] == "fail" for item in items)
+    failed = any(item["status"] != "pass" for item in items)
     report = {"verdict": "FAIL" if failed else "PARTIAL",
               "checks": {"spec": {"status": "fail" if failed else "pass", "items": items, "notes": notes}}}
     (folder / "signoff" / "report.json").write_text(json.dumps(report))
@@ -89,7 +87,8 @@ def test_all_present(tmp_path):
     assert "| precharge_bl_settle_crossings | at most 2e-09 s | nominal |" in page
     assert "| pattern_walking_16x16_b10_crossings | at most 0 bits | nominal |" in page
     assert "| snm_beta_spread | at most 20 % | nominal |" in page
-    assert "30.0 CPU-minutes and 10.0 minutes wall" in page and "**SIGNOFF PARTIAL**" in page
+    assert "30.0 CPU-minutes and 10.0 minutes wall" in page
+    assert "**SIGNOFF PARTIAL**, and its spec check passes with 37 of 37 items passed" in page
     assert "| slow_cold | ss | high R and C | 3.0 V | -40 degC |" in page
     assert "None: signoff finds every binding row met" in page
 
@@ -133,13 +132,14 @@ def test_signoff_reads_the_configuration():
 # block pages
 
 def test_block_pages_get_a_line_each(tmp_path):
-    code, _, out = make(run(tmp_path / "r", status={"snm_beta_spread": "missed (stretch)"}), tmp_path)
+    code, page, out = make(run(tmp_path / "r", status={"snm_beta_spread": "missed"}), tmp_path)
     assert code == 0, out
     blocks = (tmp_path / "blocks.md").read_text()
     assert blocks.count("every binding row of") == 2 and "\nold\n" not in blocks and blocks.endswith("tail\n")
     assert "[grotile at the crossings of the operating range](crossings.md)" in blocks
     bitcell = (tmp_path / "bitcell.md").read_text()
     assert "The stretch row snm_beta_spread misses" in bitcell
+    assert "- snm_beta_spread, missed: 50 (at most 20)" in page
     assert len(bitcell.splitlines()) == 5 and "|" not in bitcell
 
 
@@ -148,7 +148,8 @@ def test_block_line_names_a_missed_row(tmp_path):
     assert code == 0, out
     assert "these rows of the cell bench, nominal and over 40 mismatch samples, missed: leak_b20_crossings_3sigma." \
         in (tmp_path / "bitcell.md").read_text()
-    assert "- leak_b20_crossings_3sigma: 50" in page and "**SIGNOFF FAIL**" in page
+    assert "| leak_b20_crossings_3sigma | at most 200 pA | 40 samples | 40 to 60 |" in page
+    assert "- leak_b20_crossings_3sigma: 50 (limit) at slow_cold" in page and "**SIGNOFF FAIL**" in page
 
 
 def test_page_without_marks_fails(tmp_path):
@@ -182,20 +183,14 @@ def test_one_end_of_a_statistic_missing_fails(tmp_path):
     assert code == 1 and "1 values at 'slow_cold, 3sigma of 40 samples'" in out and not page
 
 
-def test_row_missing_from_the_table_fails(tmp_path):
-    folder = run(tmp_path / "r")
-    table = folder / "signoff" / "spec" / "table.md"
-    table.write_text("".join(line + "\n" for line in table.read_text().splitlines() if "| leak_b15_crossings |" not in line))
-    code, _, out = make(folder, tmp_path)
-    assert code == 1 and "leak_b15_crossings is not in signoff's table" in out
+@pytest.mark.parametrize("name", ["leak_b15_crossings", "drv_b10_crossings_3sigma"])
+def test_row_missing_from_the_report_fails(tmp_path, name):
+    """A binding row without its item, or a stretch row without its note."""
+    code, page, out = make(run(tmp_path / "r", status={name: None}), tmp_path)
+    assert code == 1 and f"{name} has no item or stretch note" in out and not page
 
 
-def test_row_not_measured_fails(tmp_path):
-    code, _, out = make(run(tmp_path / "r", status={"bitline_b20_crossings": "not measured"}), tmp_path)
-    assert code == 1 and "not measured" in out
-
-
-@pytest.mark.parametrize("name", ["report.json", "spec/values.csv", "spec/table.md"])
+@pytest.mark.parametrize("name", ["report.json", "spec/values.csv"])
 def test_missing_file_fails(tmp_path, name):
     folder = run(tmp_path / "r")
     (folder / "signoff" / name).unlink()
@@ -220,7 +215,6 @@ def test_no_run_of_a_crossing_logged_fails(tmp_path):
     ("signoff/report.json", "{\"verdict\": \"PASS\", \"checks\": {}}"),
     ("signoff/report.json", "[]"),
     ("signoff/spec/values.csv", "row,where,value\nread_snm_b10_crossings,slow_cold,300\n"),
-    ("signoff/spec/table.md", "| Row | Limit |\n|---|---|\n"),
     ("time.txt", "ten minutes\n"),
     ("commit.txt", ""),
 ])
@@ -238,7 +232,7 @@ def test_garbled_value_fails(tmp_path):
 
 def test_garbled_status_fails(tmp_path):
     code, _, out = make(run(tmp_path / "r", status={"write_b20_crossings": "fine"}), tmp_path)
-    assert code == 1 and "says 'fine'" in out
+    assert code == 1 and "item says 'fine'" in out
 
 
 # the ends of a 3-sigma row
