@@ -195,9 +195,11 @@ CPU-minutes, the bitline-contact fault's two pattern runs 4.6 CPU-minutes.
 ## Crossings of the operating range
 
 <!-- crossings: bitline -->
+At the five crossings of the operating range, every binding row of the bitline bench is met. The figures and the run (`make crossings`, commit d53cb48, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: bitline -->
 
 <!-- crossings: pattern -->
+At the five crossings of the operating range, every binding row of the three pattern benches is met. The figures and the run (`make crossings`, commit d53cb48, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: pattern -->
 
 ## Sign-off state
