@@ -1,10 +1,11 @@
 # grotile edge dummy, precharge-equalise cell and guard ring
 
-Figures come from `make` (the generators), from `signoff run signoff/grotile.toml`
-(drc, lvs, pex, lef and rebuilt) run by `.ci/run` on a fresh clone of commit 0f29234
-on 2026-12-25 (report `build/signoff/grotile/report.json`), and from
-`pytest -s tests/test_precharge_time.py` on the same tree and day (extracted netlists
-written by `signoff extract`). The PNGs are drawn from the built GDS by `doc/render_layout.py`.
+These are the cells that close an array: the dummy that lines its edges, the precharge
+cell that heads every column, the filler that carries the precharge row over a strap,
+and the guard ring round all. Layout figures come from `make` and from
+`signoff run signoff/grotile.toml` in CI on a fresh clone of commit 0f29234 (report
+`build/signoff/grotile/report.json`); the pictures are drawn from the built GDS by
+`doc/render_layout.py`.
 
 ## grotile_dummy (gen/dummy.tcl)
 
@@ -43,11 +44,11 @@ precharge cell, BL written to 0 and BLB at VDD, PRE_N falling from VDD to 0 over
 1 ns (`benches/precharge.spice`, 85 degC, 3.3 V). The time is counted from PRE_N
 crossing VDD/2 on its fall until BL is within 1 mV of VDD:
 
-| corner | BL within 1 mV of VDD after | BL below VDD at t_pre (10 ns) | BLB below VDD at t_pre |
+| corner | BL within 1 mV of VDD after | BL below VDD at t_pre (2 ns) | BLB below VDD at t_pre |
 |---|---|---|---|
-| ss | 1.63 ns | 0.0002 mV | 0.0006 mV |
-| tt | 1.45 ns | 0.0004 mV | 0.0011 mV |
-| ff | 1.41 ns | 0.0020 mV | 0.0007 mV |
+| ss | 1.63 ns | 0.0075 mV | 0.0080 mV |
+| tt | 1.45 ns | 0.0016 mV | 0.0023 mV |
+| ff | 1.41 ns | 0.0026 mV | 0.0013 mV |
 
 At tt the time is held against a hand calculation. The bitline holds 41.3 fF:
 20.1 fF of wiring (the capacitors on BL in the extracted netlists, 32 bitcells and
@@ -61,8 +62,9 @@ The hand figure is fast mainly because BLB droops to about 3.0 V while MP3 share
 BL's charge, which the single-node calculation leaves out.
 
 (run: `build/venv/bin/python -m pytest -q -s tests/test_precharge_time.py` on the
-working tree of commit 1f1445a, 2026-12-25; it asserts each bitline within 1 mV of
-VDD at t_pre at every corner and the hand check at tt.)
+tree of commit b545c26, 2026-12-25, on extracted netlists written by `signoff extract`;
+it asserts each bitline within 1 mV of VDD at t_pre at every corner and the hand check
+at tt.)
 
 At the crossings of the operating range, the same deck runs once without mismatch,
 and signoff holds it to the same own limits as own rows of the crossings
