@@ -83,7 +83,7 @@ test: all
 
 # own layout checks: ring and taps of the ring and every block, at the project's tap
 # distance; ports and ties of the cells with no device (stand-in for their lvs)
-TAP_DISTANCE := 8
+TAP_DISTANCE := 5
 RING_CHECKED := grotile_ring $(BLOCKS)
 TIES_CHECKED := grotile_tap grotile_precharge_strap
 

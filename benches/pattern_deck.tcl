@@ -14,6 +14,26 @@ proc bit {pattern r c} {
     error "no pattern $pattern"
 }
 
+# the first cycles, each {rows bits}: the rows pulsed together and the bit written into
+# each column; the pattern's complement where a few cycles can write it, else all ones
+proc start {pattern} {
+    global size
+    set cycles {}
+    if {$pattern in {checkerboard inverse}} {
+        foreach parity {0 1} {
+            set rows {}; set bits {}
+            for {set r $parity} {$r < $size} {incr r 2} { lappend rows $r }
+            for {set c 0} {$c < $size} {incr c} { lappend bits [expr {1 - [bit $pattern $parity $c]}] }
+            lappend cycles [list $rows $bits]
+        }
+    } else {
+        set rows {}; set bits {}
+        for {set i 0} {$i < $size} {incr i} { lappend rows $i; lappend bits 1 }
+        lappend cycles [list $rows $bits]
+    }
+    return $cycles
+}
+
 # a pwl source that holds value(k) through cycle k, then 0
 proc data_source {name node values} {
     set points [list 0 [lindex $values 0]]
@@ -49,30 +69,42 @@ proc deck {pattern} {
         "* cycle: precharge for t_pre, then the wordline t_fast after PRE_N is high again" \
         ".param t_wl={t_pre + 2 * t_fast}" \
         ".param t_wl_off={t_cycle - 5 * t_fast}" \
-        ".param t_end={(2 * $size + 1) * t_cycle}"
+        ".param t_end={([llength [start $pattern]] + 2 * $size) * t_cycle}"
+    set first [start $pattern]
+    set lead [llength $first]
     set pre [list 0 0]
-    for {set k 0} {$k < 2 * $size + 1} {incr k} {
+    for {set k 0} {$k < $lead + 2 * $size} {incr k} {
         if {$k > 0} { lappend pre "{$k * t_cycle}" {{vdd}} "{$k * t_cycle + t_fast}" 0 }
         lappend pre "{$k * t_cycle + t_pre}" 0 "{$k * t_cycle + t_pre + t_fast}" {{vdd}}
     }
     lappend lines "Vpre pre_n 0 pwl([join $pre])" "" \
-        "* cycle 0 sets every cell to Q = 1; wordline r is pulsed again in write cycle 1 + r" \
-        "* and in read cycle 1 + $size + r"
+        "* cycles 0 to [expr {$lead - 1}] write the start into groups of rows; wordline r is pulsed again" \
+        "* in write cycle $lead + r and in read cycle [expr {$lead + $size}] + r"
     for {set r 0} {$r < $size} {incr r} {
         set points [list 0 0]
-        foreach k [list 0 [expr {1 + $r}] [expr {1 + $size + $r}]] { lappend points {*}[pulse $k] }
+        set k 0
+        foreach cycle $first {
+            if {$r in [lindex $cycle 0]} { lappend points {*}[pulse $k] }
+            incr k
+        }
+        foreach k [list [expr {$lead + $r}] [expr {$lead + $size + $r}]] { lappend points {*}[pulse $k] }
         lappend lines "Vwl$r wl$r 0 pwl([join $points])"
     }
     lappend lines "" "* write drivers: switched onto the bitlines after precharge in every write cycle" \
-        ".model driver sw vt={vdd / 2} vh=0 ron=100 roff=1e12"
+        ".model driver sw vt={vdd / 2} vh=0 ron={r_drive} roff=1e12"
     set en [list 0 0]
-    for {set k 0} {$k < $size + 1} {incr k} {
+    for {set k 0} {$k < $lead + $size} {incr k} {
         lappend en "{$k * t_cycle + t_pre + t_fast}" 0 "{$k * t_cycle + t_pre + 2 * t_fast}" {{vdd}} \
             "{$k * t_cycle + t_wl_off + 2 * t_fast}" {{vdd}} "{$k * t_cycle + t_wl_off + 3 * t_fast}" 0
     }
     lappend lines "Ven en 0 pwl([join $en])"
     for {set c 0} {$c < $size} {incr c} {
-        set high [list "{vdd}"]; set low [list 0]
+        set high {}; set low {}
+        foreach cycle $first {
+            set b [lindex $cycle 1 $c]
+            lappend high [expr {$b ? "{vdd}" : 0}]
+            lappend low [expr {$b ? 0 : "{vdd}"}]
+        }
         for {set r 0} {$r < $size} {incr r} {
             set b [bit $pattern $r $c]
             lappend high [expr {$b ? "{vdd}" : 0}]

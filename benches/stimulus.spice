@@ -17,3 +17,7 @@
 .param t_fast=100p
 .param t_read=2n
 .param t_cycle=5n
+* Pattern benches: a write driver's on-resistance, that of a pfet_g5v0d10v5 of W 4 um,
+* L 0.5 um at ss and 85 degC with 0.1 V across it (2.18 kOhm; the nfet of W 2 um pulls
+* down with 1.44 kOhm), from benches/probes/driver_on.spice
+.param r_drive=2.2k

@@ -109,6 +109,15 @@ proc grotile::via1 {x y {pad_dir x}} {
 # Place a cell with its lower left corner at (x, y) um; flip "v" mirrors it about
 # the horizontal axis, "h" about the vertical one, "180" both; id names the instance.
 proc grotile::place {cell x y {flip ""} {id ""}} {
+    # getcell makes an empty cell of a name that it cannot find, which would be written
+    # out as a block with nothing in it
+    if {[cellname list exists $cell] in {0 ""}} {
+        set found 0
+        foreach dir [concat . [path search]] {
+            if {[file exists [file join $dir $cell.mag]]} { set found 1; break }
+        }
+        if {!$found} { error "no cell $cell on Magic's search path" }
+    }
     setbox $x $y $x $y
     if {$flip eq ""} { getcell $cell } else { getcell $cell $flip }
     if {$id ne ""} { identify $id }

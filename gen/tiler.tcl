@@ -12,7 +12,7 @@ proc grotile::tiler_defaults {} {
         cols        8     \
         beta        1.0   \
         kind        array \
-        strap_every 2     \
+        strap_every 1     \
         gap         1.0   \
         ring_w      0.60  \
         ring_pitch  0.50  \

@@ -111,6 +111,17 @@ def test_fault_patch_applies_and_says_so(patch, tmp_path):
     assert done.returncode == 0 and "FAILED" not in done.stdout and "fuzz" not in done.stdout, done.stdout
 
 
+def test_block_without_its_leaf_cells_is_not_written(tmp_path):
+    """A column built where no leaf cell was made fails and writes nothing (Magic's
+    getcell would make empty cells of the missing names)."""
+    env = dict(os.environ, GROTILE_CELL="grotile_column_32_b10", GROTILE_GEN="tiler.tcl",
+               GROTILE_CALL="tiler_draw rows 32 cols 1 beta 1.0 kind column", GROTILE_OUT=str(tmp_path))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "gen" / "build.tcl")],
+                          cwd=ROOT, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode != 0 and "no cell grotile_tap" in done.stdout + done.stderr
+    assert not (tmp_path / "gds" / "grotile_column_32_b10.gds").exists()
+
+
 def test_block_with_drc_errors_is_not_written(tmp_path):
     """A block (here the ring with its contacts 0.3 um apart, under the licon spacing)
     fails its build and leaves no GDS; a row cell's errors alone do not stop it."""

@@ -30,20 +30,57 @@ def test_patterns_by_hand():
     assert [walking(3, c) for c in range(5)] == [0, 0, 0, 1, 0] and sum(walking(r, c) for r in range(16) for c in range(16)) == 16
 
 
-@pytest.mark.parametrize("pattern", ["checkerboard", "inverse", "walking"])
-def test_deck_drives_the_patterns_data(pattern):
-    """The deck that benches/pattern_deck.tcl wrote drives, in write cycle 1 + r, BL of
-    column c to VDD exactly where the post script expects a 1."""
+def deck_cycles(pattern):
+    """({wordline: [cycles in which it is pulsed]}, {column: {cycle: BL value}}) of the deck
+    that benches/pattern_deck.tcl wrote."""
     text = (ROOT / "benches" / f"pattern_{pattern}.spice").read_text()
+    pulses, data = {}, {}
+    for r in range(16):
+        line = re.search(rf"^Vwl{r} wl{r} 0 pwl\((.*)\)$", text, re.M)[1]
+        pulses[r] = [int(k) for k in re.findall(r"\{(\d+) \* t_cycle \+ t_wl\}", line)]
     for c in range(16):
         line = re.findall(r"\{[^}]*\}|\S+", re.search(rf"^Vd{c} d{c} 0 pwl\((.*)\)$", text, re.M)[1])
-        values = {}
+        values = {0: line[1]}
         for when, value in zip(line[0::2], line[1::2]):
             cycle = re.fullmatch(r"\{(\d+) \* t_cycle \+ t_fast\}", when)
             if cycle:
                 values[int(cycle[1])] = value
-        for r in range(16):
-            assert values[1 + r] == ("{vdd}" if pattern_post.PATTERNS[pattern](r, c) else "0"), (pattern, r, c)
+        data[c] = values
+    return pulses, data
+
+
+@pytest.mark.parametrize("pattern", ["checkerboard", "inverse", "walking"])
+def test_deck_drives_the_patterns_data(pattern):
+    """Wordline r is pulsed three times, to start, to write and to read; in its write
+    cycle BL of column c is driven to VDD exactly where the post script expects a 1."""
+    pulses, data = deck_cycles(pattern)
+    for r in range(16):
+        assert len(pulses[r]) == 3, (pattern, r, pulses[r])
+        write = pulses[r][1]
+        for c in range(16):
+            assert data[c][write] == ("{vdd}" if pattern_post.PATTERNS[pattern](r, c) else "0"), (pattern, r, c)
+
+
+def written(pattern):
+    """{(r, c): (bit written at the start, bit written by the pattern)}."""
+    pulses, data = deck_cycles(pattern)
+    return {(r, c): tuple(int(data[c][pulses[r][k]] == "{vdd}") for k in (0, 1)) for r in range(16) for c in range(16)}
+
+
+@pytest.mark.parametrize("pattern", ["checkerboard", "inverse"])
+def test_deck_starts_from_the_complement(pattern):
+    assert all(start != bit for start, bit in written(pattern).values())
+
+
+def test_every_cell_written_both_ways_and_read_after():
+    """Across the decks every cell is written from 0 to 1 and from 1 to 0, each time
+    followed by that deck's read of it."""
+    ways = {cell: set() for cell in written("checkerboard")}
+    for pattern in ("checkerboard", "inverse", "walking"):
+        for cell, (start, bit) in written(pattern).items():
+            if start != bit:
+                ways[cell].add((start, bit))
+    assert all(found == {(0, 1), (1, 0)} for found in ways.values())
 
 
 def test_signed_differential_either_bit():

@@ -1,4 +1,6 @@
 """Tests of checks/ring_taps.py, the check of an array's guard ring and well taps."""
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -176,7 +178,11 @@ def test_empty_well_fails(tmp_path):
 
 BLOCKS = ["grotile_array_8x8_b10", "grotile_array_16x16_b10", "grotile_column_32_b10", "grotile_column_32_b15",
           "grotile_column_32_b20"]
-TAP_DISTANCE = "8"
+TAP_DISTANCE = re.search(r"^TAP_DISTANCE := ([\d.]+)$", (ROOT / "Makefile").read_text(), re.M)[1]
+# least distances at which the floor plans pass, in grid steps of 5 nm: every block as
+# built (the dummy rows' p-diffusion, farthest from the straps' n+ taps), and the 16x16
+# with one inner strap column left out and its gap closed (the core n-diffusion)
+FLOOR_UM, MISSING_STRAP_UM, STEP_UM = 4.455, 5.52, 0.005
 
 
 @pytest.mark.parametrize("cell", BLOCKS)
@@ -193,7 +199,7 @@ def test_array_rail_joined_only_through_substrate_fails(tmp_path):
     straps' p+ taps on it meet VSS only through the substrate."""
     import array_variants
     removed = array_variants.rail_joins_cut(ROOT / "build" / "gds" / f"{array_variants.CELL}.gds", tmp_path / "a.gds")
-    assert removed == 18, f"the rail is shared by two rows of nine straps, {removed} vias removed"
+    assert removed == 34, f"the rail is shared by two rows of 17 straps, {removed} vias removed"
     code, out = run(tmp_path / "a.gds", array_variants.CELL, "--tap-distance", TAP_DISTANCE)
     assert code == 1 and "VSS open" in out and "tap missing" not in out, out
 
@@ -207,3 +213,46 @@ def test_array_strap_column_removed_fails(tmp_path):
     assert removed == 18, f"a strap column has 18 rows, {removed} straps removed"
     code, out = run(tmp_path / "a.gds", array_variants.CELL, "--tap-distance", TAP_DISTANCE)
     assert code == 1 and "tap missing" in out, out
+
+
+def test_tap_distance_lies_between_the_floor_plans():
+    """The project's tap distance passes every block as built and fails the floor plan
+    that a missing inner strap leaves."""
+    assert FLOOR_UM <= float(TAP_DISTANCE) < MISSING_STRAP_UM, TAP_DISTANCE
+
+
+@pytest.mark.parametrize("distance, ok", [(FLOOR_UM, True), (FLOOR_UM - STEP_UM, False)])
+def test_built_array_floor_one_step_either_side(distance, ok):
+    gds = ROOT / "build" / "gds" / "grotile_array_16x16_b10.gds"
+    assert gds.is_file(), f"run make first: {gds} is missing"
+    code, out = run(gds, "grotile_array_16x16_b10", "--tap-distance", f"{distance:.3f}")
+    assert code == (0 if ok else 1) and (ok or "p-diffusion" in out), out
+
+
+@pytest.fixture(scope="module")
+def strap_missing(tmp_path_factory):
+    """The 16x16 built from a copy of the sources with the tap-strap fault patch applied."""
+    copy = tmp_path_factory.mktemp("strap_missing")
+    files = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT, capture_output=True, text=True,
+                           check=True).stdout.split()
+    for name in files:
+        if (ROOT / name).is_file() and not name.startswith("build/"):
+            (copy / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(ROOT / name, copy / name)
+    done = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "tap_strap.patch")], cwd=copy,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    for kind in ("gds", "mag"):
+        (copy / "build" / kind).mkdir(parents=True)
+        for leaf in ("grotile_tap", "grotile_dummy", "grotile_precharge", "grotile_precharge_strap", "grotile_bitcell_b10"):
+            shutil.copy(ROOT / "build" / kind / f"{leaf}.{kind}", copy / "build" / kind)
+    done = subprocess.run(["make", "build/gds/grotile_array_16x16_b10.gds"], cwd=copy, capture_output=True, text=True)
+    gds = copy / "build" / "gds" / "grotile_array_16x16_b10.gds"
+    assert done.returncode == 0 and gds.is_file(), done.stdout[-2000:] + done.stderr[-2000:]
+    return gds
+
+
+@pytest.mark.parametrize("distance, ok", [(MISSING_STRAP_UM, True), (MISSING_STRAP_UM - STEP_UM, False)])
+def test_missing_strap_floor_one_step_either_side(strap_missing, distance, ok):
+    code, out = run(strap_missing, "grotile_array_16x16_b10", "--tap-distance", f"{distance:.3f}")
+    assert code == (0 if ok else 1) and (ok or "n-diffusion" in out), out

@@ -118,8 +118,8 @@ proc block {name rows cols beta dummies every} {
     symbol [file join $here $name.sym] $name [ports $rows $cols]
 }
 
-block grotile_array_8x8_b10 8 8 10 1 2
-block grotile_array_16x16_b10 16 16 10 1 2
+block grotile_array_8x8_b10 8 8 10 1 1
+block grotile_array_16x16_b10 16 16 10 1 1
 foreach beta {10 15 20} {
     block grotile_column_32_b$beta 32 1 $beta 0 2
 }
