@@ -11,7 +11,7 @@ log=build/cace/$cell.log
 
 [ -x "$CACE" ] || { echo "cace $cell: no CACE at $CACE (requirements.txt, build/venv)" >&2; exit 1; }
 [ -s "cace/$cell.yaml" ] || { echo "cace $cell: no datasheet cace/$cell.yaml" >&2; exit 1; }
-[ -s "build/netlist/$cell.spice" ] || { echo "cace $cell: no netlist build/netlist/$cell.spice (make netlists)" >&2; exit 1; }
+build/venv/bin/python cace/extracted.py build/cace/signoff/report.json "$cell" > /dev/null || { echo "cace $cell: no extracted netlist (make cace-extracted)" >&2; exit 1; }
 mkdir -p "$runs"
 last=$(ls -d "$runs"/RUN_* 2>/dev/null | sort | tail -n 1)
 

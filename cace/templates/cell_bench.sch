@@ -39,7 +39,7 @@ C {code_shown.sym} 200 -620 0 0 {name=SETUP only_toplevel=false value="
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
 .include CACE\{root\}/benches/stimulus.spice
-.include CACE\{root\}/build/netlist/CACE\{DUT_name\}.spice
+.include CACE\{root\}/build/cace/signoff/netlists/CACE\{DUT_name\}.spice
 .option gmin=1e-15 abstol=1e-15
 "}
 C {code_shown.sym} 200 -420 0 0 {name=NETWORKS only_toplevel=false value="

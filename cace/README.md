@@ -1,14 +1,38 @@
 # CACE datasheets of the bitcells
 
 Each of the three bitcells (grotile_bitcell_b10, _b15 and _b20) has a CACE datasheet
-in this folder that runs the cell bench's five figures over corners, temperature,
-supply and mismatch, and plots them. The datasheets are characterisation on the
-schematic netlists. The specification is judged by signoff alone, on the extracted
-netlists (`signoff/grotile.limits.toml`), and nothing here changes a verdict.
+in this folder. It runs the cell bench's five figures (read SNM, hold SNM, write
+margin, leakage and retention voltage) over corners, temperature, supply and
+mismatch on the extracted netlist that signoff judges, and plots them. The
+datasheets characterise the cells. The specification is judged by signoff alone,
+and nothing here changes a verdict.
 
 `make cace` (the target is in `cace/cace.mk`) runs the three datasheets one after
-the other with CACE 2.13.0 from `build/venv`, two simulations at a time. It runs
-outside CI and takes about 27 minutes on two cores.
+the other with CACE 2.13.0 from `build/venv`, two simulations at a time, and then
+the read SNM spread of the two extreme cells. It runs outside CI and takes about
+27 minutes on two cores.
+
+## The netlist
+
+The testbench includes `build/cace/signoff/netlists/CELL.spice`. The target
+`make cace-extracted`, which `make cace` runs first, writes it with
+`signoff run signoff/grotile.toml --only lvs,pex --out build/cace/signoff` on the
+built layouts. This is the netlist that signoff's pex check hands to its other
+checks: flat, with the source and drain areas of the layout and Magic's wiring
+capacitance, and the same file, byte for byte, that `signoff sim` simulates.
+`cace/extracted.py` accepts the run only when the cell passed lvs and pex there and
+its layout and schematic netlist are still those the run read (the run report's
+input hashes), and `cace/run.sh` checks it again before each datasheet.
+
+CACE is called with `-s schematic` because it takes the testbench's symbol from the
+cell's schematic. The netlist it captures on the way is not used. Its own layout
+sources (`-s layout`, `pex`, `rcx`) extract with a Magic script of their own, not
+with signoff's, so they are not used either.
+
+There is no second view on the schematic netlist. It differs little (at tt the
+leakage of grotile_bitcell_b10 is 21.47 pA on the schematic netlist and 21.88 pA
+extracted, the read SNM is the same), `signoff sim --schematic` gives it on demand,
+and a second view would double the run.
 
 ## How a datasheet runs
 
@@ -20,18 +44,15 @@ state hold of the write resets, the leakage ties, the butterfly forcing) and the
 control block. It includes `benches/stimulus.spice`, so the stimulus values are
 those of the signoff decks, and runs the cell bench's four analyses on one cell:
 the write ramp to 1.5 VDD, the read butterfly, the two leakage operating points and
-the hold butterflies on the 39 supplies of the retention grid. It writes the same
-curve files as the cell bench.
+the hold butterflies on the 39 supplies of the retention grid.
 
-At its end ngspice calls `cace/scripts/cell_figures.py`. The script computes the
-figures with `benches/measure.py` and the cell post script's own helpers (the
-write windows, the check that the leakage state held, the retention grid), and
-writes them in V and A as the one row of CACE's data file. CACE reads the row,
-scales it by the units of the datasheet (mV, pA) and holds it to the limits. In
-the mismatch parameter CACE collates the 40 samples of a corner and calls
-`cace/scripts/cell_statistics.py`, which returns the mean minus three sigma (plus,
-for leakage and retention) with the sample standard deviation, as signoff takes
-the specification's statistical rows.
+At its end ngspice calls `cace/scripts/cell_figures.py`, which computes the figures
+with the cell post script's own helpers and writes them in V and A as the one row
+of CACE's data file. CACE scales the row by the units of the datasheet (mV, pA) and
+holds it to the limits. In the mismatch parameter CACE collates the 40 samples of a
+corner and calls `cace/scripts/cell_statistics.py`, which returns the mean minus
+three sigma (plus, for leakage and retention) with the sample standard deviation,
+as signoff takes the specification's statistical rows.
 
 | condition | placeholder | values |
 |---|---|---|
@@ -39,15 +60,6 @@ the specification's statistical rows.
 | temperature | `.temp` | 85 degC unless the parameter sweeps it |
 | vdd | `.param vdd` | 3.3 V unless the parameter sweeps it |
 | seed | `.option seed` | 1, or 1 to 40 in the mismatch parameter |
-
-The testbench includes `build/netlist/CELL.spice`, the LVS netlist that `make`
-writes and that `signoff sim --schematic` simulates, not the netlist that CACE
-captures itself into `build/cace/netlist/schematic`. CACE's own capture carries the
-kit's source and drain areas, which the LVS netlist lacks, and at the typical point
-it reads the read SNM of grotile_bitcell_b10 1.1 % lower and its leakage 2.4 %
-higher (395.1 mV against 399.4 mV, and 21.98 pA against 21.47 pA, when the typical
-testbench of the `make cace` run below is rerun with that netlist at commit d634074).
-Only the schematic source (`-s schematic`) is supported.
 
 The ngspice start-up file is `cace/spiceinit`, the same settings as signoff's (one
 thread, `ngbehavior=hsa`).
@@ -70,86 +82,70 @@ from VDD and both bitlines with the wordline low (the worse stored state), and t
 retention voltage on the hold grid. Hold SNM and retention do not depend on VDD, so
 the supply parameter leaves them out.
 
+The read SNM spread (the stretch row `snm_beta_spread`, the read SNM of beta 1.0
+below that of beta 2.0 as a share of the latter) compares two cells, and a
+datasheet has one. `cace/spread.py` forms it after the three datasheets from the
+temperature parameters of grotile_bitcell_b10 and _b20, at every condition both
+ran, and judges the worst of the specification's corners (tt, ss and ff at 85 degC
+and 3.3 V) against the row's limit. It uses the cell bench's formula
+(`benches/measure.py`), and a stretch row that is missed does not fail the target.
+
 ## Where the results go
 
 | path | contents |
 |---|---|
+| `build/cace/signoff/` | the lvs and pex run, its report and `netlists/CELL.spice` |
 | `build/cace/runs/CELL/RUN_date_time/summary.md` | CACE's table of every result, its limit and its status |
 | `.../parameters/NAME/simulation_summary.md`, `.csv` | each simulation's conditions and figures |
 | `.../parameters/NAME/*.png` | the plots |
 | `.../parameters/NAME/run_N/` | the filled-in testbench, its netlist, the curve files, the data file, `cpu_s.txt` and the logs |
 | `build/cace/CELL.log` | CACE's console output |
+| `build/cace/spread.md` | the read SNM spread at every condition, and the row's verdict |
 | `build/cace/doc/` | CACE's datasheet pages with the summary and the plots, written only when every row is met |
 
 `cace/run.sh` keeps only the last run of each cell (about 100 MB a cell, mostly the
-curve files of the mismatch runs). It fails when CACE leaves no new
-run, when a row did not run or when a simulation has no CPU-time file, and it
-returns 2 when a limit is missed.
+curve files of the mismatch runs). It fails when CACE leaves no new run, when a row
+did not run or when a simulation has no CPU-time file, and it returns 2 when a
+limit is missed.
 
 ## Agreement with signoff
 
-`tests/test_cace_agreement.py` runs the typical parameter of grotile_bitcell_b10
-and `signoff sim signoff/grotile.toml cell --corner tt --schematic --samples 0` on
-the same netlist, and requires every figure within 1 %. It also runs the mismatch
-parameter narrowed to tt_mm and seeds 1 and 2 against `--samples 2`. CACE's seeds
-draw the same samples as signoff's for the first cell of the cell bench's deck
-(grotile_bitcell_b10), and both the samples and the three-sigma statistic must
-agree within 1 %. The test costs about a minute of CPU time.
+`tests/test_cace_agreement.py` runs `make cace-extracted`, the typical parameter of
+grotile_bitcell_b10 and _b20, the mismatch parameter of grotile_bitcell_b10
+narrowed to tt_mm and seeds 1 and 2, and
+`signoff sim signoff/grotile.toml cell --corner tt --samples 2`. It reads signoff's
+figures from that run's `spec/values.csv`, which must hold every row it compares,
+on the extracted netlists, and requires every figure within 1 %:
 
-The table compares the typical parameter of the `make cace` run below with
-`signoff sim` at tt (commit d634074, the same benches). Signoff prints five
-significant digits.
+- the rows of the nominal run (`read_snm_b10_at_ff`, `write_b20_at_ss` and
+  `snm_beta_spread`, all at tt) against the typical parameters, the spread formed
+  by `cace/spread.py`,
+- the five statistical rows of grotile_bitcell_b10 (mean minus and plus three
+  sigma of the two samples) against CACE's two samples and its own statistic.
 
-| figure | b10 CACE | b10 signoff | b15 CACE | b15 signoff | b20 CACE | b20 signoff |
-|---|---|---|---|---|---|---|
-| read SNM (mV) | 399.446 | 399.45 | 536.669 | 536.67 | 623.276 | 623.28 |
-| hold SNM (mV) | 658.037 | 658.04 | 658.038 | 658.04 | 658.038 | 658.04 |
-| write margin (mV) | 1430.498 | 1423.7 | 1163.140 | 1157.4 | 925.817 | 927.49 |
-| leakage (pA) | 21.470 | 21.471 | 19.865 | 19.865 | 19.022 | 19.022 |
-| retention (mV) | 290 | 290 | 280 | 280 | 280 | 280 |
-
-The write margins differ by up to 0.5 % because the transient takes other time
-steps with one cell in the circuit than with the three of the cell bench's deck
-(the wordline moves about 10 mV in the 2 ns step limit). With mismatch, seeds 1
-and 2 of grotile_bitcell_b10 agree in every figure to the five significant digits
-that signoff prints (a run of the test at commit d634074).
-
-## Results
-
-The run below is `make -f Makefile -f cace/cace.mk cace` at commit 9fcbee7 with
-uncommitted changes (this folder and the test), on 2026-12-25. It made 414
-simulations and met every row, in 1603 s of wall time and 3107 CPU-s, of which
-ngspice took 2836. The statistic is the worst of the three corners at 85 degC and
-3.3 V, on the schematic netlists.
-
-| figure, 40 samples a corner | limit | b10 | b15 | b20 | worst corner |
-|---|---|---|---|---|---|
-| read SNM, mean - 3 sigma | at least 200 mV | 347.8 mV | 479.5 mV | 560.9 mV | ff |
-| hold SNM, mean - 3 sigma | at least 100 mV | 631.6 mV | 631.6 mV | 631.6 mV | ff |
-| write margin, mean - 3 sigma | at least 300 mV | 1366.8 mV | 1073.1 mV | 814.6 mV | ss |
-| leakage, mean + 3 sigma | at most 200 pA | 59.0 pA | 59.0 pA | 59.8 pA | ff |
-| retention, mean + 3 sigma | at most 1000 mV | 352.4 mV | 351.2 mV | 350.8 mV | ss |
-
-Over temperature, the ff leakage at 125 degC (218.6, 208.6 and 203.1 pA) is the
-only figure past a specification limit, which applies at 85 degC only.
+CACE's seeds draw the same samples as signoff's for the first cell of the cell
+bench's deck (grotile_bitcell_b10) only. The test also holds the testbench's deck
+to the same netlist file, models, temperature and supply as signoff's. It costs
+about 70 CPU-seconds and 40 s of wall time, running two simulations at a time.
 
 ## What CACE does not cover
 
-These stay with the plain decks under signoff.
-
-- **Extracted netlists.** Every row of the specification is judged on the
-  extracted netlists. CACE's layout sources (`-s layout`, `pex`, `rcx`) extract
-  with Magic from paths of their own, not with `signoff extract`, and the
-  testbench includes the LVS netlist only. The datasheets are schematic-only.
-- **The read SNM spread** (row `snm_beta_spread`) compares two cells in one run. A
-  CACE datasheet has one DUT and evaluates each parameter within it, so it cannot
-  form the ratio.
-- **The bitline and pattern benches** run on the columns and the 16x16 array, not
-  on the bitcells, and have no datasheet here.
+- **The bitline and pattern benches** stay plain ngspice decks under signoff. They
+  run on the 32-cell columns and the 16x16 array, and the specification asks CACE
+  to drive the cell's benches only (hold and read SNM, write trip, leakage,
+  retention).
+- **Mismatch samples of beta 1.5 and 2.0.** ngspice draws the devices' mismatch in
+  the order of the deck. Signoff's cell bench holds the three cells in one deck and
+  a datasheet one cell, so only grotile_bitcell_b10 gets signoff's samples. The
+  other two cells' statistics come from other draws of the same distribution.
+- **The write margin** differs by up to 0.5 % from signoff's, because the transient
+  takes other time steps with one cell in the circuit than with three (the wordline
+  moves about 10 mV in the 2 ns step limit).
 - **Passive corners.** CACE's corner picks a section of `sky130.lib.spice`, whose
   ss and ff sections keep nominal resistors and capacitors, while signoff pairs ss
-  with high and ff with low passives. The bitcell holds no passive device, so the
-  figures do not change, but a bench with passives would need its own model lines.
+  with high and ff with low passives. The extracted bitcell holds no resistor or
+  capacitor model (its wiring capacitors are plain elements), so the figures do not
+  change, but a bench with passives would need its own model lines.
 - **The retention grid** is swept inside one ngspice run (a `foreach` in the control
   block), not as a CACE condition. The retention figure needs the whole grid of one
   sample at once, and CACE's one way of gathering runs into one evaluation
