@@ -10,7 +10,7 @@ and nothing here changes a verdict.
 `make cace` (the target is in `cace/cace.mk`) runs the three datasheets one after
 the other with CACE 2.13.0 from `build/venv`, two simulations at a time, and then
 the read SNM spread of the two extreme cells. It runs outside CI and takes about
-27 minutes on two cores.
+23 minutes on two cores.
 
 ## The netlist
 
@@ -29,18 +29,19 @@ cell's schematic. The netlist it captures on the way is not used. Its own layout
 sources (`-s layout`, `pex`, `rcx`) extract with a Magic script of their own, not
 with signoff's, so they are not used either.
 
-There is no second view on the schematic netlist. It differs little (at tt the
-leakage of grotile_bitcell_b10 is 21.47 pA on the schematic netlist and 21.88 pA
-extracted, the read SNM is the same), `signoff sim --schematic` gives it on demand,
-and a second view would double the run.
+There is no second view on the schematic netlist. It differs little, since at tt
+the leakage of grotile_bitcell_b10 is 21.47 pA on the schematic netlist against
+21.88 pA extracted and the read SNM is the same (`signoff sim signoff/grotile.toml
+cell --corner tt --schematic --samples 0` at commit 9d8496c, against the run in
+Results). `signoff sim --schematic` gives it on demand, and a second view would
+double the run.
 
 ## How a datasheet runs
 
 Every simulation is one copy of the testbench `cace/templates/cell_bench.sch` with
 CACE's placeholders filled in, netlisted by xschem and run by ngspice. The
-testbench holds the cell's symbol and the four drawn sources (VDD, BL, BLB, WL),
-and in code blocks the models, the bench-only networks of `benches/cell.spice` (the
-state hold of the write resets, the leakage ties, the butterfly forcing) and the
+testbench holds the cell's symbol, the four drawn sources (VDD, BL, BLB, WL) and,
+in code blocks, the models, the bench-only networks of `benches/cell.spice` and the
 control block. It includes `benches/stimulus.spice`, so the stimulus values are
 those of the signoff decks, and runs the cell bench's four analyses on one cell:
 the write ramp to 1.5 VDD, the read butterfly, the two leakage operating points and
@@ -114,19 +115,59 @@ limit is missed.
 grotile_bitcell_b10 and _b20, the mismatch parameter of grotile_bitcell_b10
 narrowed to tt_mm and seeds 1 and 2, and
 `signoff sim signoff/grotile.toml cell --corner tt --samples 2`. It reads signoff's
-figures from that run's `spec/values.csv`, which must hold every row it compares,
-on the extracted netlists, and requires every figure within 1 %:
+figures from that run's `spec/values.csv`, which must hold every row compared, on
+the extracted netlists, and requires each within 1 %. The nominal rows
+(`read_snm_b10_at_ff`, `write_b20_at_ss` and `snm_beta_spread`, all at tt) are held
+to the typical parameters, with the spread formed by `cace/spread.py`. The five
+statistical rows of grotile_bitcell_b10 (mean minus and plus three sigma of the two
+samples) are held to CACE's two samples and to its own statistic. The test also
+holds the testbench's deck to signoff's netlist file, models, temperature and
+supply. It costs about 70 CPU-seconds and 40 s of wall time.
 
-- the rows of the nominal run (`read_snm_b10_at_ff`, `write_b20_at_ss` and
-  `snm_beta_spread`, all at tt) against the typical parameters, the spread formed
-  by `cace/spread.py`,
-- the five statistical rows of grotile_bitcell_b10 (mean minus and plus three
-  sigma of the two samples) against CACE's two samples and its own statistic.
+## Results
 
-CACE's seeds draw the same samples as signoff's for the first cell of the cell
-bench's deck (grotile_bitcell_b10) only. The test also holds the testbench's deck
-to the same netlist file, models, temperature and supply as signoff's. It costs
-about 70 CPU-seconds and 40 s of wall time, running two simulations at a time.
+The run below is `make -j2 cace` at commit 9d8496c, started from a build folder
+that held only the venv, on 2026-12-25. It made 414 simulations and met every row
+of the three datasheets, in 1385 s of wall time and 2758 CPU-s, of which ngspice
+took 2474. Signoff's figures beside it come from
+`signoff sim signoff/grotile.toml cell --samples 40 -j 2 --out build/sim_cell_40`
+at the same commit, on the same extracted netlists: the nominal run's post log at
+tt, and `spec/values.csv` for the statistics and the spread.
+
+At the typical point (tt, 85 degC, 3.3 V, nominal devices):
+
+| figure | b10 CACE | b10 signoff | b15 CACE | b15 signoff | b20 CACE | b20 signoff |
+|---|---|---|---|---|---|---|
+| read SNM (mV) | 399.446 | 399.446 | 536.669 | 536.669 | 623.276 | 623.276 |
+| hold SNM (mV) | 658.037 | 658.037 | 658.037 | 658.037 | 658.038 | 658.038 |
+| write margin (mV) | 1423.480 | 1430.39 | 1153.419 | 1154.37 | 925.607 | 931.549 |
+| leakage (pA) | 21.884 | 21.8836 | 20.202 | 20.202 | 19.322 | 19.3216 |
+| retention (mV) | 290 | 290 | 290 | 290 | 290 | 290 |
+
+The statistical rows, 40 samples a corner at 85 degC and 3.3 V, worst of tt, ss
+and ff (the same corner in both):
+
+| figure | limit | b10 CACE | b10 signoff | b15 CACE | b15 signoff | b20 CACE | b20 signoff | corner |
+|---|---|---|---|---|---|---|---|---|
+| read SNM, mean - 3 sigma (mV) | at least 200 | 346.0 | 346.0 | 477.3 | 478.7 | 558.5 | 562.7 | ff |
+| hold SNM, mean - 3 sigma (mV) | at least 100 | 633.6 | 633.6 | 633.6 | 632.5 | 633.6 | 632.9 | ff |
+| write margin, mean - 3 sigma (mV) | at least 300 | 1363.4 | 1361.8 | 1069.1 | 1065.2 | 810.7 | 816.8 | ss |
+| leakage, mean + 3 sigma (pA) | at most 200 | 59.2 | 59.2 | 59.3 | 58.8 | 60.1 | 57.5 | ff |
+| retention, mean + 3 sigma (mV) | at most 1000 | 346.6 | 346.6 | 344.2 | 348.1 | 341.3 | 344.7 | ss |
+
+The read SNM spread (`build/cace/spread.md`) misses the stretch row's 20 % at every
+corner, as signoff's does. Over temperature it runs from 32.9 % (ss, -40 degC) to
+37.4 % (ff, 125 degC).
+
+| corner, 85 degC, 3.3 V | read SNM b10 (mV) | read SNM b20 (mV) | spread, CACE (%) | spread, signoff (%) |
+|---|---|---|---|---|
+| tt | 399.446 | 623.276 | 35.912 | 35.9119 |
+| ss | 425.497 | 661.457 | 35.673 | 35.6727 |
+| ff | 372.857 | 585.171 | 36.282 | 36.2823 |
+
+Over temperature, the ff leakage at 125 degC (237.8, 224.7 and 217.6 pA for beta
+1.0, 1.5 and 2.0) is the only figure past a specification limit, which applies at
+85 degC only.
 
 ## What CACE does not cover
 
@@ -137,8 +178,10 @@ about 70 CPU-seconds and 40 s of wall time, running two simulations at a time.
 - **Mismatch samples of beta 1.5 and 2.0.** ngspice draws the devices' mismatch in
   the order of the deck. Signoff's cell bench holds the three cells in one deck and
   a datasheet one cell, so only grotile_bitcell_b10 gets signoff's samples. The
-  other two cells' statistics come from other draws of the same distribution.
-- **The write margin** differs by up to 0.5 % from signoff's, because the transient
+  other two cells' statistics come from other draws of the same distribution, and
+  a seed gives the three datasheets the same draws, so their equal inverters have
+  the same hold SNM in every sample.
+- **The write margin** differs by up to 0.7 % from signoff's, because the transient
   takes other time steps with one cell in the circuit than with three (the wordline
   moves about 10 mV in the 2 ns step limit).
 - **Passive corners.** CACE's corner picks a section of `sky130.lib.spice`, whose
