@@ -122,7 +122,8 @@ to the typical parameters, with the spread formed by `cace/spread.py`. The five
 statistical rows of grotile_bitcell_b10 (mean minus and plus three sigma of the two
 samples) are held to CACE's two samples and to its own statistic. The test also
 holds the testbench's deck to signoff's netlist file, models, temperature and
-supply. It costs about 70 CPU-seconds and 40 s of wall time.
+supply. It costs about 90 CPU-seconds and 50 s of wall time, of which the
+extraction run and the second cell's typical point take about 20 CPU-seconds.
 
 ## Results
 
