@@ -20,7 +20,8 @@ class MeasureError(Exception):
 
 def read_blocks(path):
     """The blocks of a wrdata file written with wr_vecnames (and perhaps appendwrite):
-    a list of {vector name: array}, one dict per header line. Raises MeasureError on a
+    a list of {vector name: array}, one dict per header line. Lines starting with '*'
+    before the first header are a title and are skipped. Raises MeasureError on a
     missing or empty file, a line that is not numbers, or a row of the wrong length."""
     path = Path(path)
     if not path.is_file():
@@ -37,6 +38,10 @@ def read_blocks(path):
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         words = line.split()
         if not words:
+            continue
+        if words[0].startswith("*"):
+            if names is not None:
+                raise MeasureError(f"{path}:{number}: a title line after the data began")
             continue
         if _is_number(words[0]):
             if names is None:
@@ -59,10 +64,10 @@ def read_blocks(path):
     return blocks
 
 
-def write_blocks(path, blocks, digits=10):
+def write_blocks(path, blocks, digits=10, title=None):
     """Write blocks as read_blocks reads them (and ngspice's wrdata writes them): a
-    header of names, then rows."""
-    lines = []
+    header of names, then rows; TITLE, when given, goes first as a '*' line."""
+    lines = [f"* {title}"] if title else []
     for block in blocks:
         names = list(block)
         lines.append(" ".join(names))

@@ -333,3 +333,17 @@ def test_write_blocks_reads_back(tmp_path):
     back = measure.read_blocks(tmp_path / "w.txt")
     assert len(back) == 2 and list(back[0]) == ["v(a)", "v(b)"]
     assert all(np.allclose(back[i][k], blocks[i][k], rtol=1e-9, atol=0) for i in (0, 1) for k in blocks[i])
+
+
+def test_title_line_reads_back_and_only_at_the_top(tmp_path):
+    """A '*' title before the first header is skipped; one after the data began fails."""
+    blocks = [{"v(a)": np.array([0.0, 1.5])}, {"v(b)": np.array([3.3])}]
+    measure.write_blocks(tmp_path / "w.txt", blocks, title="written by a generator")
+    text = (tmp_path / "w.txt").read_text()
+    assert text.startswith("* written by a generator\n")
+    back = measure.read_blocks(tmp_path / "w.txt")
+    assert len(back) == 2 and np.allclose(back[0]["v(a)"], [0.0, 1.5])
+    lines = text.splitlines()
+    (tmp_path / "late.txt").write_text("\n".join(lines[1:3] + lines[:1] + lines[3:]) + "\n")
+    with pytest.raises(measure.MeasureError, match="title line"):
+        measure.read_blocks(tmp_path / "late.txt")
