@@ -17,6 +17,7 @@ import snm_vs_vdd as study  # noqa: E402
 CURVES = CASES / "snm_study_curves_1v0.txt"
 GARBLED = CASES / "snm_study_garbled.txt"
 TABLE = ROOT / "study" / "snm_vs_vdd" / "snm_vs_vdd.csv"
+JUST = 1e-6  # relative step past a bound
 
 
 # second method: largest square by brute force on a grid
@@ -344,23 +345,114 @@ def test_ratio_peak_by_hand_either_order_and_tie():
             study.ratio_peak(vdds, margins)
 
 
-def test_lone_currents_and_model_vth_from_the_log(tmp_path):
-    with pytest.raises(measure.MeasureError, match="no run.log"):
-        study.lone_currents(tmp_path)
-    lines = [f"access_{beta} = 1.0e-04\npull_down_{beta} = 0.99e-04" for beta in study.BETAS]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\nmodel_vth_nfet = 7.5e-01\nmodel_vth_pfet = -7.6e-01\n")
-    assert study.lone_currents(tmp_path)["15"] == pytest.approx((1.0e-4, 0.99e-4))
-    assert study.model_thresholds(tmp_path) == pytest.approx({"nfet": 0.75, "pfet": 0.76})
-    (tmp_path / "run.log").write_text("\n".join(lines[:2]) + "\naccess_20 = garbled\n")
-    with pytest.raises(measure.MeasureError, match="pull_down_20|access_20"):
-        study.lone_currents(tmp_path)
-    with pytest.raises(measure.MeasureError, match="model_vth"):
-        study.model_thresholds(tmp_path)
-
-
-def test_check_deck_uses_each_cells_access_width():
-    deck = study.check_deck({"10": (0.4, 3.3), "15": (0.3, 3.3), "20": (0.25, 3.3)})
+def test_check_deck_uses_each_cells_access_width_and_no_run_of_the_cell():
+    deck = study.check_deck()
     for beta, width in (("10", 0.84), ("15", 0.56), ("20", 0.42)):
         line = next(row for row in deck.splitlines() if row.startswith(f"Xaccess{beta} "))
         assert f"w={width} " in line, line
-    assert "Vpull15 pull15 0 dc 0.3" in deck and "Vqb20 qb20 0 dc 3.3" in deck
+        line = next(row for row in deck.splitlines() if row.startswith(f"Xpull{beta} "))
+        assert f"w={study.WIDTH} " in line, line
+    assert "dc vx 0 1.65 0.001" in deck
+
+
+# read current: access and pull-down in series
+
+NODE = np.linspace(0.0, 1.5, 151)
+
+
+def test_series_current_by_hand():
+    """Access 100 uA x (1 - v/2), pull-down 100 uA x v: they meet at 2/3 V, 66.67 uA,
+    whichever of the two is the steeper."""
+    current, node = study.series_current(NODE, 1e-4 * (1 - NODE / 2), 1e-4 * NODE)
+    assert (current, node) == pytest.approx((1e-4 * 2 / 3, 2 / 3), rel=1e-6)
+    current, node = study.series_current(NODE, 1e-4 * (1 - 2 * NODE), 0.5e-4 * NODE)
+    assert (current, node) == pytest.approx((0.5e-4 * 0.4, 0.4), rel=1e-6)
+
+
+@pytest.mark.parametrize("access, pull_down", [
+    (1e-4 * NODE, 1e-4 * (1 - NODE / 2)),                  # the roles swapped
+    (1e-4 * (3 - NODE / 2), 1e-4 * NODE),                   # never meet
+    (1e-4 * (NODE - (NODE - 0.3) * (NODE - 0.6) * (NODE - 0.9)), 1e-4 * NODE),  # meet three times
+], ids=["swapped", "never", "three_times"])
+def test_series_current_refuses_curves_that_do_not_meet_once(access, pull_down):
+    with pytest.raises(measure.MeasureError, match="crossing"):
+        study.series_current(NODE, access, pull_down)
+
+
+def test_series_current_refuses_a_falling_or_short_sweep():
+    with pytest.raises(measure.MeasureError, match="rising"):
+        study.series_current(NODE[::-1], 1e-4 * (1 - NODE / 2), 1e-4 * NODE)
+    with pytest.raises(measure.MeasureError, match="equal vectors"):
+        study.series_current(NODE[:1], NODE[:1], NODE[:1])
+
+
+def test_series_currents_from_the_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no data file"):
+        study.series_currents(tmp_path)
+    block = {"v(x)": NODE}
+    for beta, scale in zip(study.BETAS, (1.0, 0.8, 0.7)):
+        block[f"i(vma{beta})"] = scale * 1e-4 * (1 - NODE / 2)
+        block[f"i(vmp{beta})"] = 1e-4 * NODE
+    measure.write_blocks(tmp_path / "check_iv.txt", [block])
+    found = study.series_currents(tmp_path)
+    assert found["10"] == pytest.approx((1e-4 * 2 / 3, 2 / 3), rel=1e-6)
+    assert found["20"][0] < found["15"][0] < found["10"][0]
+    (tmp_path / "check_iv.txt").write_text(GARBLED.read_text())
+    with pytest.raises(measure.MeasureError):
+        study.series_currents(tmp_path)
+
+
+def test_read_current_check_catches_a_factor_of_two():
+    """The cell's read current against the series solution: 2 % either way, so a factor
+    of 2 (or a half) fails."""
+    assert study.agree("case", 1.0199e-4, 1e-4, study.CURRENT_AGREE) == pytest.approx(0.0199)
+    for value in (1.0201e-4, 0.9799e-4, 2e-4, 0.5e-4):
+        with pytest.raises(measure.MeasureError, match="past"):
+            study.agree("case", value, 1e-4, study.CURRENT_AGREE)
+
+
+# Vt: the second figure from the models' nominal temperature
+
+def test_kt1_shift_by_hand():
+    """nfet: kt1 -0.3792 + 5.479881e-9 / (0.8e-6 - 2 x 7.6507e-8) = -0.370730; pfet:
+    -0.569245 - 3.613085e-8 / 0.70925e-6 - 5.841868e-8 / 0.815446e-6
+    + 2.738055e-14 / (0.70925e-6 x 0.815446e-6) = -0.644485. From 30 to 85 degC,
+    T / Tnom - 1 = 358.15 / 303.15 - 1 = 0.181428."""
+    assert study.kt1_shift("nfet", 85.0) == pytest.approx(-0.370730 * 0.181428, rel=1e-5)
+    assert study.kt1_shift("pfet", 85.0) == pytest.approx(-0.644485 * 0.181428, rel=1e-5)
+    assert study.kt1_shift("nfet", study.MODEL_TNOM) == 0.0
+
+
+# Vt at |Vds| 0.1 V of the study's runs vt (85 degC), vt_tnom (30 degC) and vt_cold (27 degC)
+VT_85 = {("nfet", 0.1): 0.70192, ("pfet", 0.1): 0.84009}
+VT_30 = {("nfet", 0.1): 0.78084, ("pfet", 0.1): 0.93971}
+VT_27 = {("nfet", 0.1): 0.78512, ("pfet", 0.1): 0.94516}
+
+
+def test_vt_check_passes_the_85_degc_run_and_fails_a_run_at_27_degc():
+    found = study.vt_second(VT_85, VT_30)
+    assert found["nfet"][1] == pytest.approx(-0.0163, abs=5e-4)
+    assert found["pfet"][1] == pytest.approx(0.0210, abs=5e-4)
+    with pytest.raises(measure.MeasureError, match="nfet.*past 5 %"):
+        study.vt_second(VT_27, VT_30)
+    with pytest.raises(measure.MeasureError, match="pfet.*past 5 %"):
+        study.vt_second({("nfet", 0.1): VT_85[("nfet", 0.1)], ("pfet", 0.1): VT_27[("pfet", 0.1)]}, VT_30)
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_vt_check_just_inside_and_past_either_side(device):
+    expected = {name: VT_30[(name, 0.1)] + study.kt1_shift(name, study.TEMP) for name in ("nfet", "pfet")}
+    for step, fails in ((1 - JUST, False), (1 + JUST, True)):
+        for sign in (1, -1):
+            found = {(name, 0.1): expected[name] for name in expected}
+            found[(device, 0.1)] = expected[device] * (1 + sign * study.VT_AGREE * step)
+            if fails:
+                with pytest.raises(measure.MeasureError, match="past"):
+                    study.vt_second(found, VT_30)
+            else:
+                study.vt_second(found, VT_30)
+
+
+def test_vt_check_refuses_a_missing_device():
+    with pytest.raises(measure.MeasureError, match="pfet"):
+        study.vt_second({("nfet", 0.1): 0.7}, VT_30)

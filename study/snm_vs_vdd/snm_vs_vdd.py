@@ -31,10 +31,21 @@ VT_CURRENT = 100e-9 * WIDTH / LENGTH
 VT_DRAINS = (0.1, 3.3)
 WITHIN_PCT = 20.0
 ACCESS = {"10": 0.84, "15": 0.56, "20": 0.42}
-# second figures: the model's vth against the constant-current Vt, and a lone device
-# against the cell's read current
-VT_AGREE = 0.15
+
+# second figure for Vt: the constant-current Vt at the models' nominal temperature, moved
+# to TEMP by the BSIM4 temperature coefficient kt1 of the bins that hold W 0.84 um, L 0.8 um
+# (nhv_model.47 and phv_model.40 of the kit's models_fet.spice; kt1l and kt2 do not
+# contribute at Vbs = 0). A run at 27 degC instead of 85 degC is 10 % off or more.
+MODEL_TNOM = 30.0
+COLD = 27.0
+KT1 = {"nfet": {"kt1": -0.3792, "lkt1": 5.479881e-9, "wkt1": 0.0, "pkt1": 0.0, "lint": 7.6507e-8, "wint": 2.1346e-8},
+       "pfet": {"kt1": -0.569245, "lkt1": -3.613085e-8, "wkt1": -5.841868e-8, "pkt1": 2.738055e-14,
+                "lint": 4.5375e-8, "wint": 1.2277e-8}}
+VT_AGREE = 0.05
+# second figure for the read current: the access and pull-down devices alone, each swept
+# over the node between them, solved in series
 CURRENT_AGREE = 0.02
+SERIES_STEP = 0.001
 CASE = ROOT / "tests" / "cases" / "snm_study_curves_1v0.txt"
 
 
@@ -100,49 +111,42 @@ def vt_deck():
     for drain in VT_DRAINS:
         lines += [f"alter vdn dc = {drain}", f"dc vgn 0 {TOP} 0.002", "wrdata vt_nfet.txt v(gn) v(dn) i(vdn)",
                   f"alter vdp dc = {-drain}", f"dc vgp 0 {-TOP} -0.002", "wrdata vt_pfet.txt v(gp) v(dp) i(vdp)"]
-    lines += ["* the model's own vth at |Vds| 0.1 V, the second figure for Vt",
-              f"alter vdn dc = {VT_DRAINS[0]}", "alter vgn dc = 1.0", f"alter vdp dc = {-VT_DRAINS[0]}",
-              "alter vgp dc = -1.0", "op",
-              "let model_vth_nfet = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[vth]",
-              "let model_vth_pfet = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[vth]",
-              "print model_vth_nfet model_vth_pfet", ".endc"]
+    lines += [".endc"]
     return "\n".join(lines) + "\n"
 
 
-def check_deck(nodes):
-    """Each cell's access and pull-down device alone, at the node voltages of the cell's
-    read .op ({beta: (Q, QB)}): both must carry the read current."""
-    lines = [f"Vtop top 0 dc {TOP}"]
-    for beta, (q, qb) in nodes.items():
-        lines += [f"Vaccess{beta} access{beta} 0 dc {TOP}", f"Vq{beta} q{beta} 0 dc {q:.9g}",
-                  f"Vqb{beta} qb{beta} 0 dc {qb:.9g}", f"Vpull{beta} pull{beta} 0 dc {q:.9g}",
-                  f"Xaccess{beta} access{beta} top q{beta} 0 sky130_fd_pr__nfet_g5v0d10v5 w={ACCESS[beta]} l={LENGTH}",
-                  f"Xpull{beta} pull{beta} qb{beta} 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={WIDTH} l={LENGTH}"]
-    lines += _control_start() + ["op"]
-    for beta in nodes:
-        lines += [f"let access_{beta} = -i(vaccess{beta})", f"let pull_down_{beta} = -i(vpull{beta})",
-                  f"print access_{beta} pull_down_{beta}"]
-    lines += [".endc"]
+def check_deck():
+    """Each cell's access device (drain and gate at the top supply) and pull-down (gate at
+    the top supply) alone, the node between them swept through a meter on each side."""
+    lines = [f"Vtop top 0 dc {TOP}", "Vx x 0 dc 0"]
+    for beta in BETAS:
+        lines += [f"Xaccess{beta} top top a{beta} 0 sky130_fd_pr__nfet_g5v0d10v5 w={ACCESS[beta]} l={LENGTH}",
+                  f"Vma{beta} a{beta} x dc 0", f"Vmp{beta} x p{beta} dc 0",
+                  f"Xpull{beta} p{beta} top 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={WIDTH} l={LENGTH}"]
+    lines += _control_start() + [f"dc vx 0 {TOP / 2} {SERIES_STEP}",
+                                 "wrdata check_iv.txt v(x) " + " ".join(f"i(vma{beta}) i(vmp{beta})" for beta in BETAS),
+                                 ".endc"]
     return "\n".join(lines) + "\n"
 
 
 # runs
 
 def jobs(out):
-    """(folder, deck, corner, mismatch, seed) of every run of the study."""
-    work = [(out / "nominal", "sweep", "tt", False, 1)]
-    work += [(out / f"sample_{seed:02d}", "sweep", "tt", True, seed) for seed in SEEDS]
-    work += [(out / f"sample_{SEEDS[0]:02d}_repeat", "sweep", "tt", True, SEEDS[0])]
-    work += [(out / f"corner_{corner}", "corner", corner, False, 1) for corner in CORNERS]
-    work += [(out / "vt", "vt", "tt", False, 1)]
-    return work + [(out / "check_tt", "check", "tt", False, 1)]
+    """(folder, deck, corner, mismatch, seed, temperature) of every run of the study."""
+    work = [(out / "nominal", "sweep", "tt", False, 1, TEMP)]
+    work += [(out / f"sample_{seed:02d}", "sweep", "tt", True, seed, TEMP) for seed in SEEDS]
+    work += [(out / f"sample_{SEEDS[0]:02d}_repeat", "sweep", "tt", True, SEEDS[0], TEMP)]
+    work += [(out / f"corner_{corner}", "corner", corner, False, 1, TEMP) for corner in CORNERS]
+    work += [(out / "vt", "vt", "tt", False, 1, TEMP), (out / "vt_tnom", "vt", "tt", False, 1, MODEL_TNOM),
+             (out / "vt_cold", "vt", "tt", False, 1, COLD)]
+    return work + [(out / "check_tt", "check", "tt", False, 1, TEMP)]
 
 
 def _run_one(job):
-    folder, deck, corner, mismatch, seed, netlists = job
-    body = {"sweep": sweep_deck, "corner": corner_deck, "vt": vt_deck}[deck]()
-    spice_run.run(body, folder, corner=corner, temp=TEMP, vdd=TOP, mismatch=mismatch, seed=seed,
-                  includes=netlists if deck != "vt" else ())
+    folder, deck, corner, mismatch, seed, temp, netlists = job
+    body = {"sweep": sweep_deck, "corner": corner_deck, "vt": vt_deck, "check": check_deck}[deck]()
+    spice_run.run(body, folder, corner=corner, temp=temp, vdd=TOP, mismatch=mismatch, seed=seed,
+                  includes=netlists if deck in ("sweep", "corner") else ())
     return str(folder)
 
 
@@ -159,13 +163,10 @@ def simulate(out, workers):
         target.parent.mkdir(exist_ok=True)
         shutil.copy(source, target)
         netlists.append(str(target))
-    work = [(folder, deck, corner, mismatch, seed, tuple(netlists))
-            for folder, deck, corner, mismatch, seed in jobs(out) if deck != "check"]
+    work = [job + (tuple(netlists),) for job in jobs(out)]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for done in pool.map(_run_one, work):
             print(f"ran {done}", flush=True)
-    spice_run.run(check_deck(read_nodes(out / "corner_tt")), out / "check_tt", corner="tt", temp=TEMP, vdd=TOP)
-    print(f"ran {out / 'check_tt'}", flush=True)
 
 
 # reading the runs
@@ -232,28 +233,58 @@ def read_nodes(folder):
             for beta in BETAS}
 
 
-def logged(folder, names):
-    """{name: value} of 'name = value' lines in a run's log; fails on a name missing."""
-    path = Path(folder) / "run.log"
-    if not path.is_file():
-        raise measure.MeasureError(f"no run.log in {folder}")
-    found = spice_run.values(path.read_text(errors="replace"))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise measure.MeasureError(f"{path}: no line for {', '.join(missing)}")
-    return {name: found[name] for name in names}
+def series_current(node, access, pull_down):
+    """(current, node voltage) where the access current, falling as the node rises, meets
+    the pull-down current, rising with it; linear between the two sweep points around
+    the meeting. Fails unless the access current starts above and ends below, crossing
+    once."""
+    node, access, pull_down = (np.asarray(values, float) for values in (node, access, pull_down))
+    if not (node.shape == access.shape == pull_down.shape) or node.ndim != 1 or len(node) < 2:
+        raise measure.MeasureError("series: needs three equal vectors of two points or more")
+    if not all(np.all(np.isfinite(values)) for values in (node, access, pull_down)) or np.any(np.diff(node) <= 0):
+        raise measure.MeasureError("series: the sweep is not finite and rising")
+    difference = access - pull_down
+    changes = np.nonzero(np.diff(np.sign(difference)) != 0)[0]
+    if not (difference[0] > 0 and difference[-1] < 0) or len(changes) != 1:
+        raise measure.MeasureError(f"series: the access current must start above the pull-down's and end below it, "
+                                   f"crossing once ({len(changes)} crossings)")
+    j = changes[0]
+    share = difference[j] / (difference[j] - difference[j + 1])
+    voltage = node[j] + share * (node[j + 1] - node[j])
+    return float(access[j] + share * (access[j + 1] - access[j])), float(voltage)
 
 
-def lone_currents(folder):
-    """{beta: (access current, pull-down current)} in A of the check run."""
-    found = logged(folder, [f"{kind}_{beta}" for beta in BETAS for kind in ("access", "pull_down")])
-    return {beta: (found[f"access_{beta}"], found[f"pull_down_{beta}"]) for beta in BETAS}
+def series_currents(folder):
+    """{beta: (read current in A, node voltage)} of the check run."""
+    blocks = measure.read_blocks(Path(folder) / "check_iv.txt")
+    if len(blocks) != 1:
+        raise measure.MeasureError(f"check_iv.txt holds {len(blocks)} blocks, not 1")
+    block = blocks[0]
+    return {beta: series_current(measure.column(block, "v(x)"), measure.column(block, f"i(vma{beta})"),
+                                 measure.column(block, f"i(vmp{beta})")) for beta in BETAS}
 
 
-def model_thresholds(folder):
-    """{device: the model's vth in V} from the vt run's log (magnitudes)."""
-    found = logged(folder, ["model_vth_nfet", "model_vth_pfet"])
-    return {"nfet": abs(found["model_vth_nfet"]), "pfet": abs(found["model_vth_pfet"])}
+def kt1_shift(device, temp, tnom=MODEL_TNOM):
+    """The change in |Vt| in V from tnom to temp (degC): the bin's kt1 with its length and
+    width terms, times (T / Tnom - 1) in kelvin."""
+    card = KT1[device]
+    length, width = LENGTH * 1e-6 - 2 * card["lint"], WIDTH * 1e-6 - 2 * card["wint"]
+    kt1 = card["kt1"] + card["lkt1"] / length + card["wkt1"] / width + card["pkt1"] / (length * width)
+    return kt1 * ((temp + 273.15) / (tnom + 273.15) - 1)
+
+
+def vt_second(found, nominal, temp=TEMP):
+    """{device: (second figure, relative difference)}: each device's Vt at |Vds| 0.1 V
+    against its Vt at the models' nominal temperature moved to temp by kt1. Fails past
+    VT_AGREE."""
+    checked = {}
+    for device in ("nfet", "pfet"):
+        key = (device, VT_DRAINS[0])
+        if key not in found or key not in nominal:
+            raise measure.MeasureError(f"Vt check: no {device} Vt at |Vds| {VT_DRAINS[0]} V")
+        expected = nominal[key] + kt1_shift(device, temp)
+        checked[device] = (expected, agree(f"Vt of the {device}", found[key], expected, VT_AGREE))
+    return checked
 
 
 def agree(what, value, reference, within):
@@ -375,14 +406,21 @@ def collect(out):
     corners = {corner: (read_currents(out / f"corner_{corner}"), corner_read_margins(out / f"corner_{corner}"))
                for corner in CORNERS}
     vts = thresholds(out / "vt")
-    models = model_thresholds(out / "vt")
-    checks = {"vt": {device: (models[device], agree(f"model vth of the {device}", models[device],
-                                                     vts[(device, VT_DRAINS[0])], VT_AGREE))
-                     for device in ("nfet", "pfet")}}
-    lone = lone_currents(out / "check_tt")
+    nominal_vts = thresholds(out / "vt_tnom")
+    checks = {"vt": vt_second(vts, nominal_vts)}
+    cold = thresholds(out / "vt_cold")
+    try:
+        vt_second(cold, nominal_vts)
+    except measure.MeasureError as error:
+        checks["cold"] = {device: cold[(device, VT_DRAINS[0])] for device in ("nfet", "pfet")}
+        checks["cold_error"] = str(error)
+    else:
+        raise measure.MeasureError(f"the Vt check passes a run at {COLD:.0f} degC: it cannot catch a wrong temperature")
+    series = series_currents(out / "check_tt")
     read = corners["tt"][0]
-    checks["current"] = {beta: tuple((value, agree(f"{kind} device of b{beta}", value, read[beta], CURRENT_AGREE))
-                                     for kind, value in zip(("access", "pull-down"), lone[beta])) for beta in BETAS}
+    checks["current"] = {beta: (series[beta], agree(f"read current of b{beta} in series", series[beta][0], read[beta],
+                                                    CURRENT_AGREE)) for beta in BETAS}
+    checks["nodes"] = read_nodes(out / "corner_tt")
     return rows, corners, vts, samples, checks
 
 
@@ -397,7 +435,7 @@ def cpu_seconds(out):
     return total, len(folders)
 
 
-def write_csvs(rows, corners, vts, vt_n):
+def write_csvs(rows, corners, vts, vt_n, checks):
     with open(HERE / "snm_vs_vdd.csv", "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(["beta", "vdd_v", "vdd_over_vt_nfet", "condition", "nominal_side_mv", "nominal_diagonal_mv",
@@ -421,6 +459,19 @@ def write_csvs(rows, corners, vts, vt_n):
         for (device, drain), value in sorted(vts.items()):
             out.writerow([f"sky130_fd_pr__{device}_g5v0d10v5", WIDTH, LENGTH, drain, f"{1e9 * VT_CURRENT:.1f}",
                           f"{value:.4f}"])
+    with open(HERE / "second_figures.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["figure", "study", "second_figure", "difference_pct", "bound_pct", "result"])
+        for device, (expected, difference) in checks["vt"].items():
+            out.writerow([f"vt_{device}_v", f"{vts[(device, VT_DRAINS[0])]:.4f}", f"{expected:.4f}",
+                          f"{100 * difference:+.2f}", f"{100 * VT_AGREE:.0f}", "pass"])
+        for device, value in checks["cold"].items():
+            expected = checks["vt"][device][0]
+            out.writerow([f"vt_{device}_v_run_at_{COLD:.0f}_degc", f"{value:.4f}", f"{expected:.4f}",
+                          f"{100 * (value / expected - 1):+.2f}", f"{100 * VT_AGREE:.0f}", "fail"])
+        for beta, ((current, _), difference) in checks["current"].items():
+            out.writerow([f"read_current_b{beta}_ua", f"{1e6 * corners['tt'][0][beta]:.3f}", f"{1e6 * current:.3f}",
+                          f"{100 * difference:+.3f}", f"{100 * CURRENT_AGREE:.0f}", "pass"])
 
 
 def plot(rows, vts, crossing):
@@ -486,9 +537,10 @@ def summary(rows, corners, vts, samples, checks, out):
     for key, (vdd, status) in crossings(rows).items():
         lines.append(f"read SNM b10 within {WITHIN_PCT:.0f} % of b20 ({key}): {status}"
                      + (f" at {vdd:.3f} V (VDD/Vt {vdd / vt_n:.3f})" if vdd is not None else ""))
-    for device, (model, difference) in checks["vt"].items():
-        lines.append(f"second figure, {device}: the model's vth at |Vds| {VT_DRAINS[0]} V is {model:.4f} V, "
-                     f"{100 * difference:+.1f} % from the constant-current Vt")
+    for device, (expected, difference) in checks["vt"].items():
+        lines.append(f"second figure, {device}: Vt at {MODEL_TNOM:.0f} degC moved to {TEMP} degC by kt1 is {expected:.4f} V; "
+                     f"the run's Vt is {100 * difference:+.1f} % from it, a run at {COLD:.0f} degC "
+                     f"({checks['cold'][device]:.4f} V) {100 * (checks['cold'][device] / expected - 1):+.1f} %")
     for mode in MODES:
         for beta in BETAS:
             chosen = [row for row in rows if row["beta"] == beta and row["mode"] == mode]
@@ -503,11 +555,9 @@ def summary(rows, corners, vts, samples, checks, out):
         currents, margins = corners[corner]
         lines.append(f"{corner}: " + ", ".join(f"b{beta} {1e6 * currents[beta]:.2f} uA, read SNM "
                                                 f"{1000 * margins[beta]:.1f} mV" for beta in BETAS))
-    for beta, pair in checks["current"].items():
-        lines.append(f"second figure, b{beta} at tt: " + ", ".join(f"{kind} device alone {1e6 * value:.3f} uA "
-                                                                   f"({100 * difference:+.2f} %)"
-                                                                   for kind, (value, difference)
-                                                                   in zip(("access", "pull-down"), pair)))
+    for beta, ((current, node), difference) in checks["current"].items():
+        lines.append(f"second figure, b{beta} at tt: access and pull-down in series {1e6 * current:.3f} uA at "
+                     f"{node:.4f} V ({100 * difference:+.2f} % from the cell; the cell's Q {checks['nodes'][beta][0]:.4f} V)")
     spread = [1000 * sample[("10", TOP, "read")] for sample in samples]
     lines.append(f"read SNM b10 at {TOP} V over the {len(samples)} seeds: {min(spread):.1f} to {max(spread):.1f} mV; "
                  f"seed {SEEDS[0]} run twice gives the same curves' SNMs")
@@ -521,7 +571,9 @@ def write_case(out):
     blocks = []
     for mode in MODES:
         blocks += measure.read_blocks(Path(out) / "nominal" / f"snm_{mode}.txt")[:2]
-    measure.write_blocks(CASE, blocks, digits=5)
+    measure.write_blocks(CASE, blocks, digits=5,
+                         title="written by study/snm_vs_vdd/snm_vs_vdd.py --case: 1.0 V read and hold butterflies "
+                               "of the nominal run")
 
 
 def main(argv):
@@ -542,7 +594,7 @@ def main(argv):
         if not (out / "run.txt").is_file():
             raise measure.MeasureError(f"no run.txt in {out}: the runs were not made by this script")
         rows, corners, vts, samples, checks = collect(out)
-        write_csvs(rows, corners, vts, vts[("nfet", VT_DRAINS[0])])
+        write_csvs(rows, corners, vts, vts[("nfet", VT_DRAINS[0])], checks)
         plot(rows, vts, crossings(rows)["nominal"][0])
         text = (out / "run.txt").read_text() + summary(rows, corners, vts, samples, checks, out)
         if args.case:
