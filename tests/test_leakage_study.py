@@ -331,3 +331,76 @@ def test_settled_just_past_share(sign):
     for step, expected in ((1 - JUST, 2), (1 + JUST, None)):
         rows = [{"n": 1, "median": 0.5, "mean": 1.0}, {"n": 2, "median": 1 + sign * share * step}]
         assert analyse.settled(rows, share) == expected
+
+
+# picks of the direct runs and the tile table
+
+def small_pool(cells=512):
+    rng = np.random.default_rng(3)
+    return {"q1": rng.lognormal(math.log(40.0), 0.1, cells), "q0": rng.lognormal(math.log(41.0), 0.1, cells)}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_direct_rows_lowest_and_highest_run_both_orders(order):
+    """Two runs a state, unequal in cells and in the tile: the lowest and highest cells'
+    currents and the highest tile, whichever run comes first."""
+    cells, tiles = [10200.0, 10300.0], [10230.0, 10340.0]
+    if order:
+        cells, tiles = cells[::-1], tiles[::-1]
+    runs = [{"state": state, "cells_pa": cell, "dummies_pa": 29.0, "precharge_pa": 0.01, "tile_pa": tile}
+            for state in (1, 0) for cell, tile in zip(cells, tiles)]
+    rows = analyse.direct_rows("ff", "kit", small_pool(), runs)
+    assert [row["state"] for row in rows] == [1, 0]
+    for row in rows:
+        assert (row["array_low_pa"], row["array_high_pa"]) == (10200.0, 10300.0)
+        assert row["tile_high_pa"] == 10340.0 and row["tile_mean_pa"] == pytest.approx(10285.0)
+        assert row["runs"] == 2 and row["array_mean_pa"] == pytest.approx(10250.0)
+
+
+def test_direct_rows_refuse_a_state_without_runs():
+    runs = [{"state": 1, "cells_pa": 10200.0, "dummies_pa": 29.0, "precharge_pa": 0.01, "tile_pa": 10230.0}]
+    with pytest.raises(leakage.StudyError, match="Q=0"):
+        analyse.direct_rows("ff", "kit", small_pool(), runs)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tile_rows_highest_run_and_worst_data_both_orders(order):
+    """The highest run of either state, whichever state comes first; the worst data from
+    the worse state of each cell (45, 44, 43, 47 pA: mean 44.75, sample sigma
+    sqrt(8.75 / 3))."""
+    direct = [{"corner": "ff", "spread": "kit", "state": 1, "tile_mean_pa": 11000.0, "tile_high_pa": 11600.0,
+               "dummies_pa": 29.0, "precharge_pa": 0.01},
+              {"corner": "ff", "spread": "kit", "state": 0, "tile_mean_pa": 11100.0, "tile_high_pa": 11500.0,
+               "dummies_pa": 31.0, "precharge_pa": 0.01}]
+    if order:
+        direct.reverse()
+    pool = {"q1": np.array([40.0, 44.0, 42.0, 46.0]), "q0": np.array([45.0, 41.0, 43.0, 47.0])}
+    row, = analyse.tile_rows({("ff", "kit"): pool}, direct)
+    assert row["uniform_high_pa"] == 11600.0 and row["uniform_mean_pa"] == pytest.approx(11050.0)
+    assert row["dummies_precharge_pa"] == pytest.approx(30.01)
+    assert row["worst_data_mean_pa"] == pytest.approx(256 * 44.75 + 30.01)
+    assert row["worst_data_3sigma_pa"] == pytest.approx(256 * 44.75 + 30.01 + 3 * 16 * math.sqrt(8.75 / 3))
+
+
+def test_tile_rows_refuse_a_pool_without_direct_runs():
+    with pytest.raises(leakage.StudyError, match="no direct rows"):
+        analyse.tile_rows({("tt", "kit"): small_pool()}, [])
+
+
+def test_closed_form_settled_least_n():
+    """Within 1 % from n >= (exp(sigma^2) - 1) / (0.99^-2 - 1); with that bound at 100,
+    the least power of two is 128."""
+    share = 0.01
+    sigma = math.sqrt(math.log1p(100 * (0.99 ** -2 - 1)))
+    assert analyse.closed_form_settled(sigma, share) == 128
+    assert analyse.closed_form_settled(0.0, share) == 1
+    with pytest.raises(leakage.StudyError):
+        analyse.closed_form_settled(sigma, share, largest=64)
+
+
+def test_pair_spread_is_the_paper_spread_over_root_two():
+    import run_study
+    found = {spread: [float(line.split("=")[1]) for line in run_study.SPREADS[spread].splitlines()]
+             for spread in ("paper", "pair")}
+    assert found["paper"] == pytest.approx([0.16 / 3 * math.sqrt(0.84 * 0.8)] * 2, rel=1e-5)
+    assert found["pair"] == pytest.approx([value / math.sqrt(2) for value in found["paper"]], rel=1e-5)

@@ -13,7 +13,8 @@ import leakage  # noqa: E402
 import run_study  # noqa: E402
 
 DATA = HERE / "data"
-POOLS = (("ff", "kit"), ("ff", "paper"), ("tt", "kit"), ("tt", "paper"))
+SPREADS = ("kit", "paper", "pair")
+POOLS = tuple((corner, spread) for corner in ("ff", "tt") for spread in SPREADS)
 LARGEST = 1024
 CHECK_SIZE = 16           # the closed form's one point
 TABLE_SIZES = (1, 4, 16, 64, 256, 1024)
@@ -21,7 +22,7 @@ SETTLED = (0.05, 0.01)    # median within this share of the mean from here on
 ARRAY_CELLS = 256
 PAPER_SIGMA_MV = 160 / 3
 SWINGS = (85.0, 100.0)  # the reference's factor of ten per 85 to 100 mV
-PAPER_MV = "160 mV (3 sigma)"
+SPREAD_NAMES = {"kit": "kit", "paper": "160 mV (3 sigma) per device", "pair": "160 mV (3 sigma) for a pair"}
 ANALYSIS = "build/venv/bin/python study/leakage_ensemble/analyse.py"
 
 
@@ -76,12 +77,14 @@ def read_array(path):
         raise leakage.StudyError(f"{path}: a garbled row") from None
 
 
-def direct_rows(corner, spread, pool):
-    runs = read_array(DATA / f"array_{corner}_{spread}.csv")
+def direct_rows(corner, spread, pool, runs):
+    """The direct array runs of one pool against its 256-cell prediction, one row a state."""
     rows = []
     for state in leakage.STATES:
         values = leakage.figure(pool, f"q{state}")
         totals = [run["cells_pa"] for run in runs if run["state"] == state]
+        if not totals:
+            raise leakage.StudyError(f"{corner} {spread}: no direct run in state Q={state}")
         good, found = leakage.direct_check(totals, values.mean(), values.std(ddof=1), ARRAY_CELLS)
         per_cell = leakage.ensembles(values, ARRAY_CELLS)
         rows.append({"corner": corner, "spread": spread, "state": state, "runs": len(totals),
@@ -97,6 +100,55 @@ def direct_rows(corner, spread, pool):
                      "tile_high_pa": float(np.max([run["tile_pa"] for run in runs if run["state"] == state])),
                      "result": "pass" if good else "fail"})
     return rows
+
+
+def tile_rows(pools, direct):
+    """The tile's standby current per pool: the direct runs' mean and highest run (uniform
+    data), and the worst data pattern from the pool (256 worse-state cells, mean and
+    mean + 3 sigma, with the direct runs' dummies and precharge)."""
+    tile = []
+    for corner, spread in pools:
+        rows = [row for row in direct if (row["corner"], row["spread"]) == (corner, spread)]
+        if not rows:
+            raise leakage.StudyError(f"{corner} {spread}: no direct rows for the tile")
+        worse = leakage.figure(pools[(corner, spread)], "worse")
+        others = float(np.mean([row["dummies_pa"] + row["precharge_pa"] for row in rows]))
+        mean = ARRAY_CELLS * float(worse.mean()) + others
+        high = mean + 3 * math.sqrt(ARRAY_CELLS) * float(worse.std(ddof=1))
+        tile.append({"corner": corner, "spread": spread, "uniform_mean_pa": float(np.mean([row["tile_mean_pa"] for row in rows])),
+                     "uniform_high_pa": max(row["tile_high_pa"] for row in rows), "worst_data_mean_pa": mean,
+                     "worst_data_3sigma_pa": high, "dummies_precharge_pa": others})
+    return tile
+
+
+def closed_form_settled(sigma, share, largest=2 ** 20):
+    """The least n (a power of two) from which the closed-form median lies within SHARE
+    of the mean, for a lognormal of SIGMA in ln I."""
+    sizes = [2 ** power for power in range(int(math.log2(largest)) + 1)]
+    ratio = {size: leakage.closed_form(0.0, sigma, size)[1] / leakage.closed_form(0.0, sigma, size)[0] for size in sizes}
+    within = [size for size in sizes if ratio[size] >= 1 - share]
+    if not within:
+        raise leakage.StudyError(f"sigma {sigma}: the median is not within {share} of the mean by n = {largest}")
+    return min(within)
+
+
+def summary_rows(all_rows, nominal):
+    """One row per pool and figure: the single cell, the 256- and 1024-cell medians, where
+    the median settles, and the mean against the nominal cell."""
+    found = []
+    for corner, spread in POOLS:
+        for name in leakage.FIGURES:
+            rows = [row for row in all_rows if (row["corner"], row["spread"], row["figure"]) == (corner, spread, name)]
+            by_size = {row["n"]: row for row in rows}
+            found.append({"corner": corner, "spread": spread, "figure": name, "sigma_ln": by_size[1]["sigma_ln"],
+                          "median_1_pa": by_size[1]["median"], "mean_pa": by_size[1]["mean"],
+                          "p05_1_pa": by_size[1]["p05"], "p95_1_pa": by_size[1]["p95"],
+                          "median_256_pa": by_size[256]["median"], "median_1024_pa": by_size[1024]["median"],
+                          "median_256_over_1": by_size[256]["median"] / by_size[1]["median"],
+                          "median_1024_over_mean": by_size[1024]["median"] / by_size[1]["mean"],
+                          "settled_5pct_n": settled(rows, SETTLED[0]), "settled_1pct_n": settled(rows, SETTLED[1]),
+                          "mean_over_nominal": by_size[1]["mean"] / nominal[corner]})
+    return found
 
 
 def read_nominal():
@@ -164,8 +216,8 @@ def plot(all_rows, record):
         return [row for row in all_rows if (row["corner"], row["spread"], row["figure"]) == (corner, spread, name)]
 
     for corner in ("ff", "tt"):
-        figure, axes = plt.subplots(1, 2, figsize=(11, 4.6))
-        for axis, spread in zip(axes, ("kit", "paper")):
+        figure, axes = plt.subplots(1, 3, figsize=(15, 4.6), sharey=True)
+        for axis, spread in zip(axes, SPREADS):
             rows = select(corner, spread)
             sizes = [row["n"] for row in rows]
             axis.fill_between(sizes, [row["p05"] for row in rows], [row["p95"] for row in rows], color="tab:blue",
@@ -176,17 +228,17 @@ def plot(all_rows, record):
             axis.set_yscale("log")
             axes_style(axis)
             axis.set_ylabel("leakage per cell, pA (worse state)")
-            sigma = PAPER_MV if spread == "paper" else "kit"
-            axis.set_title(f"{corner}, 85 degC, 3.3 V; threshold spread: {sigma}")
+            axis.set_title(f"{corner}, 85 degC, 3.3 V; threshold spread: {SPREAD_NAMES[spread]}", fontsize=9)
             axis.legend(fontsize=8)
-        figure.text(0.01, 0.005, "runs: " + footer(record, [("pool", corner, "kit"), ("pool", corner, "paper")]),
+        figure.text(0.01, 0.005, "runs: " + footer(record, [("pool", corner, spread) for spread in SPREADS]),
                     fontsize=6, va="bottom")
         figure.tight_layout(rect=(0, 0.09, 1, 1))
         figure.savefig(HERE / f"ensemble_{corner}.png", dpi=110)
         plt.close(figure)
 
-    figure, axis = plt.subplots(figsize=(7.5, 4.8))
-    styles = {("ff", "kit"): "o-", ("ff", "paper"): "s-", ("tt", "kit"): "o--", ("tt", "paper"): "s--"}
+    figure, axis = plt.subplots(figsize=(7.5, 5.6))
+    marks = {"kit": "o", "paper": "s", "pair": "^"}
+    styles = {(corner, spread): marks[spread] + ("-" if corner == "ff" else "--") for corner, spread in POOLS}
     for corner, spread in POOLS:
         rows = select(corner, spread)
         first = rows[0]["median"]
@@ -199,7 +251,7 @@ def plot(all_rows, record):
     axis.legend(fontsize=8)
     figure.text(0.01, 0.005, "runs: " + footer(record, [("pool", corner, spread) for corner, spread in POOLS]),
                 fontsize=5, va="bottom")
-    figure.tight_layout(rect=(0, 0.14, 1, 1))
+    figure.tight_layout(rect=(0, 0.17, 1, 1))
     figure.savefig(HERE / "ensemble_normalised.png", dpi=110)
     plt.close(figure)
 
@@ -212,7 +264,7 @@ def main():
         if leakage.duplicates(pool):
             raise leakage.StudyError(f"pool {corner} {spread}: cells repeat another cell's currents")
         all_rows += ensemble_rows(corner, spread, pool)
-        direct += direct_rows(corner, spread, pool)
+        direct += direct_rows(corner, spread, pool, read_array(DATA / f"array_{corner}_{spread}.csv"))
     write_rows(DATA / "ensembles.csv", all_rows)
     closed = closed_form_rows(all_rows)
     write_rows(DATA / "closed_form.csv", closed)
@@ -221,69 +273,52 @@ def main():
     plot(all_rows, record)
 
     # tables for the page
-    print("| corner | spread | sigma ln I | n | ensembles | median, pA | mean, pA | 5 %, pA | 95 %, pA |")
-    print("|---|---|---|---|---|---|---|---|---|")
-    for row in all_rows:
-        if row["figure"] == "worse" and row["n"] in TABLE_SIZES:
-            print(f"| {row['corner']} | {row['spread']} | {row['sigma_ln']:.3f} | {row['n']} | {row['ensembles']} | "
-                  f"{row['median']:.2f} | {row['mean']:.2f} | {row['p05']:.2f} | {row['p95']:.2f} |")
+    nominal, swing = read_nominal()
+    summary = summary_rows(all_rows, nominal)
+    write_rows(DATA / "summary.csv", summary)
+    print("| corner | spread | figure | sigma ln I | median n=1, pA | mean, pA | median n=256 / n=1 | median n=1024 / mean | within 1 % from n | mean / nominal |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    for row in summary:
+        print(f"| {row['corner']} | {row['spread']} | {row['figure']} | {row['sigma_ln']:.3f} | {row['median_1_pa']:.2f} | "
+              f"{row['mean_pa']:.2f} | {row['median_256_over_1']:.3f} | {row['median_1024_over_mean']:.4f} | "
+              f"{row['settled_1pct_n']} | {row['mean_over_nominal']:.3f} |")
     print()
-    print("| corner | spread | figure | median n=1, pA | median n=256 / n=1 | median n=256 / mean | median n=1024 / mean | within 5 % from n | within 1 % from n |")
-    print("|---|---|---|---|---|---|---|---|---|")
-    for corner, spread in POOLS:
-        for name in leakage.FIGURES:
-            rows = [row for row in all_rows if (row["corner"], row["spread"], row["figure"]) == (corner, spread, name)]
-            by_size = {row["n"]: row for row in rows}
-            print(f"| {corner} | {spread} | {name} | {by_size[1]['median']:.2f} | {by_size[256]['median'] / by_size[1]['median']:.3f} | "
-                  f"{by_size[256]['median'] / by_size[1]['mean']:.3f} | {by_size[1024]['median'] / by_size[1]['mean']:.4f} | "
-                  f"{settled(rows, SETTLED[0])} | {settled(rows, SETTLED[1])} |")
-    print()
-    print("| corner | spread | mu | sigma | mean, pA | closed form | median, pA | closed form | result |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    print("| corner | spread | mean, pA | closed form | median, pA | closed form | result |")
+    print("|---|---|---|---|---|---|---|")
     for row in closed:
-        print(f"| {row['corner']} | {row['spread']} | {row['mu']:.4f} | {row['sigma_ln']:.4f} | {row['mean']:.2f} | "
-              f"{row['closed_mean']:.2f} | {row['median']:.2f} | {row['closed_median']:.2f} | {row['result']} |")
+        print(f"| {row['corner']} | {row['spread']} | {row['mean']:.2f} | {row['closed_mean']:.2f} | "
+              f"{row['median']:.2f} | {row['closed_median']:.2f} | {row['result']} |")
     print()
-    print("| corner | spread | state | runs | array cells, nA | pool 256, nA | array sigma, nA | pool sigma, nA | worst z | mean z | dummies, pA | precharge, pA | tile mean, nA | tile high, nA | result |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    print("| corner | spread | state | runs | array cells, nA | pool 256, nA | array sigma, nA | pool sigma, nA | worst z | mean z | result |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
     for row in direct:
         print(f"| {row['corner']} | {row['spread']} | {row['state']} | {row['runs']} | {row['array_mean_pa'] / 1e3:.3f} | "
-              f"{row['pool_expected_pa'] / 1e3:.3f} | {row['array_sigma_pa'] / 1e3:.3f} | {row['pool_sigma_pa'] / 1e3:.3f} | {row['worst_z']:.2f} | {row['mean_z']:.2f} | "
-              f"{row['dummies_pa']:.1f} | {row['precharge_pa']:.3f} | {row['tile_mean_pa'] / 1e3:.3f} | {row['tile_high_pa'] / 1e3:.3f} | {row['result']} |")
+              f"{row['pool_expected_pa'] / 1e3:.3f} | {row['array_sigma_pa'] / 1e3:.3f} | {row['pool_sigma_pa'] / 1e3:.3f} | "
+              f"{row['worst_z']:.2f} | {row['mean_z']:.2f} | {row['result']} |")
     print()
-    nominal, swing = read_nominal()
-    print("| corner | spread | nominal cell, pA | Q=1 median / nominal | Q=1 mean / nominal | worse median / nominal | worse mean / nominal | worse median n=1024, pA |")
-    print("|---|---|---|---|---|---|---|---|")
-    for corner, spread in POOLS:
-        pick = {(row["figure"], row["n"]): row for row in all_rows if (row["corner"], row["spread"]) == (corner, spread)}
-        print(f"| {corner} | {spread} | {nominal[corner]:.2f} | {pick[('q1', 1)]['median'] / nominal[corner]:.3f} | "
-              f"{pick[('q1', 1)]['mean'] / nominal[corner]:.3f} | {pick[('worse', 1)]['median'] / nominal[corner]:.3f} | "
-              f"{pick[('worse', 1)]['mean'] / nominal[corner]:.3f} | {pick[('worse', 1024)]['median']:.2f} |")
-    print()
-    print("| one device, mV per decade | sigma ln I at 53.3 mV | median / mean, n=1 | n=256 | n=1024 | within 5 % from n | within 1 % from n |")
-    print("|---|---|---|---|---|---|---|")
+    slopes = []
     for slope in SWINGS + (swing["ff"],):
         sigma = PAPER_SIGMA_MV * math.log(10) / slope
         ratio = {size: leakage.closed_form(0.0, sigma, size)[1] / leakage.closed_form(0.0, sigma, size)[0]
-                 for size in [2 ** power for power in range(21)]}
-        print(f"| {slope:.0f} | {sigma:.3f} | {ratio[1]:.3f} | {ratio[256]:.3f} | {ratio[1024]:.4f} | "
-              f"{min(size for size in ratio if ratio[size] >= 1 - SETTLED[0])} | {min(size for size in ratio if ratio[size] >= 1 - SETTLED[1])} |")
+                 for size in (1, 256, 1024)}
+        slopes.append({"mv_per_decade": slope, "sigma_ln": sigma, "median_over_mean_1": ratio[1],
+                       "median_over_mean_256": ratio[256], "median_over_mean_1024": ratio[1024],
+                       "settled_5pct_n": closed_form_settled(sigma, SETTLED[0]),
+                       "settled_1pct_n": closed_form_settled(sigma, SETTLED[1])})
+    write_rows(DATA / "closed_form_slopes.csv", slopes)
+    print("| one device, mV per decade | sigma ln I at 53.3 mV | median / mean, n=1 | within 5 % from n | within 1 % from n |")
+    print("|---|---|---|---|---|")
+    for row in slopes:
+        print(f"| {row['mv_per_decade']:.0f} | {row['sigma_ln']:.3f} | {row['median_over_mean_1']:.3f} | "
+              f"{row['settled_5pct_n']} | {row['settled_1pct_n']} |")
     print()
-    print("| corner | spread | uniform data, direct runs: mean, nA | highest, nA | worst data from the pool: mean, nA | mean + 3 sigma, nA | dummies and precharge, pA |")
-    print("|---|---|---|---|---|---|---|")
-    tile = []
-    for corner, spread in POOLS:
-        rows = [row for row in direct if (row["corner"], row["spread"]) == (corner, spread)]
-        worse = leakage.figure(pools[(corner, spread)], "worse")
-        others = float(np.mean([row["dummies_pa"] + row["precharge_pa"] for row in rows]))
-        mean = ARRAY_CELLS * float(worse.mean()) + others
-        high = mean + 3 * math.sqrt(ARRAY_CELLS) * float(worse.std(ddof=1))
-        tile.append({"corner": corner, "spread": spread, "uniform_mean_pa": float(np.mean([row["tile_mean_pa"] for row in rows])),
-                     "uniform_high_pa": max(row["tile_high_pa"] for row in rows), "worst_data_mean_pa": mean,
-                     "worst_data_3sigma_pa": high, "dummies_precharge_pa": others})
-        print(f"| {corner} | {spread} | {tile[-1]['uniform_mean_pa'] / 1e3:.3f} | {tile[-1]['uniform_high_pa'] / 1e3:.3f} | "
-              f"{mean / 1e3:.3f} | {high / 1e3:.3f} | {others:.1f} |")
+    tile = tile_rows(pools, direct)
     write_rows(DATA / "tile.csv", tile)
+    print("| corner | spread | uniform data, mean, nA | highest run, nA | worst data, mean, nA | mean + 3 sigma, nA | dummies and precharge, pA |")
+    print("|---|---|---|---|---|---|---|")
+    for row in tile:
+        print(f"| {row['corner']} | {row['spread']} | {row['uniform_mean_pa'] / 1e3:.3f} | {row['uniform_high_pa'] / 1e3:.3f} | "
+              f"{row['worst_data_mean_pa'] / 1e3:.3f} | {row['worst_data_3sigma_pa'] / 1e3:.3f} | {row['dummies_precharge_pa']:.1f} |")
     failed = [f"closed form {row['corner']} {row['spread']}" for row in closed if row["result"] != "pass"]
     failed += [f"direct {row['corner']} {row['spread']} Q={row['state']}" for row in direct if row["result"] != "pass"]
     if failed:

@@ -19,6 +19,7 @@ import leakage  # noqa: E402
 
 RUNS = HERE / "runs"
 DATA = HERE / "data"
+OUTPUTS = HERE.relative_to(ROOT).as_posix()
 CELL = ROOT / "build" / "extracted" / "grotile_bitcell_b10.spice"
 ARRAY = ROOT / "build" / "extracted" / "grotile_array_16x16_b10.spice"
 TEMP, VDD = 85, 3.3
@@ -33,17 +34,20 @@ VT_DEVICES = 256
 WORKERS = 2
 
 # threshold spreads: the kit's own, or every g5v0d10v5 device of the cell's size at the
-# reference's 160 mV (3 sigma). The kit draws delvto = sw_mm_vth0 * AGAUSS / sqrt(l w)
-# (l, w in um), so the reference's spread replaces sw_mm_vth0 with sigma * sqrt(l w).
+# reference's 160 mV (3 sigma), read as each device's own spread ("paper") or as the
+# spread of a pair's difference ("pair", each device 1/sqrt 2 of it). The kit draws
+# delvto = sw_mm_vth0 * AGAUSS / sqrt(l w) (l, w in um), so the reference's spread
+# replaces sw_mm_vth0 with sigma * sqrt(l w).
 PAPER_SIGMA_VT = 0.160 / 3
 CELL_AREA = 0.84 * 0.8
 # the kit's sw_mm_vth0 of both devices (models_global.spice) at the cell's size
 KIT_SIGMA_VT = {"nfet": 8.2e-3 / CELL_AREA ** 0.5, "pfet": 12.0e-3 / CELL_AREA ** 0.5}
-SPREADS = {
-    "kit": "",
-    "paper": "".join(f".param sw_mm_vth0_sky130_fd_pr__{device}_g5v0d10v5={PAPER_SIGMA_VT * CELL_AREA ** 0.5:.6g}\n"
-                     for device in ("nfet", "pfet")),
-}
+DEVICE_SIGMA_VT = {"kit": KIT_SIGMA_VT, "paper": {"nfet": PAPER_SIGMA_VT, "pfet": PAPER_SIGMA_VT},
+                   "pair": {"nfet": PAPER_SIGMA_VT / 2 ** 0.5, "pfet": PAPER_SIGMA_VT / 2 ** 0.5}}
+SPREADS = {"kit": ""}
+SPREADS.update({spread: "".join(f".param sw_mm_vth0_sky130_fd_pr__{device}_g5v0d10v5="
+                                f"{DEVICE_SIGMA_VT[spread][device] * CELL_AREA ** 0.5:.6g}\n" for device in ("nfet", "pfet"))
+                for spread in ("paper", "pair")})
 OPTIONS = ".option gmin=1e-15 abstol=1e-15\n"
 
 # Q is tied to its state's rail through 1 kohm while each .op is solved; v(sel) picks the
@@ -135,8 +139,11 @@ def array_run(job):
 # records
 
 def commit():
+    """The commit the scripts ran at; the files this study writes itself do not count as
+    changes."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True, check=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", f":(exclude){OUTPUTS}/data",
+                            f":(exclude){OUTPUTS}/*.png"], cwd=ROOT, capture_output=True, text=True, check=True)
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
@@ -217,7 +224,7 @@ def checks(corner):
                      leakage.REPEAT_TOLERANCE, "pass" if same else "fail"])
     for spread, found in vt:
         for device, values in found.items():
-            expected = PAPER_SIGMA_VT if spread == "paper" else KIT_SIGMA_VT[device]
+            expected = DEVICE_SIGMA_VT[spread][device]
             good, sigma, distance = leakage.sigma_matches(values, expected)
             rows.append([f"sigma_vt_{spread}_{device}", f"{1e3 * values.mean():.2f}", "", f"{1e3 * sigma:.2f}",
                          f"{1e3 * expected:.2f}", f"{distance:.2f} standard errors",
@@ -231,7 +238,7 @@ def checks(corner):
         out.writerow(["seed", "q1_pa", "q0_pa"])
         for seed_used, high, low in singles:
             out.writerow([seed_used, f"{high[0]:.10g}", f"{low[0]:.10g}"])
-    record("checks", corner, "kit and paper", [job[-1] for job in jobs] + [base / f"vt_{spread}" for spread in SPREADS],
+    record("checks", corner, " and ".join(SPREADS), [job[-1] for job in jobs] + [base / f"vt_{spread}" for spread in SPREADS],
            CELLS_PER_RUN * 2 + CHECK_RUNS)
     failed = [row[0] for row in rows if row[-1] != "pass"]
     print("\n".join(",".join(map(str, row)) for row in rows))
