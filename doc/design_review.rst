@@ -387,3 +387,183 @@ Sixth review: found while running the crossings
      - none: it is a stretch row and gates nothing; the SNM against VDD study
        sets it against the reference paper
      - ``doc/crossings.md`` (misses)
+
+Seventh review: CI, crossings, tests, CACE, runs, the array's reads
+-------------------------------------------------------------------
+
+Found by reading what landed with the tiler, the benches, the crossings and the two
+studies, and by runs described in each row. Cases 1 to 8 are the repairs; cases 9 and
+later are the array's reads with its neighbours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - with only the system's Python 3.13 on the path and an empty HOME, six CACE
+       tests fail: matplotlib's Tk backend finds no ``tkinter``
+     - high
+     - ``.ci/run`` installs ``python3-tk`` with the other packages and refuses a
+       venv whose Python has no ``tkinter``
+     - ``.ci/run`` on a fresh clone with ``PATH=/usr/local/bin:/usr/bin:/bin`` and
+       an empty HOME
+   * - 2a
+     - the crossings report judged the specification's rows itself, and said "met"
+       where a bench printed no line, a figure was missing or a statistic absent
+     - high
+     - the specification's rows are own rows of ``signoff/crossings.toml`` at the
+       five crossings, typed out from the limits by ``signoff/crossings_rows.py``;
+       ``make crossings`` runs ``signoff run signoff/crossings.toml --only spec``
+       and exits with its verdict; the report writes tables only, and every
+       missing bench, figure, crossing, statistic or file is an error
+     - ``make crossings`` on commit d53cb48 (63 of 63 spec items pass, 76.6
+       CPU-minutes); ``tests/test_crossings_report.py``
+       (``test_missing_value_fails_and_writes_nothing``,
+       ``test_rows_copy_each_limit``, ``test_rows_file_is_what_the_limits_give``)
+   * - 2b
+     - the report's pick of a maximum row and its boundary of a minimum row were
+       untested; the precharge limit was ``< 1.0`` in the test and ``<= 1.0`` in
+       the report
+     - medium
+     - no pick is left in the report (both ends of a statistic are shown, the
+       lesser first); the precharge test reads its bound from the own rows of
+       ``signoff/crossings.toml`` and judges "at most", as signoff does
+     - ``test_both_ends_shown_least_first_in_either_order``,
+       ``test_agreement_one_step_either_side``;
+       ``tests/test_precharge_time.py::test_own_limits_one_step_either_side``
+   * - 3a
+     - the cut-netlist test ran a schematic that does not exist, so turning off the
+       cut check still passed; a cut between two ``.subckt`` blocks passed the
+       check itself
+     - medium
+     - ``xschem/netlist.sh`` also refuses a netlist that places a subcircuit it
+       does not define; the test feeds the script real cut netlists of the 8x8
+       through an xschem stand-in
+     - ``tests/test_build.py::test_netlist_cut_short_is_refused`` (each of the two
+       checks, turned off, fails one case) and ``::test_netlist_whole_is_taken``
+   * - 3b
+     - ``make_datasheet.py`` wrote a page from a one-line garbled ``table.md``, a
+       bare value under a "mean - 3 sigma" heading
+     - medium
+     - a missing file, a table that is not signoff's, a row with a column missing
+       or not in the run, a statistical row without both ends, a value that is no
+       number or lies at a corner its row does not name: each is an error, and
+       nothing is written
+     - ``tests/test_datasheet.py``
+   * - 3c
+     - ``falling[len(falling) // 2]`` changed to ``falling[0]`` in the SNM split
+       passed every test
+     - medium
+     - a butterfly whose curves cross zero falling three times, by hand 0.5 on both
+       lobes at the middle split and 0.1 at either end
+     - ``tests/test_measure.py::test_three_metastable_crossings_split_at_the_middle_one``
+       (``falling[0]`` and ``falling[-1]`` each fail it)
+   * - 3d
+     - the max and min picks of the ensemble study's ``analyse.py`` (direct runs,
+       tile table) ran in no test
+     - medium
+     - the picks are small functions, tested with unequal values in both orders;
+       each swapped on a copy fails a test
+     - ``tests/test_leakage_study.py::test_direct_rows_lowest_and_highest_run_both_orders``,
+       ``::test_tile_rows_highest_run_and_worst_data_both_orders``,
+       ``::test_closed_form_settled_least_n``
+   * - 4a
+     - CACE ran on the schematic netlists, so no datasheet row reproduced a
+       signed-off figure (tt leakage of beta 1.0: 21.47 pA in CACE, 21.88 pA
+       extracted)
+     - medium
+     - the testbench includes signoff's extracted netlist, written by ``make
+       cace-extracted`` and accepted by ``cace/extracted.py`` only when the cell
+       passed lvs and pex in that run; the schematic view is dropped (``signoff
+       sim --schematic`` gives it)
+     - ``tests/test_cace_agreement.py::test_typical_simulates_what_signoff_simulates``,
+       ``::test_mismatch_statistic_agrees_with_signoff``,
+       ``::test_extracted_netlist_refused``; ``make cace`` on commit 9d8496c
+   * - 4b
+     - the agreement test parsed signoff's printed lines
+     - low
+     - it reads ``spec/values.csv``; a missing, garbled or short file fails
+     - ``::test_values_reader_refuses_spoiled_files``,
+       ``::test_values_lacking_a_figure_fail``
+   * - 4c
+     - ``todo:cace:bitline`` and ``todo:cace:pattern`` asked CACE to drive the
+       bitline and pattern decks
+     - low
+     - none needed: the specification asks CACE to drive the cell's benches (hold
+       and read SNM, write trip, leakage, retention); the bitline and pattern decks
+       run on the 32-cell columns and the 16x16 and stay plain ngspice decks under
+       signoff. Both rows dropped
+     - signoff's ``bitline_b*`` and ``pattern_*`` rows
+   * - 4d
+     - ``snm_beta_spread`` compares two cells, and a CACE datasheet has one
+     - low
+     - ``cace/spread.py`` forms it from the beta-1.0 and beta-2.0 runs; it equals
+       signoff's to four digits (36.28 % at ff, a stretch row that misses its
+       20 %); ``todo:cace:spread`` dropped
+     - ``tests/test_cace_agreement.py::test_spread_*``; ``make cace`` on commit
+       9d8496c
+   * - 5
+     - the study and CACE pages named commits (9fcbee7, d634074, 16c6c7d) that
+       hold no ``study/`` or ``cace/`` folder, "with uncommitted changes"; the SNM
+       study's test input did not say what wrote it
+     - low
+     - both studies re-run at commit c598de4, which holds their scripts, every
+       earlier figure unchanged to the byte; CACE re-run at 9d8496c; the run record
+       counts only files other than the study's own outputs as changes; the test
+       input opens with the line naming its generator
+     - ``study/leakage_ensemble/data/run_record.csv``; ``study/snm_vs_vdd/snm_vs_vdd.py
+       --case`` at c598de4; ``tests/test_measure.py::test_title_line_reads_back_and_only_at_the_top``
+   * - 6a
+     - the SNM study's Vt check allowed 15 % against the same run's model Vt, so a
+       run at 27 degC (0.785 against 0.702 V) passed
+     - medium
+     - the Vt is held within 5 % of a separate run at the models' 30 degC moved to
+       85 degC by the kit's kt1 for the device's size; a 27 degC run in the study
+       must fail it (+10.0 % nfet, +14.9 % pfet)
+     - ``tests/test_snm_study.py::test_vt_check_passes_the_85_degc_run_and_fails_a_run_at_27_degc``,
+       ``::test_vt_check_just_inside_and_past_either_side``, ``::test_kt1_shift_by_hand``
+   * - 6b
+     - the read-current check forced the lone devices to the cell's own node
+       voltages, so it reproduced the current by construction
+     - medium
+     - the access and pull-down devices are swept alone and solved in series; they
+       agree with the cell within 0.03 % (limit 2 %), and a factor of 2 fails
+     - ``::test_series_current_by_hand``, ``::test_read_current_check_catches_a_factor_of_two``
+   * - 6c
+     - the ensemble study took the reference paper's 160 mV (3 sigma) as each
+       device's spread
+     - low
+     - the paper names no convention ("Uncertainty = 160 mV (3-sigma)", Fig. 4; "in
+       terms of mismatch", Section IV), and mismatch usually means a pair's, so the
+       study runs both readings: per device, and 37.7 mV a device for a pair
+       (tile at ff, worst data, 19.2 against 15.6 nA)
+     - ``run_study.py pool`` and ``array --spread pair`` at c598de4;
+       ``tests/test_leakage_study.py::test_pair_spread_is_the_paper_spread_over_root_two``
+   * - 7
+     - the shared lock gained the Liberty and periphery limits and narrowed the
+       pending list
+     - low
+     - copied in; met rows gone; the later blocks listed as
+       ``todo:later:bias_reference``, ``todo:later:sense_amplifier`` and
+       ``todo:later:five_volt``; ``grotile_lib:*`` and ``grotile_periphery:*``
+       stand until their configurations exist
+     - ``signoff lock``
+   * - 8a
+     - ``doc/bitcell.md`` opened with where its figures came from and carried a
+       155-row crossings table that ``doc/crossings.md`` holds
+     - low
+     - the page opens with the cell; each block page gets one line on its
+       crossings with a link; ``doc/cells.md`` likewise, with its precharge table
+       re-run at the bench's 2 ns (it said 10 ns)
+     - ``tests/test_crossings_report.py::test_block_pages_get_a_line_each``
+   * - 8b
+     - the ensemble study's page ran to about 4,400 words, the SNM study's to 2,500
+     - low
+     - cut to the experiment, the method, the results and the caveats (1,750 and
+       1,150 words); long tables are linked CSVs
+     - ``study/*/README.md``

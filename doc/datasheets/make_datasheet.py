@@ -39,7 +39,7 @@ CONDITIONS = {
         "every cell holding the same data (mean of 32 and 8 direct runs of the extracted tile),\n"
         "12.0 nA at ff and 6.0 nA at tt for the worst data pattern (from the 32,768-cell pools);\n"
         "`study/leakage_ensemble/run_study.py array` and the pools of `study/leakage_ensemble`,\n"
-        "commits d634074 and 16c6c7d with the study's uncommitted files, 2026-12-25."),
+        "commit c598de4, 2026-12-25."),
 }
 
 

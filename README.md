@@ -20,10 +20,12 @@ copies, which signoff holds equal to the built ones). `make check-ring` runs the
 ring and tap check on the ring and on every array and column at the project's tap
 distance (8 um); `make check-tap` checks the ports and well ties of the two cells
 with no device (the strap and the precharge-row filler). `make test` runs both.
-`make crossings` (outside CI, about 55 CPU-minutes) runs every bench at the five
-crossings of the operating range with `signoff/crossings.toml` and writes
-`doc/crossings.md` and the crossing tables of the block pages. Nothing built is
-committed.
+`make crossings` (outside CI; about 77 CPU-minutes, 26 minutes wall with the default
+`CROSSINGS_JOBS=3`) runs `signoff run signoff/crossings.toml --only spec`. That
+configuration holds the specification's rows as own rows at the five crossings of the
+operating range (typed out by `signoff/crossings_rows.py`) and re-runs the library's
+tt, ss and ff rows too; signoff's verdict decides the exit. It then writes
+`doc/crossings.md` and a line for each block in its page. Nothing built is committed.
 
 ## Tools the project needs
 
@@ -93,16 +95,17 @@ review as one table) and `plan-notes.md` (rules taken on for parts not built yet
 ## CACE and the studies
 
 - `cace/`: CACE datasheets of the three bitcells (typical point, temperature,
-  supply and 40-sample mismatch at tt, ss, ff, with plots), on the schematic
-  netlists; `make cace` runs them outside CI; `cace/README.md` says what they
-  cover. `tests/test_cace_agreement.py` holds their figures to the plain cell
-  bench's within 1 %.
+  supply and 40-sample mismatch at tt, ss, ff, with plots), on the extracted
+  netlists of signoff's lvs and pex run (`make cace-extracted`); `make cace` runs
+  them outside CI; `cace/README.md` says what they cover. `cace/spread.py` forms the
+  read SNM spread from the beta-1.0 and beta-2.0 runs. `tests/test_cace_agreement.py`
+  holds their figures to signoff's `spec/values.csv` within 1 %.
 - `study/snm_vs_vdd/`: read and hold SNM of the three extracted bitcells from 1.0 V
   to 3.3 V, the read current they trade it for, and Vt, set against 'Noise Margin
   and Leakage in Ultra-Low Leakage SRAM Cell Design' (Sections II and III).
 - `study/leakage_ensemble/`: the leakage of ensembles of 1 to 1024 cells drawn from
   a Monte Carlo pool of the extracted cell, at this kit's threshold spread and at
-  the paper's (its Section IV).
+  the paper's 160 mV (3 sigma), read both per device and for a pair (its Section IV).
 
 ## Checks and tests
 
