@@ -16,6 +16,7 @@ BLOCKS = [
     ("precharge", "Precharge cell (32-cell column of leaf cells)", "cells.md", "the precharge bench (own limits)"),
     ("bitline", "Bench columns (bitline bench)", "blocks.md", "the bitline bench"),
     ("pattern", "16x16 array (pattern benches)", "blocks.md", "the three pattern benches"),
+    ("neighbour", "16x16 array (neighbour bench)", "blocks.md", "the neighbour bench"),
 ]
 MARK = "<!-- crossings: {} -->"
 END = "<!-- end of crossings: {} -->"

@@ -37,7 +37,7 @@ cpu_sum() {
     awk -v what="$what" '{sum += $1; n++} END {printf "cpu %s: %d runs, ngspice %.0f CPU-s (%.1f CPU-minutes)\n", what, n, sum, sum / 60}' "${cpu[@]}"
 }
 report=build/signoff/grotile
-for bench in cell bitline pattern_checkerboard pattern_inverse pattern_walking; do
+for bench in cell bitline pattern_checkerboard pattern_inverse pattern_walking neighbour; do
     runs=("$report"/spec/$bench/*/)
     if [ -d "${runs[0]}" ]; then cpu_sum "bench $bench" "${runs[@]}" || status=1
     else echo "cpu bench $bench: no runs in $report/spec/$bench"; status=1; fi
