@@ -24,10 +24,14 @@ def run_folder(tmp_path, values=None, table=None):
     return spec.parent
 
 
-def make(folder, tmp_path, prefixes=PREFIXES):
+def make(folder, tmp_path, prefixes=PREFIXES, own=""):
+    """The page of the run folder's rows, the specification's limits and an own
+    configuration holding the [[spec]] text own."""
     out = tmp_path / "grotile_test.md"
-    done = subprocess.run([sys.executable, str(SCRIPT), str(folder), "a named run", str(out), *prefixes],
-                          capture_output=True, text=True)
+    config = tmp_path / "own.toml"
+    config.write_text(own)
+    done = subprocess.run([sys.executable, str(SCRIPT), "--limits", str(ROOT / "signoff" / "grotile.limits.toml"),
+                           str(config), str(folder), "a named run", str(out), *prefixes], capture_output=True, text=True)
     return done.returncode, out.read_text() if out.exists() else None, done.stderr
 
 
@@ -99,3 +103,14 @@ def test_value_at_a_corner_the_row_does_not_name_fails(tmp_path):
 def test_prefix_matching_no_row_fails(tmp_path):
     code, page, err = make(run_folder(tmp_path), tmp_path, prefixes=["nokit_row"])
     assert code == 1 and page is None and "no row" in err
+
+
+def test_own_row_is_marked(tmp_path):
+    """A row of the configuration, not of the specification, is marked as the project's own."""
+    own = ('[[spec]]\nname = "pattern_walking_16x16_b10_own"\nfigure = "pattern_walking.errors"\nmax = 0\nunit = "bits"\n'
+           'corners = ["ss", "ff"]\nabout = "wrong bits in the walking ones pattern, 16 write cycles then 16 read '
+           'cycles, transistor level, extracted 16x16 beta-1.0 array"\n')
+    values = "".join(lines_of("datasheet_values.csv")).replace("pattern_walking_16x16_b10,", "pattern_walking_16x16_b10_own,")
+    code, page, err = make(run_folder(tmp_path, values=values), tmp_path, prefixes=["pattern_walking_16x16_b10_own"], own=own)
+    assert code == 0, err
+    assert "| pattern_walking_16x16_b10_own (own row) | at most 0 bits |  | 0 | 0 |" in page

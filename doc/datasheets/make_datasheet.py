@@ -1,6 +1,6 @@
 """A block's datasheet page from signoff's spec/values.csv and spec/table.md of a named run.
 
-Run: build/venv/bin/python doc/datasheets/make_datasheet.py [--limits FILE] RUN_FOLDER RUN_NAME OUT.md ROW_PREFIX...
+Run: build/venv/bin/python doc/datasheets/make_datasheet.py [--limits LIMITS CONFIG] RUN_FOLDER RUN_NAME OUT.md ROW_PREFIX...
 e.g. make_datasheet.py build/signoff/grotile "signoff run signoff/grotile.toml, 2026-12-25"
      doc/datasheets/grotile_bitcell.md read_snm hold_snm write leak area drv snm_beta_spread
 """
@@ -12,7 +12,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "grotile.limits.toml"
+LIMITS = [ROOT / "signoff" / "grotile.limits.toml", ROOT / "signoff" / "grotile.toml"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 CONDITIONS = {
     "grotile_bitcell": (
@@ -30,16 +30,23 @@ CONDITIONS = {
         "hand check of the early discharge: `doc/blocks.md`."),
     "grotile_array_16x16_b10": (
         "Conditions: `benches/pattern_checkerboard.spice`, `_inverse`, `_walking` and\n"
-        "`benches/pattern_post.py` on the extracted array: a cycle writing 1 into every cell,\n"
-        "16 write cycles and 16 read cycles of 5 ns; a bit is wrong when BLB minus BL, signed\n"
-        "by the stored bit, is under 100 mV 2 ns after its wordline crosses VDD/2. Layout,\n"
-        "ports, tap distance and the crossings: `doc/blocks.md`.\n\n"
+        "`benches/pattern_post.py` on the extracted array. Each deck first writes its pattern's\n"
+        "complement (the walking-ones deck all ones), then runs 16 write cycles and 16 read cycles\n"
+        "of 5 ns; a bit is wrong when BLB minus BL, signed by the stored bit, is under 100 mV 2 ns\n"
+        "after its wordline crosses VDD/2. The wordlines, PRE_N and the write drivers are the\n"
+        "bench's ideal sources: each write driver is a switch of 2.2 kOhm onto an ideal data\n"
+        "source, the on-resistance of a pfet_g5v0d10v5 of W 4 um and L 0.5 um at ss and 85 degC\n"
+        "(its nfet partner of W 2 um, L 0.5 um has 1.44 kOhm; `benches/probes/driver_on.spice`).\n"
+        "The neighbour row is `benches/neighbour.spice` with `benches/neighbour_post.py`: six\n"
+        "reads in which the neighbours' BL or BLB falls beside each column's high line, and how\n"
+        "far the neighbours' data moves the column's differential at the instant the faster read\n"
+        "reaches 100 mV. Layout, ports, tap distance and the crossings: `doc/blocks.md`.\n\n"
         "Standby current of the tile (no row of the specification; 3.3 V, 85 degC, PRE_N at VDD,\n"
         "wordlines low, bitlines at VDD, the kit's mismatch): 11.37 nA at ff and 5.66 nA at tt with\n"
         "every cell holding the same data (mean of 32 and 8 direct runs of the extracted tile),\n"
         "12.0 nA at ff and 6.0 nA at tt for the worst data pattern (from the 32,768-cell pools);\n"
         "`study/leakage_ensemble/run_study.py array` and the pools of `study/leakage_ensemble`,\n"
-        "commit c598de4, 2026-12-25."),
+        "commit c598de4, 2026-12-25, on the floor plan before the strap after every column."),
 }
 
 
@@ -47,19 +54,22 @@ class DatasheetError(Exception):
     """A run folder or limits file that no page can be made from."""
 
 
-def rows_of_limits(path):
-    """[(name, figure, bound text, unit, stretch, statistical, corners, about)] in the file's order."""
-    try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"cannot read the limits {path}: {error}") from None
+def rows_of_limits(paths):
+    """[(name, figure, bound text, unit, stretch, statistical, corners, about)] of the
+    specification's rows, then the configuration's own, in the files' order; an own
+    row's name is marked so."""
     found = []
-    for row in rows:
-        bound = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
-        found.append((row["name"], row["figure"], bound, row.get("unit", ""), bool(row.get("stretch")),
-                      "samples" in row, row.get("corners", ["tt", "ss", "ff"]), row.get("about", "")))
-    if not found:
-        raise DatasheetError(f"{path} holds no [[spec]] row")
+    for index, path in enumerate(paths):
+        try:
+            rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"cannot read the limits {path}: {error}") from None
+        if index == 0 and not rows:
+            raise DatasheetError(f"{path} holds no [[spec]] row")
+        for row in rows:
+            bound = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+            found.append((row["name"], row["figure"], bound, row.get("unit", ""), bool(row.get("stretch")),
+                          "samples" in row, row.get("corners", ["tt", "ss", "ff"]), row.get("about", ""), index > 0))
     return found
 
 
@@ -113,7 +123,7 @@ def page(folder, run, title, prefixes, limits=LIMITS):
              "for statistical rows, each corner shown as mean - 3 sigma / mean + 3 sigma; the judged value is the worse end.", "",
              "| row | limit | tt | ss | ff | judged | status |", "|---|---|---|---|---|---|---|"]
     chosen = 0
-    for name, figure, bound, unit, stretch, statistical, corners, about in rows_of_limits(limits):
+    for name, figure, bound, unit, stretch, statistical, corners, about, own in rows_of_limits(limits):
         if not any(name.startswith(prefix) for prefix in prefixes):
             continue
         chosen += 1
@@ -138,10 +148,11 @@ def page(folder, run, title, prefixes, limits=LIMITS):
                                          f"not {'mean - 3 sigma and mean + 3 sigma' if statistical else 'one'}")
                 per.append(" / ".join(f"{v:.4g}" for v in found))
         worst, where, state = status[about]
-        lines.append(f"| {name}{' (stretch)' if stretch else ''} | {bound} {unit} | {per[0]} | {per[1]} | {per[2]} "
+        mark = " (stretch)" if stretch else " (own row)" if own else ""
+        lines.append(f"| {name}{mark} | {bound} {unit} | {per[0]} | {per[1]} | {per[2]} "
                      f"| {worst} {unit} ({where}) | {state} |")
     if not chosen:
-        raise DatasheetError(f"no row of {limits} starts with {' or '.join(prefixes)}")
+        raise DatasheetError(f"no row of {', '.join(str(path) for path in limits)} starts with {' or '.join(prefixes)}")
     if title in CONDITIONS:
         lines += ["", CONDITIONS[title]]
     return "\n".join(lines) + "\n"
@@ -150,8 +161,8 @@ def page(folder, run, title, prefixes, limits=LIMITS):
 def main(argv):
     args = argv[1:]
     limits = LIMITS
-    if args[:1] == ["--limits"] and len(args) > 1:
-        limits, args = Path(args[1]), args[2:]
+    if args[:1] == ["--limits"] and len(args) > 2:
+        limits, args = [Path(args[1]), Path(args[2])], args[3:]
     if len(args) < 4:
         print(__doc__, file=sys.stderr)
         return 2

@@ -23,19 +23,20 @@ share a rail. The top row has its VDD rail on top, where the precharge row sits;
 for an even R the bottom row then has its VDD rail at the bottom edge. Columns,
 left to right, in an array are:
 
-    D | T | c0 c1 | T | c2 c3 | T | ... | c(C-2) c(C-1) | T | D
+    D | T | c0 | T | c1 | T | ... | T | c(C-1) | T | D
 
 with D a dummy column, T a strap column (`grotile_tap` in every row) and c a core
-column, mirrored in turn about the vertical axis. A column block is `T | c0 | T`
-with no dummy columns, since a dummy column touches no bitline and would only slow
-the bench. The precharge row carries a `grotile_precharge` over each core column,
-mirrored with it, and a `grotile_precharge_strap` filler over each inner strap
-column. The filler bridges the n-wells of the two precharge cells beside it: left
-open, the 0.92 um gap breaks nwell.2a and nwell.8 (a probe build of the abutment
-structure without the filler printed both). The guard ring, a closed p+ ring 0.6 um
-wide in tap, li1 and metal1, stands 1.0 um outside the array on every side, which
-keeps the thick-oxide marker of the ring 0.815 um from the array's (hvi spacing
-0.7 um).
+column, mirrored in turn about the vertical axis. A strap stands after every core
+column, so the metal2 VSS and VDD straps lie between the bitlines of any two columns
+(see Neighbour columns below). A column block is `T | c0 | T` with no dummy
+columns, since a dummy column touches no bitline and would only slow the bench. The
+precharge row carries a `grotile_precharge` over each core column, mirrored with
+it, and a `grotile_precharge_strap` filler over each inner strap column. The filler
+bridges the n-wells of the two precharge cells beside it: left open, the 0.92 um gap
+breaks nwell.2a and nwell.8 (a probe build of the abutment structure without the
+filler printed both). The guard ring, a closed p+ ring 0.6 um wide in tap, li1 and
+metal1, stands 1.0 um outside the array on every side, which keeps the thick-oxide
+marker of the ring 0.815 um from the array's (hvi spacing 0.7 um).
 
 The pictures are drawn from the built GDS by `doc/render_layout.py`.
 
@@ -79,35 +80,77 @@ of cell (r, c) are `Q_r{r}_c{c}` and `QB_r{r}_c{c}`, so a bench finds them in th
 extracted netlist under those names. Each block has an xschem symbol and a LEF in
 `views/lef/` (inner metal hidden, pins on the edges).
 
+## Neighbour columns
+
+Two core columns that abut face each other with one pair of bitlines 0.36 um apart.
+In the first floor plan, with a strap after every second column, that was BL to BL:
+6.9 fF of the 15.3 fF of wiring on BL[5] of the 16 x 16 went to BL[4]. A column's
+read then depends on its neighbour's data. The neighbour bench
+(`benches/neighbour.spice`, written by `benches/neighbour_deck.tcl`, with
+`benches/neighbour_post.py`) measures that on the extracted 16 x 16. It reads six
+rows in turn. In reads 0 and 2 the even or the odd columns store 1 and their
+neighbours 0, so that the neighbours' BL falls beside a high BL; read 1 stores 1
+everywhere, so the neighbours' BLB falls instead. Reads 3 to 5 do the same for
+victims that keep BLB high. For each column and each of its two lines the bench
+finds the instant at which the faster of its two reads (neighbours' BL or
+neighbours' BLB falling) reaches a 100 mV differential, and takes how far the
+other read's differential lies below it, in per cent. The figure is the worst of
+the 16 columns and both lines, with the same figure at the 2 ns sense instant beside
+it.
+
+| floor plan | corner | at the 100 mV instant | at 2 ns | 100 mV reached after |
+|---|---|---|---|---|
+| strap after every second column | tt | 33.5 % | 25.0 % | 59 ps |
+| | ss | 32.5 % | 24.5 % | 64 ps |
+| | ff | 34.7 % | 25.7 % | 55 ps |
+| strap after every column | tt | 2.4 % | 1.3 % | 54 ps |
+| | ss | 2.4 % | 1.3 % | 58 ps |
+| | ff | 2.5 % | 1.3 % | 49 ps |
+
+(`signoff sim signoff/grotile.toml neighbour --corner tt,ss,ff --samples 0`, on the
+two floor plans of the working tree before commit f4ea996, 2026-12-25.) In the first
+floor plan the worst case is a column whose BL falls while its neighbour's BL stays
+high: the two BLs falling together see less of their shared capacitance and reach
+100 mV about 8 ps sooner. A neighbour reading a 0 beside a high BL pulled that BL
+down by about 0.9 V at 2 ns. A sense amplifier that fires at 100 mV would see a
+third of its input move with data it does not read.
+
+Two mends were weighed. A bitline twist halfway up the column cancels the coupling
+to first order, but it needs a metal3 crossing and its vias in every column, and it
+leaves the pair's wiring unequal where the twist sits. A strap after every column
+puts supply metal between every two columns, costs 7.36 um of width in the 16 x 16
+(111.84 um to 119.20 um, 6.6 %) and needs nothing new drawn. The strap was taken:
+the spread falls to 2.4 %, under the 10 % that the own row `neighbour_spread_16x16_b10`
+of `signoff/grotile.toml` holds at tt, ss and ff.
+
 ## Tap distance
 
-The project's tap distance is 8 um: every n-diffusion lies within 8 um of a p+ tap
-(a strap or the ring), and every p-diffusion within 8 um of an n+ tap in its own
-n-well. Straps stand after every second core column (N = 2), so that between two
-straps there are two bitcells. The worst distances in the built 16 x 16 are 5.52 um
-(n-diffusion) and 4.46 um (p-diffusion), found by running the check at falling
-distances (it passes at 5.55 um and fails at 5.5 um and 4.4 um).
+The project's tap distance is 5 um: every n-diffusion lies within 5 um of a p+ tap
+(a strap or the ring), and every p-diffusion within 5 um of an n+ tap in its own
+n-well. It is set from two floor plans, each found by running the check at distances
+5 nm apart:
 
-Removing any one strap column breaks the 8 um distance:
+| floor plan | least distance that passes | fails at | the farthest diffusion |
+|---|---|---|---|
+| every block as built | 4.455 um | 4.45 um | the dummy rows' p-diffusion, from the straps' n+ taps |
+| the bench columns | 4.0 um | 3.995 um | the same, in the column's dummy rows |
+| the 16 x 16 with one inner strap left out and the gap closed | 5.52 um | 5.515 um | the core n-diffusion of the two columns then between straps |
 
-- an inner strap: four bitcells then lie between two straps, and the middle ones are
-  11 um (n-diffusion) and 10 um (p-diffusion) from the nearest tap;
-- a side strap: the dummy column's p-diffusion is then about 15.5 um from the next
-  strap's n+ tap, and the ring, being p+, cannot serve it.
+5 um lies between the first and the last, so removing any one inner strap breaks it.
+Removing a side strap leaves the dummy column's p-diffusion with no n+ tap nearer than
+the next strap, since the ring is p+ only. The kit's latch-up rule (15 um, LU.2 and
+LU.3 in Magic's full rules) catches neither case, so a missing strap passes DRC and
+only the project's check sees it.
 
-The kit's latch-up rule (15 um, LU.2 and LU.3 in Magic's full rules) does not catch
-the first case, so a missing inner strap passes DRC; the project's check does. That
-is why the distance is set below the kit's. In a column block one strap would meet
-the distance; both are kept so that the bench's column sees the array's
-neighbours.
-
-`make check-ring` runs the check on the ring and every block at 8 um. Two planted
+`make check-ring` runs the check on the ring and every block at 5 um. Two planted
 faults of `signoff/grotile.toml` show it at work on the 16 x 16: `ring_segment`
 (the tiler leaves the ring's right segment out; the check says "ring open") and
 `tap_strap` (the tiler leaves out the strap after core column 7 and closes the
 gap; "tap missing"). Its tests build broken copies of the built 16 x 16
 (`tests/cases/array_variants.py`): one VSS rail's vias to the straps removed fails
-"VSS open", one strap column removed fails "tap missing".
+"VSS open", one strap column removed fails "tap missing". The two floor plans above
+are held one grid step either side in `tests/test_ring_taps.py`, the second built
+from a copy of the sources with the `tap_strap` patch applied.
 
 ## Figures
 
@@ -145,17 +188,33 @@ the read starts.
 ![one read of each beta at ss](img/bitline_read_ss.png)
 
 The pattern benches (`benches/pattern_checkerboard.spice`, `_inverse`, `_walking`,
-written by `benches/pattern_deck.tcl`) run the 16 x 16 through 33 cycles of 5 ns: a
-first cycle writes 1 into every cell through all wordlines, then 16 write cycles
-(one row each) and 16 read cycles. Every cycle precharges for 2 ns; a write
-switches the data onto every column through 100 ohm while the row's wordline is
-high, and a read senses BLB minus BL 2 ns after the wordline crosses VDD/2.
-`benches/pattern_post.py` signs that differential by the stored bit (a 1, Q high,
-discharges BLB) and counts a bit wrong when it is under 100 mV. Checkerboard stores
-(r + c) mod 2, inverse its complement, walking ones a 1 at column r of row r. The
-plot shows the read of row 5: the high BL of every column that reads a 1 sags to
-about 2.6 V, pulled by its neighbour's BL, which faces it 0.36 um away and falls to
-0 (6.9 fF of coupling, the design review's P1).
+written by `benches/pattern_deck.tcl`) run the 16 x 16 through cycles of 5 ns. Each
+deck starts by writing its pattern's complement into groups of rows at once: the
+even rows, then the odd rows for the checkerboard and its inverse, whose rows of one
+parity hold the same data. Then come 16 write cycles (one row each) and 16 read
+cycles. Every cell is thus written from its complement to its pattern bit, and since
+the inverse is the checkerboard's complement, the two decks together write every
+cell from 0 to 1 and from 1 to 0, each followed by a read. The walking-ones deck
+starts from all ones in one cycle, which differs from its complement only on the
+diagonal. Every cycle precharges for 2 ns. A write switches the data onto every
+column while the row's wordline is high, through 2.2 kOhm: the on-resistance of a
+pfet_g5v0d10v5 of W 4 um and L 0.5 um at ss and 85 degC with 0.1 V across it, the
+weaker side of a driver whose nfet of W 2 um pulls down with 1.44 kOhm
+(`benches/probes/driver_on.spice`). A read senses BLB minus BL 2 ns after the
+wordline crosses VDD/2. `benches/pattern_post.py` signs that differential by the
+stored bit (a 1, Q high, discharges BLB) and counts a bit wrong when it is under
+100 mV. Checkerboard stores (r + c) mod 2, inverse its complement, walking ones a 1
+at column r of row r. The drivers, the wordlines and PRE_N are the bench's ideal
+sources and switches; no driver is part of the block.
+
+A cell whose BLB contact is open cannot be written from 0 to 1. Before the decks
+started from the complement, such a cell kept the 1 of a first all-ones cycle and
+passed: a probe with 100 kOhm in series with the BLB contact of cell (5, 6)
+(`benches/probes/contact_100k.sh`, the schematic netlist, ss) read no wrong bit with
+the old checkerboard deck and reads one (-3834 mV) with the new. Two planted faults
+hold this: `bitline_contact_pattern` opens the BL contact of cell (5, 7), which the
+checkerboard stores as 0, and `bitline_contact_blb_pattern` the BLB contact of cell
+(5, 6), which it stores as 1; each must fail the checkerboard's row.
 
 ![the read of row 5 in the checkerboard at ss](img/pattern_read_ss.png)
 
