@@ -333,10 +333,10 @@ Fifth review: found while building the bitline and pattern benches
        16x16 is to BL[4], so when one column reads a 0 its neighbour's high BL
        sags by about 1 V (to 2.6 V in 2 ns)
      - medium
-     - none yet: the pattern margins stay above 2.59 V; there is no room for a
-       shield between the tracks (0.36 um against 0.42 um for a 0.14 um wire
-       and its spaces). A sense amplifier firing at 100 mV would see about 20 %
-       of its neighbour's swing; the Liberty work must time against it
+     - none at first: the pattern margins stayed above 2.59 V, and there is no
+       room for a shield between the tracks (0.36 um against 0.42 um for a
+       0.14 um wire and its spaces). Mended in the seventh review, case 10, by a
+       strap after every column
      - ``pattern_walking`` at ff: BL[5] at 2.61 V at the sense instant of row 5
    * - P2
      - an ``.ic`` on the cells' inner nodes cannot stand under a layout fault
@@ -567,3 +567,61 @@ later are the array's reads with its neighbours.
      - cut to the experiment, the method, the results and the caveats (1,750 and
        1,150 words); long tables are linked CSVs
      - ``study/*/README.md``
+   * - 9
+     - the pattern decks never wrote a cell from 0 to 1: cycle 0 wrote 1 into
+       every cell and each pattern then wrote 1 only where a 1 stood, so a cell
+       with a 100 kOhm BLB contact (a write-1 defect) passed all three decks at ss
+     - high
+     - each deck starts by writing its pattern's complement into groups of rows
+       (even, then odd, for the checkerboard and its inverse; all ones for walking
+       ones), so the checkerboard and inverse decks write every cell both ways,
+       each followed by a read, in one more cycle than before; a second contact
+       fault opens the BLB contact of cell (5, 6), which the checkerboard stores
+       as 1
+     - ``tests/test_pattern_post.py::test_deck_starts_from_the_complement`` and
+       ``::test_every_cell_written_both_ways_and_read_after`` (both fail on the
+       old decks); faults ``bitline_contact_pattern`` and
+       ``bitline_contact_blb_pattern``; ``benches/probes/contact_100k.sh`` at
+       commit bffdbb7 (1 wrong bit, -3834 mV, at ss on the schematic netlist)
+   * - 10
+     - the fifth review's P1: two columns of a pair faced BL to BL 0.36 um apart,
+       so a neighbour's data moved a read's differential by 32.5 % to 34.7 % at
+       the instant the faster read reached 100 mV (25 % at 2 ns)
+     - high
+     - a strap column after every core column puts supply metal between every two
+       columns (6.6 % wider; a bitline twist would need metal3 crossings in every
+       column); the spread falls to 2.4 % to 2.5 %, held by the own row
+       ``neighbour_spread_16x16_b10`` (at most 10 %) at tt, ss and ff and at the
+       five crossings
+     - the ``neighbour`` bench in ``signoff run``;
+       ``benches/probes/neighbour_first_floorplan.sh`` at commit bffdbb7 (the
+       first floor plan); ``tests/test_neighbour_post.py``
+   * - 11
+     - with a strap after every column one missing inner strap leaves the old
+       spacing (5.52 um to the farthest n-diffusion), inside the 8 um tap
+       distance, so the tap-strap fault would go blind (shared review, D5)
+     - high
+     - the tap distance is set again from the new floor plan: every block passes
+       from 4.455 um (the dummy rows' p-diffusion), the 16x16 with one inner strap
+       left out needs 5.52 um; the project's distance is 5 um
+     - ``tests/test_ring_taps.py::test_tap_distance_lies_between_the_floor_plans``,
+       ``::test_built_array_floor_one_step_either_side``,
+       ``::test_missing_strap_floor_one_step_either_side``; fault ``tap_strap``
+   * - 12
+     - the 16x16 datasheet did not say that its wordlines, PRE_N and write
+       drivers are ideal sources, nor that the write driver was a 100 ohm switch,
+       which no thick-oxide driver of a sensible size reaches
+     - medium
+     - the write switch has 2.2 kOhm, the on-resistance of a pfet_g5v0d10v5 of
+       W 4 um, L 0.5 um at ss and 85 degC (its nfet partner of W 2 um: 1.44 kOhm);
+       the datasheet and the blocks page name the ideal sources and the driver
+     - ``benches/probes/driver_on.spice``; the pattern rows in ``signoff run``
+       with the 2.2 kOhm driver
+   * - 13
+     - found while building: a block built where a leaf cell had not been made was
+       written out with empty cells, since Magic's ``getcell`` makes a new cell of
+       a name it cannot find
+     - medium
+     - ``grotile::place`` refuses a cell that is neither loaded nor on Magic's
+       search path, so the build fails and writes nothing
+     - ``tests/test_build.py::test_block_without_its_leaf_cells_is_not_written``

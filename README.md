@@ -18,7 +18,7 @@ sky130A kit under `$PDK_ROOT`, default `/opt/pdk`), from a fresh clone:
 `make views` copies the LEF that `make` built into `views/lef/` (the committed
 copies, which signoff holds equal to the built ones). `make check-ring` runs the own
 ring and tap check on the ring and on every array and column at the project's tap
-distance (8 um); `make check-tap` checks the ports and well ties of the two cells
+distance (5 um); `make check-tap` checks the ports and well ties of the two cells
 with no device (the strap and the precharge-row filler). `make test` runs both.
 `make crossings` (outside CI; about 77 CPU-minutes, 26 minutes wall with the default
 `CROSSINGS_JOBS=3`) runs `signoff run signoff/crossings.toml --only spec`. That
@@ -79,8 +79,14 @@ review as one table) and `plan-notes.md` (rules taken on for parts not built yet
   crosses VDD/2. One run a mismatch sample.
 - `benches/pattern_checkerboard.spice`, `_inverse`, `_walking` (written by
   `benches/pattern_deck.tcl`) with `benches/pattern_post.py`: the pattern benches
-  on the extracted 16x16, a cycle setting every cell to 1, 16 write cycles and 16
-  read cycles of 5 ns; wrong bits and the least signed differential.
+  on the extracted 16x16: the pattern's complement written into groups of rows
+  (all ones for walking ones), 16 write cycles through 2.2 kOhm drivers and 16 read
+  cycles of 5 ns; wrong bits and the least signed differential.
+- `benches/neighbour.spice` (written by `benches/neighbour_deck.tcl`) with
+  `benches/neighbour_post.py`: the signoff bench `neighbour`, six reads of the
+  extracted 16x16 in which the neighbours' BL or BLB falls beside each column's high
+  line; how far the neighbours' data moves a read's differential at the 100 mV
+  instant (own row `neighbour_spread_16x16_b10`) and at 2 ns.
 - `benches/precharge.spice`: own characterisation of the precharge time on a
   32-cell column (run by `tests/test_precharge_time.py`).
 - `benches/spice_run.py`: the project's own ngspice runner (one folder and one
@@ -90,7 +96,9 @@ review as one table) and `plan-notes.md` (rules taken on for parts not built yet
   run folder; `tests/run.sh` sums it for every bench and every fault.
 - `doc/plot_reads.py`: the plots of a bitline read and a pattern read cycle.
 - `benches/probes/`: probe decks behind figures quoted in the docs, run with
-  `benches/probes/run_probe.py`.
+  `benches/probes/run_probe.py`, and probe scripts (`contact_100k.sh`, a write-1
+  defect in the 16x16; `neighbour_first_floorplan.sh`, the neighbour bench on the
+  floor plan with a strap after every second column).
 
 ## CACE and the studies
 
