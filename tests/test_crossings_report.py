@@ -60,7 +60,7 @@ def run(folder, value=lambda row, crossing: 50.0, ends=(40.0, 60.0), drop=None, 
     return folder
 
 
-MARKED = {"bitcell.md": ["cell"], "cells.md": ["precharge"], "blocks.md": ["bitline", "pattern"]}
+MARKED = {"bitcell.md": ["cell"], "cells.md": ["precharge"], "blocks.md": ["bitline", "pattern", "neighbour"]}
 
 
 def make(folder, tmp_path, marked=MARKED):
@@ -88,7 +88,8 @@ def test_all_present(tmp_path):
     assert "| pattern_walking_16x16_b10_crossings | at most 0 bits | nominal |" in page
     assert "| snm_beta_spread | at most 20 % | nominal |" in page
     assert "30.0 CPU-minutes and 10.0 minutes wall" in page
-    assert "**SIGNOFF PARTIAL**, and its spec check passes with 37 of 37 items passed" in page
+    items = sum(1 for row, _ in JUDGED if not row.get("stretch")) + 1
+    assert f"**SIGNOFF PARTIAL**, and its spec check passes with {items} of {items} items passed" in page
     assert "| slow_cold | ss | high R and C | 3.0 V | -40 degC |" in page
     assert "None: signoff finds every binding row met" in page
 
@@ -135,7 +136,7 @@ def test_block_pages_get_a_line_each(tmp_path):
     code, page, out = make(run(tmp_path / "r", status={"snm_beta_spread": "missed"}), tmp_path)
     assert code == 0, out
     blocks = (tmp_path / "blocks.md").read_text()
-    assert blocks.count("every binding row of") == 2 and "\nold\n" not in blocks and blocks.endswith("tail\n")
+    assert blocks.count("every binding row of") == 3 and "\nold\n" not in blocks and blocks.endswith("tail\n")
     assert "[grotile at the crossings of the operating range](crossings.md)" in blocks
     bitcell = (tmp_path / "bitcell.md").read_text()
     assert "The stretch row snm_beta_spread misses" in bitcell

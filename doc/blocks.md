@@ -261,6 +261,10 @@ At the five crossings of the operating range, every binding row of the bitline b
 At the five crossings of the operating range, every binding row of the three pattern benches is met. The figures and the run (`make crossings`, commit d53cb48, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: pattern -->
 
+<!-- crossings: neighbour -->
+Not run yet at the crossings.
+<!-- end of crossings: neighbour -->
+
 ## Sign-off state
 
 drc, lvs, pex, lef and rebuilt pass for the five blocks and for the filler, but for
