@@ -1,5 +1,6 @@
 # grotile: build every layout, netlist and view from source; run the tests and signoff.
-#   make          layouts (build/mag, build/gds, build/lef) and LVS netlists (build/netlist)
+#   make tile ROWS=r COLS=c BETA=b   one tile of the user's size into build/tile
+#   make          layouts (build/mag, build/gds, build/lef), LVS netlists (build/netlist), the library's tiles
 #   make views    copy the built LEF into views/lef (the committed copies)
 #   make test     the project's tests, then signoff on every configuration, then pending
 #   make clean
@@ -7,8 +8,9 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON ?= build/venv/bin/python
 BUILD := build
+PYTHON ?= $(BUILD)/venv/bin/python
+VENV := $(BUILD)/venv/.installed
 
 # cell -> generator file and draw call
 GEN_grotile_bitcell_b10 := bitcell.tcl bitcell_draw beta 1.0
@@ -54,9 +56,33 @@ VIEWS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all layouts netlists views test clean check-ring check-tap crossings
+# tiles of the library that make tile builds: name -> rows, cols, beta
+LIB_TILES := grotile_array_4x12_b15 grotile_array_3x5_b20
+TILE_grotile_array_4x12_b15 := 4 12 1.5
+TILE_grotile_array_3x5_b20  := 3 5 2.0
+
+.PHONY: all layouts netlists views test clean check-ring check-tap crossings tile venv
 .SECONDEXPANSION:
-all: layouts netlists
+all: layouts netlists $(LIB_TILES:%=$(BUILD)/tile/gds/%.gds)
+
+# the Python of the tests, checks and post scripts
+venv: $(VENV)
+$(VENV): requirements.txt
+	python3 -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# the user's tile, any size from 2x2 to 32x32 in the three betas
+tile:
+	@bash gen/tile.sh "$(ROWS)" "$(COLS)" "$(BETA)" $(BUILD)
+
+# the library's tiles, by the same command, one after the other (xschem runs one at a time)
+TILE_DEPS := gen/tile.sh gen/tiler.tcl gen/grotile.tcl gen/build.tcl xschem/blocks_sch.tcl xschem/netlist.sh $(TILER_DEPS) \
+             $(BUILD)/netlist/.done
+$(BUILD)/tile/gds/grotile_array_4x12_b15.gds: $(TILE_DEPS) $(BUILD)/gds/grotile_bitcell_b15.gds
+	@bash gen/tile.sh $(TILE_grotile_array_4x12_b15) $(BUILD)
+$(BUILD)/tile/gds/grotile_array_3x5_b20.gds: $(TILE_DEPS) $(BUILD)/gds/grotile_bitcell_b20.gds $(BUILD)/tile/gds/grotile_array_4x12_b15.gds
+	@bash gen/tile.sh $(TILE_grotile_array_3x5_b20) $(BUILD)
 
 layouts: $(GDS)
 
@@ -75,10 +101,11 @@ $(BUILD)/netlist/.done: $(SCHEMATICS:%=xschem/%.sch) xschem/netlist.sh
 	@for cell in $(SCHEMATICS); do bash xschem/netlist.sh $$cell $(BUILD)/netlist || exit 1; done
 	@touch $@
 
-views: layouts
+views: all
 	@for cell in $(VIEWS); do cp $(BUILD)/lef/$$cell.lef views/lef/$$cell.lef; done
+	@for cell in $(LIB_TILES); do cp $(BUILD)/tile/lef/$$cell.lef views/lef/$$cell.lef; done
 
-test: all
+test: all $(VENV)
 	bash tests/run.sh
 
 # own layout checks: ring and taps of the ring and every block, at the project's tap
@@ -87,12 +114,14 @@ TAP_DISTANCE := 5
 RING_CHECKED := grotile_ring $(BLOCKS)
 TIES_CHECKED := grotile_tap grotile_precharge_strap
 
-check-ring: $(RING_CHECKED:%=$(BUILD)/gds/%.gds)
+check-ring: $(RING_CHECKED:%=$(BUILD)/gds/%.gds) $(LIB_TILES:%=$(BUILD)/tile/gds/%.gds) $(VENV)
 	@status=0; for cell in $(RING_CHECKED); do \
 	    $(PYTHON) checks/ring_taps.py $(BUILD)/gds/$$cell.gds $$cell --tap-distance $(TAP_DISTANCE) || status=1; \
+	done; for cell in $(LIB_TILES); do \
+	    $(PYTHON) checks/ring_taps.py $(BUILD)/tile/gds/$$cell.gds $$cell --tap-distance $(TAP_DISTANCE) || status=1; \
 	done; exit $$status
 
-check-tap: $(TIES_CHECKED:%=$(BUILD)/gds/%.gds) netlists
+check-tap: $(TIES_CHECKED:%=$(BUILD)/gds/%.gds) netlists $(VENV)
 	@status=0; for cell in $(TIES_CHECKED); do \
 	    $(PYTHON) checks/tap_ties.py $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/netlist/$$cell.spice || status=1; \
 	done; exit $$status

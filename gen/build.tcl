@@ -1,4 +1,4 @@
-# grotile: build one cell in Magic, named by GROTILE_CELL, GROTILE_GEN, GROTILE_CALL, GROTILE_OUT
+# grotile: build one cell in Magic, named by GROTILE_CELL, GROTILE_GEN, GROTILE_CALL, GROTILE_OUT (GROTILE_LEAVES)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here grotile.tcl]
@@ -11,6 +11,7 @@ foreach sub {mag gds lef} { file mkdir [file join $out $sub] }
 # removed from there first: 'load -force' would read the old one and paint over it.
 file delete [file join $out mag $cellname.mag]
 addpath [file normalize [file join $out mag]]
+if {[info exists env(GROTILE_LEAVES)]} { addpath [file normalize $env(GROTILE_LEAVES)] }
 
 if {[catch {grotile::[lindex $env(GROTILE_CALL) 0] $cellname {*}[lrange $env(GROTILE_CALL) 1 end]} err]} {
     puts stderr "grotile: $cellname: $err"

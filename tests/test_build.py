@@ -41,6 +41,48 @@ def test_generator_refuses_bad_argument(tmp_path):
     assert not (tmp_path / "gds" / "grotile_ring.gds").exists()
 
 
+@pytest.mark.parametrize("args, says", [
+    (["ROWS=1", "COLS=4", "BETA=1.0"], "ROWS must be a whole number from 2 to 32, not '1'"),
+    (["ROWS=4", "COLS=33", "BETA=1.0"], "COLS must be a whole number from 2 to 32, not '33'"),
+    (["ROWS=4", "COLS=2.5", "BETA=1.0"], "COLS must be a whole number from 2 to 32, not '2.5'"),
+    (["ROWS=4", "COLS=4", "BETA=1.2"], "BETA must be 1.0, 1.5 or 2.0, not '1.2'"),
+    (["ROWS=4", "COLS=4"], "BETA must be 1.0, 1.5 or 2.0, not ''"),
+])
+def test_tile_refuses_a_bad_size_or_beta(tmp_path, args, says):
+    done = subprocess.run(["make", "-s", "tile", *args, f"BUILD={tmp_path}"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and says in done.stderr and "nothing written" in done.stderr, done.stderr
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.fixture(scope="module")
+def small_tile(tmp_path_factory):
+    """make tile ROWS=2 COLS=3 BETA=2.0 into a build folder of its own, leaf cells and all."""
+    build = tmp_path_factory.mktemp("tile_build")
+    done = subprocess.run(["make", "-s", "tile", "ROWS=2", "COLS=3", "BETA=2.0", f"BUILD={build}"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return build / "tile"
+
+
+def test_tile_writes_its_views(small_tile):
+    cell = "grotile_array_2x3_b20"
+    for path in (f"gds/{cell}.gds", f"lef/{cell}.lef", f"netlist/{cell}.spice", f"xschem/{cell}.sch", f"xschem/{cell}.sym"):
+        assert (small_tile / path).is_file() and (small_tile / path).stat().st_size > 0, path
+    netlist = (small_tile / "netlist" / f"{cell}.spice").read_text()
+    assert f".subckt {cell} WL[0] WL[1] BL[0] BL[1] BL[2] BLB[0] BLB[1] BLB[2] PRE_N VDD VSS" in netlist.replace("\n+", "")
+    assert netlist.count("grotile_bitcell_b20\n") >= 6 and netlist.rstrip().endswith(".end")
+    lef = (small_tile / "lef" / f"{cell}.lef").read_text()
+    assert f"MACRO {cell}" in lef and "PIN BLB[2]" in lef and "PIN WL[1]" in lef
+
+
+def test_tile_passes_the_ring_check(small_tile):
+    tap = re.search(r"^TAP_DISTANCE := ([\d.]+)$", (ROOT / "Makefile").read_text(), re.M)[1]
+    done = subprocess.run([str(ROOT / "build" / "venv" / "bin" / "python"), str(ROOT / "checks" / "ring_taps.py"),
+                           str(small_tile / "gds" / "grotile_array_2x3_b20.gds"), "grotile_array_2x3_b20",
+                           "--tap-distance", tap], capture_output=True, text=True)
+    assert done.returncode == 0 and "ring and taps ok" in done.stdout, done.stdout + done.stderr
+
+
 def fake_xschem(folder, netlist, lines):
     """An xschem stand-in on PATH that writes the first LINES lines of a real netlist
     where netlist.sh asks for it, and exits 0."""

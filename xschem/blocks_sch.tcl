@@ -1,5 +1,6 @@
 # Write the xschem schematics and symbols of grotile's arrays and bench columns
 #   tclsh xschem/blocks_sch.tcl   (writes xschem/grotile_array_*.sch/.sym, grotile_column_*.sch/.sym)
+#   tclsh xschem/blocks_sch.tcl NAME ROWS COLS BETA FOLDER   (one array, for make tile; BETA 10, 15 or 20)
 
 set here [file dirname [file normalize [info script]]]
 
@@ -118,8 +119,18 @@ proc block {name rows cols beta dummies every} {
     symbol [file join $here $name.sym] $name [ports $rows $cols]
 }
 
-block grotile_array_8x8_b10 8 8 10 1 1
-block grotile_array_16x16_b10 16 16 10 1 1
-foreach beta {10 15 20} {
-    block grotile_column_32_b$beta 32 1 $beta 0 2
+# with arguments NAME ROWS COLS BETA FOLDER, one array into that folder (make tile)
+if {$argc == 5} {
+    lassign $argv name rows cols beta here
+    file mkdir $here
+    block $name $rows $cols $beta 1 1
+} elseif {$argc == 0} {
+    block grotile_array_8x8_b10 8 8 10 1 1
+    block grotile_array_16x16_b10 16 16 10 1 1
+    foreach beta {10 15 20} {
+        block grotile_column_32_b$beta 32 1 $beta 0 2
+    }
+} else {
+    puts stderr "usage: tclsh xschem/blocks_sch.tcl \[NAME ROWS COLS BETA FOLDER\]"
+    exit 2
 }

@@ -1,14 +1,15 @@
 #!/usr/bin/env bash
-# LVS netlist of one schematic: xschem/CELL.sch -> build/netlist/CELL.spice
+# LVS netlist of one schematic: [FOLDER/]CELL.sch -> build/netlist/CELL.spice; netlist.sh CELL [OUT [FOLDER]]
 set -euo pipefail
 cell=$1
 out=${2:-build/netlist}
+folder=${3:-xschem}
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 mkdir -p "$out" "$HOME/.xschem"
 rm -f "$out/$cell.spice"
 xschem -n -s -q -x --rcfile xschem/xschemrc \
     --tcl 'set undo_type memory; set lvs_netlist 1' \
-    -o "$out" --netlist_filename "$cell.spice.part" "xschem/$cell.sch" > "$out/$cell.xschem.log" 2>&1 \
+    -o "$out" --netlist_filename "$cell.spice.part" "$folder/$cell.sch" > "$out/$cell.xschem.log" 2>&1 \
     || { echo "netlist.sh: xschem failed on $cell (see $out/$cell.xschem.log)" >&2; exit 1; }
 part="$out/$cell.spice.part"
 

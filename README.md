@@ -1,5 +1,16 @@
 # grotile
 
+    make tile ROWS=8 COLS=12 BETA=1.5
+
+builds a tile of 8 rows and 12 columns of beta-1.5 bitcells, with its dummies, straps,
+precharge row and guard ring, into `build/tile/`: `gds/grotile_array_8x12_b15.gds`,
+`lef/grotile_array_8x12_b15.lef`, the LVS netlist `netlist/grotile_array_8x12_b15.spice`
+and the xschem schematic and symbol `xschem/grotile_array_8x12_b15.sch` and `.sym`.
+ROWS and COLS run from 2 to 32 and BETA is 1.0, 1.5 or 2.0; anything else is refused
+with a message, and nothing is written. Its behavioural Verilog is
+`views/verilog/grotile_array.v` (parameters ROWS and COLS). The tiles of the library
+and how they are signed off follow below.
+
 Magic Tcl generators for a 3.3 V, thick-oxide 6T SRAM on sky130 (nfet_g5v0d10v5 and
 pfet_g5v0d10v5, under the kit's ordinary logic rules), for a few hundred bits of
 always-on state beside 3.3 V analog that must leak almost nothing at 85 degC. It
@@ -14,6 +25,9 @@ sky130A kit under `$PDK_ROOT`, default `/opt/pdk`), from a fresh clone:
     bash .ci/run        # installs what the project uses (apt packages, build/venv), then runs the two below
     make                # builds every layout, netlist and view from source into build/
     make test           # runs the project's tests, signoff on every configuration, prints signoff/pending
+
+`make` and `make test` also work without `.ci/run`: `make venv` (which `make test`
+runs) makes `build/venv` from `requirements.txt`.
 
 `make views` copies the LEF that `make` built into `views/lef/` (the committed
 copies, which signoff holds equal to the built ones). `make check-ring` runs the own
@@ -49,6 +63,7 @@ tt, ss and ff rows too; signoff's verdict decides the exit. It then writes
 | grotile_ring | `gen/ring.tcl` (inner width, height) | `xschem/grotile_ring.sch` | VSS | block |
 | grotile_array_8x8_b10, grotile_array_16x16_b10 | `gen/tiler.tcl` (rows, cols, beta, kind array) | `xschem/blocks_sch.tcl` writes them | WL[r] BL[c] BLB[c] PRE_N VDD VSS | block |
 | grotile_column_32_b10, _b15, _b20 | `gen/tiler.tcl` (kind column) | `xschem/blocks_sch.tcl` writes them | WL[r] BL[0] BLB[0] PRE_N VDD VSS | block (the bitline bench's load) |
+| grotile_array_4x12_b15, grotile_array_3x5_b20 | `make tile` (`gen/tile.sh`, the tiler) | `xschem/blocks_sch.tcl` writes them into `build/tile/xschem` | WL[r] BL[c] BLB[c] PRE_N VDD VSS | block (two shapes of the user's command, signed off) |
 | grotile_abut_dummy, grotile_abut_precharge | `gen/abut.tcl` | `xschem/abut_sch.py` writes them | | test structures |
 
 `gen/grotile.tcl` holds the kit's rules and the paint and placement helpers;
