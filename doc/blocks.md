@@ -107,8 +107,10 @@ it.
 | | ss | 2.4 % | 1.3 % | 58 ps |
 | | ff | 2.5 % | 1.3 % | 49 ps |
 
-(`signoff sim signoff/grotile.toml neighbour --corner tt,ss,ff --samples 0`, on the
-two floor plans of the working tree before commit f4ea996, 2026-12-25.) In the first
+(The first floor plan: `benches/probes/neighbour_first_floorplan.sh` at commit
+bffdbb7, which builds the 16 x 16 with `strap_every 2` and runs `signoff sim
+signoff/grotile.toml neighbour --corner tt,ss,ff --samples 0`. The second: the
+neighbour bench in `.ci/run` on a fresh clone of commit 340a96c. Both 2026-12-25.) In the first
 floor plan the worst case is a column whose BL falls while its neighbour's BL stays
 high: the two BLs falling together see less of their shared capacitance and reach
 100 mV about 8 ps sooner. A neighbour reading a 0 beside a high BL pulled that BL
@@ -155,19 +157,18 @@ from a copy of the sources with the `tap_strap` patch applied.
 ## Figures
 
 From `signoff run signoff/grotile.toml` in `.ci/run` on a fresh clone of commit
-87c9867, 2026-12-25, and again of e107a1d with the same figures. Area is signoff's figure, the
-bounding box of the block; the array efficiency is the core bitcells' area (22.853
-um2 each) over it.
+340a96c, 2026-12-25. Area is signoff's figure, the bounding box of the block; the
+array efficiency is the core bitcells' area (22.853 um2 each) over it.
 
 | block | size um | area um2 | devices | efficiency | wiring fF |
 |---|---|---|---|---|---|
-| grotile_array_8x8_b10 | 64.00 x 50.60 | 3238.4 | 624 | 45.2 % | 543.4 |
-| grotile_array_16x16_b10 | 111.84 x 83.72 | 9363.2 | 1992 | 62.5 % | 1795.3 |
+| grotile_array_8x8_b10 | 67.68 x 50.60 | 3424.6 | 624 | 42.7 % | 604.2 |
+| grotile_array_16x16_b10 | 119.20 x 83.72 | 9979.4 | 1992 | 58.6 % | 2009.9 |
 | grotile_column_32_b10, _b15, _b20 | 11.56 x 149.96 | 1733.5 | 207 | 42.2 % | 278.7, 279.0, 279.2 |
 
-drc (the kit's KLayout deck and Magic's full rules), lvs and pex of all fifteen
+drc (the kit's KLayout deck and Magic's full rules), lvs and pex of the fifteen
 listed cells, the five blocks with the leaf cells and test structures, took 20.5
-CPU-s (6.9 s wall, 18.6 s user and 1.9 s system, `/usr/bin/time` on
+CPU-s in the first floor plan (6.9 s wall, `/usr/bin/time` on
 `signoff run signoff/grotile.toml --only drc,lvs,pex` on the working tree before
 commit 87c9867); the blocks pass all three.
 
@@ -216,20 +217,29 @@ hold this: `bitline_contact_pattern` opens the BL contact of cell (5, 7), which 
 checkerboard stores as 0, and `bitline_contact_blb_pattern` the BLB contact of cell
 (5, 6), which it stores as 1; each must fail the checkerboard's row.
 
+The plot shows the read of row 5 in the checkerboard at ss, from the CI run named
+below (`doc/plot_reads.py`): with a strap between every two columns, every high line
+holds near 3.4 V while its partner falls.
+
 ![the read of row 5 in the checkerboard at ss](img/pattern_read_ss.png)
 
 From `signoff run signoff/grotile.toml` in `.ci/run` on a fresh clone of commit
-e107a1d, 2026-12-25 (mean - 3 sigma / mean + 3 sigma of 40 samples for the bitline
-rows; one run for the pattern rows):
+340a96c, 2026-12-25 (mean - 3 sigma / mean + 3 sigma of 40 samples for the bitline
+rows; one run for the pattern and neighbour rows):
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | bitline_b10 | at least 100 mV | 3007 / 3038 | 2858 / 2898 | 3125 / 3147 |
 | bitline_b15 | at least 100 mV | 2875 / 2924 | 2676 / 2739 | 3034 / 3069 |
 | bitline_b20 | at least 100 mV | 2705 / 2768 | 2449 / 2527 | 2914 / 2961 |
-| pattern_checkerboard (errors, least differential) | 0 bits, at least 100 mV | | 0, 2598 mV | 0, 2596 mV |
-| pattern_inverse | 0 bits, at least 100 mV | | 0, 2598 mV | 0, 2594 mV |
-| pattern_walking | 0 bits, at least 100 mV | | 0, 2598 mV | 0, 2596 mV |
+| pattern_checkerboard (errors, least differential) | 0 bits, at least 100 mV | | 0, 3361 mV | 0, 3412 mV |
+| pattern_inverse | 0 bits, at least 100 mV | | 0, 3362 mV | 0, 3412 mV |
+| pattern_walking | 0 bits, at least 100 mV | | 0, 3359 mV | 0, 3410 mV |
+| neighbour_spread_16x16_b10 (own row) | at most 10 % | 2.41 % | 2.36 % | 2.47 % |
+
+The pattern differentials exceed VDD: PRE_N rising kicks the high bitline about 0.1
+to 0.15 V above VDD through the precharge devices' gate overlap, and the low one
+ends near ground.
 
 At the sense instant the discharged bitline is near ground, so the figures measure
 the read's completion more than its speed. The early discharge is checked by hand
@@ -247,22 +257,26 @@ from a DC run of the selected cell at BL = VDD - 0.1 V.
 (`build/venv/bin/python -m pytest -q -s tests/test_bitline_hand.py` on the tree of
 commit e107a1d, 2026-12-25; the test allows a factor of 1.4 either way.)
 
-Cost, from the same CI run (ngspice's own CPU time, summed by `tests/run.sh`): the
-bitline bench 120 runs in 8.1 CPU-minutes, each pattern deck 2 runs in 4.2 to 4.3
-CPU-minutes, the bitline-contact fault's two pattern runs 4.6 CPU-minutes.
+Cost, from the same CI run (ngspice's own CPU time, summed by `tests/run.sh`, on 8
+cores shared with a `make crossings` run): the bitline bench 120 runs in 12.1
+CPU-minutes, each pattern deck 2 runs in 3.9 to 4.1 CPU-minutes, the neighbour bench
+3 runs in 3.3 CPU-minutes, each bitline-contact fault's two pattern runs 4.2 to 4.3
+CPU-minutes. The same decks cost 6.8 CPU-minutes (bitline) and 3.4 (each pattern
+deck, the first floor plan and the old decks) in the CI run of commit 9805ef4, which
+had the machine to itself.
 
 ## Crossings of the operating range
 
 <!-- crossings: bitline -->
-At the five crossings of the operating range, every binding row of the bitline bench is met. The figures and the run (`make crossings`, commit d53cb48, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
+At the five crossings of the operating range, every binding row of the bitline bench is met. The figures and the run (`make crossings`, commit 7700df9, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: bitline -->
 
 <!-- crossings: pattern -->
-At the five crossings of the operating range, every binding row of the three pattern benches is met. The figures and the run (`make crossings`, commit d53cb48, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
+At the five crossings of the operating range, every binding row of the three pattern benches is met. The figures and the run (`make crossings`, commit 7700df9, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: pattern -->
 
 <!-- crossings: neighbour -->
-Not run yet at the crossings.
+At the five crossings of the operating range, every binding row of the neighbour bench is met. The figures and the run (`make crossings`, commit 7700df9, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: neighbour -->
 
 ## Sign-off state

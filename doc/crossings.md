@@ -18,7 +18,7 @@ retention grid are the specification's at every crossing.
 | passives_slow | ff | high R and C | 3.3 V | 85 degC |
 | transistors_slow | ss | low R and C | 3.3 V | 85 degC |
 
-The run is `signoff run signoff/crossings.toml --only spec -j 3 --out build/crossings/signoff`, made by `make crossings` on the tree of commit d53cb48, 2026-12-25. It cost 76.6 CPU-minutes and 26.1 minutes wall. It judges the specification's rows at tt, ss and ff as well, since the crossings configuration includes the library's. Its last line is **SIGNOFF PARTIAL**, and its spec check passes with 63 of 63 items passed (a run of some checks alone ends PARTIAL when none fails, FAIL when one does).
+The run is `signoff run signoff/crossings.toml --only spec -j 4 --out build/crossings/signoff`, made by `make crossings` on the tree of commit 7700df9, 2026-12-25. It cost 95.8 CPU-minutes and 24.4 minutes wall. It judges the specification's rows at tt, ss and ff as well, since the crossings configuration includes the library's. Its last line is **SIGNOFF PARTIAL**, and its spec check passes with 65 of 65 items passed (a run of some checks alone ends PARTIAL when none fails, FAIL when one does).
 
 ## Bitcells (cell bench)
 
@@ -79,15 +79,21 @@ snm_beta_spread names no corner, so signoff judges it at tt, ss and ff as well.
 | row | limit | run | slow_cold | fast_hot_low | fast_hot_high | passives_slow | transistors_slow | signoff |
 |---|---|---|---|---|---|---|---|---|
 | pattern_checkerboard_16x16_b10_crossings | at most 0 bits | nominal | 0 | 0 | 0 | 0 | 0 | met |
-| pattern_checkerboard_margin_16x16_b10_crossings | at least 100 mV | nominal | 2371 | 2354 | 2833 | 2596 | 2598 | met |
+| pattern_checkerboard_margin_16x16_b10_crossings | at least 100 mV | nominal | 3081 | 3089 | 3726 | 3412 | 3361 | met |
 | pattern_inverse_16x16_b10_crossings | at most 0 bits | nominal | 0 | 0 | 0 | 0 | 0 | met |
-| pattern_inverse_margin_16x16_b10_crossings | at least 100 mV | nominal | 2371 | 2355 | 2831 | 2594 | 2598 | met |
+| pattern_inverse_margin_16x16_b10_crossings | at least 100 mV | nominal | 3084 | 3089 | 3726 | 3412 | 3362 | met |
 | pattern_walking_16x16_b10_crossings | at most 0 bits | nominal | 0 | 0 | 0 | 0 | 0 | met |
-| pattern_walking_margin_16x16_b10_crossings | at least 100 mV | nominal | 2371 | 2354 | 2831 | 2596 | 2598 | met |
+| pattern_walking_margin_16x16_b10_crossings | at least 100 mV | nominal | 3083 | 3091 | 3728 | 3410 | 3359 | met |
+
+## 16x16 array (neighbour bench)
+
+| row | limit | run | slow_cold | fast_hot_low | fast_hot_high | passives_slow | transistors_slow | signoff |
+|---|---|---|---|---|---|---|---|---|
+| neighbour_spread_16x16_b10_crossings | at most 10 % | nominal | 2.434 | 2.47 | 2.473 | 2.471 | 2.36 | met |
 
 ## Operating points
 
-230 ngspice runs at the crossings. In 20 of them an operating point needed gmin stepping, and in 11 of those gmin stepping failed and ngspice went on to true gmin stepping or source stepping. Each row below sets the hold SNM of that sweep's supply against the grid points either side (mV, beta 1.0 / 1.5 / 2.0), with the analyses numbered from 0 and the hold sweeps from 5. A point agrees when each cell's SNM lies within 10 mV of the line through its neighbours.
+235 ngspice runs at the crossings. In 20 of them an operating point needed gmin stepping, and in 11 of those gmin stepping failed and ngspice went on to true gmin stepping or source stepping. Each row below sets the hold SNM of that sweep's supply against the grid points either side (mV, beta 1.0 / 1.5 / 2.0), with the analyses numbered from 0 and the hold sweeps from 5. A point agrees when each cell's SNM lies within 10 mV of the line through its neighbours.
 
 | run | analysis | last note | hold SNM on the grid | agrees |
 |---|---|---|---|---|
