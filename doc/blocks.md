@@ -15,6 +15,32 @@ tiler refuses zero or fractional rows or columns, a beta other than 1.0, 1.5 and
 2.0, an unknown kind, and a column of more than one column, and then writes
 nothing (`tests/test_build.py`).
 
+## Tiles of any size
+
+A user asks for a tile with `make tile ROWS=r COLS=c BETA=b`. `gen/tile.sh` checks
+the request, has `make` build the leaf cells, runs the tiler in Magic into
+`build/tile/`, writes the schematic and symbol with `xschem/blocks_sch.tcl` (given
+the name, rows, columns and beta) and netlists it with `xschem/netlist.sh`:
+
+| file | contents |
+|---|---|
+| `build/tile/gds/grotile_array_RxC_bNN.gds`, `mag/`, `lef/` | layout and LEF, as for the library's arrays |
+| `build/tile/xschem/grotile_array_RxC_bNN.sch`, `.sym` | schematic and symbol |
+| `build/tile/netlist/grotile_array_RxC_bNN.spice` | the LVS netlist |
+
+Rows and columns run from 2 to 32, since every such floor plan builds clean in
+Magic's full rules and passes the ring and tap check (2 x 2, 3 x 5, 4 x 12 and
+32 x 32 were built); the beta is 1.0, 1.5 or 2.0. Anything else stops the command
+with a message before a file is written. A tile that fails later (Magic, the
+schematic or the netlist) removes what it wrote.
+
+Two tiles of the library are built by that command and signed off whole (drc, lvs,
+pex, lef and the ring check): `grotile_array_4x12_b15`, another shape and beta, and
+`grotile_array_3x5_b20`, with odd row and column counts. An odd number of core rows
+puts the bottom dummy row's other rail at the bottom edge, and an odd number of
+columns leaves the last core column mirrored against the right strap; both cases
+are ones that the 8 x 8 and 16 x 16 never meet.
+
 ## Floor plan
 
 Rows, bottom to top, are a dummy row, the R core rows (WL[0] at the bottom) and a
