@@ -1,4 +1,4 @@
-"""Post script of the pattern benches: errors and min_diff_mv from pattern_waves.txt."""
+"""Post script of the pattern benches: errors and min_diff_mv from pattern_waves.txt, and the bits read."""
 import os
 import re
 import sys
@@ -77,6 +77,37 @@ def figures(pattern, sensed):
     return sum(diff < MARGIN_MV for diff in diffs), min(diffs)
 
 
+def read_bits(pattern, sensed, size=SIZE):
+    """The bit each read returned, row by row: the stored bit where the signed differential
+    is positive, its complement where negative, x where it is zero or was never sensed."""
+    if pattern not in PATTERNS:
+        raise measure.MeasureError(f"no pattern {pattern}")
+    rows = []
+    for row in range(size):
+        bits = []
+        for col in range(size):
+            if (row, col) not in sensed:
+                raise measure.MeasureError(f"no read of row {row}, column {col}")
+            pair = sensed[row, col]
+            if pair is None:
+                bits.append("x")
+                continue
+            bit = PATTERNS[pattern](row, col)
+            diff = signed_mv(bit, *pair)
+            bits.append("x" if diff == 0 else str(bit if diff > 0 else 1 - bit))
+        rows.append(bits)
+    return rows
+
+
+def write_reads(path, pattern, rows):
+    """pattern_reads.txt: the bits of read_bits, one row a line, column 0 first."""
+    lines = [f"// bits read by the pattern bench {pattern}, written by benches/pattern_post.py",
+             "// row r on line r + 3, columns 0 to 15 from the left; 1 where BL lies above BLB at the sense instant, "
+             "x where the two are equal or nothing was sensed"]
+    lines += [" ".join(bits) for bits in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main(argv):
     if len(argv) == 2 and "SIGNOFF_DIR" in os.environ and "SIGNOFF_VDD" in os.environ:
         folder, vdd = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
@@ -89,7 +120,9 @@ def main(argv):
         blocks = measure.read_blocks(Path(folder) / "pattern_waves.txt")
         if len(blocks) != 1:
             raise measure.MeasureError(f"pattern_waves.txt holds {len(blocks)} blocks, not 1")
-        errors, least = figures(argv[1], reads(blocks[0], float(vdd), stimulus("t_read")))
+        sensed = reads(blocks[0], float(vdd), stimulus("t_read"))
+        errors, least = figures(argv[1], sensed)
+        write_reads(Path(folder) / "pattern_reads.txt", argv[1], read_bits(argv[1], sensed))
     except (measure.MeasureError, ValueError) as error:
         print(f"pattern_post: cannot measure: {error}", file=sys.stderr)
         return 1

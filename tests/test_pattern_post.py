@@ -1,5 +1,6 @@
 """Tests of the pattern benches' arithmetic, benches/pattern_post.py."""
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -158,3 +159,122 @@ def test_unknown_pattern_fails(tmp_path):
     pattern_waves.write(tmp_path / "pattern_waves.txt", pattern_post.PATTERNS["checkerboard"])
     code, figures, err = post("nokit", tmp_path)
     assert code == 1 and not figures
+
+
+def read_file(folder):
+    """The bits of pattern_reads.txt, {(row, col): bit}, after its two comment lines."""
+    lines = (folder / "pattern_reads.txt").read_text().splitlines()
+    assert lines[0].startswith("// bits read by the pattern bench") and lines[1].startswith("//") and len(lines) == 18
+    return {(r, c): bit for r, line in enumerate(lines[2:]) for c, bit in enumerate(line.split())}
+
+
+@pytest.mark.parametrize("pattern", ["checkerboard", "walking"])
+def test_reads_file_holds_the_pattern(tmp_path, pattern):
+    pattern_waves.write(tmp_path / "pattern_waves.txt", pattern_post.PATTERNS[pattern])
+    code, _, err = post(pattern, tmp_path)
+    assert code == 0, err
+    assert read_file(tmp_path) == {(r, c): str(pattern_post.PATTERNS[pattern](r, c)) for r in range(16) for c in range(16)}
+
+
+def test_reads_file_shows_a_wrong_bit_as_read(tmp_path):
+    pattern_waves.write(tmp_path / "pattern_waves.txt", pattern_post.PATTERNS["checkerboard"], wrong=[(5, 7), (6, 7)])
+    code, _, _ = post("checkerboard", tmp_path)
+    bits = read_file(tmp_path)
+    assert code == 0 and bits[5, 7] == "1" and bits[6, 7] == "0" and bits[5, 6] == "1"
+
+
+def test_reads_file_row_never_read_is_x(tmp_path):
+    pattern_waves.write(tmp_path / "pattern_waves.txt", pattern_post.PATTERNS["inverse"], missing_row=4)
+    code, _, _ = post("inverse", tmp_path)
+    bits = read_file(tmp_path)
+    assert code == 0 and all(bits[4, c] == "x" for c in range(16)) and bits[3, 0] == "0" and bits[5, 0] == "0"
+
+
+@pytest.mark.parametrize("volts, bit", [(0.0, "x"), (0.001, "1"), (-0.001, "0")])
+def test_read_bit_by_the_sign_of_the_differential(volts, bit):
+    """A stored 1 whose BL lies volts above BLB reads 1 above 0 V, 0 below, x at exactly 0."""
+    sensed = {(r, c): (3.3, 3.3) for r in range(16) for c in range(16)}
+    sensed[0, 0] = (3.0 + volts, 3.0)
+    rows = pattern_post.read_bits("walking", sensed)
+    assert rows[0][0] == bit
+
+
+def test_read_bits_refuses_a_missing_cell():
+    sensed = {(r, c): (3.3, 0.0) for r in range(16) for c in range(16)}
+    del sensed[9, 3]
+    with pytest.raises(measure.MeasureError, match="row 9, column 3"):
+        pattern_post.read_bits("walking", sensed)
+
+
+def test_no_reads_file_when_the_waves_fail(tmp_path):
+    code, _, _ = post("checkerboard", tmp_path)
+    assert code == 1 and not (tmp_path / "pattern_reads.txt").exists()
+
+
+def generate(folder, stimulus=None):
+    """Run a copy of benches/pattern_deck.tcl in folder, with stimulus.spice as given."""
+    shutil.copy(ROOT / "benches" / "pattern_deck.tcl", folder)
+    text = (ROOT / "benches" / "stimulus.spice").read_text()
+    (folder / "stimulus.spice").write_text(stimulus(text) if stimulus else text)
+    return subprocess.run(["tclsh", str(folder / "pattern_deck.tcl")], capture_output=True, text=True)
+
+
+def test_committed_decks_and_vectors_are_the_generators(tmp_path):
+    done = generate(tmp_path)
+    assert done.returncode == 0, done.stderr
+    for pattern in ("checkerboard", "inverse", "walking"):
+        for suffix in ("spice", "vec"):
+            name = f"pattern_{pattern}.{suffix}"
+            assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
+
+
+def vectors(pattern):
+    """[(time_ps, pre_n, en, sense, wl, d, db)] of a committed vector file."""
+    lines = (ROOT / "benches" / f"pattern_{pattern}.vec").read_text().splitlines()
+    assert lines[0].startswith("// grotile pattern vectors") and "pattern_deck.tcl" in lines[0]
+    rows = []
+    for line in lines:
+        if not line.startswith("//"):
+            t, pre, en, sense, wl, d, db = line.split()
+            rows.append((int(t), int(pre), int(en), int(sense), int(wl, 16), int(d, 16), int(db, 16)))
+    return rows
+
+
+@pytest.mark.parametrize("pattern", ["checkerboard", "inverse", "walking"])
+def test_vectors_follow_the_deck(pattern):
+    """Every wordline rises in the cycles in which the deck pulses it, 250 ps after PRE_N
+    rises and 100 ps after the drivers are enabled in a write; in that cycle d holds the
+    deck's BL data and db its complement; a read (drivers off) is sensed 2 ns later on
+    one row; PRE_N is low exactly when no wordline is high."""
+    pulses, data = deck_cycles(pattern)
+    rows = vectors(pattern)
+    lead = 1 if pattern == "walking" else 2
+    rises, previous = {}, rows[0]
+    for row in rows[1:]:
+        t, pre, en, sense, wl, d, db = row
+        assert not (wl and not pre), (pattern, t)
+        assert (d & db) == 0 and (not en or (d | db) == 0xFFFF), (pattern, t)
+        for r in range(16):
+            if wl >> r & 1 and not previous[4] >> r & 1:
+                cycle, offset = divmod(t, 5000)
+                assert offset == 2250 and en == (cycle < lead + 16), (pattern, t)
+                rises.setdefault(r, []).append(cycle)
+                if en:
+                    assert all((d >> c & 1) == (data[c][cycle] == "{vdd}") for c in range(16)), (pattern, t)
+        previous = row
+    assert rises == pulses
+    senses = [row for row in rows if row[3]]
+    reads = [row for row in senses if not row[2]]
+    assert len(reads) == 16 and all(row[0] % 5000 == 4250 and bin(row[4]).count("1") == 1 for row in reads)
+    assert [row[4].bit_length() - 1 for row in reads] == list(range(16))
+
+
+def test_generator_refuses_a_sense_on_an_edge(tmp_path):
+    """t_read of 2.3 ns puts the sense instant on the falling wordline."""
+    done = generate(tmp_path, lambda text: text.replace(".param t_read=2n", ".param t_read=2.3n"))
+    assert done.returncode != 0 and "falls on an edge" in done.stderr
+
+
+def test_generator_refuses_a_missing_time(tmp_path):
+    done = generate(tmp_path, lambda text: text.replace(".param t_fast=100p\n", ""))
+    assert done.returncode != 0 and not (tmp_path / "pattern_checkerboard.vec").exists()
