@@ -625,3 +625,56 @@ later are the array's reads with its neighbours.
      - ``grotile::place`` refuses a cell that is neither loaded nor on Magic's
        search path, so the build fails and writes nothing
      - ``tests/test_build.py::test_block_without_its_leaf_cells_is_not_written``
+
+Eighth review: the tile a user asks for and its Verilog
+-------------------------------------------------------
+
+Found while building ``make tile`` and the behavioural Verilog.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - T1
+     - Verilator 5.046 resolves drive strengths only among drivers in one module:
+       a plain strong write driver in the testbench is merged with the array's
+       weak and pull drivers, and every write of 0 is lost
+     - medium
+     - the testbench's write drivers are declared ``(supply0, supply1)`` under
+       Verilator; a strong driver stays a listed miss
+     - ``tests/test_verilog.py::test_write_drivers_of_strong_strength_in_verilator``
+       (xfail, strict) and its Icarus counterpart
+   * - T2
+     - a zero-delay X passing on a bitline was stored in the cells by Icarus
+     - medium
+     - the array updates its cells only after the nets of a time step settle
+     - ``tests/test_verilog.py::test_pattern_reads_as_the_transistors``,
+       ``::test_directed_case[precharge]``
+   * - T3
+     - what the transistor-level array does under two wordlines whose cells
+       disagree, three against one, a wordline during precharge, or a read without
+       precharge
+     - low
+     - the model gives X on both lines and on every selected cell for disagreeing
+       rows (which cell flips depends on the corner) and for a read without
+       precharge; a wordline during precharge makes the pulled line X and keeps the
+       cell, as the transistors do; X is pessimistic for a majority of rows and for
+       the read without precharge, as ``doc/verilog.md`` says
+     - ``benches/probes/access_conflicts.py`` at commit 20c51ae;
+       ``tests/test_verilog.py::test_directed_case``
+   * - T4
+     - the tiler's arrays existed in two sizes, chosen in the Makefile; a user had
+       no way to ask for another
+     - low
+     - ``make tile ROWS= COLS= BETA=`` builds any tile from 2 x 2 to 32 x 32 in the
+       three betas into ``build/tile``, and refuses anything else before writing;
+       two of its tiles (4 x 12 beta 1.5, 3 x 5 beta 2.0) are signed off in the
+       library with the ring check
+     - ``tests/test_build.py::test_tile_refuses_a_bad_size_or_beta``,
+       ``::test_tile_writes_its_views``, ``::test_tile_passes_the_ring_check``;
+       drc, lvs, pex and lef of both tiles in ``signoff run``

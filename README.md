@@ -97,6 +97,10 @@ review as one table) and `plan-notes.md` (rules taken on for parts not built yet
   on the extracted 16x16: the pattern's complement written into groups of rows
   (all ones for walking ones), 16 write cycles through 2.2 kOhm drivers and 16 read
   cycles of 5 ns; wrong bits and the least signed differential.
+- Each pattern deck comes with a vector file (`benches/pattern_*.vec`, written by
+  `benches/pattern_deck.tcl` from the same point lists) that drives the behavioural
+  Verilog, and `benches/pattern_post.py` also writes the bits it read
+  (`pattern_reads.txt`).
 - `benches/neighbour.spice` (written by `benches/neighbour_deck.tcl`) with
   `benches/neighbour_post.py`: the signoff bench `neighbour`, six reads of the
   extracted 16x16 in which the neighbours' BL or BLB falls beside each column's high
@@ -113,7 +117,17 @@ review as one table) and `plan-notes.md` (rules taken on for parts not built yet
 - `benches/probes/`: probe decks behind figures quoted in the docs, run with
   `benches/probes/run_probe.py`, and probe scripts (`contact_100k.sh`, a write-1
   defect in the 16x16; `neighbour_first_floorplan.sh`, the neighbour bench on the
-  floor plan with a strap after every second column).
+  floor plan with a strap after every second column; `access_conflicts.py`, the
+  transistor-level column under two wordlines or a wordline during precharge).
+
+## Behavioural Verilog
+
+`views/verilog/grotile_array.v` is the array's behavioural model, parameters ROWS and
+COLS (page `doc/verilog.md`): weak precharge, cells that pull one line of a pair, writes
+by stronger drivers, and X where the transistor-level array would be corrupted. signoff
+does not read the `verilog` key for kind analog, so `tests/test_verilog.py` is what
+reads it, under Icarus Verilog and Verilator, driven by the pattern benches' vector
+files and held to the transistor-level pattern reads (`tests/cases/pattern_reads_*`).
 
 ## CACE and the studies
 
