@@ -678,3 +678,13 @@ Found while building ``make tile`` and the behavioural Verilog.
      - ``tests/test_build.py::test_tile_refuses_a_bad_size_or_beta``,
        ``::test_tile_writes_its_views``, ``::test_tile_passes_the_ring_check``;
        drc, lvs, pex and lef of both tiles in ``signoff run``
+   * - T5
+     - found while building: a tile whose name matched a layout in the leaf cells'
+       folder (a stale copy, or the library's own 16x16 when a user asks for that
+       size) was loaded by the tiler's ``load -force`` and painted over, so the
+       committed LEF of a library tile came out different from a fresh build
+     - medium
+     - ``gen/tile.sh`` gives Magic a folder holding links to the tile's leaf cells
+       alone; the two library tiles' LEFs were rewritten from a fresh build
+     - ``tests/test_build.py::test_tile_ignores_a_cell_of_its_name_among_the_leaves``
+       (fails with the leaf folder as it was); ``rebuilt`` of both tiles

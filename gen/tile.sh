@@ -34,9 +34,15 @@ files=("$out/mag/$cell.mag" "$out/gds/$cell.gds" "$out/lef/$cell.lef" "$out/xsch
 rm -f "${files[@]}"
 fail() { rm -f "${files[@]}"; echo "make tile: $cell: $*" >&2; exit 1; }
 
-mkdir -p "$out/log"
+# Magic sees only the leaf cells: a cell of the tile's own name elsewhere on its path
+# would be loaded and painted over
+leaves=$out/leaves/$cell
+rm -rf "$leaves" && mkdir -p "$leaves" "$out/log"
+for leaf in grotile_tap grotile_dummy grotile_precharge grotile_precharge_strap grotile_bitcell_b$tag; do
+    ln -s "$(realpath "$build/mag/$leaf.mag")" "$leaves/$leaf.mag"
+done
 GROTILE_CELL=$cell GROTILE_GEN=tiler.tcl GROTILE_CALL="tiler_draw rows $rows cols $cols beta $beta kind array" \
-    GROTILE_OUT=$out GROTILE_LEAVES=$build/mag \
+    GROTILE_OUT=$out GROTILE_LEAVES=$leaves \
     magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" gen/build.tcl \
     > "$out/log/$cell.magic.log" 2>&1 < /dev/null || fail "Magic failed (see $out/log/$cell.magic.log)"
 [ -s "$out/gds/$cell.gds" ] && [ -s "$out/lef/$cell.lef" ] || fail "Magic wrote no GDS or LEF (see $out/log/$cell.magic.log)"

@@ -75,6 +75,23 @@ def test_tile_writes_its_views(small_tile):
     assert f"MACRO {cell}" in lef and "PIN BLB[2]" in lef and "PIN WL[1]" in lef
 
 
+def test_tile_ignores_a_cell_of_its_name_among_the_leaves(small_tile):
+    """A stale layout of the tile's name in the leaf cells' folder (here the strap's,
+    renamed) is not read: the tile built again has the same LEF."""
+    build = small_tile.parent
+    cell = "grotile_array_2x3_b20"
+    first = (small_tile / "lef" / f"{cell}.lef").read_text()
+    stale = (build / "mag" / "grotile_tap.mag").read_text()
+    (build / "mag" / f"{cell}.mag").write_text(stale)
+    try:
+        done = subprocess.run(["make", "-s", "tile", "ROWS=2", "COLS=3", "BETA=2.0", f"BUILD={build}"], cwd=ROOT,
+                              capture_output=True, text=True)
+    finally:
+        (build / "mag" / f"{cell}.mag").unlink()
+    assert done.returncode == 0, done.stderr[-2000:]
+    assert (small_tile / "lef" / f"{cell}.lef").read_text() == first
+
+
 def test_tile_passes_the_ring_check(small_tile):
     tap = re.search(r"^TAP_DISTANCE := ([\d.]+)$", (ROOT / "Makefile").read_text(), re.M)[1]
     done = subprocess.run([str(ROOT / "build" / "venv" / "bin" / "python"), str(ROOT / "checks" / "ring_taps.py"),
