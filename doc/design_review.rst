@@ -688,3 +688,13 @@ Found while building ``make tile`` and the behavioural Verilog.
        alone; the two library tiles' LEFs were rewritten from a fresh build
      - ``tests/test_build.py::test_tile_ignores_a_cell_of_its_name_among_the_leaves``
        (fails with the leaf folder as it was); ``rebuilt`` of both tiles
+   * - T6
+     - the budget with the tiles, the Verilog test and the neighbour bench
+     - medium
+     - measured under ``taskset -c 0,1`` on a fresh clone of commit 3b1e164 with an
+       empty HOME and the system's Python: 42 CPU-minutes and 23.2 minutes wall for
+       the whole of ``.ci/run`` (make 0.3, own tests 3.8 minutes wall, signoff 19);
+       the cell bench 8.0, bitline 6.1, pattern decks 7.7, neighbour 2.2, the
+       contact faults 6.1 CPU-minutes of ngspice. That run failed only ``rebuilt``
+       of the two library tiles (case T5, mended since)
+     - ``tests/run.sh``'s stage and cpu lines in ``.ci/run``
