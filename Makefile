@@ -2,6 +2,7 @@
 #   make tile ROWS=r COLS=c BETA=b   one tile of the user's size into build/tile
 #   make          layouts (build/mag, build/gds, build/lef), LVS netlists (build/netlist), the library's tiles
 #   make views    copy the built LEF into views/lef (the committed copies)
+#   make lib      the Liberty at tt, ss and ff into build/lib (make lib-views copies it into views/lib)
 #   make test     the project's tests, then signoff on every configuration, then pending
 #   make clean
 SHELL := /bin/bash
@@ -61,7 +62,7 @@ LIB_TILES := grotile_array_4x12_b15 grotile_array_3x5_b20
 TILE_grotile_array_4x12_b15 := 4 12 1.5
 TILE_grotile_array_3x5_b20  := 3 5 2.0
 
-.PHONY: all layouts netlists views test clean check-ring check-tap crossings tile venv
+.PHONY: all layouts netlists views test clean check-ring check-tap crossings tile venv lib lib-views
 .SECONDEXPANSION:
 all: layouts netlists $(LIB_TILES:%=$(BUILD)/tile/gds/%.gds)
 
@@ -125,6 +126,13 @@ check-tap: $(TIES_CHECKED:%=$(BUILD)/gds/%.gds) netlists $(VENV)
 	@status=0; for cell in $(TIES_CHECKED); do \
 	    $(PYTHON) checks/tap_ties.py $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/netlist/$$cell.spice || status=1; \
 	done; exit $$status
+
+# the Liberty of the 16x16 and the precharge cell at tt, ss and ff: build/lib (views/lib holds the committed copies)
+lib: all $(VENV)
+	bash char/characterise.sh
+
+lib-views: lib
+	@for corner in tt ss ff; do mkdir -p views/lib/$$corner; cp $(BUILD)/lib/$$corner/grotile.lib views/lib/$$corner/grotile.lib; done
 
 # signoff's rows at the five crossings of the operating range (outside CI): build/crossings, doc/crossings.md
 CROSSINGS_JOBS ?= 3
