@@ -23,8 +23,8 @@ proc point {slew heaviest} {
 }
 
 proc write {name lines} {
-    global here
-    set f [open [file join $here $name] w]
+    global here deck_out
+    set f [open [file join [expr {$deck_out eq "" ? $here : $deck_out}] $name] w]
     puts $f [join $lines "\n"]
     close $f
 }

@@ -14,12 +14,16 @@ code=$?
 t1=$(date +%s)
 echo "stage own-tests: $((t1 - t0)) s (pytest exit $code)"
 [ $code -eq 0 ] || status=1
-for config in signoff/grotile.toml; do
-    if [ -x /usr/bin/time ]; then
-        /usr/bin/time -f "stage signoff $config: %e s wall, %U s user, %S s system" signoff run "$config"
-    else
-        signoff run "$config"
+timed() {
+    local name=$1; shift
+    if [ -x /usr/bin/time ]; then /usr/bin/time -f "stage $name: %e s wall, %U s user, %S s system" "$@"; else "$@"; fi
+}
+for config in signoff/grotile.toml signoff/grotile_lib.toml; do
+    # the Liberty that signoff/grotile_lib.toml holds the committed views/lib to
+    if [ "$config" = signoff/grotile_lib.toml ]; then
+        timed "make lib" bash char/characterise.sh || status=1
     fi
+    timed "signoff $config" signoff run "$config"
     code=$?
     echo "signoff $config: exit $code"
     [ $code -eq 0 ] || status=1
@@ -36,12 +40,14 @@ cpu_sum() {
     fi
     awk -v what="$what" '{sum += $1; n++} END {printf "cpu %s: %d runs, ngspice %.0f CPU-s (%.1f CPU-minutes)\n", what, n, sum, sum / 60}' "${cpu[@]}"
 }
-report=build/signoff/grotile
-for bench in cell bitline pattern_checkerboard pattern_inverse pattern_walking neighbour; do
+for pair in grotile:cell grotile:bitline grotile:pattern_checkerboard grotile:pattern_inverse grotile:pattern_walking \
+            grotile:neighbour grotile:tile_8x8 grotile_lib:tile; do
+    report=build/signoff/${pair%%:*} bench=${pair#*:}
     runs=("$report"/spec/$bench/*/)
     if [ -d "${runs[0]}" ]; then cpu_sum "bench $bench" "${runs[@]}" || status=1
     else echo "cpu bench $bench: no runs in $report/spec/$bench"; status=1; fi
 done
+report=build/signoff/grotile
 for fault in "$report"/faults/*/; do
     name=$(basename "$fault")
     runs=("$fault"run/spec/*/*/)

@@ -32,6 +32,6 @@ foreach name $names {
 set ns {}
 for {set r 0} {$r < $size} {incr r} { for {set c 0} {$c < $size} {incr c} { lappend ns "v(xa.q_r${r}_c$c)=[level [checker $r $c]]" } }
 lappend lines {*}[cards .nodeset $ns] {*}$meas ".tran 20p {(2 * $k + 1) * 2 * t_win}"
-set f [open [file join $here tile_pins.spice] w]
+set f [open [file join [expr {$deck_out eq "" ? $here : $deck_out}] tile_pins.spice] w]
 puts $f [join $lines "\n"]
 close $f
