@@ -114,3 +114,50 @@ def test_own_row_is_marked(tmp_path):
     code, page, err = make(run_folder(tmp_path, values=values), tmp_path, prefixes=["pattern_walking_16x16_b10_own"], own=own)
     assert code == 0, err
     assert "| pattern_walking_16x16_b10_own (own row) | at most 0 bits |  | 0 | 0 |" in page
+
+
+def liberty_folder(tmp_path, drop=None):
+    folder = tmp_path / "lib"
+    for corner in ("tt", "ss", "ff"):
+        if corner != drop:
+            (folder / corner).mkdir(parents=True)
+            shutil.copy(ROOT / "views" / "lib" / corner / "grotile.lib", folder / corner / "grotile.lib")
+    return folder
+
+
+def make_tile(tmp_path, extra):
+    out = tmp_path / "grotile_array_16x16_b10.md"
+    done = subprocess.run([sys.executable, str(SCRIPT), str(run_folder(tmp_path)), "a named run", str(out),
+                           "pattern_walking_16x16_b10", *extra], capture_output=True, text=True)
+    return done.returncode, out.read_text() if out.exists() else None, done.stderr
+
+
+def test_further_table_and_liberty_view(tmp_path):
+    """A second run's rows under their own run name, and the Liberty's figures at each corner."""
+    code, page, err = make_tile(tmp_path, ["--then", str(run_folder(tmp_path / "second")), "another run", "area_b10",
+                                           "--liberty", str(liberty_folder(tmp_path)), "a named characterisation"])
+    assert code == 0, err
+    assert "Further rows, from: another run." in page and "| area_b10 | at most 90 um2 | 22.85 (layout) |" in page
+    assert "## Liberty view" in page and "a named characterisation" in page
+    assert "| WL[r] capacitance | fF | 67.29 | 66.71 | 68 |" in page
+    assert "| area | um2 | 9979 | 9979 | 9979 |" in page
+
+
+def test_liberty_view_with_a_corner_missing_fails(tmp_path):
+    code, page, err = make_tile(tmp_path, ["--liberty", str(liberty_folder(tmp_path, drop="ss")), "a run"])
+    assert code == 1 and page is None and "no Liberty file" in err
+
+
+@pytest.mark.parametrize("damage", ["cut", "number"])
+def test_liberty_view_garbled_fails(tmp_path, damage):
+    folder = liberty_folder(tmp_path)
+    path = folder / "ff" / "grotile.lib"
+    text = path.read_text()
+    if damage == "cut":
+        text = text[: len(text) // 2]
+    else:
+        at = text.index("bus (WL)")
+        text = text[:at] + text[at:].replace("capacitance : ", "capacitance : x", 1)
+    path.write_text(text)
+    code, page, err = make_tile(tmp_path, ["--liberty", str(folder), "a run"])
+    assert code == 1 and page is None and "make_datasheet:" in err

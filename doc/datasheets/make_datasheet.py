@@ -47,7 +47,25 @@ CONDITIONS = {
         "every cell holding the same data (mean of 32 and 8 direct runs of the extracted tile),\n"
         "12.0 nA at ff and 6.0 nA at tt for the worst data pattern (from the 32,768-cell pools);\n"
         "`study/leakage_ensemble/run_study.py array` and the pools of `study/leakage_ensemble`,\n"
-        "commit c598de4, 2026-12-25, on the floor plan before the strap after every column."),
+        "commit c598de4, 2026-12-25, on the floor plan before the strap after every column.\n\n"
+        "The rows tile_leak, tile_precharge and tile_read_diff come from `benches/tile_16x16.spice` and\n"
+        "`benches/tile_post.py`, one run a corner without mismatch, under the conditions of the 8x8's\n"
+        "datasheet at 16 columns. The Liberty's pin capacitances are the charge over swing of WL[0],\n"
+        "PRE_N, BL[0] and BLB[0], and the other wordlines and lines lie within 2.5 % of them. Its leakage\n"
+        "is VDD times the current out of VSS. Each precharge arc is that of the slowest line rising from\n"
+        "0 V with the table's load on it. How the view is characterised and checked is described in the\n"
+        "page The Liberty view of the 16x16 tile."),
+    "grotile_array_8x8_b10": (
+        "Conditions: `benches/tile_8x8.spice` (written by `benches/tile_deck.tcl`) with\n"
+        "`benches/tile_post.py` on the extracted array, one run a corner, no mismatch. The leakage is\n"
+        "the current out of VSS at the operating point, with the cells holding a checkerboard, every\n"
+        "wordline low, PRE_N at VDD and each line held at VDD by its own source. The transient starts\n"
+        "after a read of row 0 that left one line of each pair at 0 V: PRE_N falls over 100 ps and stays\n"
+        "low for 3 ns, and the precharge time runs from its fall through VDD/2 until the last line is\n"
+        "within 10 mV of VDD. Row 0 then holds a checkerboard row and every other row its complement,\n"
+        "and it is read with a 100 ps wordline edge; the least signed differential is taken 2 ns after\n"
+        "WL[0] crosses VDD/2. The limits are those of the 16x16's Liberty rows, the leakage scaled to\n"
+        "64 cells at 200 pA. Layout, ports and tap distance are in the page grotile arrays and bench columns."),
 }
 
 

@@ -14,6 +14,32 @@ for statistical rows, each corner shown as mean - 3 sigma / mean + 3 sigma; the 
 | pattern_walking_margin_16x16_b10 | at least 100 mV |  | 3359 | 3410 | 3359.1 mV (ss) | met |
 | neighbour_spread_16x16_b10 (own row) | at most 10 % | 2.409 | 2.36 | 2.471 | 2.4712 % (ff) | met |
 
+Further rows, from: signoff run signoff/grotile_lib.toml -j 3 on the tree of commit 335384b, 2026-12-25. Extracted netlists, one run a corner (85 degC, 3.3 V).
+
+| row | limit | tt | ss | ff | judged | status |
+|---|---|---|---|---|---|---|
+| tile_leak | at most 51.2 nA | 5.615 | 2.847 | 11.26 | 11.264 nA (ff) | met |
+| tile_precharge | at most 2 ns | 0.734 | 0.8099 | 0.6643 | 0.80988 ns (ss) | met |
+| tile_read_diff | at least 100 mV | 3392 | 3362 | 3411 | 3361.8 mV (ss) | met |
+
+## Liberty view
+
+Figures of the committed `views/lib/CORNER/grotile.lib`, from: make lib on the tree of commit b5367e0, 2026-12-25, equal to the files committed in de3e967.
+
+| figure | unit | tt | ss | ff |
+|---|---|---|---|---|
+| WL[r] capacitance | fF | 67.29 | 66.71 | 68 |
+| PRE_N capacitance | fF | 152.2 | 149.4 | 155.2 |
+| BL[c] capacitance | fF | 28.08 | 28.8 | 27.28 |
+| BLB[c] capacitance | fF | 28.16 | 28.88 | 27.36 |
+| leakage, PRE_N high | nW | 18.53 | 9.394 | 37.17 |
+| leakage, PRE_N low | nW | 18.53 | 9.394 | 37.17 |
+| PRE_N to BL[c] delay, 60 ps slew, no load | ps | 156.1 | 173.9 | 140.6 |
+| PRE_N to BL[c] transition, 60 ps slew, no load | ps | 185.9 | 207.4 | 165.9 |
+| PRE_N to BL[c] delay, 600 ps slew, 75 fF | ps | 644.8 | 703.2 | 595 |
+| PRE_N to BL[c] transition, 600 ps slew, 75 fF | ps | 695.7 | 752.6 | 644.9 |
+| area | um2 | 9979 | 9979 | 9979 |
+
 Conditions: `benches/pattern_checkerboard.spice`, `_inverse`, `_walking` and
 `benches/pattern_post.py` on the extracted array. Each deck first writes its pattern's
 complement (the walking-ones deck all ones), then runs 16 write cycles and 16 read cycles
@@ -33,3 +59,11 @@ every cell holding the same data (mean of 32 and 8 direct runs of the extracted 
 12.0 nA at ff and 6.0 nA at tt for the worst data pattern (from the 32,768-cell pools);
 `study/leakage_ensemble/run_study.py array` and the pools of `study/leakage_ensemble`,
 commit c598de4, 2026-12-25, on the floor plan before the strap after every column.
+
+The rows tile_leak, tile_precharge and tile_read_diff come from `benches/tile_16x16.spice` and
+`benches/tile_post.py`, one run a corner without mismatch, under the conditions of the 8x8's
+datasheet at 16 columns. The Liberty's pin capacitances are the charge over swing of WL[0],
+PRE_N, BL[0] and BLB[0], and the other wordlines and lines lie within 2.5 % of them. Its leakage
+is VDD times the current out of VSS. Each precharge arc is that of the slowest line rising from
+0 V with the table's load on it. How the view is characterised and checked is described in the
+page The Liberty view of the 16x16 tile.
