@@ -160,6 +160,9 @@ over the two buses (the test holds them at tt):
 
 The bench's figure of a delay is that of the slowest of all 32 lines, and the
 library's that of the slowest line of one bus, so the library reads a little lower.
+The bench measures the leakage with PRE_N high only. The library's figure for PRE_N low
+is held against it too, because the precharge devices then hold the lines with no
+voltage across them, and the characteriser's two operating points agree within 0.01 %.
 
 The study Ensemble leakage of the beta-1.0 bitcell (section Results) gives for the tile
 5.664 nA at tt and 11.37 nA at ff, against the bench's 5.615 nA and 11.26 nA. The
