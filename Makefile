@@ -61,7 +61,7 @@ LIB_TILES := grotile_array_4x12_b15 grotile_array_3x5_b20
 TILE_grotile_array_4x12_b15 := 4 12 1.5
 TILE_grotile_array_3x5_b20  := 3 5 2.0
 
-.PHONY: all layouts netlists views test clean check-ring check-tap crossings tile venv
+.PHONY: all layouts netlists views test clean check-ring check-tap crossings tile venv macro-flow
 .SECONDEXPANSION:
 all: layouts netlists $(LIB_TILES:%=$(BUILD)/tile/gds/%.gds)
 
@@ -125,6 +125,11 @@ check-tap: $(TIES_CHECKED:%=$(BUILD)/gds/%.gds) netlists $(VENV)
 	@status=0; for cell in $(TIES_CHECKED); do \
 	    $(PYTHON) checks/tap_ties.py $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/netlist/$$cell.spice || status=1; \
 	done; exit $$status
+
+# the 16x16 as a macro placed and routed by OpenROAD on the flow's sky130hd platform, its
+# GDS checked by the platform's KLayout deck: build/macro_flow (MACRO_LIB names another tt Liberty)
+macro-flow: $(BUILD)/gds/grotile_array_16x16_b10.gds $(VENV)
+	@bash flow/macro/run.sh
 
 # signoff's rows at the five crossings of the operating range (outside CI): build/crossings, doc/crossings.md
 CROSSINGS_JOBS ?= 3

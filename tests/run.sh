@@ -14,6 +14,12 @@ code=$?
 t1=$(date +%s)
 echo "stage own-tests: $((t1 - t0)) s (pytest exit $code)"
 [ $code -eq 0 ] || status=1
+# the tile as a macro in OpenROAD on sky130hd, with its GDS checked by KLayout
+t0=$(date +%s)
+make -s macro-flow
+code=$?
+echo "stage macro-flow: $(( $(date +%s) - t0 )) s (exit $code)"
+[ $code -eq 0 ] || status=1
 for config in signoff/grotile.toml; do
     if [ -x /usr/bin/time ]; then
         /usr/bin/time -f "stage signoff $config: %e s wall, %U s user, %S s system" signoff run "$config"
