@@ -17,6 +17,9 @@ def run(tmp_path):
     """A copy of a passing run folder (the flow at the scratch Liberty)."""
     folder = tmp_path / "run"
     shutil.copytree(CASES / "clean", folder)
+    # the logs are kept under other names, since the repository ignores *.log
+    shutil.copy(CASES / "clean_openroad_log.txt", folder / "openroad.log")
+    shutil.copy(CASES / "clean_merge_log.txt", folder / "merge.log")
     return folder
 
 
