@@ -62,7 +62,7 @@ LIB_TILES := grotile_array_4x12_b15 grotile_array_3x5_b20
 TILE_grotile_array_4x12_b15 := 4 12 1.5
 TILE_grotile_array_3x5_b20  := 3 5 2.0
 
-.PHONY: all layouts netlists views test clean check-ring check-tap crossings tile venv lib lib-views
+.PHONY: all layouts netlists views test clean check-ring check-tap crossings tile venv lib lib-views macro-flow
 .SECONDEXPANSION:
 all: layouts netlists $(LIB_TILES:%=$(BUILD)/tile/gds/%.gds)
 
@@ -133,6 +133,11 @@ lib: all $(VENV)
 
 lib-views: lib
 	@for corner in tt ss ff; do mkdir -p views/lib/$$corner; cp $(BUILD)/lib/$$corner/grotile.lib views/lib/$$corner/grotile.lib; done
+
+# the 16x16 as a macro placed and routed by OpenROAD on the flow's sky130hd platform, its
+# GDS checked by the platform's KLayout deck: build/macro_flow (MACRO_LIB names another tt Liberty)
+macro-flow: $(BUILD)/gds/grotile_array_16x16_b10.gds $(VENV)
+	@bash flow/macro/run.sh
 
 # signoff's rows at the five crossings of the operating range (outside CI): build/crossings, doc/crossings.md
 CROSSINGS_JOBS ?= 3
