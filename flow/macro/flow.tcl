@@ -16,7 +16,7 @@ set_thread_count [expr {[info exists ::env(MACRO_FLOW_THREADS)] ? $::env(MACRO_F
 # views
 read_lef $platform/lef/sky130_fd_sc_hd.tlef
 read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
-read_lef $::env(MACRO_LEF)
+foreach lef $::env(MACRO_LEF) { read_lef $lef }
 read_liberty $platform/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 read_liberty $::env(MACRO_LIB)
 read_verilog $here/macro_demo.v

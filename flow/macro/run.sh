@@ -5,7 +5,8 @@ cd "$(dirname "$0")/../.."
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 platform=$FLOW_HOME/platforms/sky130hd
 out=${MACRO_FLOW_OUT:-build/macro_flow}
-lef=views/lef/grotile_array_16x16_b10.lef
+# the library's LEF: the tile, and the precharge cell that its Liberty also holds
+lef="views/lef/grotile_array_16x16_b10.lef views/lef/grotile_precharge.lef"
 lib=${MACRO_LIB:-views/lib/tt/grotile.lib}
 gds=build/gds/grotile_array_16x16_b10.gds
 PY=${PYTHON:-build/venv/bin/python}
@@ -16,7 +17,7 @@ for tool in openroad klayout python3; do
 done
 [ -x /usr/bin/time ] || fail "/usr/bin/time is missing (Debian package time)"
 [ -x "$PY" ] || fail "no Python at $PY"
-for file in "$lef" "$lib" "$gds" "$platform/lef/sky130_fd_sc_hd.tlef" "$platform/lef/sky130_fd_sc_hd_merged.lef" \
+for file in $lef "$lib" "$gds" "$platform/lef/sky130_fd_sc_hd.tlef" "$platform/lef/sky130_fd_sc_hd_merged.lef" \
             "$platform/gds/sky130_fd_sc_hd.gds" "$platform/sky130hd.lyt" "$platform/drc/sky130hd.lydrc" \
             "$FLOW_HOME/util/def2stream.py" "$FLOW_HOME/util/generate_klayout_tech.py"; do
     [ -s "$file" ] || fail "$file is missing"
@@ -34,7 +35,7 @@ if [ -s "$out/macro_demo.def" ]; then
     cp "$platform/lef/sky130_fd_sc_hd.tlef" "$out/klayout_tech.lef"
     python3 "$FLOW_HOME/util/generate_klayout_tech.py" --template "$platform/sky130hd.lyt" \
         --output "$out/klayout.lyt" --reference-dir "$out" \
-        --lef-files "$out/klayout_tech.lef" "$platform/lef/sky130_fd_sc_hd_merged.lef" "$lef"
+        --lef-files "$out/klayout_tech.lef" "$platform/lef/sky130_fd_sc_hd_merged.lef" $lef
     timed merge klayout -zz -rd design_name=macro_demo -rd in_def="$out/macro_demo.def" \
         -rd in_files="$platform/gds/sky130_fd_sc_hd.gds $gds" -rd seal_file= \
         -rd out_file="$out/macro_demo.gds" -rd tech_file="$out/klayout.lyt" -rd layer_map= \
