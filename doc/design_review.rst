@@ -698,3 +698,110 @@ Found while building ``make tile`` and the behavioural Verilog.
        contact faults 6.1 CPU-minutes of ngspice. That run failed only ``rebuilt``
        of the two library tiles (case T5, mended since)
      - ``tests/run.sh``'s stage and cpu lines in ``.ci/run``
+
+Ninth review: the tile's Liberty and the tile as a macro
+--------------------------------------------------------
+
+Cases D6 and R6 are the shared design-review page's; the others were found while
+building the Liberty view and the OpenROAD run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D6
+     - a tile leakage measured into VDD alone misses the access devices' leakage
+       into the bitlines (31.5 of 62.6 pA a cell at ff in the shared review's
+       example)
+     - high
+     - the tile bench counts the current out of VSS with every bitline held by its
+       own source: 5.62 nA at tt and 11.26 nA at ff against the ensemble study's
+       5.66 and 11.37 nA (bound 5 %; half the current fails)
+     - ``tests/test_liberty.py::test_bench_leakage_against_the_ensemble_study``,
+       ``::test_study_comparison_bounds``; row ``tile_leak`` in ``signoff run
+       signoff/grotile_lib.toml``
+   * - R6
+     - signoff's re-simulation of the tile's arcs would cost about 60 CPU-minutes
+     - medium
+     - the tile's cell names the ``tile`` bench with the reason "no logic of its
+       own"; the precharge cell keeps full logic and arcs (39 arc items pass); the
+       Liberty configuration costs about 4.6 CPU-minutes with the characteriser,
+       against its 7
+     - ``signoff run signoff/grotile_lib.toml`` (PASS at commit 335384b); the
+       ``make lib`` and signoff stage lines of ``tests/run.sh``
+   * - L1
+     - setting every cell's data made each operating point of the 16x16 cost 6 s
+     - low
+     - the decks set Q alone, which halves it
+     - the ``cpu bench tile`` line of ``tests/run.sh``
+   * - L2
+     - a precharge window as long as the 2 ns limit would let an unsettled line pass
+       as just under it
+     - medium
+     - the tile bench keeps PRE_N low for 3 ns and prints a failing number for a line
+       that never settles
+     - ``tests/test_tile_post.py::test_line_just_outside_the_band_at_the_window_end_fails``
+   * - L3
+     - the Liberty states one capacitance a bus, measured on bit 0
+     - low
+     - none needed: a probe of every pin puts the other wordlines within 0.7 % and
+       the other bitlines within 2.5 % of bit 0
+     - ``benches/probes/tile_pins.spice`` at commit eb34f7b
+   * - L4
+     - the characteriser's four loads share one run a slew on four columns, which
+       couple
+     - low
+     - none needed: neighbouring columns couple through 0.36 fF, 1.3 % of a line, and
+       every Liberty figure agrees with the bench within 0.5 % at the three corners
+     - ``tests/test_liberty.py::test_every_liberty_figure_against_the_bench``
+   * - M1
+     - the LEFs carried Magic's obsolete NOWIREEXTENSIONATPIN, on which OpenROAD warns
+       (ODB-0220)
+     - low
+     - ``gen/build.tcl`` drops the line from every LEF it writes
+     - ``make macro-flow``; ``tests/test_macro_flow.py::test_warning_about_the_tile_fails``
+   * - M2
+     - the tile's pins are off the sky130hd track grid (the mirrored columns put the
+       bitlines in two classes 0.26 um apart on the 0.46 um metal2 grid), so
+       ``place_macro`` aligns 16 of 49 pins and warns (MPL-0002)
+     - low
+     - the run places the tile with ``place_inst``, a 10 um halo cut into the rows,
+       and the router reaches every pin with no violation; putting the pins on the
+       grid would move the bitcell's bitlines
+     - ``make macro-flow``; ``MACRO_FLOW_SNAP=1`` shows the warning
+   * - M3
+     - the router reported no violation but left a metal3 piece under the minimum
+       area at WL[0] (m3.6)
+     - medium
+     - the run merges the GDS and runs the platform's KLayout deck
+     - ``tests/test_macro_flow.py::test_klayout_violation_fails``
+   * - M4
+     - the platform's ``pdn.tcl`` would tie the tile's 3.3 V VDD and VSS to the
+       1.8 V grid of the rows
+     - high
+     - the run builds the grid from its own commands; the tile's supplies go on
+       nets of their own, left unrouted, and the run fails unless they are there
+     - ``tests/test_macro_flow.py::test_limit_and_one_step_past``
+   * - M5
+     - ``drt::check_drc`` on a written database reports faults that are not in the
+       layout
+     - low
+     - not used; the KLayout deck checks the merged GDS instead
+     - ``doc/macro_flow.md``
+   * - M6
+     - 1.8 V cells against 3.3 V pins: not a working interface, and this kit has no
+       placeable hvl level shifter
+     - medium
+     - stated on the page, with the shifters and drivers a chip would put between
+     - ``doc/macro_flow.md``
+   * - M7
+     - OpenROAD warned that grotile_precharge, which the library's Liberty holds, had
+       no LEF master
+     - low
+     - the run reads the precharge cell's LEF with the tile's
+     - ``make macro-flow`` at commit 1eac2fa (PASS, no warning about either cell)

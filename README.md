@@ -41,15 +41,32 @@ operating range (typed out by `signoff/crossings_rows.py`) and re-runs the libra
 tt, ss and ff rows too; signoff's verdict decides the exit. It then writes
 `doc/crossings.md` and a line for each block in its page. Nothing built is committed.
 
+`make lib` characterises the Liberty of the 16x16 tile and the precharge cell at tt,
+ss and ff (`char/`, about 3 CPU-minutes) into `build/lib/CORNER/grotile.lib`;
+`make lib-views` copies them into `views/lib/`, which signoff holds equal to the built
+ones. `make test` runs it before `signoff run signoff/grotile_lib.toml`.
+`make macro-flow` (run by `make test`, about 15 CPU-seconds) places the 16x16 as a
+macro beside sky130_fd_sc_hd flops with OpenROAD on the sky130hd platform, reading
+`views/lef/grotile_array_16x16_b10.lef` and `views/lib/tt/grotile.lib`, routes its
+wordline, bitline and PRE_N pins, and checks the merged GDS with the platform's
+KLayout deck, into `build/macro_flow/`; `flow/macro/check_run.py` fails it on any
+warning about the tile or any failed check, and prints its CPU time. The hd cells run
+at 1.8 V and the tile at 3.3 V, so this shows the views in the flow, not a working
+interface (`doc/macro_flow.md`).
+
 ## Tools the project needs
 
 - **signoff** (the machine's sign-off command; `signoff help`). `make test` runs
-  `signoff run signoff/grotile.toml` whole. Its last line is the verdict, and only
-  **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
-  on the pending list; SIGNOFF FAIL or ERROR fails `make test`.
+  `signoff run signoff/grotile.toml` and `signoff run signoff/grotile_lib.toml` whole.
+  Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+  means that everything that failed is on the pending list; SIGNOFF FAIL or ERROR
+  fails `make test`.
 - Magic (generators, GDS, LEF, extraction inside signoff), xschem (schematics and
-  LVS netlists), ngspice (benches), netgen and KLayout (inside signoff and the own
-  checks), Python 3 with the packages of `requirements.txt` (in `build/venv`).
+  LVS netlists), ngspice (benches, the characteriser), netgen and KLayout (inside
+  signoff and the own checks), Icarus Verilog and Verilator (the Verilog's testbench),
+  OpenROAD with the flow's sky130hd platform and utilities in `$FLOW_HOME` (default
+  `/opt/orfs/flow`; the macro run), Python 3 with the packages of `requirements.txt`
+  (in `build/venv`).
 
 ## What is built
 
@@ -76,8 +93,10 @@ and a LEF in `views/lef/`.
 Pages, in `doc/`: `bitcell.md` (bitcell and strap), `cells.md` (dummy, precharge,
 filler, ring, abutment structures), `blocks.md` (arrays and columns: floor plan,
 wiring, tap distance, bench figures), `crossings.md` (every bench at the crossings
-of the operating range), the datasheets `datasheets/grotile_bitcell.md`,
-`grotile_column_32.md` and `grotile_array_16x16_b10.md` (written by
+of the operating range), `liberty.md` (the Liberty view of the 16x16 tile),
+`verilog.md` (the behavioural Verilog), `macro_flow.md` (the tile as a macro in
+OpenROAD), the datasheets `datasheets/grotile_bitcell.md`, `grotile_column_32.md`,
+`grotile_array_8x8_b10.md` and `grotile_array_16x16_b10.md` (written by
 `datasheets/make_datasheet.py` from a signoff run), `design_review.rst` (every
 review as one table) and `plan-notes.md` (rules taken on for parts not built yet).
 
@@ -106,6 +125,16 @@ review as one table) and `plan-notes.md` (rules taken on for parts not built yet
   extracted 16x16 in which the neighbours' BL or BLB falls beside each column's high
   line; how far the neighbours' data moves a read's differential at the 100 mV
   instant (own row `neighbour_spread_16x16_b10`) and at 2 ns.
+- `benches/tile_16x16.spice` and `benches/tile_8x8.spice` (written by
+  `benches/tile_deck.tcl`) with `benches/tile_post.py`: bench `tile` of
+  `signoff/grotile_lib.toml` and `tile_8x8` of `signoff/grotile.toml`. They measure
+  the leakage out of VSS with every line held by its own source, the precharge time
+  after a read, a read's least differential, and the Liberty's pin capacitances and
+  precharge arc at one table point.
+- `char/`: the characteriser. `char/char_deck.tcl` writes the decks,
+  `char/characterise.sh` runs them with `signoff sim` (one ngspice process a corner),
+  `char/write_lib.py` writes the Liberty; `char/liberty.py` reads it back and
+  `char/check_lib.py` holds it against the bench.
 - `benches/precharge.spice`: own characterisation of the precharge time on a
   32-cell column (run by `tests/test_precharge_time.py`).
 - `benches/spice_run.py`: the project's own ngspice runner (one folder and one
@@ -151,7 +180,11 @@ files and held to the transistor-level pattern reads (`tests/cases/pattern_reads
 against hand-calculated butterflies, limits one step either side and failing
 inputs; the post script on a real run (its SNMs against a brute-force square
 search) and on broken curve files; the write trip against a DC sweep; the bitline discharge against
-C_BL x 0.2 V / I_read; the pattern arithmetic; the off
+C_BL x 0.2 V / I_read; the pattern and neighbour arithmetic; the tile bench's
+arithmetic, the characteriser's writer on waves of known figures, the Liberty against
+the tile bench within 5 %, WL[0]'s capacitance by hand and the tile's leakage against
+the ensemble study; the Verilog against the pattern reads; the macro run's verdict on
+recorded runs; `make tile`'s refusals and views; the off
 currents against the subthreshold law with the model's parameters, and the cell's
 leakage against its off devices; the precharge time against a hand calculation;
 the build flow, the generators' and the tiler's refusals; the fault patches; and

@@ -117,16 +117,15 @@ none on the rows' grid.
 | router DRC markers / KLayout DRC violations | 0 / 0 |
 | antenna violations (after global and detailed route) | 0 / 0 |
 | placement violations (placed, after fill) | 0 / 0 |
-| worst setup / hold slack | 15.377 ns / 0.564 ns |
+| worst setup / hold slack | 15.377 ns / 0.446 ns |
 | warnings | DRT-0349 x10, from the platform's technology LEF; none about the tile |
-| CPU time | 14.4 s (OpenROAD 8.0 s, GDS merge 1.8 s, KLayout DRC 4.7 s), 14 s wall |
+| CPU time | 14.7 s (OpenROAD 7.9 s, GDS merge 1.8 s, KLayout DRC 5.0 s) |
 
-These figures come from `MACRO_LIB=build/macro_scratch/grotile.lib make macro-flow`
-under `taskset -c 0,1` at commit 8c64125, against a stand-in Liberty with the tile's
-cell and pin names and a three-state precharge arc, because the characterised
-Liberty was not yet in the tree. The slacks and the one flop that `repair_design`
-upsized follow the Liberty's figures; the figures are re-run against
-`views/lib/tt/grotile.lib` when it lands.
+These figures come from `make macro-flow` under `taskset -c 2,3` at commit 1eac2fa,
+against the characterised `views/lib/tt/grotile.lib`, with the tile's LEF and the
+precharge cell's, since the library's Liberty holds both cells. (A first run against a
+stand-in Liberty, at commit 8c64125, gave the same cells, wire and checks, with a hold
+slack of 0.564 ns.)
 
 ## Checks that were tried and left out
 
