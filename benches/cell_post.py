@@ -1,5 +1,4 @@
 """Post script of the cell bench: prints its figures from the curves in the run folder."""
-import os
 import sys
 from pathlib import Path
 
@@ -85,21 +84,7 @@ def figures(folder, vdd):
 
 
 def main(argv):
-    if len(argv) == 3:
-        folder, vdd = argv[1], argv[2]
-    elif len(argv) == 1 and "SIGNOFF_DIR" in os.environ and "SIGNOFF_VDD" in os.environ:
-        folder, vdd = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
-    else:
-        print("usage: cell_post.py FOLDER VDD (or SIGNOFF_DIR and SIGNOFF_VDD set)", file=sys.stderr)
-        return 2
-    try:
-        out = figures(folder, float(vdd))
-    except (measure.MeasureError, ValueError) as error:
-        print(f"cell_post: cannot measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main("cell_post", argv, figures)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """Curve arithmetic of the cell bench, shared by the post scripts, CACE and the studies."""
 import math
+import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -268,3 +270,29 @@ def snm_mv(butterfly):
 def signed_snm(butterfly):
     """The SNM with a butterfly that is not bistable counted as zero or less."""
     return butterfly.snm if butterfly.bistable else min(butterfly.snm, 0.0)
+
+
+# Post scripts
+
+def post_main(name, argv, figures, words=""):
+    """The main of a bench's post script: the run folder and VDD from the command line
+    (after the words the script takes first) or from signoff's SIGNOFF_DIR and
+    SIGNOFF_VDD, then 'name = value' for every figure that figures(folder, vdd, *words)
+    returns. Exit 2 on bad arguments, 1 when the run cannot be measured."""
+    given = len(words.split())
+    if len(argv) == 1 + given + 2:
+        folder, vdd = argv[-2], argv[-1]
+    elif len(argv) == 1 + given and "SIGNOFF_DIR" in os.environ and "SIGNOFF_VDD" in os.environ:
+        folder, vdd = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
+    else:
+        print(f"usage: {name}.py {words + ' ' if words else ''}[FOLDER VDD] (or SIGNOFF_DIR and SIGNOFF_VDD set)",
+              file=sys.stderr)
+        return 2
+    try:
+        found = figures(folder, float(vdd), *argv[1:1 + given])
+    except (MeasureError, ValueError) as error:
+        print(f"{name}: cannot measure: {error}", file=sys.stderr)
+        return 1
+    for figure, value in found.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -1,5 +1,4 @@
 """Post script of the neighbour bench: how far a neighbour's data moves a column's read differential."""
-import os
 import sys
 from pathlib import Path
 
@@ -83,26 +82,17 @@ def figures(found, read_delay):
             "diff_mv": min(r[2] for r in results), "reach_ps": max(r[3] for r in results)}
 
 
+def run_figures(folder, vdd):
+    """The bench's figures from the run folder's neighbour_waves.txt."""
+    blocks = measure.read_blocks(Path(folder) / "neighbour_waves.txt")
+    if len(blocks) != 1:
+        raise measure.MeasureError(f"neighbour_waves.txt holds {len(blocks)} blocks, not 1")
+    read_delay = stimulus("t_read")
+    return figures(victims(blocks[0], vdd, read_delay), read_delay)
+
+
 def main(argv):
-    if len(argv) == 1 and "SIGNOFF_DIR" in os.environ and "SIGNOFF_VDD" in os.environ:
-        folder, vdd = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
-    elif len(argv) == 3:
-        folder, vdd = argv[1], argv[2]
-    else:
-        print("usage: neighbour_post.py [FOLDER VDD] (or SIGNOFF_DIR and SIGNOFF_VDD set)", file=sys.stderr)
-        return 2
-    try:
-        blocks = measure.read_blocks(Path(folder) / "neighbour_waves.txt")
-        if len(blocks) != 1:
-            raise measure.MeasureError(f"neighbour_waves.txt holds {len(blocks)} blocks, not 1")
-        read_delay = stimulus("t_read")
-        found = figures(victims(blocks[0], float(vdd), read_delay), read_delay)
-    except (measure.MeasureError, ValueError) as error:
-        print(f"neighbour_post: cannot measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main("neighbour_post", argv, run_figures)
 
 
 if __name__ == "__main__":

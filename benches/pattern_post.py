@@ -1,5 +1,4 @@
 """Post script of the pattern benches: errors and min_diff_mv from pattern_waves.txt, and the bits read."""
-import os
 import re
 import sys
 from pathlib import Path
@@ -108,27 +107,20 @@ def write_reads(path, pattern, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def run_figures(folder, vdd, pattern):
+    """errors and min_diff_mv of the run folder's pattern_waves.txt; the bits read go
+    to pattern_reads.txt beside it."""
+    blocks = measure.read_blocks(Path(folder) / "pattern_waves.txt")
+    if len(blocks) != 1:
+        raise measure.MeasureError(f"pattern_waves.txt holds {len(blocks)} blocks, not 1")
+    sensed = reads(blocks[0], vdd, stimulus("t_read"))
+    errors, least = figures(pattern, sensed)
+    write_reads(Path(folder) / "pattern_reads.txt", pattern, read_bits(pattern, sensed))
+    return {"errors": errors, "min_diff_mv": least}
+
+
 def main(argv):
-    if len(argv) == 2 and "SIGNOFF_DIR" in os.environ and "SIGNOFF_VDD" in os.environ:
-        folder, vdd = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
-    elif len(argv) == 4:
-        folder, vdd = argv[2], argv[3]
-    else:
-        print("usage: pattern_post.py PATTERN [FOLDER VDD] (or SIGNOFF_DIR and SIGNOFF_VDD set)", file=sys.stderr)
-        return 2
-    try:
-        blocks = measure.read_blocks(Path(folder) / "pattern_waves.txt")
-        if len(blocks) != 1:
-            raise measure.MeasureError(f"pattern_waves.txt holds {len(blocks)} blocks, not 1")
-        sensed = reads(blocks[0], float(vdd), stimulus("t_read"))
-        errors, least = figures(argv[1], sensed)
-        write_reads(Path(folder) / "pattern_reads.txt", argv[1], read_bits(argv[1], sensed))
-    except (measure.MeasureError, ValueError) as error:
-        print(f"pattern_post: cannot measure: {error}", file=sys.stderr)
-        return 1
-    print(f"errors = {errors}")
-    print(f"min_diff_mv = {least:.6g}")
-    return 0
+    return measure.post_main("pattern_post", argv, run_figures, words="PATTERN")
 
 
 if __name__ == "__main__":

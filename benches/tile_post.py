@@ -1,5 +1,4 @@
 """Post script of the tile bench, and the tile's wave arithmetic that the characteriser shares."""
-import os
 import re
 import sys
 from pathlib import Path
@@ -160,21 +159,7 @@ def figures(folder, vdd):
 
 
 def main(argv):
-    if len(argv) == 1 and "SIGNOFF_DIR" in os.environ and "SIGNOFF_VDD" in os.environ:
-        folder, vdd = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
-    elif len(argv) == 3:
-        folder, vdd = argv[1], argv[2]
-    else:
-        print("usage: tile_post.py [FOLDER VDD] (or SIGNOFF_DIR and SIGNOFF_VDD set)", file=sys.stderr)
-        return 2
-    try:
-        found = figures(folder, float(vdd))
-    except (measure.MeasureError, ValueError) as error:
-        print(f"tile_post: cannot measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main("tile_post", argv, figures)
 
 
 if __name__ == "__main__":

@@ -359,3 +359,28 @@ def test_title_line_reads_back_and_only_at_the_top(tmp_path):
     (tmp_path / "late.txt").write_text("\n".join(lines[1:3] + lines[:1] + lines[3:]) + "\n")
     with pytest.raises(measure.MeasureError, match="title line"):
         measure.read_blocks(tmp_path / "late.txt")
+
+
+def test_post_main_reads_argv_or_signoff_and_fails_cleanly(monkeypatch, capsys):
+    """Folder and VDD from the command line, after the script's own words, or from
+    signoff's variables; bad arguments exit 2, a run that cannot be measured exits 1."""
+    seen = []
+
+    def figures(folder, vdd, *words):
+        seen.append((folder, vdd, words))
+        if folder == "broken":
+            raise measure.MeasureError("no curves")
+        return {"x_mv": 1.5}
+
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.post_main("p", ["p.py", "run", "3.3"], figures) == 0
+    assert measure.post_main("p", ["p.py", "walking", "run", "3.0"], figures, words="PATTERN") == 0
+    assert measure.post_main("p", ["p.py"], figures) == 2
+    assert measure.post_main("p", ["p.py", "run", "3.3"], figures, words="PATTERN") == 2
+    assert measure.post_main("p", ["p.py", "broken", "3.3"], figures) == 1
+    assert measure.post_main("p", ["p.py", "run", "3.x"], figures) == 1
+    monkeypatch.setenv("SIGNOFF_DIR", "there")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.6")
+    assert measure.post_main("p", ["p.py"], figures) == 0
+    assert seen == [("run", 3.3, ()), ("run", 3.0, ("walking",)), ("broken", 3.3, ()), ("there", 3.6, ())]
+    assert "x_mv = 1.5" in capsys.readouterr().out
