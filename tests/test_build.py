@@ -232,3 +232,16 @@ def test_tiler_refuses_bad_argument(tmp_path, call, says):
                           cwd=ROOT, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert done.returncode != 0 and says in done.stdout + done.stderr, done.stdout[-1500:] + done.stderr[-500:]
     assert not (tmp_path / "gds" / "grotile_array_nokit.gds").exists()
+
+
+def test_resistor_keeps_its_implant(tmp_path):
+    """The res_xhigh_po chain written by the build flow carries its 2 kOhm implant (URPM,
+    79/20) over every bar, so that it reads back as res_xhigh_po, not generic poly (Magic
+    drops the layer from a GDS written after its full DRC in the same session)."""
+    build("grotile_res_probe", "bias.tcl", "res_probe_draw", tmp_path)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "grotile_res_probe.gds"))
+    top = layout.cell("grotile_res_probe")
+    urpm = db.Region(top.begin_shapes_rec(layout.layer(79, 20)))
+    bodies = db.Region(top.begin_shapes_rec(layout.layer(66, 13)))
+    assert not bodies.is_empty() and (bodies - urpm).is_empty(), f"URPM {urpm.bbox()}, resistor bodies {bodies.bbox()}"
