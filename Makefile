@@ -30,6 +30,8 @@ GEN_grotile_column_32_b20   := tiler.tcl tiler_draw rows 32 cols 1 beta 2.0 kind
 # test structures: the leaf cells laid side by side in the tiler's mirrors
 GEN_grotile_abut_dummy     := abut.tcl abut_dummy_draw
 GEN_grotile_abut_precharge := abut.tcl abut_precharge_draw
+# periphery
+GEN_grotile_bias := bias.tcl bias_draw
 # what a generator needs besides its own file: sourced generators, placed cells
 DEPS_grotile_dummy      := gen/bitcell.tcl
 DEPS_grotile_precharge  := gen/bitcell.tcl
@@ -37,6 +39,7 @@ DEPS_grotile_abut_dummy := gen/bitcell.tcl $(BUILD)/gds/grotile_bitcell_b10.gds 
 DEPS_grotile_abut_precharge := gen/bitcell.tcl $(BUILD)/gds/grotile_bitcell_b10.gds $(BUILD)/gds/grotile_precharge.gds \
                                $(BUILD)/gds/grotile_precharge_strap.gds $(BUILD)/gds/grotile_tap.gds
 DEPS_grotile_precharge_strap := gen/precharge.tcl gen/tap.tcl gen/bitcell.tcl
+DEPS_grotile_bias := gen/ring.tcl
 TILER_DEPS := gen/bitcell.tcl gen/tap.tcl gen/precharge.tcl gen/ring.tcl $(BUILD)/gds/grotile_tap.gds \
               $(BUILD)/gds/grotile_dummy.gds $(BUILD)/gds/grotile_precharge.gds $(BUILD)/gds/grotile_precharge_strap.gds
 DEPS_grotile_array_8x8_b10   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.gds
@@ -45,13 +48,14 @@ DEPS_grotile_column_32_b10   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.g
 DEPS_grotile_column_32_b15   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b15.gds
 DEPS_grotile_column_32_b20   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b20.gds
 BLOCKS := grotile_array_8x8_b10 grotile_array_16x16_b10 grotile_column_32_b10 grotile_column_32_b15 grotile_column_32_b20
+PERIPHERY := grotile_bias
 CELLS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap \
          grotile_dummy grotile_precharge grotile_precharge_strap grotile_ring grotile_abut_dummy grotile_abut_precharge \
-         $(BLOCKS)
+         $(BLOCKS) $(PERIPHERY)
 SCHEMATICS := $(CELLS)
 # the LEF that views/ holds: the leaf cells (the test structures have none)
 VIEWS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap grotile_dummy grotile_precharge \
-         grotile_precharge_strap grotile_ring $(BLOCKS)
+         grotile_precharge_strap grotile_ring $(BLOCKS) $(PERIPHERY)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
@@ -111,7 +115,7 @@ test: all $(VENV)
 # own layout checks: ring and taps of the ring and every block, at the project's tap
 # distance; ports and ties of the cells with no device (stand-in for their lvs)
 TAP_DISTANCE := 5
-RING_CHECKED := grotile_ring $(BLOCKS)
+RING_CHECKED := grotile_ring $(BLOCKS) $(PERIPHERY)
 TIES_CHECKED := grotile_tap grotile_precharge_strap
 
 check-ring: $(RING_CHECKED:%=$(BUILD)/gds/%.gds) $(LIB_TILES:%=$(BUILD)/tile/gds/%.gds) $(VENV)

@@ -8,7 +8,7 @@ T {grotile_bias: self-biased current reference, I = VGS(M1) / R1. M2 follows the
 voltage of M1 onto R1, and MP1 to MP3 mirror the current of R1 into M1 and into the
 output branch M3, which MO0 and MO1 copy. MC holds the dominant pole on NB. EN low
 turns the loop off (MPD, MND, MNG). MS pulls PG down while the loop carries no current
-(S high through MSU1 and MSU2); MSD turns it off once VGS(M1) stands on R1.} -120 -420 0 0 0.3 0.3 {}
+(S high through MSU1 and MSU2); MSD turns it off once NB has risen.} -120 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPI
 L=1
 W=0.42
@@ -298,8 +298,8 @@ C {lab_pin.sym} 1220 130 0 1 {name=l62 lab=SU}
 C {lab_pin.sym} 1180 160 0 0 {name=l63 lab=NB}
 C {lab_pin.sym} 1220 160 0 1 {name=l64 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 320 0 0 {name=MSD
-L=4
-W=1
+L=1
+W=0.42
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -313,7 +313,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1220 290 0 1 {name=l65 lab=S}
 C {lab_pin.sym} 1220 350 0 1 {name=l66 lab=VSS}
-C {lab_pin.sym} 1180 320 0 0 {name=l67 lab=X}
+C {lab_pin.sym} 1180 320 0 0 {name=l67 lab=NB}
 C {lab_pin.sym} 1220 320 0 1 {name=l68 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 480 0 0 {name=MSE
 L=1
@@ -334,7 +334,7 @@ C {lab_pin.sym} 1220 510 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 1180 480 0 0 {name=l71 lab=ENB}
 C {lab_pin.sym} 1220 480 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 640 0 0 {name=MS
-L=20
+L=4
 W=0.42
 nf=1
 mult=1
