@@ -55,7 +55,7 @@ CELLS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap
 SCHEMATICS := $(CELLS)
 # the LEF that views/ holds: the leaf cells (the test structures have none)
 VIEWS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap grotile_dummy grotile_precharge \
-         grotile_precharge_strap grotile_ring $(BLOCKS) $(PERIPHERY)
+         grotile_precharge_strap grotile_ring $(BLOCKS)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
@@ -64,6 +64,7 @@ NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 LIB_TILES := grotile_array_4x12_b15 grotile_array_3x5_b20
 TILE_grotile_array_4x12_b15 := 4 12 1.5
 TILE_grotile_array_3x5_b20  := 3 5 2.0
+VIEWS += $(PERIPHERY)
 
 .PHONY: all layouts netlists views test clean check-ring check-tap crossings tile venv
 .SECONDEXPANSION:
