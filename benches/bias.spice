@@ -36,7 +36,7 @@ let idd = 0 - i(vdd)
 wrdata bias_standby.txt idd
 
 * EN rises after the operating point with EN low
-tran 5n 6.2u
+tran 10n 6.2u
 let iout0 = 0 - i(vo0)
 let iout1 = 0 - i(vo1)
 wrdata bias_start.txt v(en) iout0 iout1
@@ -44,7 +44,7 @@ wrdata bias_start.txt v(en) iout0 iout1
 * EN tied high, the supply ramped from 0 in 10 us
 alter @venable[pwl] = [ 0 1 1 1 ]
 alter @vdd[pwl] = [ 0 0 10u $supply ]
-tran 5n 16u
+tran 20n 16u
 let iout0 = 0 - i(vo0)
 let iout1 = 0 - i(vo1)
 wrdata bias_ramp.txt v(vdd) iout0 iout1
