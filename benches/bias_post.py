@@ -82,12 +82,14 @@ def startup_us(block, level_name, level, settled):
     """From the control wave (EN or VDD) crossing level to every output staying within
     BAND of its final value, in us, at least 0. An output that ends under FLOOR_A or
     more than STARTED away from its settled operating point has not started: FAIL_MAX.
-    Returns the figure and the reasons for a failing one."""
+    Returns the figure, the control wave's value at the instant every output has
+    settled (None for a failing figure) and the reasons for a failing one."""
     time = measure.column(block, "time")
     if len(time) < 3 or np.any(np.diff(time) <= 0):
         raise measure.MeasureError("the time axis is not a rising series of 3 or more points")
-    start = first_rise(time, measure.column(block, level_name), level)
-    reasons, latest = [], start
+    control = measure.column(block, level_name)
+    start = first_rise(time, control, level)
+    reasons, latest = [], float(time[0])
     for name in OUTPUTS:
         current = measure.column(block, name)
         final = float(current[-1])
@@ -100,8 +102,8 @@ def startup_us(block, level_name, level, settled):
             continue
         latest = max(latest, when)
     if reasons:
-        return measure.FAIL_MAX, reasons
-    return 1e6 * (latest - start), []
+        return measure.FAIL_MAX, None, reasons
+    return 1e6 * max(0.0, latest - start), float(np.interp(latest, time, control)), []
 
 
 def figures(folder, vdd):
@@ -116,10 +118,12 @@ def figures(folder, vdd):
         "standby_na": 1e9 * standby,
     }
     notes = []
-    found["startup_us"], why = startup_us(single(folder, "bias_start.txt"), "v(en)", vdd / 2, settled)
+    found["startup_us"], _, why = startup_us(single(folder, "bias_start.txt"), "v(en)", vdd / 2, settled)
     notes += [f"start-up: {reason}" for reason in why]
-    found["startup_ramp_us"], why = startup_us(single(folder, "bias_ramp.txt"), "v(vdd)", RAMP_LEVEL * vdd, settled)
+    found["startup_ramp_us"], supply, why = startup_us(single(folder, "bias_ramp.txt"), "v(vdd)", RAMP_LEVEL * vdd, settled)
     notes += [f"ramp: {reason}" for reason in why]
+    # the supply at which the ramp's outputs had settled, for the datasheet
+    found["ramp_settled_v"] = supply if supply is not None else measure.FAIL_MAX
     return found, notes
 
 

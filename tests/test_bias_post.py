@@ -31,6 +31,8 @@ def test_every_figure_of_a_clean_run(tmp_path):
     # the linear rise enters the 5 % band at 95 % of its time
     assert figures["startup_us"] == pytest.approx(0.95, abs=0.006)
     assert figures["startup_ramp_us"] == pytest.approx(0.95, abs=0.006)
+    # 0.95 us after the 3.0 V crossing (9.09 us) the ramp has ended at 3.3 V
+    assert figures["ramp_settled_v"] == pytest.approx(3.3, abs=0.003)
 
 
 @pytest.mark.parametrize("iout", [(0.8e-6, 1.2e-6), (1.2e-6, 0.8e-6)])
@@ -82,6 +84,8 @@ def test_settled_before_the_ramp_crossing_counts_zero(tmp_path):
     bias_runs.write(tmp_path, ramp=(early, early))
     code, figures, _ = post(tmp_path)
     assert code == 0 and figures["startup_ramp_us"] == 0
+    # settled 2.05 us before the crossing (3 us early, 95 % of a 1 us rise)
+    assert figures["ramp_settled_v"] == pytest.approx(3.0 - 2.05e-6 / 10e-6 * 3.3, abs=0.003)
 
 
 def test_reference_that_never_starts_fails(tmp_path):
