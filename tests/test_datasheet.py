@@ -114,3 +114,40 @@ def test_own_row_is_marked(tmp_path):
     code, page, err = make(run_folder(tmp_path, values=values), tmp_path, prefixes=["pattern_walking_16x16_b10_own"], own=own)
     assert code == 0, err
     assert "| pattern_walking_16x16_b10_own (own row) | at most 0 bits |  | 0 | 0 |" in page
+
+
+# six rows of the spec folder of signoff run signoff/grotile_periphery.toml --only spec on the tree of commit 9cfc7fa
+PERIPHERY = ["bias_iout_min", "bias_startup"]
+
+
+def make_periphery(tmp_path, values=None):
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text(values if values is not None else (CASES / "datasheet_periphery_values.csv").read_text())
+    shutil.copy(CASES / "datasheet_periphery_table.md", spec / "table.md")
+    out = tmp_path / "grotile_bias.md"
+    done = subprocess.run([sys.executable, str(SCRIPT), "--limits", str(ROOT / "signoff" / "grotile_periphery.limits.toml"),
+                           str(ROOT / "signoff" / "periphery_bias.toml"), str(spec.parent), "a named run", str(out),
+                           *PERIPHERY], capture_output=True, text=True)
+    return done.returncode, out.read_text() if out.exists() else None, done.stderr
+
+
+def test_page_with_the_specification_s_own_corners(tmp_path):
+    """The periphery's five corners are the columns; a sampled row that names no corner
+    stands at tt, as mean - 3 sigma / mean + 3 sigma, or as least / greatest sample when
+    every sample must hold; the own row at the other four corners, one value each."""
+    code, page, err = make_periphery(tmp_path)
+    assert code == 0, err
+    assert "| row | limit | tt | ss | ff | ss_lowrc | ff_highrc | judged | status |" in page
+    assert "| bias_iout_min | at least 0.65 uA | 0.8816 / 0.9578 |  |  |  |  |" in page
+    assert "| bias_startup | at most 2 us | 0.7754 / 0.7847 |  |  |  |  | 0.78473 us (tt sample 9) | met |" in page
+    assert "| bias_iout_min_corners (own row) | at least 0.65 uA |  | 0.8018 | 1.093 | 1.148 | 0.7629 |" in page
+    assert "ss_lowrc (ss devices, low R and C, 3.3 V, 85 degC)" in page
+
+
+def test_sampled_row_with_a_single_sample_fails(tmp_path):
+    """A row that every sample must meet, with one sample left in the run, is refused."""
+    lines = [line for line in lines_of("datasheet_periphery_values.csv") if not line.startswith("bias_startup,")
+             or "tt sample 1," in line]
+    code, page, err = make_periphery(tmp_path, values="".join(lines))
+    assert code == 1 and page is None and "bias_startup at tt: 1 values" in err
