@@ -74,7 +74,7 @@ proc grotile::res_probe_draw {name args} {
 proc grotile::bias_defaults {} {
     return [dict merge [xres_defaults] [dict create \
         res_bars    11    \
-        res_l       32.4  \
+        res_l       33.8  \
         ring_w      0.60  \
         ring_pitch  0.50  \
         gap         1.0   \

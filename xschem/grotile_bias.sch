@@ -352,7 +352,7 @@ C {lab_pin.sym} 1220 670 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 1180 640 0 0 {name=l75 lab=S}
 C {lab_pin.sym} 1220 640 0 1 {name=l76 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1500 0 0 0 {name=R1
-L=356.4
+L=371.8
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
