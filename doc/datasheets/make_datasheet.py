@@ -47,6 +47,29 @@ CONDITIONS = {
         "12.0 nA at ff and 6.0 nA at tt for the worst data pattern (from the 32,768-cell pools);\n"
         "`study/leakage_ensemble/run_study.py array` and the pools of `study/leakage_ensemble`,\n"
         "commit c598de4, 2026-12-25, on the floor plan before the strap after every column."),
+    "grotile_bias": (
+        "Conditions: `benches/bias.spice` and `benches/bias_post.py` on the extracted block, one run a\n"
+        "sample holding every analysis. IOUT[0] and IOUT[1] sink into 1.65 V sources; EN follows VDD. The\n"
+        "output currents and the active current come from an operating point with EN high, the supply\n"
+        "change from a sweep of VDD from 3.0 to 3.6 V, the standby current from an operating point with\n"
+        "EN low. The start-up begins from the operating point with EN low, EN rising at 0.2 us, and ends\n"
+        "when both outputs stay within 5 % of their final values; an output that ends under 0.1 uA or\n"
+        "more than 5 % away from its operating point has not started and prints 10000 us. The ramp\n"
+        "holds EN at VDD while VDD rises from 0 to the corner's supply in 10 us and is timed from VDD\n"
+        "crossing 3.0 V of 3.3 V; it reads 0 because both outputs are within 5 % before then, at 2.2 to\n"
+        "2.6 V of the ramp at the corners (2.79 V at slow and cold). Layout, sizes and the hand check:\n"
+        "the bias-current reference page.\n\n"
+        "Temperature (no row of the specification; IOUT[0], extracted, nominal devices, 3.3 V;\n"
+        "`signoff sim signoff/grotile_periphery.toml bias --at temp=-40,27,85` at commit 32786b2,\n"
+        "2026-12-25). The kit's res_xhigh_po model carries tc1 = -2.47e-3 /K and tc2 = 2.7e-6 /K2 on\n"
+        "its body, which ngspice does not apply to a resistor whose value is an expression of its\n"
+        "voltage, so the simulated resistor does not change with temperature. The last row applies\n"
+        "the model's coefficients by hand to the simulated currents (I x R(25 degC) / R(T)).\n\n"
+        "| figure | tt | ss | ff | unit |\n"
+        "|---|---|---|---|---|\n"
+        "| IOUT[0] at -40 / 27 / 85 degC | 0.954 / 0.915 / 0.878 | 0.834 / 0.797 / 0.763 | 1.121 / 1.079 / 1.039 | uA |\n"
+        "| temperature coefficient of IOUT[0], -40 to 85 degC, as simulated | -640 | -677 | -585 | ppm/K |\n"
+        "| temperature coefficient with the model's resistor coefficients applied by hand | +2012 | +1961 | +2087 | ppm/K |"),
 }
 
 
