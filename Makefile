@@ -31,6 +31,8 @@ GEN_grotile_column_32_b20   := tiler.tcl tiler_draw rows 32 cols 1 beta 2.0 kind
 # test structures: the leaf cells laid side by side in the tiler's mirrors
 GEN_grotile_abut_dummy     := abut.tcl abut_dummy_draw
 GEN_grotile_abut_precharge := abut.tcl abut_precharge_draw
+# periphery
+GEN_grotile_bias := bias.tcl bias_draw
 # what a generator needs besides its own file: sourced generators, placed cells
 DEPS_grotile_dummy      := gen/bitcell.tcl
 DEPS_grotile_precharge  := gen/bitcell.tcl
@@ -38,6 +40,7 @@ DEPS_grotile_abut_dummy := gen/bitcell.tcl $(BUILD)/gds/grotile_bitcell_b10.gds 
 DEPS_grotile_abut_precharge := gen/bitcell.tcl $(BUILD)/gds/grotile_bitcell_b10.gds $(BUILD)/gds/grotile_precharge.gds \
                                $(BUILD)/gds/grotile_precharge_strap.gds $(BUILD)/gds/grotile_tap.gds
 DEPS_grotile_precharge_strap := gen/precharge.tcl gen/tap.tcl gen/bitcell.tcl
+DEPS_grotile_bias := gen/ring.tcl
 TILER_DEPS := gen/bitcell.tcl gen/tap.tcl gen/precharge.tcl gen/ring.tcl $(BUILD)/gds/grotile_tap.gds \
               $(BUILD)/gds/grotile_dummy.gds $(BUILD)/gds/grotile_precharge.gds $(BUILD)/gds/grotile_precharge_strap.gds
 DEPS_grotile_array_8x8_b10   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.gds
@@ -46,9 +49,10 @@ DEPS_grotile_column_32_b10   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.g
 DEPS_grotile_column_32_b15   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b15.gds
 DEPS_grotile_column_32_b20   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b20.gds
 BLOCKS := grotile_array_8x8_b10 grotile_array_16x16_b10 grotile_column_32_b10 grotile_column_32_b15 grotile_column_32_b20
+PERIPHERY := grotile_bias
 CELLS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap \
          grotile_dummy grotile_precharge grotile_precharge_strap grotile_ring grotile_abut_dummy grotile_abut_precharge \
-         $(BLOCKS)
+         $(BLOCKS) $(PERIPHERY)
 SCHEMATICS := $(CELLS)
 # the LEF that views/ holds: the leaf cells (the test structures have none)
 VIEWS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap grotile_dummy grotile_precharge \
@@ -61,6 +65,7 @@ NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 LIB_TILES := grotile_array_4x12_b15 grotile_array_3x5_b20
 TILE_grotile_array_4x12_b15 := 4 12 1.5
 TILE_grotile_array_3x5_b20  := 3 5 2.0
+VIEWS += $(PERIPHERY)
 
 .PHONY: all layouts netlists views test clean check-ring check-tap crossings tile venv lib lib-views macro-flow
 .SECONDEXPANSION:
@@ -112,7 +117,7 @@ test: all $(VENV)
 # own layout checks: ring and taps of the ring and every block, at the project's tap
 # distance; ports and ties of the cells with no device (stand-in for their lvs)
 TAP_DISTANCE := 5
-RING_CHECKED := grotile_ring $(BLOCKS)
+RING_CHECKED := grotile_ring $(BLOCKS) $(PERIPHERY)
 TIES_CHECKED := grotile_tap grotile_precharge_strap
 
 check-ring: $(RING_CHECKED:%=$(BUILD)/gds/%.gds) $(LIB_TILES:%=$(BUILD)/tile/gds/%.gds) $(VENV)
