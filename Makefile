@@ -27,6 +27,9 @@ GEN_grotile_array_16x16_b10 := tiler.tcl tiler_draw rows 16 cols 16 beta 1.0 kin
 GEN_grotile_column_32_b10   := tiler.tcl tiler_draw rows 32 cols 1 beta 1.0 kind column
 GEN_grotile_column_32_b15   := tiler.tcl tiler_draw rows 32 cols 1 beta 1.5 kind column
 GEN_grotile_column_32_b20   := tiler.tcl tiler_draw rows 32 cols 1 beta 2.0 kind column
+GEN_grotile_column_16_b10   := tiler.tcl tiler_draw rows 16 cols 1 beta 1.0 kind column
+# periphery
+GEN_grotile_precharge_timer := precharge_timer.tcl precharge_timer_draw
 # test structures: the leaf cells laid side by side in the tiler's mirrors
 GEN_grotile_abut_dummy     := abut.tcl abut_dummy_draw
 GEN_grotile_abut_precharge := abut.tcl abut_precharge_draw
@@ -44,14 +47,19 @@ DEPS_grotile_array_16x16_b10 := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.g
 DEPS_grotile_column_32_b10   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.gds
 DEPS_grotile_column_32_b15   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b15.gds
 DEPS_grotile_column_32_b20   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b20.gds
-BLOCKS := grotile_array_8x8_b10 grotile_array_16x16_b10 grotile_column_32_b10 grotile_column_32_b15 grotile_column_32_b20
+DEPS_grotile_column_16_b10   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.gds
+DEPS_grotile_precharge_timer := gen/ring.tcl $(BUILD)/gds/grotile_column_16_b10.gds
+BLOCKS := grotile_array_8x8_b10 grotile_array_16x16_b10 grotile_column_32_b10 grotile_column_32_b15 grotile_column_32_b20 \
+          grotile_column_16_b10
+# periphery blocks, each with its own taps and ring
+PERIPHERY := grotile_precharge_timer
 CELLS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap \
          grotile_dummy grotile_precharge grotile_precharge_strap grotile_ring grotile_abut_dummy grotile_abut_precharge \
-         $(BLOCKS)
+         $(BLOCKS) $(PERIPHERY)
 SCHEMATICS := $(CELLS)
 # the LEF that views/ holds: the leaf cells (the test structures have none)
 VIEWS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap grotile_dummy grotile_precharge \
-         grotile_precharge_strap grotile_ring $(BLOCKS)
+         grotile_precharge_strap grotile_ring $(BLOCKS) $(PERIPHERY)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
@@ -111,7 +119,7 @@ test: all $(VENV)
 # own layout checks: ring and taps of the ring and every block, at the project's tap
 # distance; ports and ties of the cells with no device (stand-in for their lvs)
 TAP_DISTANCE := 5
-RING_CHECKED := grotile_ring $(BLOCKS)
+RING_CHECKED := grotile_ring $(BLOCKS) $(PERIPHERY)
 TIES_CHECKED := grotile_tap grotile_precharge_strap
 
 check-ring: $(RING_CHECKED:%=$(BUILD)/gds/%.gds) $(LIB_TILES:%=$(BUILD)/tile/gds/%.gds) $(VENV)

@@ -130,6 +130,7 @@ if {$argc == 5} {
     foreach beta {10 15 20} {
         block grotile_column_32_b$beta 32 1 $beta 0 2
     }
+    block grotile_column_16_b10 16 1 10 0 2
 } else {
     puts stderr "usage: tclsh xschem/blocks_sch.tcl \[NAME ROWS COLS BETA FOLDER\]"
     exit 2
