@@ -2,8 +2,9 @@
 
 Reads CELL of a GDS and everything below it, flattened, and checks:
   - ring open: the p+ tap, merged, holds exactly one polygon with exactly one
-    hole; the hole encloses every gate (poly & diff); the li1 and the metal1 over
-    that ring each close around the hole too;
+    hole that encloses every other polygon with a hole (the rings of blocks placed
+    inside); that hole encloses every gate (poly & diff); the li1 and the metal1
+    over that ring each close around the hole too;
   - tap missing: every n-diffusion lies within the tap distance (Euclidean) of a
     p+ tap, the ring included, and every p-diffusion within it of an n+ tap in
     the same n-well;
@@ -81,15 +82,21 @@ def check(gds, cell, distance):
         faults.append(f"misplaced tap: {misplaced.count()} tap pieces tie no well or substrate (a p+ tap in an "
                       f"n-well or an n+ tap outside one), the first at {first(misplaced)}")
 
-    # ring open
+    # ring open: one ring, round every other ring (those of blocks placed inside)
     rings = [p for p in ptap.each() if p.holes() > 0]
-    if len(rings) != 1 or rings[0].holes() != 1:
+
+    def opening_of(polygon):
+        return db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+
+    outer = [r for r in rings if r.holes() == 1
+             and all(o is r or (db.Region(o) - opening_of(r)).is_empty() for o in rings)]
+    if len(outer) != 1:
         holes = sum(p.holes() for p in rings)
         faults.append(f"ring open: the p+ tap forms no single closed ring "
                       f"({ptap.count()} polygons, {len(rings)} with holes, {holes} holes)")
     else:
-        ring = db.Region(rings[0])
-        opening = db.Region(db.Polygon(list(rings[0].each_point_hole(0))))
+        ring = db.Region(outer[0])
+        opening = opening_of(outer[0])
         outside = gates.not_inside(opening)
         if not outside.is_empty():
             faults.append(f"ring open: {outside.count()} devices lie outside the ring's opening, "
@@ -167,7 +174,8 @@ def check(gds, cell, distance):
     if len(nets) == 2 and nets["VSS"].cluster_id == nets["VDD"].cluster_id:
         faults.append("VSS and VDD are shorted")
 
-    summary = (f"{cell}: one ring around {gates.count()} devices, {ptap.count()} p+ and {ntap.count()} n+ "
+    inner = f" ({len(rings) - 1} inner rings)" if len(rings) > 1 else ""
+    summary = (f"{cell}: one ring{inner} around {gates.count()} devices, {ptap.count()} p+ and {ntap.count()} n+ "
                f"tap pieces within {distance:g} um of every diffusion, every p+ tap on VSS, {vdd_note}")
     return faults, summary
 

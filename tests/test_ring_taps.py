@@ -55,6 +55,27 @@ def test_device_outside_ring_fails(tmp_path):
     assert code == 1 and "ring open: 1 devices lie outside the ring's opening" in out
 
 
+def test_ring_round_an_inner_ring_passes(tmp_path):
+    """A block with a ring of its own inside the ring (a replica column in the timer)."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", ndiff_top=1.6, inner_ring=(2.0, 2.0)))
+    assert code == 0 and "one ring (1 inner rings) around 3 devices" in out, out
+
+
+def test_open_ring_round_an_inner_ring_fails(tmp_path):
+    """With the outer ring cut, the inner ring is the only ring left, and the devices
+    outside it lie outside every opening."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", ndiff_top=1.6, inner_ring=(2.0, 2.0),
+                                      gap=("tap", "li1", "met1")))
+    assert code == 1 and "ring open: 2 devices lie outside the ring's opening" in out, out
+
+
+def test_inner_ring_astride_the_ring_fails(tmp_path):
+    """A ringed block that reaches out through the ring's right side: no ring encloses
+    the other, and the p+ tap forms no single closed ring."""
+    code, out = run(ring_layouts.draw(tmp_path / "t.gds", ndiff_top=1.6, inner_ring=(10.5, 4.3)))
+    assert code == 1 and "ring open: the p+ tap forms no single closed ring" in out, out
+
+
 def test_ndiff_at_tap_distance_passes(tmp_path):
     """An n-diffusion reaching exactly 2 um from the ring passes at --tap-distance 2."""
     code, out = run(ring_layouts.draw(tmp_path / "t.gds", ndiff_top=2.6), ring_layouts.CELL, "--tap-distance", "2")
@@ -177,7 +198,7 @@ def test_empty_well_fails(tmp_path):
 
 
 BLOCKS = ["grotile_array_8x8_b10", "grotile_array_16x16_b10", "grotile_column_32_b10", "grotile_column_32_b15",
-          "grotile_column_32_b20"]
+          "grotile_column_32_b20", "grotile_column_16_b10", "grotile_precharge_timer"]
 TAP_DISTANCE = re.search(r"^TAP_DISTANCE := ([\d.]+)$", (ROOT / "Makefile").read_text(), re.M)[1]
 # least distances at which the floor plans pass, in grid steps of 5 nm: every block as
 # built (the dummy rows' p-diffusion, farthest from the straps' n+ taps), and the 16x16
@@ -187,7 +208,7 @@ FLOOR_UM, MISSING_STRAP_UM, STEP_UM = 4.455, 5.52, 0.005
 
 @pytest.mark.parametrize("cell", BLOCKS)
 def test_built_block_passes(cell):
-    """Every array and column passes at the project's tap distance."""
+    """Every array and column, and the precharge timer, pass at the project's tap distance."""
     gds = ROOT / "build" / "gds" / f"{cell}.gds"
     assert gds.is_file(), f"run make first: {gds} is missing"
     code, out = run(gds, cell, "--tap-distance", TAP_DISTANCE)

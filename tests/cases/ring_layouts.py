@@ -40,7 +40,7 @@ def _device(layout, cell, implant, x0, y0, x1, y1):
 
 def draw(target, gap=(), ndiff_top=2.4, pdiff_far=False, bare_well=False, strap_joined=True,
          vdd_island=False, shorted=False, outside_device=False, bare_side=False, unimplanted=False,
-         ptap_in_well=False, empty_well=False, contact_gap=None, pdiff_x1=None):
+         ptap_in_well=False, empty_well=False, contact_gap=None, pdiff_x1=None, inner_ring=None):
     """Write the layout to target and return target.
 
     gap: ring layers ("tap", "li1", "met1") cut by one 0.005 um step on the right side;
@@ -59,7 +59,10 @@ def draw(target, gap=(), ndiff_top=2.4, pdiff_far=False, bare_well=False, strap_
     contact_gap: the ring's right side has its second contact pair this far above the
     first one's top edge (edge to edge, um), the rest 0.5 um apart above it;
     pdiff_x1: the pfet's p-diffusion stretched right to this x in the n-well block, so
-    that its far edge lies pdiff_x1 - 1.0 um from the n+ tap.
+    that its far edge lies pdiff_x1 - 1.0 um from the n+ tap;
+    inner_ring: a block with a closed ring of its own round an nfet (a cell of its own),
+    placed at this (x, y): inside the ring at (2.0, 2.0), its rings' metal1 joined
+    to the ring's bottom side; its ring is 3 x 2.6 um.
     """
     layout = db.Layout()
     layout.dbu = 0.001
@@ -108,6 +111,20 @@ def draw(target, gap=(), ndiff_top=2.4, pdiff_far=False, bare_well=False, strap_
     if bare_well:
         _rect(layout, top, NWELL, 5.6, 3.0, 6.4, 5.0)
         _device(layout, top, PSDM, 5.8, 3.5, 6.2, 4.5)
+
+    if inner_ring is not None:
+        inner = layout.create_cell("inner_ring_block")
+        for x0, y0, x1, y1 in ((0, 0, 3.0, 0.5), (0, 2.1, 3.0, 2.6), (0, 0.5, 0.5, 2.1), (2.5, 0.5, 3.0, 2.1)):
+            for spec in (TAP, PSDM, LI, MET1):
+                _rect(layout, inner, spec, x0, y0, x1, y1)
+        for x, y in ((0.5, 0.25), (1.5, 0.25), (2.5, 0.25), (0.5, 2.35), (1.5, 2.35), (2.5, 2.35),
+                     (0.25, 1.3), (2.75, 1.3)):
+            _cut(layout, inner, LICON, x, y)
+            _cut(layout, inner, MCON, x, y)
+        _device(layout, inner, NSDM, 1.0, 0.9, 2.0, 1.7)
+        ix, iy = inner_ring
+        top.insert(db.DCellInstArray(inner.cell_index(), db.DTrans(db.DVector(ix, iy))))
+        _rect(layout, top, MET1, ix + 2.5, 0.3, ix + 3.0, iy + 0.5)
 
     # the n-well block, placed at (6.5, 1.5)
     block = layout.create_cell("nwell_block")
