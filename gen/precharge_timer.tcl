@@ -18,7 +18,7 @@ source [file join [file dirname [info script]] ring.tcl]
 
 proc grotile::precharge_timer_defaults {} {
     return [dict create \
-        w_rep       0.8  \
+        w_rep       1.7  \
         replica     grotile_column_16_b10 \
         gap         1.0  \
         ring_w      0.60 \

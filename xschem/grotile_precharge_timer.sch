@@ -102,7 +102,7 @@ C {lab_pin.sym} 280 400 0 0 {name=l19 lab=REP}
 C {lab_pin.sym} 320 400 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 400 0 0 {name=MPR
 L=0.5
-W=0.8
+W=1.7
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"

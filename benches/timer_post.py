@@ -1,0 +1,93 @@
+"""Post script of the timer benches: the PRE_N pulse and its slack over the last bitline's precharge."""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+SETTLED_V = 0.010  # a bitline is precharged within 10 mV of VDD
+LINE = re.compile(r"v\(blb?\d*\)")
+
+
+def crossings(time, wave, level, rising=True):
+    """The times at which a wave passes a level upward (or downward), interpolated."""
+    above = wave >= level
+    steps = np.nonzero(~above[:-1] & above[1:])[0] if rising else np.nonzero(above[:-1] & ~above[1:])[0]
+    return [float(time[i] + (level - wave[i]) / (wave[i + 1] - wave[i]) * (time[i + 1] - time[i])) for i in steps]
+
+
+def settled_at(time, wave, start, level):
+    """When a bitline reaches the level for the last time after start: its last upward
+    crossing, start itself if it stays above the level from there, None if it ends
+    below."""
+    after = time >= start
+    if wave[-1] < level:
+        return None
+    if np.all(wave[after] >= level):
+        return float(start)
+    rises = [t for t in crossings(time, wave, level) if t >= start]
+    if not rises:
+        raise measure.MeasureError("a bitline ends above the level with no crossing after PRE_N fell")
+    return rises[-1]
+
+
+def figures(block, vdd):
+    """{pulse_ns, slack_ps, settle_ps}: PRE_N below VDD/2 after REQ rises; from the last
+    bitline reaching VDD - 10 mV to PRE_N crossing VDD/2 on its rise; from PRE_N
+    crossing VDD/2 on its fall to the last bitline reaching VDD - 10 mV. A pulse that
+    never ends, or a bitline left below the level, is a failing sample."""
+    time = measure.column(block, "time")
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("the time column does not rise")
+    lines = sorted(name for name in block if LINE.fullmatch(name))
+    if not lines:
+        raise measure.MeasureError("no bitline in the waves")
+    req, pre_n = measure.column(block, "v(req)"), measure.column(block, "v(pre_n)")
+    half = vdd / 2
+    asked = crossings(time, req, half)
+    if len(asked) != 1:
+        raise measure.MeasureError(f"REQ rises {len(asked)} times, not once")
+    if pre_n[0] < half or req[0] > half:
+        raise measure.MeasureError("the run does not start idle (REQ low, PRE_N high)")
+    falls = [t for t in crossings(time, pre_n, half, rising=False) if t > asked[0]]
+    if not falls:
+        raise measure.MeasureError("PRE_N never falls after REQ rises")
+    fall = falls[0]
+    rises = [t for t in crossings(time, pre_n, half) if t > fall]
+    if not rises:
+        return {"pulse_ns": measure.FAIL_MAX, "slack_ps": measure.FAIL_MIN, "settle_ps": measure.FAIL_MAX}
+    rise = rises[0]
+    settles = [settled_at(time, measure.column(block, name), fall, vdd - SETTLED_V) for name in lines]
+    if any(t is None for t in settles):
+        return {"pulse_ns": (rise - fall) * 1e9, "slack_ps": measure.FAIL_MIN, "settle_ps": measure.FAIL_MAX}
+    last = max(settles)
+    return {"pulse_ns": (rise - fall) * 1e9, "slack_ps": (rise - last) * 1e12, "settle_ps": (last - fall) * 1e12}
+
+
+def main(argv):
+    if len(argv) == 1 and "SIGNOFF_DIR" in os.environ and "SIGNOFF_VDD" in os.environ:
+        folder, vdd = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
+    elif len(argv) == 3:
+        folder, vdd = argv[1], argv[2]
+    else:
+        print("usage: timer_post.py [FOLDER VDD] (or SIGNOFF_DIR and SIGNOFF_VDD set)", file=sys.stderr)
+        return 2
+    try:
+        blocks = measure.read_blocks(Path(folder) / "timer_waves.txt")
+        if len(blocks) != 1:
+            raise measure.MeasureError(f"timer_waves.txt holds {len(blocks)} blocks, not 1")
+        found = figures(blocks[0], float(vdd))
+    except (measure.MeasureError, ValueError) as error:
+        print(f"timer_post: cannot measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
