@@ -33,6 +33,8 @@ GEN_grotile_precharge_timer := precharge_timer.tcl precharge_timer_draw
 # test structures: the leaf cells laid side by side in the tiler's mirrors
 GEN_grotile_abut_dummy     := abut.tcl abut_dummy_draw
 GEN_grotile_abut_precharge := abut.tcl abut_precharge_draw
+# periphery
+GEN_grotile_bias := bias.tcl bias_draw
 # what a generator needs besides its own file: sourced generators, placed cells
 DEPS_grotile_dummy      := gen/bitcell.tcl
 DEPS_grotile_precharge  := gen/bitcell.tcl
@@ -40,6 +42,7 @@ DEPS_grotile_abut_dummy := gen/bitcell.tcl $(BUILD)/gds/grotile_bitcell_b10.gds 
 DEPS_grotile_abut_precharge := gen/bitcell.tcl $(BUILD)/gds/grotile_bitcell_b10.gds $(BUILD)/gds/grotile_precharge.gds \
                                $(BUILD)/gds/grotile_precharge_strap.gds $(BUILD)/gds/grotile_tap.gds
 DEPS_grotile_precharge_strap := gen/precharge.tcl gen/tap.tcl gen/bitcell.tcl
+DEPS_grotile_bias := gen/ring.tcl
 TILER_DEPS := gen/bitcell.tcl gen/tap.tcl gen/precharge.tcl gen/ring.tcl $(BUILD)/gds/grotile_tap.gds \
               $(BUILD)/gds/grotile_dummy.gds $(BUILD)/gds/grotile_precharge.gds $(BUILD)/gds/grotile_precharge_strap.gds
 DEPS_grotile_array_8x8_b10   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.gds
@@ -52,14 +55,14 @@ DEPS_grotile_precharge_timer := gen/ring.tcl $(BUILD)/gds/grotile_column_16_b10.
 BLOCKS := grotile_array_8x8_b10 grotile_array_16x16_b10 grotile_column_32_b10 grotile_column_32_b15 grotile_column_32_b20 \
           grotile_column_16_b10
 # periphery blocks, each with its own taps and ring
-PERIPHERY := grotile_precharge_timer
+PERIPHERY := grotile_bias grotile_precharge_timer
 CELLS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap \
          grotile_dummy grotile_precharge grotile_precharge_strap grotile_ring grotile_abut_dummy grotile_abut_precharge \
          $(BLOCKS) $(PERIPHERY)
 SCHEMATICS := $(CELLS)
 # the LEF that views/ holds: the leaf cells (the test structures have none)
 VIEWS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap grotile_dummy grotile_precharge \
-         grotile_precharge_strap grotile_ring $(BLOCKS) $(PERIPHERY)
+         grotile_precharge_strap grotile_ring $(BLOCKS)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
@@ -68,6 +71,7 @@ NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 LIB_TILES := grotile_array_4x12_b15 grotile_array_3x5_b20
 TILE_grotile_array_4x12_b15 := 4 12 1.5
 TILE_grotile_array_3x5_b20  := 3 5 2.0
+VIEWS += $(PERIPHERY)
 
 .PHONY: all layouts netlists views test clean check-ring check-tap crossings tile venv
 .SECONDEXPANSION:

@@ -47,6 +47,29 @@ CONDITIONS = {
         "12.0 nA at ff and 6.0 nA at tt for the worst data pattern (from the 32,768-cell pools);\n"
         "`study/leakage_ensemble/run_study.py array` and the pools of `study/leakage_ensemble`,\n"
         "commit c598de4, 2026-12-25, on the floor plan before the strap after every column."),
+    "grotile_bias": (
+        "Conditions: `benches/bias.spice` and `benches/bias_post.py` on the extracted block, one run a\n"
+        "sample holding every analysis. IOUT[0] and IOUT[1] sink into 1.65 V sources; EN follows VDD. The\n"
+        "output currents and the active current come from an operating point with EN high, the supply\n"
+        "change from a sweep of VDD from 3.0 to 3.6 V, the standby current from an operating point with\n"
+        "EN low. The start-up begins from the operating point with EN low, EN rising at 0.2 us, and ends\n"
+        "when both outputs stay within 5 % of their final values; an output that ends under 0.1 uA or\n"
+        "more than 5 % away from its operating point has not started and prints 10000 us. The ramp\n"
+        "holds EN at VDD while VDD rises from 0 to the corner's supply in 10 us and is timed from VDD\n"
+        "crossing 3.0 V of 3.3 V; it reads 0 because both outputs are within 5 % before then, at 2.2 to\n"
+        "2.6 V of the ramp at the corners (2.79 V at slow and cold). Layout, sizes and the hand check:\n"
+        "the bias-current reference page.\n\n"
+        "Temperature (no row of the specification; IOUT[0], extracted, nominal devices, 3.3 V;\n"
+        "`signoff sim signoff/grotile_periphery.toml bias --at temp=-40,27,85` at commit 32786b2,\n"
+        "2026-12-25). The kit's res_xhigh_po model carries tc1 = -2.47e-3 /K and tc2 = 2.7e-6 /K2 on\n"
+        "its body, which ngspice does not apply to a resistor whose value is an expression of its\n"
+        "voltage, so the simulated resistor does not change with temperature. The last row applies\n"
+        "the model's coefficients by hand to the simulated currents (I x R(25 degC) / R(T)).\n\n"
+        "| figure | tt | ss | ff | unit |\n"
+        "|---|---|---|---|---|\n"
+        "| IOUT[0] at -40 / 27 / 85 degC | 0.954 / 0.915 / 0.878 | 0.834 / 0.797 / 0.763 | 1.121 / 1.079 / 1.039 | uA |\n"
+        "| temperature coefficient of IOUT[0], -40 to 85 degC, as simulated | -640 | -677 | -585 | ppm/K |\n"
+        "| temperature coefficient with the model's resistor coefficients applied by hand | +2012 | +1961 | +2087 | ppm/K |"),
 }
 
 
@@ -54,10 +77,30 @@ class DatasheetError(Exception):
     """A run folder or limits file that no page can be made from."""
 
 
+def corners_of_limits(path):
+    """[(name, words)] of the specification's corners, in the file's order: tt, ss and ff
+    when it names none."""
+    try:
+        corners = tomllib.loads(Path(path).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"cannot read the limits {path}: {error}") from None
+    if not corners:
+        return [("tt", ""), ("ss", ""), ("ff", "")]
+    found = []
+    for corner in corners:
+        words = f"{corner['process']} devices"
+        if "res" in corner:
+            words += f", {corner['res']} R and C"
+        found.append((corner["name"], f"{words}, {corner['vdd']:g} V, {corner['temp']:g} degC"))
+    return found
+
+
 def rows_of_limits(paths):
     """[(name, figure, bound text, unit, stretch, statistical, corners, about)] of the
     specification's rows, then the configuration's own, in the files' order; an own
-    row's name is marked so."""
+    row's name is marked so. A row that names no corners holds at every corner of the
+    specification, or at tt alone when it is sampled (signoff samples the typical corner)."""
+    every = [name for name, _ in corners_of_limits(paths[0])]
     found = []
     for index, path in enumerate(paths):
         try:
@@ -68,8 +111,10 @@ def rows_of_limits(paths):
             raise DatasheetError(f"{path} holds no [[spec]] row")
         for row in rows:
             bound = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+            corners = row.get("corners", ["tt"] if "samples" in row else every)
+            sampled = "every" if "samples" in row and "statistic" not in row else "samples" in row
             found.append((row["name"], row["figure"], bound, row.get("unit", ""), bool(row.get("stretch")),
-                          "samples" in row, row.get("corners", ["tt", "ss", "ff"]), row.get("about", ""), index > 0))
+                          sampled, corners, row.get("about", ""), index > 0))
     return found
 
 
@@ -88,7 +133,7 @@ def read_values(path):
                     raise DatasheetError(f"{path}, line {number}: value {row['value']!r} is no number") from None
                 if not math.isfinite(value) or not row["row"] or not row["where"]:
                     raise DatasheetError(f"{path}, line {number}: garbled row {row}")
-                values[row["row"], row["where"].split(",")[0].strip()].append(value)
+                values[row["row"], row["where"].split(",")[0].split()[0]].append(value)
     except OSError as error:
         raise DatasheetError(f"cannot read {path}: {error}") from None
     if not values:
@@ -117,11 +162,19 @@ def read_status(path):
 def page(folder, run, title, prefixes, limits=LIMITS):
     values = read_values(Path(folder) / "spec" / "values.csv")
     status = read_status(Path(folder) / "spec" / "table.md")
+    corners = corners_of_limits(limits[0])
+    names = [name for name, _ in corners]
     lines = ["<!-- Generated by doc/datasheets/make_datasheet.py from the spec folder of the run named below; do not edit. -->",
-             f"# {title} datasheet", "",
-             f"Figures from: {run}. Extracted netlists; 40 fixed-seed mismatch samples at each corner (85 degC, 3.3 V)",
-             "for statistical rows, each corner shown as mean - 3 sigma / mean + 3 sigma; the judged value is the worse end.", "",
-             "| row | limit | tt | ss | ff | judged | status |", "|---|---|---|---|---|---|---|"]
+             f"# {title} datasheet", ""]
+    if names == ["tt", "ss", "ff"]:
+        lines += [f"Figures from: {run}. Extracted netlists; 40 fixed-seed mismatch samples at each corner (85 degC, 3.3 V)",
+                  "for statistical rows, each corner shown as mean - 3 sigma / mean + 3 sigma; the judged value is the worse end."]
+    else:
+        lines += [f"Figures from: {run}. Extracted netlists; statistical rows hold 40 fixed-seed mismatch samples at the",
+                  "corners they name (tt where they name none), each shown as mean - 3 sigma / mean + 3 sigma; the judged",
+                  "value is the worse end; a sampled row that every sample must meet shows its least / greatest sample.",
+                  "Corners: " + "; ".join(f"{name} ({words})" for name, words in corners) + "."]
+    lines += ["", "| row | limit | " + " | ".join(names) + " | judged | status |", "|---|---|" + "---|" * len(names) + "---|---|"]
     chosen = 0
     for name, figure, bound, unit, stretch, statistical, corners, about, own in rows_of_limits(limits):
         if not any(name.startswith(prefix) for prefix in prefixes):
@@ -134,23 +187,27 @@ def page(folder, run, title, prefixes, limits=LIMITS):
             whole = [v for (row, _), vs in values.items() if row == name for v in vs]
             if len(whole) != 1:
                 raise DatasheetError(f"row {name}: {len(whole)} layout values, not one")
-            per = [f"{whole[0]:.4g} (layout)", "", ""]
+            per = [f"{whole[0]:.4g} (layout)"] + [""] * (len(names) - 1)
         else:
-            for corner in ("tt", "ss", "ff"):
+            for corner in names:
                 found = sorted(values.get((name, corner), []))
                 if corner not in corners:
                     if found:
                         raise DatasheetError(f"row {name} has values at {corner}, which it does not name")
                     per.append("")
                     continue
-                if len(found) != (2 if statistical else 1):
+                if statistical == "every":
+                    # a sampled row without a statistic: every sample holds, shown as least / greatest
+                    if len(found) < 2:
+                        raise DatasheetError(f"row {name} at {corner}: {len(found)} values, not one a sample")
+                    found = [found[0], found[-1]]
+                elif len(found) != (2 if statistical else 1):
                     raise DatasheetError(f"row {name} at {corner}: {len(found)} values, "
                                          f"not {'mean - 3 sigma and mean + 3 sigma' if statistical else 'one'}")
                 per.append(" / ".join(f"{v:.4g}" for v in found))
         worst, where, state = status[about]
         mark = " (stretch)" if stretch else " (own row)" if own else ""
-        lines.append(f"| {name}{mark} | {bound} {unit} | {per[0]} | {per[1]} | {per[2]} "
-                     f"| {worst} {unit} ({where}) | {state} |")
+        lines.append(f"| {name}{mark} | {bound} {unit} | " + " | ".join(per) + f" | {worst} {unit} ({where}) | {state} |")
     if not chosen:
         raise DatasheetError(f"no row of {', '.join(str(path) for path in limits)} starts with {' or '.join(prefixes)}")
     if title in CONDITIONS:
