@@ -70,6 +70,18 @@ CONDITIONS = {
         "| IOUT[0] at -40 / 27 / 85 degC | 0.954 / 0.915 / 0.878 | 0.834 / 0.797 / 0.763 | 1.121 / 1.079 / 1.039 | uA |\n"
         "| temperature coefficient of IOUT[0], -40 to 85 degC, as simulated | -640 | -677 | -585 | ppm/K |\n"
         "| temperature coefficient with the model's resistor coefficients applied by hand | +2012 | +1961 | +2087 | ppm/K |"),
+    "grotile_precharge_timer": (
+        "Conditions: `benches/timer.spice` and `benches/timer_tile.spice` (written by\n"
+        "`benches/timer_deck.py`) with `benches/timer_post.py`, on the extracted timer, slice, tile and\n"
+        "reference, one run a sample. grotile_bias runs with EN high; its IOUT[0] feeds IB, IOUT[1]\n"
+        "sinks from VDD. REQ rises over 100 ps at 0.2 ns after an operating point with REQ low; the\n"
+        "read left row 0's cell holding 0, so BL starts at 0 V and BLB at VDD (in the tile, BL of the\n"
+        "even columns and BLB of the odd ones at 0 V). The pulse is the time PRE_N stays below VDD/2;\n"
+        "the slack runs from the last bitline's last rise through VDD - 10 mV to PRE_N crossing VDD/2\n"
+        "on its rise. A pulse that has not ended 3 ns after REQ rises prints 10000 ns, a bitline that\n"
+        "ends below VDD - 10 mV a slack of -10000 ps. The locked rows run their 40 samples at tt; the\n"
+        "own rows hold the same figures over 40 samples at each of the five corners. Design, margin\n"
+        "and the hand check: the precharge timer page."),
 }
 
 
