@@ -113,7 +113,7 @@ line's capacitance up to VDD/2, measured by charging REP in the extracted block 
 20 uA (76.6 fF, of which 41.0 fF is the wiring that Magic extracts on REP). I(V) is
 a DC sweep of the extracted MPR with its gate at 0 V: 247 uA at 0 V and 209 uA at
 1.65 V. By hand that gives 545 ps. The bench, with PRE_N falling over its real edge,
-gives 657 ps, 1.20 times the hand figure. The test allows 30 % either way, so a
+gives 657 ps, 1.20 times the hand figure (at commit 8782d2f). The test allows 30 % either way, so a
 factor of 2 in the capacitance or the device fails it.
 
 ## Layout
@@ -145,7 +145,7 @@ Both pictures are drawn from the built GDS by `doc/render_layout.py`.
 | PRE_N rise, 10 % to 90 % | 0.13 to 0.14 ns | 0.29 to 0.32 ns |
 | pulse (PRE_N below VDD/2) | 0.92 to 1.17 ns | 1.09 to 1.35 ns |
 
-These are the nominal runs of the datasheet's run (commit bbdb7f4), read from the
+These are the nominal runs of the datasheet's run (commit 8782d2f), read from the
 benches' waves. REQ must stay high until PRE_N has risen, since REQ falling ends the
 pulse at once. REQ must also stay low long enough for MNR to discharge REP before
 the next rise: about 0.5 ns by hand (77 fF from 2 V at MNR's 0.3 mA), which we have
@@ -174,9 +174,10 @@ shortens the detector's and driver's fixed delay more than it shortens the bitli
 settling, so that crossing has the least margin.
 
 One run of the slice bench takes about 1 CPU-s and one run of the tile bench 15 CPU-s.
-In the configuration's run at commit bbdb7f4, the 200 slice runs took 190 CPU-s, the
-5 tile runs 76 CPU-s and the replica fault 35 CPU-s of ngspice (40 runs) besides its
-build.
+In the configuration's run at commit 8782d2f, the 200 slice runs took 172 CPU-s, the
+5 tile runs 65 CPU-s and the replica fault 38 CPU-s of ngspice (40 runs) besides its
+build. The whole configuration, the reference included, took 234 s on two cores
+(393 CPU-s user and 53 CPU-s system).
 
 ## Probes
 
