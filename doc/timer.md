@@ -113,8 +113,8 @@ line's capacitance up to VDD/2, measured by charging REP in the extracted block 
 20 uA (76.6 fF, of which 41.0 fF is the wiring that Magic extracts on REP). I(V) is
 a DC sweep of the extracted MPR with its gate at 0 V: 247 uA at 0 V and 209 uA at
 1.65 V. By hand that gives 545 ps. The bench, with PRE_N falling over its real edge,
-gives 657 ps, 1.20 times the hand figure (at commit 8782d2f). The test allows 30 % either way, so a
-factor of 2 in the capacitance or the device fails it.
+gives 657 ps, 1.20 times the hand figure (at commit 8782d2f). The test allows 30 %
+either way, so a factor of 2 in the capacitance or the device fails it.
 
 ## Layout
 
