@@ -28,13 +28,12 @@ GEN_grotile_column_32_b10   := tiler.tcl tiler_draw rows 32 cols 1 beta 1.0 kind
 GEN_grotile_column_32_b15   := tiler.tcl tiler_draw rows 32 cols 1 beta 1.5 kind column
 GEN_grotile_column_32_b20   := tiler.tcl tiler_draw rows 32 cols 1 beta 2.0 kind column
 GEN_grotile_column_16_b10   := tiler.tcl tiler_draw rows 16 cols 1 beta 1.0 kind column
-# periphery
-GEN_grotile_precharge_timer := precharge_timer.tcl precharge_timer_draw
 # test structures: the leaf cells laid side by side in the tiler's mirrors
 GEN_grotile_abut_dummy     := abut.tcl abut_dummy_draw
 GEN_grotile_abut_precharge := abut.tcl abut_precharge_draw
 # periphery
 GEN_grotile_bias := bias.tcl bias_draw
+GEN_grotile_precharge_timer := precharge_timer.tcl precharge_timer_draw
 # what a generator needs besides its own file: sourced generators, placed cells
 DEPS_grotile_dummy      := gen/bitcell.tcl
 DEPS_grotile_precharge  := gen/bitcell.tcl
