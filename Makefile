@@ -28,11 +28,13 @@ GEN_grotile_array_16x16_b10 := tiler.tcl tiler_draw rows 16 cols 16 beta 1.0 kin
 GEN_grotile_column_32_b10   := tiler.tcl tiler_draw rows 32 cols 1 beta 1.0 kind column
 GEN_grotile_column_32_b15   := tiler.tcl tiler_draw rows 32 cols 1 beta 1.5 kind column
 GEN_grotile_column_32_b20   := tiler.tcl tiler_draw rows 32 cols 1 beta 2.0 kind column
+GEN_grotile_column_16_b10   := tiler.tcl tiler_draw rows 16 cols 1 beta 1.0 kind column
 # test structures: the leaf cells laid side by side in the tiler's mirrors
 GEN_grotile_abut_dummy     := abut.tcl abut_dummy_draw
 GEN_grotile_abut_precharge := abut.tcl abut_precharge_draw
 # periphery
 GEN_grotile_bias := bias.tcl bias_draw
+GEN_grotile_precharge_timer := precharge_timer.tcl precharge_timer_draw
 # what a generator needs besides its own file: sourced generators, placed cells
 DEPS_grotile_dummy      := gen/bitcell.tcl
 DEPS_grotile_precharge  := gen/bitcell.tcl
@@ -48,8 +50,12 @@ DEPS_grotile_array_16x16_b10 := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.g
 DEPS_grotile_column_32_b10   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.gds
 DEPS_grotile_column_32_b15   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b15.gds
 DEPS_grotile_column_32_b20   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b20.gds
-BLOCKS := grotile_array_8x8_b10 grotile_array_16x16_b10 grotile_column_32_b10 grotile_column_32_b15 grotile_column_32_b20
-PERIPHERY := grotile_bias
+DEPS_grotile_column_16_b10   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.gds
+DEPS_grotile_precharge_timer := gen/ring.tcl $(BUILD)/gds/grotile_column_16_b10.gds
+BLOCKS := grotile_array_8x8_b10 grotile_array_16x16_b10 grotile_column_32_b10 grotile_column_32_b15 grotile_column_32_b20 \
+          grotile_column_16_b10
+# periphery blocks, each with its own taps and ring
+PERIPHERY := grotile_bias grotile_precharge_timer
 CELLS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap \
          grotile_dummy grotile_precharge grotile_precharge_strap grotile_ring grotile_abut_dummy grotile_abut_precharge \
          $(BLOCKS) $(PERIPHERY)
