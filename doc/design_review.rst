@@ -805,3 +805,121 @@ building the Liberty view and the OpenROAD run.
      - low
      - the run reads the precharge cell's LEF with the tile's
      - ``make macro-flow`` at commit 1eac2fa (PASS, no warning about either cell)
+
+Tenth review: the bias-current reference and the precharge timer
+----------------------------------------------------------------
+
+Cases D1 to D4 are the shared design-review page's fourth round; the others were found
+while building the two blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - a start-up row from every node at 0 V is a race, not the zero-current state
+       that a power-down leaves
+     - high
+     - ``bias_startup`` starts from an operating point with EN low, then EN rises; a
+       second row ramps VDD with EN high. With the start-up device removed the
+       reference stays at zero in all 40 samples (10000 us printed). As drawn, a
+       start from 0 V would have caught that fault too (about 43 pA); with 1 pF more
+       on each of PG, NB and G it comes up (0.877 uA) while the EN-low start stays
+       stuck, which is the race
+     - fault ``bias_startup_removed`` in ``signoff run
+       signoff/grotile_periphery.toml``; ``benches/probes/startup_from_zero.py``
+       (script at commit 015d64f, netlists of 32786b2)
+   * - D2
+     - no pulse made from the reference and a capacitor alone holds the timer window
+     - high
+     - the timer ends PRE_N when a replica line (a 16-cell column with BL and BLB
+       joined, 76.6 fF, precharged by its own device of the array's kind) is done,
+       detected by a stage biased from grotile_bias; slack 177.8 ps (ff_highrc) to
+       about 300 ps, pulse at most 1.17 ns, over 40 samples at five corners; the
+       reference moving from 1.04 to 0.73 uA shifts the worst slack by 9 ps
+     - ``benches/probes/precharge_window.toml`` at commit 5a63a99; rows
+       ``timer_slack_corners`` and ``timer_pulse_max_corners`` in ``signoff run``
+       (the run of commit 8782d2f)
+   * - D3
+     - a mirror's drain larger than the timing capacitor
+     - medium
+     - the timing capacitance is the replica line; the mirror's drain sits on the
+       detector node. Doubling the replica's device halves its time and the slack
+       falls to 79.4 to 83.7 ps, under the 100 ps row. IOUT[0] carries about 11 fF
+       of drain and wiring
+     - fault ``replica_doubled`` in ``signoff run``;
+       ``tests/test_timer_hand.py`` (545 ps by hand, 657 ps simulated)
+   * - D4
+     - the sense amplifier's worst differential sat at the wrong corner, on a block
+       that does not exist
+     - medium
+     - not built yet (``todo:later:sense_amplifier``); the periphery configuration
+       already holds both mixed pairings, and the neighbour bench measures the
+       beta-1.0 array with its neighbours, the case the amplifier is to be sized on
+     - not built yet
+   * - E1
+     - the periphery limits' sampled rows name no corner, so signoff samples them at
+       tt alone, and ss, ff and both pairings go unjudged
+     - high
+     - own rows with the same limits and 40 samples at the other corners (bias) and
+       at all five (timer)
+     - the ``*_corners`` rows in ``signoff run signoff/grotile_periphery.toml``
+   * - E2
+     - Magic's GDS written after its full DRC loses the resistor's implant (79/20),
+       and the resistor then reads back as a generic poly resistor
+     - high
+     - ``gen/build.tcl`` writes the views before the DRC and deletes them when a
+       block fails
+     - ``tests/test_build.py::test_resistor_keeps_its_implant``; lvs of grotile_bias
+   * - E3
+     - ngspice drops the res_xhigh_po model's tc1 and tc2 on a resistor whose value
+       is an expression of its voltage, so the reference's temperature coefficient
+       simulates as -640 ppm/K; with the coefficients applied by hand it is about
+       +2000 ppm/K
+     - medium
+     - R1 lengthened by 4 % so that both readings keep IOUT in its window; the
+       datasheet prints both
+     - ``tests/test_bias_hand.py``; ``doc/datasheets/grotile_bias.md``
+   * - E4
+     - a start-up time measured against the final value passes a reference that
+       never starts
+     - high
+     - the final value must also lie within 5 % of the EN-high operating point and
+       above 0.1 uA, else the run prints 10000 us
+     - ``tests/test_bias_post.py``
+   * - E5
+     - the ring check refused a ring round a block whose replica column keeps its
+       own ring
+     - low
+     - ``checks/ring_taps.py`` accepts one outer ring that encloses every other ring
+     - ``tests/test_ring_taps.py`` (a cut outer ring and a ring reaching through it
+       fail)
+   * - E6
+     - KLayout's hvi.2a (0.7 um) failed between the timer's ring and its device rows'
+       tap where Magic's full rules passed
+     - medium
+     - the gap widened
+     - drc of grotile_precharge_timer in ``signoff run``
+   * - E7
+     - the rising PRE_N edge lifts bitlines that are just short of VDD over the
+       10 mV level, and the driver's Miller dip pulls nearly settled ones back
+     - low
+     - both lie inside the chosen margin (replica device 1.7 um)
+     - ``benches/probes/replica_width.sh`` at commit 9b019be; fault ``replica_doubled``
+   * - E8
+     - at fast and hot with 3.6 V the detector's fixed delay shortens more than the
+       bitlines' settling: the least slack at the crossings
+     - medium
+     - none needed: 126.8 ps worst of 40 samples there, above the 100 ps row
+     - the timer's crossings run at commit 9b019be (``doc/timer.md``)
+   * - E9
+     - own rows with the same ``about`` text as a locked row made the datasheet show
+       the own row's worst value under the locked row
+     - low
+     - the own rows' texts differ from the locked rows'
+     - ``doc/datasheets/grotile_precharge_timer.md``

@@ -24,7 +24,7 @@ timed() {
     local name=$1; shift
     if [ -x /usr/bin/time ]; then /usr/bin/time -f "stage $name: %e s wall, %U s user, %S s system" "$@"; else "$@"; fi
 }
-for config in signoff/grotile.toml signoff/grotile_lib.toml; do
+for config in signoff/grotile.toml signoff/grotile_lib.toml signoff/grotile_periphery.toml; do
     # the Liberty that signoff/grotile_lib.toml holds the committed views/lib to
     if [ "$config" = signoff/grotile_lib.toml ]; then
         timed "make lib" bash char/characterise.sh || status=1
@@ -47,14 +47,14 @@ cpu_sum() {
     awk -v what="$what" '{sum += $1; n++} END {printf "cpu %s: %d runs, ngspice %.0f CPU-s (%.1f CPU-minutes)\n", what, n, sum, sum / 60}' "${cpu[@]}"
 }
 for pair in grotile:cell grotile:bitline grotile:pattern_checkerboard grotile:pattern_inverse grotile:pattern_walking \
-            grotile:neighbour grotile:tile_8x8 grotile_lib:tile; do
+            grotile:neighbour grotile:tile_8x8 grotile_lib:tile grotile_periphery:bias grotile_periphery:timer \
+            grotile_periphery:timer_tile; do
     report=build/signoff/${pair%%:*} bench=${pair#*:}
     runs=("$report"/spec/$bench/*/)
     if [ -d "${runs[0]}" ]; then cpu_sum "bench $bench" "${runs[@]}" || status=1
     else echo "cpu bench $bench: no runs in $report/spec/$bench"; status=1; fi
 done
-report=build/signoff/grotile
-for fault in "$report"/faults/*/; do
+for fault in build/signoff/grotile/faults/*/ build/signoff/grotile_periphery/faults/*/; do
     name=$(basename "$fault")
     runs=("$fault"run/spec/*/*/)
     if [ -d "${runs[0]}" ]; then cpu_sum "fault $name" "${runs[@]}" || status=1

@@ -57,7 +57,9 @@ interface (`doc/macro_flow.md`).
 ## Tools the project needs
 
 - **signoff** (the machine's sign-off command; `signoff help`). `make test` runs
-  `signoff run signoff/grotile.toml` and `signoff run signoff/grotile_lib.toml` whole.
+  `signoff run` whole on `signoff/grotile.toml` (the library), `signoff/grotile_lib.toml`
+  (the tile's Liberty) and `signoff/grotile_periphery.toml` (the second release's
+  reference and timer with the 16x16).
   Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
   means that everything that failed is on the pending list; SIGNOFF FAIL or ERROR
   fails `make test`.
@@ -80,6 +82,9 @@ interface (`doc/macro_flow.md`).
 | grotile_ring | `gen/ring.tcl` (inner width, height) | `xschem/grotile_ring.sch` | VSS | block |
 | grotile_array_8x8_b10, grotile_array_16x16_b10 | `gen/tiler.tcl` (rows, cols, beta, kind array) | `xschem/blocks_sch.tcl` writes them | WL[r] BL[c] BLB[c] PRE_N VDD VSS | block |
 | grotile_column_32_b10, _b15, _b20 | `gen/tiler.tcl` (kind column) | `xschem/blocks_sch.tcl` writes them | WL[r] BL[0] BLB[0] PRE_N VDD VSS | block (the bitline bench's load) |
+| grotile_column_16_b10 | `gen/tiler.tcl` (kind column, 16 rows) | `xschem/blocks_sch.tcl` writes it | WL[r] BL[0] BLB[0] PRE_N VDD VSS | block (the timer benches' slice, and the timer's replica) |
+| grotile_bias | `gen/bias.tcl` | `xschem/grotile_bias.sch` | EN IOUT[0] IOUT[1] VDD VSS | block, own taps and ring (second release) |
+| grotile_precharge_timer | `gen/precharge_timer.tcl` | `xschem/grotile_precharge_timer.sch` | REQ PRE_N IB VDD VSS | block, own taps and ring, holding a ringed replica column (second release) |
 | grotile_array_4x12_b15, grotile_array_3x5_b20 | `make tile` (`gen/tile.sh`, the tiler) | `xschem/blocks_sch.tcl` writes them into `build/tile/xschem` | WL[r] BL[c] BLB[c] PRE_N VDD VSS | block (two shapes of the user's command, signed off) |
 | grotile_abut_dummy, grotile_abut_precharge | `gen/abut.tcl` | `xschem/abut_sch.py` writes them | | test structures |
 
@@ -95,7 +100,8 @@ filler, ring, abutment structures), `blocks.md` (arrays and columns: floor plan,
 wiring, tap distance, bench figures), `crossings.md` (every bench at the crossings
 of the operating range), `liberty.md` (the Liberty view of the 16x16 tile),
 `verilog.md` (the behavioural Verilog), `macro_flow.md` (the tile as a macro in
-OpenROAD), the datasheets `datasheets/grotile_bitcell.md`, `grotile_column_32.md`,
+OpenROAD), `bias.md` (the bias-current reference), `timer.md` (the precharge timer),
+the datasheets `datasheets/grotile_bias.md`, `grotile_precharge_timer.md`, `datasheets/grotile_bitcell.md`, `grotile_column_32.md`,
 `grotile_array_8x8_b10.md` and `grotile_array_16x16_b10.md` (written by
 `datasheets/make_datasheet.py` from a signoff run), `design_review.rst` (every
 review as one table) and `plan-notes.md` (rules taken on for parts not built yet).
@@ -135,6 +141,14 @@ review as one table) and `plan-notes.md` (rules taken on for parts not built yet
   `char/characterise.sh` runs them with `signoff sim` (one ngspice process a corner),
   `char/write_lib.py` writes the Liberty; `char/liberty.py` reads it back and
   `char/check_lib.py` holds it against the bench.
+- `benches/bias.spice` with `benches/bias_post.py`: the bench `bias` of
+  `signoff/grotile_periphery.toml` (output currents into 1.65 V, supply change,
+  start-up from the EN-low state and on a supply ramp, standby and active current; one
+  run a sample holds every analysis).
+- `benches/timer.spice` and `benches/timer_tile.spice` (written by `benches/timer_deck.py`)
+  with `benches/timer_post.py`: the timer biased by grotile_bias over the extracted
+  16-cell slice (40 samples at five corners) and over the whole 16x16 (one run a
+  corner): the pulse and the slack after the last bitline settles.
 - `benches/precharge.spice`: own characterisation of the precharge time on a
   32-cell column (run by `tests/test_precharge_time.py`).
 - `benches/spice_run.py`: the project's own ngspice runner (one folder and one
@@ -147,7 +161,10 @@ review as one table) and `plan-notes.md` (rules taken on for parts not built yet
   `benches/probes/run_probe.py`, and probe scripts (`contact_100k.sh`, a write-1
   defect in the 16x16; `neighbour_first_floorplan.sh`, the neighbour bench on the
   floor plan with a strap after every second column; `access_conflicts.py`, the
-  transistor-level column under two wordlines or a wordline during precharge).
+  transistor-level column under two wordlines or a wordline during precharge;
+  `res_probe.sh`, the resistor through signoff's drc, lvs and pex; `startup_from_zero.py`,
+  the reference started from every node at 0 V; `precharge_window.toml`, the window the
+  timer must cover; `replica_width.sh`, the slack against the replica device's width).
 
 ## Behavioural Verilog
 
@@ -191,7 +208,9 @@ the build flow, the generators' and the tiler's refusals; the fault patches; and
 the two own layout checks, `checks/tap_ties.py` (ports and well ties of the cells
 with no device, standing in for their lvs) and `checks/ring_taps.py` (ring closed in
 tap, li1 and metal1; taps within the tap distance of every diffusion; VSS and VDD
-joined through metal, not the substrate), on the built blocks and on broken copies.
+joined through metal, not the substrate; one outer ring may enclose the rings of
+blocks placed inside it), on the built blocks and on broken copies; the reference's
+current and temperature coefficient and the timer's replica time by hand.
 Faults of the specification are `[[fault]]` entries of `signoff/grotile.toml`.
 
 ## Reading signoff/pending
