@@ -1,4 +1,4 @@
-"""The crossings page from make crossings' signoff run, and a line for each block in its page:
+"""The crossings page from make crossings' signoff runs, and a line for each block in its page:
 crossings_report.py RUN_FOLDER OUT.md (the block pages lie beside OUT.md)."""
 import csv
 import json
@@ -9,14 +9,20 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "crossings.toml"
-# bench prefix, heading, block page, what its line names
-BLOCKS = [
-    ("cell", "Bitcells (cell bench)", "bitcell.md", "the cell bench, nominal and over 40 mismatch samples,"),
-    ("precharge", "Precharge cell (32-cell column of leaf cells)", "cells.md", "the precharge bench (own limits)"),
-    ("bitline", "Bench columns (bitline bench)", "blocks.md", "the bitline bench"),
-    ("pattern", "16x16 array (pattern benches)", "blocks.md", "the three pattern benches"),
-    ("neighbour", "16x16 array (neighbour bench)", "blocks.md", "the neighbour bench"),
+# run folder, crossings configuration, its blocks as (bench prefix, heading, block page, what its line names)
+RUNS = [
+    ("library", "signoff/crossings.toml", [
+        ("cell", "Bitcells (cell bench)", "bitcell.md", "the cell bench, nominal and over 40 mismatch samples,"),
+        ("precharge", "Precharge cell (32-cell column of leaf cells)", "cells.md", "the precharge bench (own limits)"),
+        ("bitline", "Bench columns (bitline bench)", "blocks.md", "the bitline bench"),
+        ("pattern", "16x16 array (pattern benches)", "blocks.md", "the three pattern benches"),
+        ("neighbour", "16x16 array (neighbour bench)", "blocks.md", "the neighbour bench"),
+    ]),
+    ("periphery", "signoff/crossings_periphery.toml", [
+        ("bias", "Bias-current reference (bias bench)", "bias.md", "the bias bench"),
+        ("timer", "Precharge timer (timer benches)", "timer.md",
+         "the timer benches on the column slice and on the 16x16"),
+    ]),
 ]
 MARK = "<!-- crossings: {} -->"
 END = "<!-- end of crossings: {} -->"
@@ -31,39 +37,41 @@ class ReportError(Exception):
     """A run folder or configuration that the page cannot be made from."""
 
 
-def configuration(path=CONFIG):
+def configuration(path):
     """(the crossings {name: corner} of the file itself, every [[spec]] row and the bench
-    names of the file and its includes)."""
+    names of the file and its includes, the corner names of its includes)."""
     def load(file, seen):
         if file in seen:
             raise ReportError(f"{file} includes itself")
         data = tomllib.loads(file.read_text())
         include = data.get("include", [])
-        rows, benches = [], set()
+        rows, benches, corners = [], set(), []
         for name in [include] if isinstance(include, str) else include:
-            more_rows, more_benches = load(ROOT / name, seen | {file})[1:]
-            rows += more_rows
-            benches |= more_benches
+            more = load(ROOT / name, seen | {file})
+            rows += more[1]
+            benches |= more[2]
+            corners += [corner["name"] for corner in more[0].get("corner", [])] + more[3]
         rows += data.get("spec", [])
         benches |= {bench["name"] for bench in data.get("bench", [])}
-        return data, rows, benches
+        return data, rows, benches, corners
 
-    data, rows, benches = load(Path(path), frozenset())
+    data, rows, benches, corners = load(ROOT / path, frozenset())
     crossings = {corner["name"]: corner for corner in data.get("corner", [])}
     if not crossings:
         raise ReportError(f"{path} names no crossing")
-    return crossings, rows, benches
+    return crossings, rows, benches, corners
 
 
 def at_crossings(rows, crossings, benches):
     """[(row, bench)] of the rows judged at the crossings: those naming them, and those that
-    name no corner and so hold at every one (a layout figure such as an area aside)."""
+    name no corner and no samples and so hold at every one (a layout figure such as an area
+    aside). A sampled row that names no corner is judged at the typical corner alone."""
     found = []
     for row in rows:
         bench = row["figure"].split(".")[0]
         if bench not in benches:
             continue
-        named = row.get("corners", list(crossings))
+        named = row.get("corners", [] if "samples" in row else list(crossings))
         at = [corner for corner in named if corner in crossings]
         if at and at != list(crossings):
             raise ReportError(f"row {row['name']} names only {', '.join(at)} of the crossings")
@@ -72,8 +80,8 @@ def at_crossings(rows, crossings, benches):
     return found
 
 
-def block_of(bench):
-    for key, *_ in BLOCKS:
+def block_of(bench, blocks):
+    for key, *_ in blocks:
         if bench == key or bench.startswith(key + "_"):
             return key
     raise ReportError(f"bench {bench} belongs to no block")
@@ -186,12 +194,16 @@ def neighbours(folder, analysis):
     return ", ".join(found), "yes" if agrees else "no"
 
 
-def operating_points(run, crossings):
-    """(lines of the page's section, [disagreeing points]) over the crossings' ngspice runs."""
-    logs = sorted(log for log in (run / "spec").rglob("run.log")
-                  if any(log.parent.name == c or log.parent.name.startswith(c + "_sample_") for c in crossings))
-    if not logs:
-        raise ReportError(f"{run / 'spec'} holds no run.log of a crossing")
+def operating_points(folder, runs, crossings):
+    """(lines of the page's section, [disagreeing points]) over the crossings' ngspice runs
+    of every signoff run folder in RUNS, named from FOLDER."""
+    logs = []
+    for run in runs:
+        found = sorted(log for log in (run / "spec").rglob("run.log")
+                       if any(log.parent.name == c or log.parent.name.startswith(c + "_sample_") for c in crossings))
+        if not found:
+            raise ReportError(f"{run / 'spec'} holds no run.log of a crossing")
+        logs += found
     events = defaultdict(list)
     for log in logs:
         for analysis, text in stepping(log):
@@ -200,17 +212,18 @@ def operating_points(run, crossings):
     lines = ["## Operating points", "",
              f"{len(logs)} ngspice runs at the crossings. In {len({log for log, _ in events})} of them an operating "
              f"point needed gmin stepping, and in {len(failed)} of those gmin stepping failed and ngspice went on to "
-             "true gmin stepping or source stepping. Each row below sets the hold SNM of that sweep's supply against "
-             "the grid points either side (mV, beta 1.0 / 1.5 / 2.0), with the analyses numbered from 0 and the hold "
-             f"sweeps from {FIRST_HOLD}. A point agrees when each cell's SNM lies within {AGREE_MV:g} mV of the line "
-             "through its neighbours.", "",
+             "true gmin stepping or source stepping. For a hold sweep of the cell bench, each row below sets the hold "
+             "SNM of that sweep's supply against the grid points either side (mV, beta 1.0 / 1.5 / 2.0), with the "
+             f"analyses numbered from 0 and the hold sweeps from {FIRST_HOLD}. A point agrees when each cell's SNM lies "
+             f"within {AGREE_MV:g} mV of the line through its neighbours. Any other stepped point is listed alone.", "",
              "| run | analysis | last note | hold SNM on the grid | agrees |", "|---|---|---|---|---|"]
     disagreeing = []
     for (log, analysis), texts in sorted(events.items()):
         found, verdict = neighbours(log.parent, analysis)
-        lines.append(f"| `{log.parent.relative_to(run)}` | {analysis} | {texts[-1]} | {found} | {verdict} |")
+        name = log.parent.relative_to(folder)
+        lines.append(f"| `{name}` | {analysis} | {texts[-1]} | {found} | {verdict} |")
         if verdict == "no":
-            disagreeing.append(f"the stepped point of `{log.parent.relative_to(run)}`, analysis {analysis}: {found}")
+            disagreeing.append(f"the stepped point of `{name}`, analysis {analysis}: {found}")
     return lines, disagreeing
 
 
@@ -240,77 +253,110 @@ def summary(what, judged, made):
             "[grotile at the crossings of the operating range](crossings.md)."]
 
 
-def page(run_folder, config=CONFIG):
+def listing(names):
+    """'a', 'a and b', 'a, b and c'."""
+    return " and ".join([", ".join(names[:-1]), names[-1]]) if len(names) > 1 else "".join(names)
+
+
+def one_run(folder, name, config, blocks):
+    """What one signoff run at the crossings gives the page, as a dict."""
+    crossings, rows, benches, others = configuration(config)
+    judged = at_crossings(rows, crossings, benches)
+    for key, *_ in blocks:
+        if not any(block_of(bench, blocks) == key for _, bench in judged):
+            raise ReportError(f"no row at the crossings for the block {key}")
+    verdict, spec = report(folder / name / "signoff" / "report.json")
+    command = (folder / name / "command.txt").read_text().strip()
+    timed = (folder / name / "time.txt").read_text().strip().splitlines()
+    cost = TIME.fullmatch(timed[-1]) if timed else None
+    if not command or not cost:
+        raise ReportError(f"{folder / name}: command.txt or time.txt is empty or garbled")
+    return {"name": name, "config": config, "blocks": blocks, "crossings": crossings, "judged": judged,
+            "others": list(dict.fromkeys(others)), "verdict": verdict, "spec": spec, "statuses": statuses(spec),
+            "values": values(folder / name / "signoff" / "spec" / "values.csv"), "command": command,
+            "wall": float(cost[1]), "cpu": float(cost[2]) + float(cost[3]), "folder": folder / name / "signoff"}
+
+
+def block_section(done, key, title, what, made):
+    """(the page's lines for one block, its page's line)."""
+    crossings = done["crossings"]
+    lines = [f"## {title}", "", "| row | limit | run | " + " | ".join(crossings) + " | signoff |",
+             "|---|---|---|" + "---|" * len(crossings) + "---|"]
+    judged = {}
+    for row, bench in done["judged"]:
+        if block_of(bench, done["blocks"]) != key:
+            continue
+        if row["name"] not in done["statuses"]:
+            raise ReportError(f"row {row['name']} has no item or stretch note in signoff's report")
+        status = done["statuses"][row["name"]]
+        shown = figures(row, crossings, done["values"])
+        run_kind = f"{row['samples']} samples" if "samples" in row else "nominal"
+        lines.append(f"| {row['name']} | {limit(row)} | {run_kind} | "
+                     + " | ".join(cell(shown[c]) for c in crossings) + f" | {status} |")
+        judged[row["name"]] = (status, row)
+    everywhere = [row["name"] for name, (_, row) in judged.items() if "corners" not in row]
+    if everywhere:
+        lines += ["", f"{', '.join(everywhere)} names no corner, so signoff judges "
+                  f"{'them' if len(everywhere) > 1 else 'it'} at {listing(done['others'])} as well."]
+    return lines + [""], summary(what, judged, made)
+
+
+def page(run_folder, runs=RUNS):
     """(the page, {block: its page's lines}, [disagreeing stepped points])."""
     folder = Path(run_folder)
-    run = folder / "signoff"
-    crossings, rows, benches = configuration(config)
-    judged_rows = at_crossings(rows, crossings, benches)
-    verdict, spec = report(run / "report.json")
-    judged_by = statuses(spec)
-    found = values(run / "spec" / "values.csv")
     made = (folder / "commit.txt").read_text().strip()
-    command = (folder / "command.txt").read_text().strip()
-    cost = TIME.fullmatch((folder / "time.txt").read_text().strip().splitlines()[-1])
-    if not made or not command or not cost:
-        raise ReportError(f"{folder}: commit.txt, command.txt or time.txt is empty or garbled")
-    wall, cpu = float(cost[1]), float(cost[2]) + float(cost[3])
-    for key, *_ in BLOCKS:
-        if not any(block_of(bench) == key for _, bench in judged_rows):
-            raise ReportError(f"no row at the crossings for the block {key}")
+    if not made:
+        raise ReportError(f"{folder / 'commit.txt'} is empty")
+    done = [one_run(folder, *run) for run in runs]
+    crossings = done[0]["crossings"]
+    for other in done[1:]:
+        if other["crossings"] != crossings:
+            raise ReportError(f"{other['config']} names other crossings than {done[0]['config']}")
 
-    lines = ["<!-- Generated by doc/crossings_report.py from the run of make crossings; do not edit. -->",
+    lines = ["<!-- Generated by doc/crossings_report.py from the runs of make crossings; do not edit. -->",
              "# grotile at the crossings of the operating range", "",
-             "The specification holds every row at 3.3 V and 85 degC at tt, ss and ff. The chips around grotile run",
-             "from 3.0 V to 3.6 V and from -40 degC to 85 degC, so every row is also held, outside CI, at the five",
-             "crossings of that range below. Each is an own row of the crossings configuration with the",
+             "The library's specification holds every row at 3.3 V and 85 degC at tt, ss and ff, and the",
+             "periphery's adds ss devices with low R and C and ff devices with high R and C. The chips around",
+             "grotile run from 3.0 V to 3.6 V and from -40 degC to 85 degC, so every row is also held, outside CI,",
+             "at the five crossings of that range below. Each is an own row of a crossings configuration with the",
              "specification's limit, judged by signoff over all five crossings. The cell bench runs once without",
              "mismatch and over 40 fixed-seed mismatch samples at each crossing (the table gives mean minus and",
-             "plus 3 sigma, the lesser first). The precharge, bitline and pattern benches run once without",
-             "mismatch, and the precharge figures have own limits. The hold row's supply (1.5 V) and the",
-             "retention grid are the specification's at every crossing.", "",
+             "plus 3 sigma, the lesser first). The precharge, bitline, pattern, bias and timer benches run once",
+             "without mismatch, and the precharge figures have own limits. The timer's row on the whole 16x16",
+             "names no corner, so it holds at every corner of its configuration, the crossings included. The hold",
+             "row's supply (1.5 V) and the retention grid are the specification's at every crossing.", "",
              "| crossing | process | passives | supply | temperature |", "|---|---|---|---|---|"]
     lines += [conditions(corner) for corner in crossings.values()]
-    lines += ["", f"The run is `{command}`, made by `make crossings` on the tree of commit {made}. It cost "
-              f"{cpu / 60:.1f} CPU-minutes and {wall / 60:.1f} minutes wall. It judges the specification's rows at "
-              "tt, ss and ff as well, since the crossings configuration includes the library's. Its last line is "
-              f"**SIGNOFF {verdict}**, and its spec check {'passes' if spec.get('status') == 'pass' else 'fails'} with "
-              f"{sum(item['status'] == 'pass' for item in spec['items'])} of {len(spec['items'])} items passed (a run "
-              "of some checks alone ends PARTIAL when none fails, FAIL when one does).", ""]
+    lines += ["", "| run | CPU-minutes | minutes wall | last line | spec check |", "|---|---|---|---|---|"]
+    for one in done:
+        items = one["spec"]["items"]
+        lines.append(f"| `{one['command']}` | {one['cpu'] / 60:.1f} | {one['wall'] / 60:.1f} | "
+                     f"SIGNOFF {one['verdict']} | {'passes' if one['spec'].get('status') == 'pass' else 'fails'}, "
+                     f"{sum(item['status'] == 'pass' for item in items)} of {len(items)} items passed |")
+    judges = [f"the {one['name']} run{' also judges its rows' if not index else ''} at {listing(one['others'])}"
+              for index, one in enumerate(done)]
+    lines += ["", f"The runs were made one after the other by `make crossings` on the tree of commit {made}, and "
+              f"cost {sum(one['cpu'] for one in done) / 60:.1f} CPU-minutes and "
+              f"{sum(one['wall'] for one in done) / 60:.1f} minutes wall together. Each crossings configuration "
+              f"includes the one that CI runs, so {', and '.join(judges)}. A run of some checks alone ends PARTIAL when "
+              "none fails, FAIL when one does.", ""]
 
     summaries = {}
-    for key, title, _, what in BLOCKS:
-        lines += [f"## {title}", "", "| row | limit | run | " + " | ".join(crossings) + " | signoff |",
-                  "|---|---|---|" + "---|" * len(crossings) + "---|"]
-        judged = {}
-        for row, bench in judged_rows:
-            if block_of(bench) != key:
-                continue
-            if row["name"] not in judged_by:
-                raise ReportError(f"row {row['name']} has no item or stretch note in signoff's report")
-            status = judged_by[row["name"]]
-            shown = figures(row, crossings, found)
-            run_kind = f"{row['samples']} samples" if "samples" in row else "nominal"
-            lines.append(f"| {row['name']} | {limit(row)} | {run_kind} | "
-                         + " | ".join(cell(shown[c]) for c in crossings) + f" | {status} |")
-            judged[row["name"]] = (status, row)
-        everywhere = [row["name"] for name, (_, row) in judged.items() if "corners" not in row]
-        if everywhere:
-            lines += ["", f"{', '.join(everywhere)} names no corner, so signoff judges "
-                      f"{'them' if len(everywhere) > 1 else 'it'} at tt, ss and ff as well."]
-        lines.append("")
-        summaries[key] = summary(what, judged, made)
+    for one in done:
+        for key, title, _, what in one["blocks"]:
+            section, summaries[key] = block_section(one, key, title, what, made)
+            lines += section
 
-    section, disagreeing = operating_points(run, crossings)
+    section, disagreeing = operating_points(folder, [one["folder"] for one in done], crossings)
     lines += section
-    failed = [item for item in spec["items"] if item["status"] != "pass"]
-    stretch = [note for note in spec.get("notes", []) if isinstance(note, str) and note.startswith("stretch row")
-               and "missed" in note]
+    failed = [item for one in done for item in one["spec"]["items"] if item["status"] != "pass"]
+    stretch = [note for one in done for note in one["spec"].get("notes", [])
+               if isinstance(note, str) and note.startswith("stretch row") and "missed" in note]
     lines += ["", "## Misses", ""]
     if failed or disagreeing:
         lines += [f"- {item['name']}: {item['text']}" for item in failed] + [f"- {text}" for text in disagreeing]
     else:
-        lines.append("None: signoff finds every binding row met, at the crossings and at tt, ss and ff.")
+        lines.append("None: signoff finds every binding row met, at the crossings and at the corners that CI runs.")
     if stretch:
         lines += ["", "Stretch rows, which gate nothing:", ""] + [f"- {note.removeprefix('stretch row ')}" for note in stretch]
     return "\n".join(lines) + "\n", summaries, disagreeing
@@ -334,9 +380,10 @@ def main(argv):
     try:
         text, summaries, disagreeing = page(argv[1])
         pages = {}
-        for key, _, name, _ in BLOCKS:
-            path = out.parent / name
-            pages[path] = filled(pages[path] if path in pages else path.read_text(), path, key, summaries[key])
+        for _, _, blocks in RUNS:
+            for key, _, name, _ in blocks:
+                path = out.parent / name
+                pages[path] = filled(pages[path] if path in pages else path.read_text(), path, key, summaries[key])
     except (ReportError, OSError, KeyError, ValueError, TypeError, AttributeError) as error:
         print(f"crossings_report: cannot report: {error}", file=sys.stderr)
         return 1

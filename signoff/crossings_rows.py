@@ -1,13 +1,15 @@
-"""Writes signoff/crossings_rows.toml, the specification's rows at the crossings: crossings_rows.py [--check]."""
+"""Writes the specification's rows at the crossings for each crossings configuration: crossings_rows.py [--check]."""
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "grotile.limits.toml"
-CROSSINGS = ROOT / "signoff" / "crossings.toml"
-OUT = ROOT / "signoff" / "crossings_rows.toml"
-SAMPLED = {"cell"}  # benches that also run 40 mismatch samples at each crossing
+SIGNOFF = ROOT / "signoff"
+# limits, crossings configuration, rows it includes, benches that also run 40 mismatch samples at each crossing
+SETS = [
+    ("grotile.limits.toml", "crossings.toml", "crossings_rows.toml", {"cell"}),
+    ("grotile_periphery.limits.toml", "crossings_periphery.toml", "crossings_periphery_rows.toml", set()),
+]
 REASON = "the crossings of the operating range, which CI does not visit; run by make crossings"
 
 
@@ -25,13 +27,14 @@ def entry(fields):
     return "[[spec]]\n" + "".join(f"{key} = {quoted(value)}\n" for key, value in fields.items())
 
 
-def rows(limits, crossings):
-    """The TOML text: for every row held at named corners, a nominal row at the crossings,
-    and for a sampled bench also the row's own statistic. Rows that name no corner hold at
-    every corner of the configuration already, the crossings included."""
+def rows(limits, crossings, sampled_benches=frozenset({"cell"}), source="grotile.limits.toml"):
+    """The TOML text: for every row held at named corners or sampled at the typical corner
+    alone, a nominal row at the crossings, and for a sampled bench also the row's own
+    statistic. A row with neither corners nor samples holds at every corner of the
+    configuration already, the crossings included."""
     found = []
     for row in limits.get("spec", []):
-        if "corners" not in row:
+        if "corners" not in row and "samples" not in row:
             continue
         base = {"figure": row["figure"]}
         for kind in ("min", "max"):
@@ -42,33 +45,38 @@ def rows(limits, crossings):
             base["stretch"] = True
         base |= {"corners": crossings, "reason": REASON, "about": row["about"]}
         found.append(entry({"name": f"{row['name']}_crossings"} | base))
-        if "samples" in row and row["figure"].split(".")[0] in SAMPLED:
+        if "samples" in row and row["figure"].split(".")[0] in sampled_benches:
             sampled = {"name": f"{row['name']}_crossings_{row['statistic']}"} | base
             sampled |= {"samples": row["samples"], "statistic": row["statistic"]}
             found.append(entry(sampled))
-    head = ("# Written by signoff/crossings_rows.py from signoff/grotile.limits.toml, do not edit: "
+    head = (f"# Written by signoff/crossings_rows.py from signoff/{source}, do not edit: "
             "the specification's rows at the crossings\n")
     return head + "\n" + "\n".join(found)
 
 
 def main(argv):
-    limits = tomllib.loads(LIMITS.read_text())
-    crossings = [corner["name"] for corner in tomllib.loads(CROSSINGS.read_text()).get("corner", [])]
-    if not crossings:
-        print(f"crossings_rows: {CROSSINGS} names no corner", file=sys.stderr)
-        return 1
-    text = rows(limits, crossings)
-    if argv[1:] == ["--check"]:
-        if not OUT.is_file() or OUT.read_text() != text:
-            print(f"crossings_rows: {OUT} is not what the limits give; run signoff/crossings_rows.py", file=sys.stderr)
-            return 1
-        return 0
-    if argv[1:]:
+    if argv[1:] not in ([], ["--check"]):
         print(__doc__, file=sys.stderr)
         return 2
-    OUT.write_text(text)
-    print(f"crossings_rows: {OUT.relative_to(ROOT)} written, {text.count('[[spec]]')} rows")
-    return 0
+    status = 0
+    for limits_name, config_name, out_name, sampled_benches in SETS:
+        config = SIGNOFF / config_name
+        crossings = [corner["name"] for corner in tomllib.loads(config.read_text()).get("corner", [])]
+        if not crossings:
+            print(f"crossings_rows: {config} names no corner", file=sys.stderr)
+            return 1
+        limits = tomllib.loads((SIGNOFF / limits_name).read_text())
+        text = rows(limits, crossings, sampled_benches, limits_name)
+        out = SIGNOFF / out_name
+        if argv[1:]:
+            if not out.is_file() or out.read_text() != text:
+                print(f"crossings_rows: {out} is not what the limits give; run signoff/crossings_rows.py",
+                      file=sys.stderr)
+                status = 1
+            continue
+        out.write_text(text)
+        print(f"crossings_rows: {out.relative_to(ROOT)} written, {text.count('[[spec]]')} rows")
+    return status
 
 
 if __name__ == "__main__":

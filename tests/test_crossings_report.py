@@ -14,53 +14,65 @@ sys.path.insert(0, str(ROOT / "signoff"))
 import crossings_report  # noqa: E402
 import crossings_rows  # noqa: E402
 
-CROSSINGS, ROWS, BENCHES = crossings_report.configuration()
-JUDGED = crossings_report.at_crossings(ROWS, CROSSINGS, BENCHES)
+CONFIGS = {name: crossings_report.configuration(config) for name, config, _ in crossings_report.RUNS}
+CROSSINGS = CONFIGS["library"][0]
+JUDGED = {name: crossings_report.at_crossings(rows, crossings, benches)
+          for name, (crossings, rows, benches, _) in CONFIGS.items()}
+FIRST_BENCH = {"library": "cell", "periphery": "bias"}
+COST = {"library": "600.0 s wall, 1500.0 s user, 300.0 s system\n",
+        "periphery": "120.0 s wall, 300.0 s user, 60.0 s system\n"}
+LIMITS = {"library": "grotile.limits.toml", "periphery": "grotile_periphery.limits.toml"}
+OWN_ROWS = {"library": "crossings_rows.toml", "periphery": "crossings_periphery_rows.toml"}
 STEPPED = "Note: Starting dynamic gmin stepping\n"
 
 
-def run(folder, value=lambda row, crossing: 50.0, ends=(40.0, 60.0), drop=None, status=None, logs=("slow_cold",)):
-    """A folder as make crossings leaves it, every row at every crossing; DROP(row, where)
-    leaves a line of values.csv out, STATUS gives a row another word in report.json ('met',
-    'missed', None for no word at all, or any other status of its item)."""
-    spec = folder / "signoff" / "spec"
-    spec.mkdir(parents=True)
-    values, items, notes = ["row,where,value,unit,netlist"], [], []
-    for row, bench in JUDGED:
-        unit = row.get("unit", "")
-        for crossing in CROSSINGS:
-            if "samples" in row:
-                where = f"{crossing}, 3sigma of {row['samples']} samples"
-                found = [f'{row["name"]},"{where}",{end},{unit},layout' for end in ends]
+def run(folder, value=lambda row, crossing: 50.0, ends=(40.0, 60.0), drop=None, status=None, logs=("slow_cold",),
+        runs=("library", "periphery")):
+    """A folder as make crossings leaves it, every row at every crossing in each of RUNS;
+    DROP(row, where) leaves a line of values.csv out, STATUS gives a row another word in
+    report.json ('met', 'missed', None for no word at all, or any other status of its item)."""
+    for name in runs:
+        spec = folder / name / "signoff" / "spec"
+        spec.mkdir(parents=True)
+        values, items, notes = ["row,where,value,unit,netlist"], [], []
+        for row, bench in JUDGED[name]:
+            unit = row.get("unit", "")
+            for crossing in CROSSINGS:
+                if "samples" in row:
+                    where = f"{crossing}, 3sigma of {row['samples']} samples"
+                    found = [f'{row["name"]},"{where}",{end},{unit},layout' for end in ends]
+                else:
+                    where = crossing
+                    found = [f"{row['name']},{where},{value(row, crossing)},{unit},layout"]
+                if drop is None or not drop(row, where):
+                    values += found
+            state = (status or {}).get(row["name"], "met")
+            if state is None:
+                continue
+            if row.get("stretch"):
+                notes.append(f"stretch row {row['name']}, {state}: 50 (at most 20) at slow_cold; 5 values from 40 to 60")
             else:
-                where = crossing
-                found = [f"{row['name']},{where},{value(row, crossing)},{unit},layout"]
-            if drop is None or not drop(row, where):
-                values += found
-        state = (status or {}).get(row["name"], "met")
-        if state is None:
-            continue
-        if row.get("stretch"):
-            notes.append(f"stretch row {row['name']}, {state}: 50 (at most 20) at slow_cold; 5 values from 40 to 60")
-        else:
-            items.append({"name": row["name"], "status": {"met": "pass", "missed": "fail"}.get(state, state),
-                          "text": "50 (limit) at slow_cold"})
-    (spec / "values.csv").write_text("\n".join(values) + "\n")
-    items.append({"name": "corners", "status": "pass", "text": ", ".join(CROSSINGS)})
-    failed = any(item["status"] != "pass" for item in items)
-    report = {"verdict": "FAIL" if failed else "PARTIAL",
-              "checks": {"spec": {"status": "fail" if failed else "pass", "items": items, "notes": notes}}}
-    (folder / "signoff" / "report.json").write_text(json.dumps(report))
-    for name in logs:
-        (spec / "cell" / name).mkdir(parents=True)
-        (spec / "cell" / name / "run.log").write_text("No. of Data Rows : 5\n" + STEPPED)
+                items.append({"name": row["name"], "status": {"met": "pass", "missed": "fail"}.get(state, state),
+                              "text": "50 (limit) at slow_cold"})
+        (spec / "values.csv").write_text("\n".join(values) + "\n")
+        items.append({"name": "corners", "status": "pass", "text": ", ".join(CROSSINGS)})
+        failed = any(item["status"] != "pass" for item in items)
+        report = {"verdict": "FAIL" if failed else "PARTIAL",
+                  "checks": {"spec": {"status": "fail" if failed else "pass", "items": items, "notes": notes}}}
+        (folder / name / "signoff" / "report.json").write_text(json.dumps(report))
+        for log in logs:
+            (spec / FIRST_BENCH[name] / log).mkdir(parents=True)
+            (spec / FIRST_BENCH[name] / log / "run.log").write_text("No. of Data Rows : 5\n" + STEPPED)
+        config = dict((run[0], run[1]) for run in crossings_report.RUNS)[name]
+        (folder / name / "command.txt").write_text(
+            f"signoff run {config} --only spec -j 3 --out build/crossings/{name}/signoff\n")
+        (folder / name / "time.txt").write_text(COST[name])
     (folder / "commit.txt").write_text("0000000, 2026-12-25\n")
-    (folder / "command.txt").write_text("signoff run signoff/crossings.toml --only spec -j 3 --out build/crossings/signoff\n")
-    (folder / "time.txt").write_text("600.0 s wall, 1500.0 s user, 300.0 s system\n")
     return folder
 
 
-MARKED = {"bitcell.md": ["cell"], "cells.md": ["precharge"], "blocks.md": ["bitline", "pattern", "neighbour"]}
+MARKED = {"bitcell.md": ["cell"], "cells.md": ["precharge"], "blocks.md": ["bitline", "pattern", "neighbour"],
+          "bias.md": ["bias"], "timer.md": ["timer"]}
 
 
 def make(folder, tmp_path, marked=MARKED):
@@ -77,6 +89,10 @@ def untouched(tmp_path):
     return all("\nold\n" in (tmp_path / name).read_text() for name in MARKED)
 
 
+def items(name):
+    return sum(1 for row, _ in JUDGED[name] if not row.get("stretch")) + 1
+
+
 # all present
 
 def test_all_present(tmp_path):
@@ -87,47 +103,123 @@ def test_all_present(tmp_path):
     assert "| precharge_bl_settle_crossings | at most 2e-09 s | nominal |" in page
     assert "| pattern_walking_16x16_b10_crossings | at most 0 bits | nominal |" in page
     assert "| snm_beta_spread | at most 20 % | nominal |" in page
-    assert "30.0 CPU-minutes and 10.0 minutes wall" in page
-    items = sum(1 for row, _ in JUDGED if not row.get("stretch")) + 1
-    assert f"**SIGNOFF PARTIAL**, and its spec check passes with {items} of {items} items passed" in page
+    assert "| bias_iout_min_crossings | at least 0.65 uA | nominal | 50 | 50 | 50 | 50 | 50 | met |" in page
+    assert "| bias_startup_ramp_crossings | at most 2 us | nominal |" in page
+    assert "| timer_slack_crossings | at least 100 ps | nominal |" in page
+    assert "| timer_tile_slack | at least 100 ps | nominal | 50 | 50 | 50 | 50 | 50 | met |" in page
+    assert ("timer_tile_slack names no corner, so signoff judges it at tt, ss, ff, ss_lowrc and ff_highrc as well."
+            in page)
+    assert "snm_beta_spread names no corner, so signoff judges it at tt, ss and ff as well." in page
+    assert "## Bias-current reference (bias bench)" in page and "## Precharge timer (timer benches)" in page
+    assert (f"| `signoff run signoff/crossings.toml --only spec -j 3 --out build/crossings/library/signoff` | 30.0 | "
+            f"10.0 | SIGNOFF PARTIAL | passes, {items('library')} of {items('library')} items passed |") in page
+    assert (f"| `signoff run signoff/crossings_periphery.toml --only spec -j 3 --out build/crossings/periphery/signoff` "
+            f"| 6.0 | 2.0 | SIGNOFF PARTIAL | passes, {items('periphery')} of {items('periphery')} items passed |") in page
+    assert "cost 36.0 CPU-minutes and 12.0 minutes wall together" in page
+    assert ("the library run also judges its rows at tt, ss and ff, and the periphery run at tt, ss, ff, ss_lowrc "
+            "and ff_highrc.") in page
     assert "| slow_cold | ss | high R and C | 3.0 V | -40 degC |" in page
     assert "None: signoff finds every binding row met" in page
 
 
 def test_every_limit_row_is_at_the_crossings():
-    """Each row of the specification that names corners, nominal at the crossings, and for
-    the cell bench also over its samples; rows naming no corner already hold at all."""
-    names = {row["name"] for row, _ in JUDGED}
-    for row in tomllib.loads((ROOT / "signoff" / "grotile.limits.toml").read_text())["spec"]:
-        if row["figure"].split(".")[0] not in BENCHES:
-            continue
-        if "corners" not in row:
-            assert row["name"] in names
-            continue
-        assert f"{row['name']}_crossings" in names
-        assert (f"{row['name']}_crossings_3sigma" in names) == row["figure"].startswith("cell.")
-    assert {"precharge_bl_short_crossings", "precharge_blb_short_crossings", "precharge_bl_settle_crossings"} <= names
+    """Each row of the library's specification that names corners and each row of the
+    periphery's that is sampled, nominal at the crossings, and for the cell bench also over
+    its samples; rows naming neither corners nor samples already hold at all."""
+    for name, (_, _, benches, _) in CONFIGS.items():
+        names = {row["name"] for row, _ in JUDGED[name]}
+        for row in tomllib.loads((ROOT / "signoff" / LIMITS[name]).read_text())["spec"]:
+            if row["figure"].split(".")[0] not in benches:
+                continue
+            if "corners" not in row and "samples" not in row:
+                assert row["name"] in names
+                continue
+            assert f"{row['name']}_crossings" in names and row["name"] not in names
+            assert (f"{row['name']}_crossings_3sigma" in names) == row["figure"].startswith("cell.")
+    assert {"precharge_bl_short_crossings", "precharge_blb_short_crossings", "precharge_bl_settle_crossings"} \
+        <= {row["name"] for row, _ in JUDGED["library"]}
+    assert {bench for _, bench in JUDGED["periphery"]} == {"bias", "timer", "timer_tile"}
+
+
+def test_periphery_rows_at_the_crossings_are_nominal():
+    assert not any("samples" in row for row, _ in JUDGED["periphery"])
+
+
+@pytest.mark.parametrize("row, judged", [
+    ({"name": "a", "figure": "bias.x", "samples": 40}, False),
+    ({"name": "a", "figure": "bias.x", "samples": 40, "corners": ["tt"]}, False),
+    ({"name": "a", "figure": "bias.x"}, True),
+    ({"name": "a", "figure": "bias.x", "samples": 40, "corners": list(CROSSINGS)}, True),
+])
+def test_a_sampled_row_without_corners_is_not_at_the_crossings(row, judged):
+    assert bool(crossings_report.at_crossings([row], CROSSINGS, {"bias"})) is judged
 
 
 def test_rows_file_is_what_the_limits_give():
     assert subprocess.run([sys.executable, str(ROOT / "signoff" / "crossings_rows.py"), "--check"]).returncode == 0
 
 
-def test_rows_copy_each_limit():
-    limits = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "grotile.limits.toml").read_text())["spec"]}
-    own = tomllib.loads((ROOT / "signoff" / "crossings_rows.toml").read_text())["spec"]
+@pytest.mark.parametrize("name", ["crossings_rows.toml", "crossings_periphery_rows.toml"])
+def test_rows_check_fails_on_a_changed_or_missing_file(tmp_path, monkeypatch, name):
+    for file in (ROOT / "signoff").glob("*.toml"):
+        (tmp_path / file.name).write_text(file.read_text())
+    monkeypatch.setattr(crossings_rows, "SIGNOFF", tmp_path)
+    assert crossings_rows.main(["crossings_rows.py", "--check"]) == 0
+    (tmp_path / name).write_text((tmp_path / name).read_text() + "\n")
+    assert crossings_rows.main(["crossings_rows.py", "--check"]) == 1
+    (tmp_path / name).unlink()
+    assert crossings_rows.main(["crossings_rows.py", "--check"]) == 1
+
+
+def test_rows_of_a_sampled_row_without_corners():
+    """Nominal at the crossings, with the statistic row only for a sampled bench; a row with
+    neither corners nor samples gives none."""
+    limits = {"spec": [{"name": "a", "figure": "bias.x", "min": 1, "unit": "uA", "samples": 40,
+                        "statistic": "3sigma", "about": "x"},
+                       {"name": "b", "figure": "timer_tile.y", "min": 1, "about": "y"}]}
+    nominal = tomllib.loads(crossings_rows.rows(limits, ["c1", "c2"], set()))["spec"]
+    assert [(row["name"], row["corners"], "samples" in row) for row in nominal] == [("a_crossings", ["c1", "c2"], False)]
+    both = tomllib.loads(crossings_rows.rows(limits, ["c1", "c2"], {"bias"}))["spec"]
+    assert [row["name"] for row in both] == ["a_crossings", "a_crossings_3sigma"]
+
+
+@pytest.mark.parametrize("name", ["library", "periphery"])
+def test_rows_copy_each_limit(name):
+    limits = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / LIMITS[name]).read_text())["spec"]}
+    own = tomllib.loads((ROOT / "signoff" / OWN_ROWS[name]).read_text())["spec"]
+    assert own
     for row in own:
         source = limits[row["name"].removesuffix("_3sigma").removesuffix("_crossings")]
-        for key in ("figure", "min", "max", "unit", "stretch"):
+        for key in ("figure", "min", "max", "unit", "stretch", "about"):
             assert row.get(key) == source.get(key), (row["name"], key)
         assert row["corners"] == list(CROSSINGS) and row["reason"]
         assert (row.get("samples"), row.get("statistic")) == \
             ((source["samples"], source["statistic"]) if row["name"].endswith("_3sigma") else (None, None))
 
 
-def test_signoff_reads_the_configuration():
-    done = subprocess.run(["signoff", "validate", "signoff/crossings.toml"], cwd=ROOT, capture_output=True, text=True)
+@pytest.mark.parametrize("config", ["signoff/crossings.toml", "signoff/crossings_periphery.toml"])
+def test_signoff_reads_the_configuration(config):
+    done = subprocess.run(["signoff", "validate", config], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_both_configurations_name_the_same_crossings():
+    assert CONFIGS["periphery"][0] == CROSSINGS
+
+
+def test_other_crossings_in_the_periphery_fail(tmp_path):
+    config = tmp_path / "crossings_periphery.toml"
+    config.write_text((ROOT / "signoff" / "crossings_periphery.toml").read_text().replace("temp = -40", "temp = -30"))
+    runs = [crossings_report.RUNS[0], ("periphery", str(config), crossings_report.RUNS[1][2])]
+    with pytest.raises(crossings_report.ReportError, match="names other crossings"):
+        crossings_report.page(run(tmp_path / "r"), runs)
+
+
+def test_block_without_a_row_at_the_crossings_fails(tmp_path):
+    name, config, blocks = crossings_report.RUNS[1]
+    runs = [crossings_report.RUNS[0], (name, config, blocks + [("sense", "Sense amplifier", "sense.md", "x")])]
+    with pytest.raises(crossings_report.ReportError, match="no row at the crossings for the block sense"):
+        crossings_report.page(run(tmp_path / "r"), runs)
 
 
 # block pages
@@ -142,6 +234,11 @@ def test_block_pages_get_a_line_each(tmp_path):
     assert "The stretch row snm_beta_spread misses" in bitcell
     assert "- snm_beta_spread, missed: 50 (at most 20)" in page
     assert len(bitcell.splitlines()) == 5 and "|" not in bitcell
+    for name, what in (("bias.md", "the bias bench"), ("timer.md", "the timer benches on the column slice and on the 16x16")):
+        text = (tmp_path / name).read_text()
+        assert f"every binding row of {what} is met. The figures and the run (`make crossings`, commit 0000000, " \
+            "2026-12-25) are in [grotile at the crossings of the operating range](crossings.md)." in text
+        assert len(text.splitlines()) == 5 and text.endswith("tail\n")
 
 
 def test_block_line_names_a_missed_row(tmp_path):
@@ -150,12 +247,30 @@ def test_block_line_names_a_missed_row(tmp_path):
     assert "these rows of the cell bench, nominal and over 40 mismatch samples, missed: leak_b20_crossings_3sigma." \
         in (tmp_path / "bitcell.md").read_text()
     assert "| leak_b20_crossings_3sigma | at most 200 pA | 40 samples | 40 to 60 |" in page
-    assert "- leak_b20_crossings_3sigma: 50 (limit) at slow_cold" in page and "**SIGNOFF FAIL**" in page
+    assert "- leak_b20_crossings_3sigma: 50 (limit) at slow_cold" in page
+    assert "| SIGNOFF FAIL | fails, " in page and "| SIGNOFF PARTIAL | passes, " in page
+
+
+@pytest.mark.parametrize("name, page_name", [("timer_slack_crossings", "timer.md"), ("timer_tile_slack", "timer.md"),
+                                             ("bias_standby_crossings", "bias.md")])
+def test_block_line_names_a_missed_periphery_row(tmp_path, name, page_name):
+    code, page, out = make(run(tmp_path / "r", status={name: "missed"}), tmp_path)
+    assert code == 0, out
+    assert f"missed: {name}." in (tmp_path / page_name).read_text()
+    assert f"- {name}: 50 (limit) at slow_cold" in page
+    assert f"| {name} |" in page and page.count("| SIGNOFF FAIL | fails, ") == 1
+    other = "bias.md" if page_name == "timer.md" else "timer.md"
+    assert "is met" in (tmp_path / other).read_text()
 
 
 def test_page_without_marks_fails(tmp_path):
     code, page, out = make(run(tmp_path / "r"), tmp_path, marked={**MARKED, "cells.md": []})
     assert code == 1 and "crossing marks" in out and not page
+
+
+def test_periphery_page_without_marks_fails(tmp_path):
+    code, page, out = make(run(tmp_path / "r"), tmp_path, marked={**MARKED, "timer.md": ["bias"]})
+    assert code == 1 and "crossing marks for timer" in out and not page
 
 
 # a missing bench, figure, crossing or statistic
@@ -167,6 +282,9 @@ def test_page_without_marks_fails(tmp_path):
     (lambda row, where: row["name"] == "leak_b10_crossings_3sigma", "leak_b10_crossings_3sigma has no value"),
     (lambda row, where: row["name"] == "hold_snm_b20_crossings_3sigma" and where.startswith("fast_hot_high"),
      "fast_hot_high, 3sigma of 40 samples"),
+    (lambda row, where: row["figure"].startswith("bias."), "bias_iout_min_crossings has no value"),
+    (lambda row, where: row["figure"] == "timer_tile.slack_ps", "timer_tile_slack has no value"),
+    (lambda row, where: row["name"] == "timer_pulse_max_crossings" and where == "fast_hot_high", "fast_hot_high"),
 ])
 def test_missing_value_fails_and_writes_nothing(tmp_path, drop, says):
     code, page, out = make(run(tmp_path / "r", drop=drop), tmp_path)
@@ -176,7 +294,7 @@ def test_missing_value_fails_and_writes_nothing(tmp_path, drop, says):
 
 def test_one_end_of_a_statistic_missing_fails(tmp_path):
     folder = run(tmp_path / "r")
-    csv = folder / "signoff" / "spec" / "values.csv"
+    csv = folder / "library" / "signoff" / "spec" / "values.csv"
     lines = csv.read_text().splitlines()
     lines.remove(next(line for line in lines if line.startswith('write_b10_crossings_3sigma,"slow_cold')))
     csv.write_text("\n".join(lines) + "\n")
@@ -184,17 +302,20 @@ def test_one_end_of_a_statistic_missing_fails(tmp_path):
     assert code == 1 and "1 values at 'slow_cold, 3sigma of 40 samples'" in out and not page
 
 
-@pytest.mark.parametrize("name", ["leak_b15_crossings", "drv_b10_crossings_3sigma"])
+@pytest.mark.parametrize("name", ["leak_b15_crossings", "drv_b10_crossings_3sigma", "bias_line_crossings",
+                                  "timer_tile_slack"])
 def test_row_missing_from_the_report_fails(tmp_path, name):
     """A binding row without its item, or a stretch row without its note."""
     code, page, out = make(run(tmp_path / "r", status={name: None}), tmp_path)
     assert code == 1 and f"{name} has no item or stretch note" in out and not page
 
 
-@pytest.mark.parametrize("name", ["report.json", "spec/values.csv"])
+@pytest.mark.parametrize("name", ["library/signoff/report.json", "library/signoff/spec/values.csv",
+                                  "periphery/signoff/report.json", "periphery/signoff/spec/values.csv",
+                                  "periphery/time.txt", "library/command.txt", "commit.txt"])
 def test_missing_file_fails(tmp_path, name):
     folder = run(tmp_path / "r")
-    (folder / "signoff" / name).unlink()
+    (folder / name).unlink()
     code, page, out = make(folder, tmp_path)
     assert code == 1 and "cannot report" in out and not page and untouched(tmp_path)
 
@@ -204,19 +325,37 @@ def test_missing_folder_fails(tmp_path):
     assert code == 1 and "cannot report" in out
 
 
+@pytest.mark.parametrize("runs", [("library",), ("periphery",)])
+def test_one_run_missing_fails(tmp_path, runs):
+    code, page, out = make(run(tmp_path / "r", runs=runs), tmp_path)
+    assert code == 1 and "cannot report" in out and not page and untouched(tmp_path)
+
+
 def test_no_run_of_a_crossing_logged_fails(tmp_path):
     code, _, out = make(run(tmp_path / "r", logs=("tt",)), tmp_path)
     assert code == 1 and "no run.log of a crossing" in out
 
 
+@pytest.mark.parametrize("name", ["library", "periphery"])
+def test_no_run_of_a_crossing_logged_in_one_run_fails(tmp_path, name):
+    folder = run(tmp_path / "r")
+    for log in (folder / name / "signoff" / "spec").rglob("run.log"):
+        log.rename(log.with_name("other.log"))
+    code, _, out = make(folder, tmp_path)
+    assert code == 1 and f"{name}/signoff/spec holds no run.log of a crossing" in out
+
+
 # garbled input
 
 @pytest.mark.parametrize("name, text", [
-    ("signoff/report.json", "{\"verdict\": \"PASS\""),
-    ("signoff/report.json", "{\"verdict\": \"PASS\", \"checks\": {}}"),
-    ("signoff/report.json", "[]"),
-    ("signoff/spec/values.csv", "row,where,value\nread_snm_b10_crossings,slow_cold,300\n"),
-    ("time.txt", "ten minutes\n"),
+    ("library/signoff/report.json", "{\"verdict\": \"PASS\""),
+    ("library/signoff/report.json", "{\"verdict\": \"PASS\", \"checks\": {}}"),
+    ("periphery/signoff/report.json", "[]"),
+    ("library/signoff/spec/values.csv", "row,where,value\nread_snm_b10_crossings,slow_cold,300\n"),
+    ("periphery/signoff/spec/values.csv", "row,where,value,unit,netlist\nbias_line_crossings,slow_cold\n"),
+    ("library/time.txt", "ten minutes\n"),
+    ("periphery/time.txt", ""),
+    ("periphery/command.txt", "\n"),
     ("commit.txt", ""),
 ])
 def test_garbled_file_fails(tmp_path, name, text):
@@ -231,8 +370,9 @@ def test_garbled_value_fails(tmp_path):
     assert code == 1 and "cannot report" in out and not page
 
 
-def test_garbled_status_fails(tmp_path):
-    code, _, out = make(run(tmp_path / "r", status={"write_b20_crossings": "fine"}), tmp_path)
+@pytest.mark.parametrize("name", ["write_b20_crossings", "bias_active_crossings"])
+def test_garbled_status_fails(tmp_path, name):
+    code, _, out = make(run(tmp_path / "r", status={name: "fine"}), tmp_path)
     assert code == 1 and "item says 'fine'" in out
 
 
@@ -285,5 +425,7 @@ def test_stepped_point_against_its_grid_neighbours(cell_bench_tt, tmp_path, brok
 def test_stepped_points_listed(tmp_path):
     code, page, out = make(run(tmp_path / "r", logs=("slow_cold", "fast_hot_low_sample_3", "tt")), tmp_path)
     assert code == 0, out
-    assert "2 ngspice runs at the crossings. In 2 of them" in page
-    assert "| `spec/cell/fast_hot_low_sample_3` | 1 | Note: Starting dynamic gmin stepping |  | not a hold sweep |" in page
+    assert "4 ngspice runs at the crossings. In 4 of them" in page
+    for name in ("library/signoff/spec/cell/fast_hot_low_sample_3", "periphery/signoff/spec/bias/slow_cold"):
+        assert f"| `{name}` | 1 | Note: Starting dynamic gmin stepping |  | not a hold sweep |" in page
+    assert "/tt`" not in page

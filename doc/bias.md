@@ -120,8 +120,9 @@ The picture is drawn from the built GDS by `doc/render_layout.py`.
 The datasheet holds the rows of `signoff run signoff/grotile_periphery.toml` at
 commit 32786b2. Its sampled rows run at tt alone, so the configuration adds own rows
 at ss, ff and the two mixed corners, nominal devices. The bench at the five
-crossings of the operating range (`signoff/crossings_bias.toml`, `signoff sim ...
-bias --corner NAME --samples 0`, commit 32786b2, 2026-12-25), every row met:
+crossings of the operating range, run once a crossing without mismatch at commit
+32786b2 (2026-12-25) with `signoff sim signoff/crossings_bias.toml bias --corner NAME
+--samples 0`, met every row:
 
 | crossing | IOUT (uA) | supply change (%) | start-up (us) | ramp (us) | standby (nA) | active (uA) |
 |---|---|---|---|---|---|---|
@@ -130,6 +131,15 @@ bias --corner NAME --samples 0`, commit 32786b2, 2026-12-25), every row met:
 | fast_hot_high (ff, low R and C, 3.6 V, 85 degC) | 1.042 | 0.70 | 0.71 | 0 | 0.047 | 3.24 |
 | passives_slow (ff, high R and C, 3.3 V, 85 degC) | 0.726 | 0.80 | 0.80 | 0 | 0.045 | 2.23 |
 | transistors_slow (ss, low R and C, 3.3 V, 85 degC) | 1.091 | 0.69 | 0.78 | 0 | 0.030 | 3.26 |
+
+That crossings configuration is now `signoff/crossings_periphery.toml`, which holds
+both blocks, so the same runs are `signoff sim signoff/crossings_periphery.toml bias
+--corner NAME --samples 0`. `make crossings` holds the specification's bias rows at
+the crossings as own rows of it, judged by `signoff run
+signoff/crossings_periphery.toml --only spec`:
+
+<!-- crossings: bias -->
+<!-- end of crossings: bias -->
 
 One run of the bias bench holds every analysis and takes 0.75 to 1.1 CPU-s on the
 extracted block; the 44 runs of the configuration's rows took 36.6 CPU-s and the

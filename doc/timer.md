@@ -157,9 +157,10 @@ own charge.
 
 The datasheet holds the rows of `signoff run signoff/grotile_periphery.toml`. The
 locked timer rows run their 40 samples at tt, so the configuration adds own rows that
-run 40 samples at each of the five corners. The timer bench at the five crossings of
-the operating range (`signoff sim signoff/crossings_timer.toml timer timer_tile
---corner NAME --samples 0`, commit 9b019be), with every row met:
+run 40 samples at each of the five corners. The timer benches at the five crossings
+of the operating range, run once a crossing without mismatch at commit 9b019be with
+`signoff sim signoff/crossings_timer.toml timer timer_tile --corner NAME --samples 0`,
+met every row:
 
 | crossing | pulse (ns) | slack, slice (ps) | slack, 16x16 (ps) |
 |---|---|---|---|
@@ -172,6 +173,15 @@ the operating range (`signoff sim signoff/crossings_timer.toml timer timer_tile
 At fast_hot_high the 40 mismatch samples read 126.8 to 146.8 ps. The higher supply
 shortens the detector's and driver's fixed delay more than it shortens the bitlines'
 settling, so that crossing has the least margin.
+
+That crossings configuration is now `signoff/crossings_periphery.toml`, which holds
+both blocks, so the same runs are `signoff sim signoff/crossings_periphery.toml timer
+timer_tile --corner NAME --samples 0`. `make crossings` holds the specification's
+timer rows at the crossings as own rows of it, judged by `signoff run
+signoff/crossings_periphery.toml --only spec`:
+
+<!-- crossings: timer -->
+<!-- end of crossings: timer -->
 
 One run of the slice bench takes about 1 CPU-s and one run of the tile bench 15 CPU-s.
 In the configuration's run at commit 8782d2f, the 200 slice runs took 172 CPU-s, the
