@@ -139,6 +139,7 @@ the crossings as own rows of it, judged by `signoff run
 signoff/crossings_periphery.toml --only spec`:
 
 <!-- crossings: bias -->
+At the five crossings of the operating range, every binding row of the bias bench is met. The figures and the run (`make crossings`, commit e1022dc, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: bias -->
 
 One run of the bias bench holds every analysis and takes 0.75 to 1.1 CPU-s on the
