@@ -163,7 +163,7 @@ def test_liberty_view_garbled_fails(tmp_path, damage):
     assert code == 1 and page is None and "make_datasheet:" in err
 
 
-# six rows of the spec folder of signoff run signoff/grotile_periphery.toml --only spec on the tree of commit 9cfc7fa
+# six rows of the spec folder of signoff run signoff/grotile_periphery.toml -j 6 on the tree of commit 378c7c4
 PERIPHERY = ["bias_iout_min", "bias_startup"]
 
 
@@ -182,13 +182,14 @@ def make_periphery(tmp_path, values=None):
 def test_page_with_the_specification_s_own_corners(tmp_path):
     """The periphery's five corners are the columns; a sampled row that names no corner
     stands at tt, as mean - 3 sigma / mean + 3 sigma, or as least / greatest sample when
-    every sample must hold; the own row at the other four corners, one value each."""
+    every sample must hold; the own row at the other four corners likewise."""
     code, page, err = make_periphery(tmp_path)
     assert code == 0, err
     assert "| row | limit | tt | ss | ff | ss_lowrc | ff_highrc | judged | status |" in page
-    assert "| bias_iout_min | at least 0.65 uA | 0.8816 / 0.9578 |  |  |  |  |" in page
-    assert "| bias_startup | at most 2 us | 0.7754 / 0.7847 |  |  |  |  | 0.78473 us (tt sample 9) | met |" in page
-    assert "| bias_iout_min_corners (own row) | at least 0.65 uA |  | 0.8018 | 1.093 | 1.148 | 0.7629 |" in page
+    assert "| bias_iout_min | at least 0.65 uA | 0.8377 / 0.9115 |  |  |  |  |" in page
+    assert "| bias_startup | at most 2 us | 0.7849 / 0.7945 |  |  |  |  | 0.79446 us (tt sample 9) | met |" in page
+    assert ("| bias_iout_min_corners (own row) | at least 0.65 uA |  | 0.7267 / 0.7939 | 0.9943 / 1.077 | 1.046 / 1.129 "
+            "| 0.6898 / 0.7568 |") in page
     assert "ss_lowrc (ss devices, low R and C, 3.3 V, 85 degC)" in page
 
 

@@ -118,8 +118,11 @@ The picture is drawn from the built GDS by `doc/render_layout.py`.
 ## Figures
 
 The datasheet holds the rows of `signoff run signoff/grotile_periphery.toml` at
-commit 32786b2. Its sampled rows run at tt alone, so the configuration adds own rows
-at ss, ff and the two mixed corners, nominal devices. The bench at the five
+commit 378c7c4 (SIGNOFF PASS). The specification's sampled rows name no corner, so
+signoff samples them at tt alone; the configuration adds own rows with the same limits
+and 40 samples at ss, ff and the two mixed corners. The least IOUT is 0.690 uA (mean
+minus 3 sigma at ff with high R and C), the greatest 1.138 uA (ss with low R and C).
+The bench at the five
 crossings of the operating range (`signoff/crossings_bias.toml`, `signoff sim ...
 bias --corner NAME --samples 0`, commit 32786b2, 2026-12-25), every row met:
 
