@@ -1,5 +1,4 @@
 """Post script of the bias bench: output currents, supply change, start-up times, standby and active current."""
-import os
 import sys
 from pathlib import Path
 
@@ -127,24 +126,16 @@ def figures(folder, vdd):
     return found, notes
 
 
-def main(argv):
-    if len(argv) == 1 and "SIGNOFF_DIR" in os.environ and "SIGNOFF_VDD" in os.environ:
-        folder, vdd = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
-    elif len(argv) == 3:
-        folder, vdd = argv[1], argv[2]
-    else:
-        print("usage: bias_post.py [FOLDER VDD] (or SIGNOFF_DIR and SIGNOFF_VDD set)", file=sys.stderr)
-        return 2
-    try:
-        found, notes = figures(folder, float(vdd))
-    except (measure.MeasureError, ValueError) as error:
-        print(f"bias_post: cannot measure: {error}", file=sys.stderr)
-        return 1
+def run_figures(folder, vdd):
+    """The bench's figures; the notes on what the start-up and the ramp found go to stderr."""
+    found, notes = figures(folder, vdd)
     for note in notes:
         print(f"bias_post: {note}", file=sys.stderr)
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return found
+
+
+def main(argv):
+    return measure.post_main("bias_post", argv, run_figures)
 
 
 if __name__ == "__main__":

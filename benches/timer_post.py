@@ -1,5 +1,4 @@
 """Post script of the timer benches: the PRE_N pulse and its slack over the last bitline's precharge."""
-import os
 import re
 import sys
 from pathlib import Path
@@ -68,25 +67,16 @@ def figures(block, vdd):
     return {"pulse_ns": (rise - fall) * 1e9, "slack_ps": (rise - last) * 1e12, "settle_ps": (last - fall) * 1e12}
 
 
+def run_figures(folder, vdd):
+    """The bench's figures from the run folder's timer_waves.txt."""
+    blocks = measure.read_blocks(Path(folder) / "timer_waves.txt")
+    if len(blocks) != 1:
+        raise measure.MeasureError(f"timer_waves.txt holds {len(blocks)} blocks, not 1")
+    return figures(blocks[0], vdd)
+
+
 def main(argv):
-    if len(argv) == 1 and "SIGNOFF_DIR" in os.environ and "SIGNOFF_VDD" in os.environ:
-        folder, vdd = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
-    elif len(argv) == 3:
-        folder, vdd = argv[1], argv[2]
-    else:
-        print("usage: timer_post.py [FOLDER VDD] (or SIGNOFF_DIR and SIGNOFF_VDD set)", file=sys.stderr)
-        return 2
-    try:
-        blocks = measure.read_blocks(Path(folder) / "timer_waves.txt")
-        if len(blocks) != 1:
-            raise measure.MeasureError(f"timer_waves.txt holds {len(blocks)} blocks, not 1")
-        found = figures(blocks[0], float(vdd))
-    except (measure.MeasureError, ValueError) as error:
-        print(f"timer_post: cannot measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main("timer_post", argv, run_figures)
 
 
 if __name__ == "__main__":
