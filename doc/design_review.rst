@@ -923,3 +923,27 @@ while building the two blocks.
      - low
      - the own rows' texts differ from the locked rows'
      - ``doc/datasheets/grotile_precharge_timer.md``
+   * - E10
+     - the periphery's crossings were run with ``signoff sim`` and judged by no one;
+       its sampled rows name no corner, so the crossing rows' script gave none of
+       them
+     - medium
+     - ``signoff/crossings_rows.py`` writes a nominal crossing row for every row
+       that names corners or is sampled at tt alone (9 rows into
+       ``signoff/crossings_periphery_rows.toml``); ``make crossings`` runs both
+       configurations, each verdict decides the exit, and ``doc/crossings.md`` gets
+       a section for each block and a line in its page
+     - ``make crossings`` on commit e1022dc (68 of 68 and 29 of 29 spec items pass,
+       87.3 CPU-minutes); ``tests/test_crossings_report.py``
+       (``test_block_line_names_a_missed_periphery_row``, ``test_one_run_missing_fails``)
+   * - E11
+     - the crossings report took a sampled row that names no corner as held at every
+       crossing
+     - low
+     - such a row is judged at the typical corner alone
+     - ``tests/test_crossings_report.py::test_a_sampled_row_without_corners_is_not_at_the_crossings``
+   * - E12
+     - an empty ``time.txt`` crashed the crossings report instead of failing cleanly
+     - low
+     - an empty or garbled time, command or commit file is a report error
+     - ``tests/test_crossings_report.py::test_garbled_file_fails``

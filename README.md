@@ -34,12 +34,15 @@ copies, which signoff holds equal to the built ones). `make check-ring` runs the
 ring and tap check on the ring and on every array and column at the project's tap
 distance (5 um); `make check-tap` checks the ports and well ties of the two cells
 with no device (the strap and the precharge-row filler). `make test` runs both.
-`make crossings` (outside CI; about 77 CPU-minutes, 26 minutes wall with the default
-`CROSSINGS_JOBS=3`) runs `signoff run signoff/crossings.toml --only spec`. That
-configuration holds the specification's rows as own rows at the five crossings of the
-operating range (typed out by `signoff/crossings_rows.py`) and re-runs the library's
-tt, ss and ff rows too; signoff's verdict decides the exit. It then writes
-`doc/crossings.md` and a line for each block in its page. Nothing built is committed.
+`make crossings` (outside CI; about 87 CPU-minutes, 30 minutes wall with the default
+`CROSSINGS_JOBS=3`) runs `signoff run signoff/crossings.toml --only spec` and then
+`signoff run signoff/crossings_periphery.toml --only spec`. Each configuration holds its
+specification's rows as own rows at the five crossings of the operating range (typed out
+by `signoff/crossings_rows.py` into `signoff/crossings_rows.toml` and
+`signoff/crossings_periphery_rows.toml`) and re-runs the rows of the configuration it
+includes at that configuration's corners; each run's verdict decides the exit. It then
+writes `doc/crossings.md` and a line for each block in its page, the reference's and
+the timer's included. Nothing built is committed.
 
 `make lib` characterises the Liberty of the 16x16 tile and the precharge cell at tt,
 ss and ff (`char/`, about 3 CPU-minutes) into `build/lib/CORNER/grotile.lib`;
