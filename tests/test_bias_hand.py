@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import spice_run  # noqa: E402
+from test_leak_hand import model_parameters  # noqa: E402
 
 GDS = ROOT / "build" / "gds" / "grotile_bias.gds"
 NETLIST = ROOT / "build" / "netlist" / "grotile_bias.spice"
@@ -59,13 +60,7 @@ def bin_parameters(width, length, folder):
     """{name: value} of the model bin of an nfet_g5v0d10v5 of the size, as ngspice resolves it."""
     deck = (f"Xm1 d d 0 0 sky130_fd_pr__nfet_g5v0d10v5 L={length} W={width} nf=1 m=1\nId 0 d 1u\n"
             ".control\nop\necho showmod-begin\nshowmod m.xm1.msky130_fd_pr__nfet_g5v0d10v5\n.endc\n")
-    output = spice_run.run(deck, folder)
-    found = {}
-    for line in output.split("showmod-begin", 1)[1].splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s+([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*", line)
-        if match:
-            found[match[1]] = float(match[2])
-    return found
+    return model_parameters(spice_run.run(deck, folder))
 
 
 def hand_current(p, width, length, resistance, temp):
