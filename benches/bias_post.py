@@ -53,14 +53,12 @@ def line_pct(block):
 
 def first_rise(time, wave, level):
     """The first time the wave crosses the level going up (interpolated)."""
-    above = wave >= level
-    if above[0]:
+    if wave[0] >= level:
         raise measure.MeasureError(f"the wave starts at {wave[0]:g}, already at or above {level:g}")
-    index = int(np.argmax(above))
-    if not above[index]:
+    rises = measure.crossings(time, wave, level)
+    if not rises:
         raise measure.MeasureError(f"the wave never reaches {level:g}")
-    t0, t1, w0, w1 = time[index - 1], time[index], wave[index - 1], wave[index]
-    return float(t0 + (level - w0) * (t1 - t0) / (w1 - w0))
+    return rises[0]
 
 
 def settle_time(time, current, final):

@@ -272,6 +272,19 @@ def signed_snm(butterfly):
     return butterfly.snm if butterfly.bistable else min(butterfly.snm, 0.0)
 
 
+# Waves
+
+def crossings(time, wave, level, rising=True):
+    """The times at which a wave passes a level upward (rising) or downward, interpolated
+    between the samples either side; a sample on the level ends a crossing, not starts one."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.shape != wave.shape or time.ndim != 1:
+        raise MeasureError(f"a wave of {wave.shape} samples against a time axis of {time.shape}")
+    over = (wave - level) if rising else (level - wave)
+    at = np.nonzero((over[:-1] < 0) & (over[1:] >= 0))[0]
+    return [float(time[i] + (time[i + 1] - time[i]) * over[i] / (over[i] - over[i + 1])) for i in at]
+
+
 # Post scripts
 
 def post_main(name, argv, figures, words=""):

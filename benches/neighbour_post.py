@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from pattern_post import crossings, stimulus  # noqa: E402
+from pattern_post import stimulus  # noqa: E402
 
 SIZE = 16
 LEVEL_MV = 100.0
@@ -27,7 +27,7 @@ def rises(block, vdd, reads=READS):
     time = measure.column(block, "time")
     found = []
     for row in range(reads):
-        times = crossings(time, measure.column(block, f"v(wl{row})"), vdd / 2)
+        times = measure.crossings(time, measure.column(block, f"v(wl{row})"), vdd / 2)
         if len(times) != 1:
             raise measure.MeasureError(f"wl{row} rises {len(times)} times, not once")
         found.append(times[0])
@@ -49,7 +49,7 @@ def victims(block, vdd, read_delay, size=SIZE):
             states = []
             for read in (odd if col % 2 else even):
                 within = (time >= start[read]) & (time <= start[read] + read_delay)
-                reach = crossings(time[within], wave[within], LEVEL_MV)
+                reach = measure.crossings(time[within], wave[within], LEVEL_MV)
                 delay = reach[0] - start[read] if reach else None
                 states.append((delay, lambda t, r=read, w=wave: float(np.interp(start[r] + t, time, w))))
             found.append((col, side, states))

@@ -33,23 +33,13 @@ def signed_mv(bit, bl, blb):
     return 1000.0 * ((bl - blb) if bit else (blb - bl))
 
 
-def crossings(time, wave, level):
-    """The times at which a wave rises through a level, interpolated."""
-    above = wave >= level
-    found = []
-    for i in np.nonzero(~above[:-1] & above[1:])[0]:
-        share = (level - wave[i]) / (wave[i + 1] - wave[i])
-        found.append(float(time[i] + share * (time[i + 1] - time[i])))
-    return found
-
-
 def reads(block, vdd, read_delay, size=SIZE):
     """{(row, col): (BL, BLB) at the sense instant of the row's read}, or None for a row
     whose wordline does not rise three times (to set, to write, to read)."""
     time = measure.column(block, "time")
     found = {}
     for row in range(size):
-        rises = crossings(time, measure.column(block, f"v(wl{row})"), vdd / 2)
+        rises = measure.crossings(time, measure.column(block, f"v(wl{row})"), vdd / 2)
         if len(rises) != 3:
             for col in range(size):
                 found[row, col] = None

@@ -21,17 +21,9 @@ def stimulus(name):
     return float(found[1]) * {"p": 1e-12, "n": 1e-9}[found[2]]
 
 
-def crossings(time, wave, level, rising):
-    """The times at which a wave passes a level upward (rising) or downward, interpolated."""
-    time, wave = np.asarray(time, float), np.asarray(wave, float)
-    over = (wave - level) if rising else (level - wave)
-    at = np.nonzero((over[:-1] < 0) & (over[1:] >= 0))[0]
-    return [float(time[i] + (time[i + 1] - time[i]) * over[i] / (over[i] - over[i + 1])) for i in at]
-
-
 def edge(time, wave, level, rising, which=0, what="wave"):
     """The which-th crossing (Python index), or MeasureError."""
-    found = crossings(time, wave, level, rising)
+    found = measure.crossings(time, wave, level, rising)
     try:
         return found[which]
     except IndexError:
@@ -57,7 +49,7 @@ def settle_ns(block, vdd):
     time = measure.column(block, "time")
     pre = measure.column(block, "v(pre_n)")
     start = edge(time, pre, vdd / 2, False, what="PRE_N")
-    end = next((t for t in crossings(time, pre, vdd / 2, True) if t > start), time[-1])
+    end = next((t for t in measure.crossings(time, pre, vdd / 2, True) if t > start), time[-1])
     level, last = vdd - SETTLED_V, start
     inside = (time >= start) & (time <= end)
     for name in lines(size_of(block)):
@@ -80,7 +72,7 @@ def precharge_arc(block, vdd, names=None):
     time = measure.column(block, "time")
     pre = measure.column(block, "v(pre_n)")
     start = edge(time, pre, vdd / 2, False, 0, "PRE_N")
-    begin = max((t for t in crossings(time, pre, vdd * 0.99, False) if t <= start), default=time[0])
+    begin = max((t for t in measure.crossings(time, pre, vdd * 0.99, False) if t <= start), default=time[0])
     delays, slews = [], []
     for name in names or lines(size_of(block)):
         wave = measure.column(block, name)
@@ -104,7 +96,7 @@ def charge_ff(block, source, wave, vdd, which, t_fast, falling=False):
     volts = measure.column(block, wave)
     amperes = measure.column(block, f"i({source})")
     start = edge(time, volts, vdd / 2, not falling, which, wave)
-    back = [t for t in crossings(time, volts, vdd / 2, falling) if t > start]
+    back = [t for t in measure.crossings(time, volts, vdd / 2, falling) if t > start]
     end = (back[0] if back else time[-1] + t_fast) - t_fast
     grid = np.union1d(time[(time > start - t_fast) & (time < end)], [start - t_fast, end])
     current = np.interp(grid, time, amperes)

@@ -12,13 +12,6 @@ SETTLED_V = 0.010  # a bitline is precharged within 10 mV of VDD
 LINE = re.compile(r"v\(blb?\d*\)")
 
 
-def crossings(time, wave, level, rising=True):
-    """The times at which a wave passes a level upward (or downward), interpolated."""
-    above = wave >= level
-    steps = np.nonzero(~above[:-1] & above[1:])[0] if rising else np.nonzero(above[:-1] & ~above[1:])[0]
-    return [float(time[i] + (level - wave[i]) / (wave[i + 1] - wave[i]) * (time[i + 1] - time[i])) for i in steps]
-
-
 def settled_at(time, wave, start, level):
     """When a bitline reaches the level for the last time after start: its last upward
     crossing, start itself if it stays above the level from there, None if it ends
@@ -28,7 +21,7 @@ def settled_at(time, wave, start, level):
         return None
     if np.all(wave[after] >= level):
         return float(start)
-    rises = [t for t in crossings(time, wave, level) if t >= start]
+    rises = [t for t in measure.crossings(time, wave, level) if t >= start]
     if not rises:
         raise measure.MeasureError("a bitline ends above the level with no crossing after PRE_N fell")
     return rises[-1]
@@ -47,16 +40,16 @@ def figures(block, vdd):
         raise measure.MeasureError("no bitline in the waves")
     req, pre_n = measure.column(block, "v(req)"), measure.column(block, "v(pre_n)")
     half = vdd / 2
-    asked = crossings(time, req, half)
+    asked = measure.crossings(time, req, half)
     if len(asked) != 1:
         raise measure.MeasureError(f"REQ rises {len(asked)} times, not once")
     if pre_n[0] < half or req[0] > half:
         raise measure.MeasureError("the run does not start idle (REQ low, PRE_N high)")
-    falls = [t for t in crossings(time, pre_n, half, rising=False) if t > asked[0]]
+    falls = [t for t in measure.crossings(time, pre_n, half, rising=False) if t > asked[0]]
     if not falls:
         raise measure.MeasureError("PRE_N never falls after REQ rises")
     fall = falls[0]
-    rises = [t for t in crossings(time, pre_n, half) if t > fall]
+    rises = [t for t in measure.crossings(time, pre_n, half) if t > fall]
     if not rises:
         return {"pulse_ns": measure.FAIL_MAX, "slack_ps": measure.FAIL_MIN, "settle_ps": measure.FAIL_MAX}
     rise = rises[0]

@@ -947,3 +947,16 @@ while building the two blocks.
      - low
      - an empty or garbled time, command or commit file is a report error
      - ``tests/test_crossings_report.py::test_garbled_file_fails``
+   * - E13
+     - found on a second reading of the release's change: the pattern, tile and timer
+       post scripts each carried their own wave-crossing function, the timer's with
+       the opposite convention for a sample on the level, and the bias post script a
+       fourth; the reference's hand test carried a second model-bin reader
+     - low
+     - one ``crossings`` in ``benches/measure.py`` serves every post script, the
+       plots and the timer's hand test; the hand test reads the bin through the
+       leakage test's reader
+     - ``tests/test_measure.py::test_crossings_interpolate_both_ways``,
+       ``::test_crossings_each_pass_once_and_in_order``,
+       ``::test_crossings_of_a_garbled_wave_fail`` (each sense swapped fails them);
+       ``tests/test_bias_hand.py``

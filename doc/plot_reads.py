@@ -12,7 +12,6 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
-from pattern_post import crossings  # noqa: E402
 import spice_run  # noqa: E402
 
 BETAS = ("10", "15", "20")
@@ -46,7 +45,7 @@ def bitline(corner, png):
 def pattern(waves, row, png):
     """BL and BLB of every column in the read cycle of one row, from a pattern run's waves."""
     block = measure.read_blocks(waves)[0]
-    rises = crossings(block["time"], block[f"v(wl{row})"], 3.3 / 2)
+    rises = measure.crossings(block["time"], block[f"v(wl{row})"], 3.3 / 2)
     if len(rises) != 3:
         raise SystemExit(f"plot_reads: wl{row} rises {len(rises)} times, not three (start, write, read)")
     start = np.floor(rises[2] / CYCLE) * CYCLE

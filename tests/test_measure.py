@@ -384,3 +384,28 @@ def test_post_main_reads_argv_or_signoff_and_fails_cleanly(monkeypatch, capsys):
     assert measure.post_main("p", ["p.py"], figures) == 0
     assert seen == [("run", 3.3, ()), ("run", 3.0, ("walking",)), ("broken", 3.3, ()), ("there", 3.6, ())]
     assert "x_mv = 1.5" in capsys.readouterr().out
+
+
+def test_crossings_interpolate_both_ways():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = np.interp(time, [0, 1e-9, 2e-9, 4e-9], [0, 0, 1, 1])
+    assert measure.crossings(time, wave, 0.25) == pytest.approx([1.25e-9], abs=1e-15)
+    assert measure.crossings(time, wave, 0.25, rising=False) == []
+    assert measure.crossings(time, 1 - wave, 0.25, rising=False) == pytest.approx([1.75e-9], abs=1e-15)
+    assert measure.crossings(time, 1 - wave, 0.25) == []
+
+
+def test_crossings_each_pass_once_and_in_order():
+    """A wave up, down and up through 0.5 V, once with a sample on the level: each pass
+    counts once, the one that lands on the level at that sample."""
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    wave = np.array([0.0, 1.0, 0.0, 0.5, 1.0, 0.0])
+    assert measure.crossings(time, wave, 0.5) == pytest.approx([0.5, 3.0])
+    assert measure.crossings(time, wave, 0.5, rising=False) == pytest.approx([1.5, 4.5])
+
+
+def test_crossings_of_a_garbled_wave_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([[0.0, 1.0]], [[0.0, 1.0]], 0.5)

@@ -33,10 +33,9 @@ def settling(at_level, tau=100e-12):
     return np.where(TIME < start, 0.0, VDD * (1 - np.exp(-(TIME - start) / tau)))
 
 
-def test_crossings_interpolate_both_ways():
+def test_edge_of_a_wave_that_never_gets_there_fails():
     wave = ramp(1e-9, 1e-9, 0, 1)
-    assert tile_post.crossings(TIME, wave, 0.25, True) == pytest.approx([1.25e-9], abs=1e-15)
-    assert tile_post.crossings(TIME, 1 - wave, 0.25, False) == pytest.approx([1.75e-9], abs=1e-15)
+    assert tile_post.edge(TIME, wave, 0.25, True) == pytest.approx(1.25e-9, abs=1e-15)
     with pytest.raises(measure.MeasureError):
         tile_post.edge(TIME, wave, 2.0, True, what="a wave that never gets there")
 

@@ -13,7 +13,6 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import spice_run  # noqa: E402
-import timer_post  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted"
 TIMER = "grotile_precharge_timer"
@@ -158,8 +157,8 @@ def test_replica_time_against_hand(netlists, tmp_path):
     spice_run.run(bench_body(), tmp_path / "bench", "tt", vdd=VDD, includes=list(netlists.values()))
     waves = measure.read_blocks(tmp_path / "bench" / "timer_waves.txt")[0]
     time = waves["time"]
-    falls = timer_post.crossings(time, waves["v(pre_n)"], VDD / 2, rising=False)
-    rises = timer_post.crossings(time, waves["v(xt.rep)"], LEVEL)
+    falls = measure.crossings(time, waves["v(pre_n)"], VDD / 2, rising=False)
+    rises = measure.crossings(time, waves["v(xt.rep)"], LEVEL)
     assert falls and rises, "PRE_N never falls or the replica never reaches VDD/2"
     simulated = rises[0] - falls[0]
     print(f"tt: replica line {capacitance * 1e15:.1f} fF to {LEVEL} V (wiring {wiring * 1e15:.1f} fF); replica "
