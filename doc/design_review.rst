@@ -916,6 +916,8 @@ while building the two blocks.
        bitlines' settling: the least slack at the crossings
      - medium
      - none needed: 126.8 ps worst of 40 samples there, above the 100 ps row
+       (``signoff sim signoff/crossings_periphery.toml timer --corner fast_hot_high
+       --samples 40`` at commit b77ba0b)
      - the timer's crossings run at commit 9b019be (``doc/timer.md``)
    * - E9
      - own rows with the same ``about`` text as a locked row made the datasheet show

@@ -3,8 +3,9 @@
 grotile_bias sinks two currents of about 0.88 uA at IOUT[0] and IOUT[1] for the
 periphery, the precharge timer's detector first. It runs from the 3.3 V supply on
 thick-oxide devices (nfet_g5v0d10v5, pfet_g5v0d10v5) and one res_xhigh_po resistor,
-draws 2.6 uA while EN is high and about 35 pA while EN is low, and is a block with
-its own taps and guard ring, 66.4 um by 55.0 um, built by `gen/bias.tcl`.
+draws 2.6 uA while EN is high and about 35 pA while EN is low (tt, 85 degC, the
+datasheet run at commit 378c7c4), and is a block with its own taps and guard ring,
+66.4 um by 55.0 um, built by `gen/bias.tcl`.
 
 | port | direction | function |
 |---|---|---|

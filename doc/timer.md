@@ -33,9 +33,12 @@ and MPE lets that current reach X only while PRE_N is low. A trip stage fed by 1
 alone would take nanoseconds to move X. Here the reference sets only where the trip
 happens: the edge itself comes from MNS switching on, whose current grows with REP
 far past the 10 uA it has to beat. The reference therefore moves the pulse very
-little. Its current is 0.73 uA at ff_highrc and 1.04 uA at ff (the reference page),
-and the least slack of 40 samples moves from 186.5 ps at ff to 177.8 ps at
-ff_highrc. At ss and ss_lowrc (0.76 and 1.09 uA) it reads 282.1 and 286.4 ps.
+little. Its current is 0.73 uA at ff_highrc and 1.04 uA at ff (nominal, from the
+reference's datasheet run at commit 378c7c4 and the crossings run at commit e1022dc,
+whose passives_slow crossing has ff_highrc's conditions), and the least slack of 40
+samples moves from 186.5 ps at ff to 177.8 ps at ff_highrc. At ss and ss_lowrc (0.76
+and 1.09 uA) it reads 282.1 and 286.4 ps (slacks from the timer's datasheet run,
+commit 378c7c4).
 
 | device | W / L (um) | role |
 |---|---|---|
@@ -96,14 +99,18 @@ slice bench):
 | 3.4 (the fault) | 82 | 86 | 69 | 0.84 |
 
 At 1.7 um the pulse ends about 180 ps (ff, worst sample) to 300 ps (ss) after the
-last bitline settles. That covers mismatch (7 to 13 ps, one sigma) and the crossings
-of the operating range, where the slack falls to 127 ps at ff and 3.6 V. A wider
-device would end the pulse too close to the precharge at fast corners. A narrower one
-would leave so much margin that doubling the device would no longer fail: the
-doubled device (3.4 um, `tests/faults/replica_doubled.patch`) ends the pulse while
-the bitlines are still short of VDD, and the slack reads 79 to 84 ps in all 40
-samples at tt. The reading is not lower, because the rising PRE_N edge lifts bitlines
-that are a little short past VDD - 10 mV as it crosses VDD/2.
+last bitline settles (the datasheet run, commit 378c7c4). That covers mismatch (7 to
+13 ps, one sigma of the 40 samples a corner in CI's run of commit 4753734, whose
+least slacks equal the datasheet's) and the crossings of the operating range, where
+the least of 40 samples at fast_hot_high (ff, 3.6 V) is 126.8 ps (`signoff sim
+signoff/crossings_periphery.toml timer --corner fast_hot_high --samples 40`, commit
+b77ba0b). A wider device would end the pulse too close to the precharge at fast
+corners. A narrower one would leave so much margin that doubling the device would no
+longer fail: the doubled device (3.4 um, `tests/faults/replica_doubled.patch`) ends
+the pulse while the bitlines are still short of VDD, and the slack reads 79 to 84 ps
+in all 40 samples at tt (the fault's run in CI at commit 4753734). The reading is
+not lower, because the rising PRE_N edge lifts bitlines that are a little short past
+VDD - 10 mV as it crosses VDD/2.
 
 ## Hand check
 
