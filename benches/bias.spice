@@ -9,6 +9,10 @@ Vo1 iout1 0 dc 1.65
 Venable enable 0 dc 1 pwl(0 0 0.2u 0 0.21u 1)
 Ben en 0 V = v(vdd) * v(enable)
 
+* stop times of the two transients, written out for the post script
+.csparam t_start=6.2u
+.csparam t_ramp=16u
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -36,7 +40,7 @@ let idd = 0 - i(vdd)
 wrdata bias_standby.txt idd
 
 * EN rises after the operating point with EN low
-tran 10n 6.2u
+tran 10n $&t_start
 let iout0 = 0 - i(vo0)
 let iout1 = 0 - i(vo1)
 wrdata bias_start.txt v(en) iout0 iout1
@@ -44,10 +48,12 @@ wrdata bias_start.txt v(en) iout0 iout1
 * EN tied high, the supply ramped from 0 in 10 us
 alter @venable[pwl] = [ 0 1 1 1 ]
 alter @vdd[pwl] = [ 0 0 10u $supply ]
-tran 20n 16u
+tran 20n $&t_ramp
 let iout0 = 0 - i(vo0)
 let iout1 = 0 - i(vo1)
 wrdata bias_ramp.txt v(vdd) iout0 iout1
+echo "start $&t_start" > bias_stop.txt
+echo "ramp $&t_ramp" >> bias_stop.txt
 
 shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -75,18 +75,25 @@ def settle_time(time, current, final):
     return float(t0 + (edge - c0) * (t1 - t0) / (c1 - c0))
 
 
-def startup_us(block, level_name, level, settled):
+def startup_us(block, level_name, level, settled, from_floor=False):
     """From the control wave (EN or VDD) crossing level to every output staying within
     BAND of its final value, in us, at least 0. An output that ends under FLOOR_A or
-    more than STARTED away from its settled operating point has not started: FAIL_MAX.
-    Returns the figure, the control wave's value at the instant every output has
-    settled (None for a failing figure) and the reasons for a failing one."""
+    more than STARTED away from its settled operating point has not started, and with
+    from_floor an output at FLOOR_A or more when the control crosses level did not
+    start from the zero-current state: FAIL_MAX either way. Returns the figure, the
+    control wave's value at the instant every output has settled (None for a failing
+    figure) and the reasons for a failing one."""
     time = measure.column(block, "time")
     if len(time) < 3 or np.any(np.diff(time) <= 0):
         raise measure.MeasureError("the time axis is not a rising series of 3 or more points")
     control = measure.column(block, level_name)
     start = first_rise(time, control, level)
     reasons, latest = [], float(time[0])
+    if from_floor:
+        for name in OUTPUTS:
+            before = float(np.interp(start, time, measure.column(block, name)))
+            if before >= FLOOR_A:
+                reasons.append(f"{name} is already {before * 1e6:.4g} uA when {level_name} crosses {level:g} V")
     for name in OUTPUTS:
         current = measure.column(block, name)
         final = float(current[-1])
@@ -103,7 +110,16 @@ def startup_us(block, level_name, level, settled):
     return 1e6 * max(0.0, latest - start), float(np.interp(latest, time, control)), []
 
 
+def transient(folder, name, stops, analysis):
+    """The one block of a transient's data file, whose time axis must reach the deck's
+    stop time for that analysis."""
+    block = single(folder, name)
+    measure.reaches_stop(measure.column(block, "time"), stops, analysis, name)
+    return block
+
+
 def figures(folder, vdd):
+    stops = measure.stop_times(Path(folder) / "bias_stop.txt")
     active = one_row(single(folder, "bias_op.txt"), OUTPUTS + ("idd",))
     settled = {name: active[name] for name in OUTPUTS}
     standby = one_row(single(folder, "bias_standby.txt"), ("idd",))["idd"]
@@ -115,9 +131,11 @@ def figures(folder, vdd):
         "standby_na": 1e9 * standby,
     }
     notes = []
-    found["startup_us"], _, why = startup_us(single(folder, "bias_start.txt"), "v(en)", vdd / 2, settled)
+    found["startup_us"], _, why = startup_us(transient(folder, "bias_start.txt", stops, "start"), "v(en)", vdd / 2,
+                                             settled, from_floor=True)
     notes += [f"start-up: {reason}" for reason in why]
-    found["startup_ramp_us"], supply, why = startup_us(single(folder, "bias_ramp.txt"), "v(vdd)", RAMP_LEVEL * vdd, settled)
+    found["startup_ramp_us"], supply, why = startup_us(transient(folder, "bias_ramp.txt", stops, "ramp"), "v(vdd)",
+                                                       RAMP_LEVEL * vdd, settled)
     notes += [f"ramp: {reason}" for reason in why]
     # the supply at which the ramp's outputs had settled, for the datasheet
     found["ramp_settled_v"] = supply if supply is not None else measure.FAIL_MAX

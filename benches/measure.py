@@ -285,6 +285,44 @@ def crossings(time, wave, level, rising=True):
     return [float(time[i] + (time[i + 1] - time[i]) * over[i] / (over[i] - over[i + 1])) for i in at]
 
 
+# Stop times
+
+STOP_SHARE = 1e-5  # ngspice prints a deck's stop time to six digits
+
+
+def stop_times(path):
+    """{analysis: stop time in s} from the file a deck writes beside its waves, one
+    'name value' line an analysis. Raises MeasureError on a missing or empty file, a
+    garbled line, a name given twice or a stop time that is not above zero."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no stop-time file {path}")
+    stops = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 or not _is_number(words[1]) or float(words[1]) <= 0 or not math.isfinite(float(words[1])):
+            raise MeasureError(f"{path}:{number}: not 'name stop-time': {line[:60]!r}")
+        if words[0] in stops:
+            raise MeasureError(f"{path}:{number}: {words[0]} given twice")
+        stops[words[0]] = float(words[1])
+    if not stops:
+        raise MeasureError(f"{path} holds no stop time")
+    return stops
+
+
+def reaches_stop(time, stops, name, what):
+    """Raise MeasureError unless the time axis runs to the deck's stop time of analysis
+    name (within STOP_SHARE of it): a run cut short is not measured."""
+    if name not in stops:
+        raise MeasureError(f"no stop time for {name} among {sorted(stops)}")
+    time = np.asarray(time, float)
+    if not len(time) or time[-1] < stops[name] * (1 - STOP_SHARE):
+        end = time[-1] if len(time) else float("nan")
+        raise MeasureError(f"{what} stops at {end:g} s, short of the deck's {stops[name]:g} s")
+
+
 # Post scripts
 
 def post_main(name, argv, figures, words=""):

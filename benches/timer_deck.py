@@ -20,12 +20,15 @@ def common(title, load, ics, waves, bias):
              "* REQ rises at t_req; the window holds a pulse of 2 ns with room to spare",
              ".param t_req=0.2n",
              ".param t_end={t_req + 3n}",
+             "* the post script holds the waves to this stop time",
+             ".csparam t_stop={t_end}",
              "Vreq req 0 pwl(0 0 {t_req} 0 {t_req + t_fast} {vdd})", "",
              "* the read left one line of each pair at 0 V",
              *ics, "",
              ".tran 10p {t_end} 0 50p", "",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata timer_waves.txt " + " ".join(f"v({name})" for name in ["req", "pre_n", *waves]),
+             'echo "tran $&t_stop" > timer_stop.txt',
              "shell sh $ROOT/benches/cpu_time.sh", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -165,3 +165,70 @@ def test_bad_arguments():
     done = subprocess.run([sys.executable, str(POST), "only-one"], capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin"})
     assert done.returncode == 2 and "usage" in done.stderr
+
+
+def test_outputs_already_on_when_en_rises_fail(tmp_path):
+    """Both outputs at 1 uA from t = 0, EN low until 0.2 us: the reference did not start
+    from the zero-current state, so the start-up is a failing value, not 0."""
+    early = (1e-6, 1.0, (), 2e-6)
+    bias_runs.write(tmp_path, start=(early, early))
+    code, figures, err = post(tmp_path)
+    assert code == 0 and figures["startup_us"] >= FAIL and "already" in err
+
+
+@pytest.mark.parametrize("which", [0, 1])
+@pytest.mark.parametrize("lead, fails", [(0.099e-6, False), (0.101e-6, True)])
+def test_floor_when_en_crosses_half_the_supply(tmp_path, which, lead, fails):
+    """One output, either one, starts its 1 us rise to 1 uA a little before EN crosses
+    VDD/2: at 0.099 uA then it still starts from the floor, at 0.101 uA it does not."""
+    outputs = [(1e-6, 1.0, ()), (1e-6, 1.0, ())]
+    outputs[which] = (1e-6, 1.0, (), lead)
+    bias_runs.write(tmp_path, start=tuple(outputs))
+    code, figures, _ = post(tmp_path)
+    assert code == 0 and (figures["startup_us"] >= FAIL) == fails
+
+
+def test_slow_en_edge_is_timed_from_half_the_supply(tmp_path):
+    """EN rises over 2 us from 0.2 us, through VDD/2 at 1.2 us and 0.9 VDD at 2.0 us; the
+    outputs rise over 1 us from 1.2 us. Timed from VDD/2 the start-up is 0.95 us (from
+    0.9 VDD it would be 0.15 us, and the outputs would be off the floor)."""
+    bias_runs.write(tmp_path, en_rise=2e-6)
+    code, figures, err = post(tmp_path)
+    assert code == 0, err
+    assert figures["startup_us"] == pytest.approx(0.95, abs=0.006)
+
+
+@pytest.mark.parametrize("ends, stop_text", [
+    ((1.5e-6, 16e-6), None),
+    ((6.2e-6, 10.385e-6), None),
+    ((6.2e-6, 16e-6), "start 6.20007E-06\nramp 1.6E-05\n"),
+    ((6.2e-6, 16e-6), "start 6.2E-06\nramp 1.60002E-05\n"),
+])
+def test_waves_short_of_the_stop_time_fail(tmp_path, ends, stop_text):
+    """A start-up run cut at 1.5 us, a ramp run cut at 10.385 us, or either wave ending
+    just over the tolerance of six printed digits short of the deck's stop time."""
+    bias_runs.write(tmp_path, ends=ends, **({"stops": stop_text} if stop_text else {}))
+    code, figures, err = post(tmp_path)
+    assert code == 1 and not figures and "short of the deck" in err
+
+
+def test_waves_within_the_printed_stop_time_pass(tmp_path):
+    """Stop times printed to six digits just above the waves' ends still pass."""
+    bias_runs.write(tmp_path, stops="start 6.20005E-06\nramp 1.60001E-05\n")
+    code, figures, err = post(tmp_path)
+    assert code == 0, err
+    assert figures["startup_us"] == pytest.approx(0.95, abs=0.006)
+
+
+@pytest.mark.parametrize("text", ["", "start 6.2E-06\n", "start 6.2E-06\nramp\n", "start 6.2E-06\nramp x\n",
+                                  "start 6.2E-06\nramp 0\n", "start 6.2E-06\nstart 6.2E-06\nramp 1.6E-05\n"])
+def test_missing_or_garbled_stop_times_fail(tmp_path, text):
+    bias_runs.write(tmp_path, stops=text)
+    code, figures, err = post(tmp_path)
+    assert code == 1 and not figures and "cannot measure" in err
+
+
+def test_missing_stop_file_fails(tmp_path):
+    bias_runs.write(tmp_path, skip=("bias_stop.txt",))
+    code, figures, err = post(tmp_path)
+    assert code == 1 and not figures and "bias_stop.txt" in err
