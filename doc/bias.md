@@ -71,6 +71,12 @@ NB and G it starts from 0 V and still not from the EN-low state (probe below). T
 fault `bias_startup_removed` (MS removed from layout and schematic) is caught by
 `bias_startup`, which reads 10000 us in each of the 40 samples.
 
+The post script holds the bench to that state. Every output must be under the
+0.1 uA floor when EN crosses VDD/2, or the sample reads 10000 us, and the two
+transients' waves must reach the stop times that the deck writes beside them
+(`bias_stop.txt`), so that a run which ngspice cut short is refused instead of being
+judged against its last sample.
+
 ## Resistor and temperature
 
 R1 is 11 bars of res_xhigh_po 0.69 um wide, 33.8 um of model length each (the drawn

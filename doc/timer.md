@@ -107,10 +107,33 @@ signoff/crossings_periphery.toml timer --corner fast_hot_high --samples 40`, com
 b77ba0b). A wider device would end the pulse too close to the precharge at fast
 corners. A narrower one would leave so much margin that doubling the device would no
 longer fail: the doubled device (3.4 um, `tests/faults/replica_doubled.patch`) ends
-the pulse while the bitlines are still short of VDD, and the slack reads 79 to 84 ps
-in all 40 samples at tt (the fault's run in CI at commit 4753734). The reading is
-not lower, because the rising PRE_N edge lifts bitlines that are a little short past
-VDD - 10 mV as it crosses VDD/2.
+the pulse while the bitlines are still short of VDD.
+
+PRE_N's rising edge couples about 4 % of its swing (130 mV) into every bitline through
+the precharge devices' overlap, so a line that is a little short when the pulse ends
+is carried over VDD - 10 mV by the edge itself. The post script therefore counts a
+line as precharged only if it is within 10 mV of VDD when PRE_N rises through 2 % of
+VDD, where the edge has lifted it by under 3 mV. A tenth of VDD would not do: the edge
+has coupled 16 mV by then, more than the 10 mV band. Counted to PRE_N's crossing of
+VDD/2 alone, the doubled device read 79 to 84 ps in all 40 samples at tt, only 16 ps
+under the limit. With the rule, all 40 samples fail outright, the later line of each
+still 10.6 to 13.6 mV short of the level as PRE_N leaves its low level (`signoff sim
+signoff/grotile_periphery.toml timer --corner tt --samples 40` on a copy with the
+patch applied, commit c4703d9). The design's own slack does not move, since its lines
+are up long before PRE_N rises. The same command at the five corners on the design
+gives (commit c4703d9):
+
+| corner | least slack (ps) | mean (ps) | sigma (ps) |
+|---|---|---|---|
+| tt | 239.8 | 253.5 | 7.1 |
+| ss | 282.1 | 297.2 | 7.1 |
+| ff | 186.5 | 214.8 | 11.9 |
+| ss_lowrc | 286.4 | 300.8 | 6.8 |
+| ff_highrc | 177.8 | 208.5 | 13.3 |
+
+The post script also refuses waves whose time axis stops short of the stop time
+that the deck writes beside them (`timer_stop.txt`), so a run that ngspice cut short
+is not measured.
 
 ## Hand check
 
