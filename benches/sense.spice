@@ -57,8 +57,8 @@ set hi = 0.128
 foreach mid -0.128 0.128
   alter vtrial dc = $mid
   tran 10p $&t_stop
-  meas tran dout_first find v(dout) at=$&t_first
-  meas tran dout_second find v(dout) at=$&t_second
+  let dout_first = mean(v(dout) * (time ge t_first - 20p) * (time le t_first)) / mean((time ge t_first - 20p) * (time le t_first))
+  let dout_second = mean(v(dout) * (time ge t_second - 20p) * (time le t_second)) / mean((time ge t_second - 20p) * (time le t_second))
   echo "$mid $&dout_first $&dout_second" >> sense_offset.txt
 end
 repeat 8
@@ -66,8 +66,8 @@ repeat 8
   set mid = "$&middle"
   alter vtrial dc = $mid
   tran 10p $&t_stop
-  meas tran dout_first find v(dout) at=$&t_first
-  meas tran dout_second find v(dout) at=$&t_second
+  let dout_first = mean(v(dout) * (time ge t_first - 20p) * (time le t_first)) / mean((time ge t_first - 20p) * (time le t_first))
+  let dout_second = mean(v(dout) * (time ge t_second - 20p) * (time le t_second)) / mean((time ge t_second - 20p) * (time le t_second))
   echo "$mid $&dout_first $&dout_second" >> sense_offset.txt
   if dout_second gt supply / 2
     set hi = "$mid"
