@@ -12,7 +12,8 @@ Cblb blb 0 28f
 
 * precharge: each line is joined to its source while PRE is high, then floats. A firing
 * of differential d (BL - BLB) lowers one source by |d|, so both lines start near VDD.
-* The first firing of a run is the complement of the second, so DOUT must change.
+* The first firing of a run sets DOUT to the complement of what the second should read,
+* with 1 V so that even a broken amplifier reads it.
 .param t_pre1=1n
 .param t_sae1={t_pre1 + 0.1n}
 .param t_fall1={t_sae1 + 1n}
@@ -21,11 +22,12 @@ Cblb blb 0 28f
 .param t_sae2={t_pre2 + 0.1n}
 .param t_high=1.5n
 .param t_end={t_sae2 + t_high + t_fast + 0.1n}
-.model join sw vt=0.5 vh=0 ron=100 roff=1e15
 Vpre pre 0 pwl(0 1 {t_pre1} 1 {t_pre1 + 10p} 0 {t_join2} 0 {t_join2 + 10p} 1 {t_pre2} 1 {t_pre2 + 10p} 0)
-Sbl bl sbl pre 0 join
-Sblb blb sblb pre 0 join
-Vfirst first 0 dc -0.1
+* a conductance of 10 mS while PRE is 1, 1e-15 S while it is 0; a smooth join keeps the
+* time step out of trouble where an ideal switch would jump
+Bjbl bl sbl I = (v(bl) - v(sbl)) * (0.01 * v(pre) + 1e-15)
+Bjblb blb sblb I = (v(blb) - v(sblb)) * (0.01 * v(pre) + 1e-15)
+Vfirst first 0 dc -1
 Vtrial trial 0 dc 0
 Bsbl sbl 0 V = v(vdd) - max(0, -(time < {t_fall1} ? v(first) : v(trial)))
 Bsblb sblb 0 V = v(vdd) - max(0, (time < {t_fall1} ? v(first) : v(trial)))
@@ -50,7 +52,7 @@ set wr_vecnames
 set noaskquit
 
 * offset: the two ends of +-128 mV, then eight halvings of the bracket (1 mV); each trial
-* follows a firing of -100 mV, so DOUT rises from 0 exactly when the trial reads BL > BLB
+* follows a firing of -1 V, so DOUT rises from 0 exactly when the trial reads BL > BLB
 echo "trial first second" > sense_offset.txt
 set lo = -0.128
 set hi = 0.128
@@ -77,12 +79,12 @@ repeat 8
 end
 
 * kickback: the lines float 100 mV apart, each sense after its complement
-alter vfirst dc = -0.1
+alter vfirst dc = -1
 alter vtrial dc = 0.1
 tran 10p $&t_stop
 wrdata sense_kick.txt v(bl) v(blb) v(sae) v(dout)
 set appendwrite
-alter vfirst dc = 0.1
+alter vfirst dc = 1
 alter vtrial dc = -0.1
 tran 10p $&t_stop
 wrdata sense_kick.txt v(bl) v(blb) v(sae) v(dout)

@@ -58,7 +58,8 @@ def firing(block, vdd, stop):
     """(kickback in mV, decision time in ps) of the second firing in a kickback wave: the
     largest move of either line from its value when SAE crosses VDD/2 on its rise until
     DOUT settles within RAIL of its new rail, and from that SAE crossing to DOUT crossing
-    VDD/2. DOUT must start on the other rail, so that it changes."""
+    VDD/2. DOUT must start on the other rail, so that it changes; one that stays there
+    (a wrong read) makes both figures FAIL_MAX, one left between the rails is refused."""
     time = measure.column(block, "time")
     if len(time) < 3 or np.any(np.diff(time) <= 0):
         raise measure.MeasureError("the kickback wave's time axis does not rise")
@@ -73,14 +74,14 @@ def firing(block, vdd, stop):
     split = float(np.interp(start, time, bl) - np.interp(start, time, blb))
     if abs(abs(split) - SPLIT_V) > SPLIT_TOLERANCE:
         raise measure.MeasureError(f"the lines are {split * 1000:.1f} mV apart at SAE, not 100 mV")
-    before = level(float(np.interp(start, time, dout)), vdd, "DOUT before the firing")
-    if before != (0 if split > 0 else 1):
+    want = 1 if split > 0 else 0
+    if level(float(np.interp(start, time, dout)), vdd, "DOUT before the firing") == want:
         raise measure.MeasureError("DOUT does not start on the complement's rail")
-    target = (1 - RAIL) * vdd if split > 0 else RAIL * vdd
-    settled = [t for t in measure.crossings(time, dout, target, rising=split > 0) if start < t <= end]
-    decided = [t for t in measure.crossings(time, dout, vdd / 2, rising=split > 0) if start < t <= end]
-    if not settled or not decided:
-        raise measure.MeasureError("DOUT does not settle on its new rail before SAE falls (a firing that never resolved)")
+    if level(float(np.interp(end, time, dout)), vdd, "DOUT as SAE falls") != want:
+        return measure.FAIL_MAX, measure.FAIL_MAX
+    target = (1 - RAIL) * vdd if want else RAIL * vdd
+    settled = [t for t in measure.crossings(time, dout, target, rising=bool(want)) if start < t <= end]
+    decided = [t for t in measure.crossings(time, dout, vdd / 2, rising=bool(want)) if start < t <= end]
     window = (time >= start) & (time <= settled[-1])
     moves = [np.max(np.abs(np.append(line[window], np.interp(settled[-1], time, line)) - np.interp(start, time, line)))
              for line in (bl, blb)]

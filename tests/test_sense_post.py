@@ -118,6 +118,17 @@ def test_firing_that_never_resolves_is_refused(tmp_path):
     assert code == 1 and not figures and "never resolved" in err
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_wrong_read_fails_the_sample(tmp_path, order):
+    """An amplifier whose offset exceeds 100 mV reads one of the kickback firings wrong:
+    DOUT stays on its rail, and both figures are failing values, not a refusal."""
+    waves = [sense_runs.kick_wave(0.1, settle="wrong"), sense_runs.kick_wave(-0.1)]
+    sense_runs.write(tmp_path, kicks=waves[::-1] if order else waves)
+    code, figures, err = post(tmp_path)
+    assert code == 0, err
+    assert figures["kickback_mv"] == FAIL and figures["decision_ps"] == FAIL and figures["offset_mv"] == 2.5
+
+
 @pytest.mark.parametrize("row, column, value", [(4, "second", 1.65), (6, "first", 3.3), (0, "second", 1.0)])
 def test_search_firing_between_the_rails_or_no_complement_is_refused(tmp_path, row, column, value):
     searched = sense_runs.search(0.0025)

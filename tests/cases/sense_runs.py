@@ -41,7 +41,8 @@ def sae(time):
 def kick_wave(split=0.1, moves=(0.03, 0.02), decision=0.5e-9, end=STOP, settle=None):
     """A kickback run: the second firing with BL - BLB = split at SAE; the lines move by
     moves (BL, BLB) at most between SAE crossing VDD/2 and DOUT settling; DOUT crosses
-    VDD/2 decision after SAE does and settles 20 ps later (or never, with settle=False)."""
+    VDD/2 decision after SAE does and settles 20 ps later (or never, with settle=False,
+    or stays on its old rail, with settle="wrong")."""
     time = np.arange(0.0, end + 1e-13, 5e-12)
     start = SAE_RISES[1] + EDGE / 2
     rising = split > 0
@@ -51,7 +52,10 @@ def kick_wave(split=0.1, moves=(0.03, 0.02), decision=0.5e-9, end=STOP, settle=N
     blb = blb0 - moves[1] * bump
     old, new = (0.0, VDD) if rising else (VDD, 0.0)
     cross = start + decision
-    if settle is False:
+    if settle == "wrong":
+        # the amplifier reads the other value: DOUT stays where it was
+        dout = np.full_like(time, old)
+    elif settle is False:
         # stuck 0.2 V past VDD/2
         stuck = VDD / 2 + (0.2 if rising else -0.2)
         dout = np.interp(time, [0, start, cross, cross + 0.02e-9], [old, old, VDD / 2, stuck])
