@@ -251,3 +251,41 @@ def test_devices_refuse_a_garbled_netlist(tmp_path):
         devices(path)
     with pytest.raises(ValueError):
         devices(tmp_path / "missing.spice")
+
+
+def latch_deck(kick):
+    """One amplifier at the latch's balance point (SAE high, both lines at VDD): with kick,
+    a push of 1 aC into S at 10 ps and the split that follows; without, the balance
+    point's gm and gds, and the capacitance of the differential mode from a small-signal
+    run (a current into S and out of SB)."""
+    lines = [f"X1 bl blb sae dout vdd vss {SENSE}", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vbl bl 0 {vdd}",
+             "Vblb blb 0 {vdd}", "Vsae sae 0 {vdd}", "Cdout dout 0 20f"]
+    if kick:
+        return "\n".join(lines + ["Ik 0 x1.s pwl(0 0 10p 0 11p 1u 12p 0)", ".control", "tran 0.5p 1n",
+                                  "let split = v(x1.s) - v(x1.sb)", "meas tran t_small when split=0.001 rise=1",
+                                  "meas tran t_large when split=0.01 rise=1", ".endc"])
+    names = {"n": "@m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5", "p": "@m.x1.xmp1.msky130_fd_pr__pfet_g5v0d10v5"}
+    return "\n".join(lines + ["Ia 0 x1.s dc 0 ac 1", "Ib x1.sb 0 dc 0 ac 1", ".control", "op",
+                              f"print {names['n']}[gm] {names['p']}[gm] {names['n']}[gds] {names['p']}[gds]",
+                              "ac lin 1 10g 10g", "let half = 2 / (v(x1.s) - v(x1.sb))",
+                              "let c_half = imag(half) / (2 * pi * frequency)", "print c_half", ".endc"])
+
+
+def test_latch_time_constant_against_gm_and_capacitance(tmp_path):
+    """At tt, nominal, on the schematic: the latch's time constant C / (gm_n + gm_p -
+    gds_n - gds_p) from the balance point's devices and the differential node
+    capacitance, against the split's growth after a small push (ln 10 per tau from 1 mV
+    to 10 mV); then what that tau gives for a decision from 100 mV to VDD/2."""
+    output = spice_run.run(latch_deck(False), tmp_path / "balance", "tt", includes=[SCHEMATIC])
+    gm = (printed(output, "@m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gm]")
+          + printed(output, "@m.x1.xmp1.msky130_fd_pr__pfet_g5v0d10v5[gm]"))
+    gds = (printed(output, "@m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gds]")
+           + printed(output, "@m.x1.xmp1.msky130_fd_pr__pfet_g5v0d10v5[gds]"))
+    capacitance = printed(output, "c_half")
+    hand = capacitance / (gm - gds)
+    kicked = spice_run.run(latch_deck(True), tmp_path / "kick", "tt", includes=[SCHEMATIC])
+    simulated = (printed(kicked, "t_large") - printed(kicked, "t_small")) / math.log(10)
+    print(f"tt: C {capacitance * 1e15:.1f} fF, gm {gm * 1e6:.0f} uS, gds {gds * 1e6:.0f} uS; tau by hand "
+          f"{hand * 1e12:.1f} ps, from the split's growth {simulated * 1e12:.1f} ps; from 100 mV to VDD/2 "
+          f"{hand * math.log(VDD / 2 / 0.1) * 1e12:.0f} ps of regeneration")
+    assert max(hand / simulated, simulated / hand) <= 1.2
