@@ -35,6 +35,7 @@ GEN_grotile_abut_precharge := abut.tcl abut_precharge_draw
 # periphery
 GEN_grotile_bias := bias.tcl bias_draw
 GEN_grotile_precharge_timer := precharge_timer.tcl precharge_timer_draw
+GEN_grotile_sense := sense.tcl sense_draw
 # what a generator needs besides its own file: sourced generators, placed cells
 DEPS_grotile_dummy      := gen/bitcell.tcl
 DEPS_grotile_precharge  := gen/bitcell.tcl
@@ -52,10 +53,12 @@ DEPS_grotile_column_32_b15   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b15.g
 DEPS_grotile_column_32_b20   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b20.gds
 DEPS_grotile_column_16_b10   := $(TILER_DEPS) $(BUILD)/gds/grotile_bitcell_b10.gds
 DEPS_grotile_precharge_timer := gen/ring.tcl $(BUILD)/gds/grotile_column_16_b10.gds
+DEPS_grotile_sense := gen/bitcell.tcl gen/tap.tcl
 BLOCKS := grotile_array_8x8_b10 grotile_array_16x16_b10 grotile_column_32_b10 grotile_column_32_b15 grotile_column_32_b20 \
           grotile_column_16_b10
-# periphery blocks, each with its own taps and ring
-PERIPHERY := grotile_bias grotile_precharge_timer
+# periphery blocks, each with its own taps; all but the sense amplifier (placed inside a
+# tile's ring later) have a ring of their own
+PERIPHERY := grotile_bias grotile_precharge_timer grotile_sense
 CELLS := grotile_bitcell_b10 grotile_bitcell_b15 grotile_bitcell_b20 grotile_tap \
          grotile_dummy grotile_precharge grotile_precharge_strap grotile_ring grotile_abut_dummy grotile_abut_precharge \
          $(BLOCKS) $(PERIPHERY)
@@ -123,7 +126,7 @@ test: all $(VENV)
 # own layout checks: ring and taps of the ring and every block, at the project's tap
 # distance; ports and ties of the cells with no device (stand-in for their lvs)
 TAP_DISTANCE := 5
-RING_CHECKED := grotile_ring $(BLOCKS) $(PERIPHERY)
+RING_CHECKED := grotile_ring $(BLOCKS) $(filter-out grotile_sense,$(PERIPHERY))
 TIES_CHECKED := grotile_tap grotile_precharge_strap
 
 check-ring: $(RING_CHECKED:%=$(BUILD)/gds/%.gds) $(LIB_TILES:%=$(BUILD)/tile/gds/%.gds) $(VENV)
