@@ -1,0 +1,99 @@
+"""Tests of the sense amplifier's layout: its bitlines, its symmetry, its taps and its generator's limits."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
+GDS = ROOT / "build" / "gds" / "grotile_sense.gds"
+LEF = ROOT / "views" / "lef" / "grotile_sense.lef"
+STRAP = 0.92
+
+
+def rects(lef, pin, layer):
+    """The rectangles of a pin on a layer in a LEF file, as (x0, y0, x1, y1)."""
+    body = Path(lef).read_text().split(f"PIN {pin}\n", 1)[1].split(f"END {pin}", 1)[0]
+    parts = re.split(r"LAYER (\w+) ;", body)
+    found = []
+    for name, shapes in zip(parts[1::2], parts[2::2]):
+        if name == layer:
+            found += [tuple(float(v) for v in r) for r in re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", shapes)]
+    return found
+
+
+def lef_size(lef):
+    w, h = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", Path(lef).read_text()).groups()
+    return float(w), float(h)
+
+
+@pytest.mark.parametrize("pin", ["BL", "BLB"])
+def test_sense_bitlines_on_the_column_tracks(pin):
+    """Each bitline reaches the top edge on metal2 exactly over the tiled column's track:
+    the bitcell's, one strap to the right."""
+    width, height = lef_size(LEF)
+    assert width == pytest.approx(STRAP + lef_size(ROOT / "views" / "lef" / "grotile_bitcell_b10.lef")[0])
+    (x0, _, x1, _), = rects(ROOT / "views" / "lef" / "grotile_bitcell_b10.lef", pin, "met2")
+    top = [(r[0], r[2]) for r in rects(LEF, pin, "met2") if r[3] == pytest.approx(height)]
+    assert top == [(pytest.approx(x0 + STRAP), pytest.approx(x1 + STRAP))], f"{pin}: {top}"
+
+
+def test_sense_devices_are_mirror_images():
+    """Wells, diffusion, taps, their contacts and the gates are mirror images about the
+    centre line, so that S and SB see the same devices (the gates' contacts are not)."""
+    layout = db.Layout()
+    layout.read(str(GDS))
+    top = layout.cell("grotile_sense")
+    width = round(lef_size(LEF)[0] / layout.dbu)
+    mirror = db.Trans(db.Trans.M90, db.Vector(width, 0))
+
+    def region(spec):
+        return db.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
+
+    diff, tap = region((65, 20)), region((65, 44))
+    layers = {"nwell": region((64, 20)), "diff": diff, "tap": tap, "contacts": region((66, 44)) & (diff + tap),
+              "gate": region((66, 20)) & diff}
+    for name, shapes in layers.items():
+        assert not shapes.is_empty(), name
+        odd = shapes ^ shapes.transformed(mirror)
+        assert odd.is_empty(), f"{name}: {odd.count()} pieces differ from their mirror image, the first at {odd.bbox()}"
+
+
+@pytest.mark.parametrize("distance, missing", [(5.0, False), (4.8, True)])
+def test_sense_taps_within_the_tap_distance(distance, missing):
+    """The ring check finds every diffusion within 5 um of its tap and the farthest (4.84 um)
+    past 4.8 um; it reports the ring open, since the cell has none, and nothing else."""
+    done = subprocess.run([sys.executable, str(ROOT / "checks" / "ring_taps.py"), str(GDS), "grotile_sense",
+                           "--tap-distance", str(distance)], cwd=ROOT / "checks", capture_output=True, text=True)
+    lines = done.stdout.splitlines()
+    assert done.returncode == 1 and any(line.startswith("ring open") for line in lines), done.stdout
+    assert any(line.startswith("tap missing") for line in lines) == missing, done.stdout
+    assert all(line.startswith(("ring open", "tap missing")) for line in lines), done.stdout
+
+
+def build(call, out):
+    env = dict(os.environ, GROTILE_CELL="grotile_sense", GROTILE_GEN="sense.tcl", GROTILE_CALL=call, GROTILE_OUT=str(out))
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "gen" / "build.tcl")],
+                          cwd=ROOT, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+@pytest.mark.parametrize("call, says", [
+    ("sense_draw tap_distance 4.835", "4.840 um from its tap, over 4.835"),
+    ("sense_draw w_mnsn 0.415", "w_mnsn 0.415 is under the model's 0.42 um"),
+    ("sense_draw l_mnr 0.495", "l_mnr 0.495 is under the thick-oxide minimum"),
+    ("sense_draw gap_latch 0.93", "gap_latch holds no two contact rows"),
+])
+def test_sense_generator_refuses_a_plan_it_cannot_draw(tmp_path, call, says):
+    done = build(call, tmp_path)
+    assert done.returncode != 0 and says in done.stdout + done.stderr, done.stdout[-1500:] + done.stderr[-500:]
+    assert not (tmp_path / "gds" / "grotile_sense.gds").exists()
+
+
+def test_sense_generator_draws_at_the_tap_distance(tmp_path):
+    """The plan's farthest diffusion lies 4.84 um from its tap: a tap distance of 4.84 draws."""
+    done = build("sense_draw tap_distance 4.84", tmp_path)
+    assert done.returncode == 0 and (tmp_path / "gds" / "grotile_sense.gds").is_file(), done.stdout[-1500:]
