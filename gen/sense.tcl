@@ -30,7 +30,7 @@ proc grotile::sense_defaults {} {
         w_mpo       2.0   \
         l_mpo       0.5   \
         gate_gap    0.055 \
-        diff_end    0.06  \
+        diff_end    0.045 \
         jog         0.08  \
         edge        0.185 \
         tap_h       0.42  \
@@ -168,7 +168,7 @@ proc grotile::sense_strip {p kind y0 items anchor x align} {
         }
         rect $diff $a $b0 $b $b1
         set xc [expr {[lindex $cx $j] + $shift}]
-        set count [expr {max(1, int(floor(($w - 2 * $diff_end - $licon) / 0.34 + 1e-9)) + 1)}]
+        set count [expr {max(1, int(floor(($w - 2 * $licon_diff - $licon) / 0.34 + 1e-9)) + 1)}]
         set first [expr {($b0 + $b1) / 2.0 - ($count - 1) * 0.17}]
         for {set k 0} {$k < $count} {incr k} {
             cut $ct $xc [expr {$first + $k * 0.34}]
