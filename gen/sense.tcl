@@ -4,87 +4,124 @@ namespace eval grotile {}
 source [file join [file dirname [info script]] bitcell.tcl]
 source [file join [file dirname [info script]] tap.tcl]
 
-# Finger widths and lengths by the schematic's device names (a pair shares its entry),
-# then the layout's spacings.
+# Device widths and lengths by the schematic's names, a pair sharing its entry (MN1, MN2,
+# MNT, MPT, MNSNN, MPR, MPO and MNO are drawn in two fingers of half the width), the two
+# fault patches, then the layout's spacings.
 proc grotile::sense_defaults {} {
     return [dict create \
         w_mpa       1.0   \
         l_mpa       0.5   \
-        w_mn1       2.0   \
-        w_mn2       2.0   \
+        w_mn1       4.0   \
+        w_mn2       4.0   \
         l_mn1       0.5   \
         w_mp1       2.0   \
         l_mp1       0.5   \
-        w_mnt       2.0   \
+        w_mnt       4.0   \
         l_mnt       1.0   \
-        w_mnsn      1.0   \
+        w_mpt       1.0   \
+        l_mpt       0.5   \
         w_mpsn      2.0   \
+        w_mnsn      2.0   \
         l_sense     0.5   \
-        w_mnr       3.0   \
+        w_mpsnn     0.84  \
+        w_mnsnn     2.0   \
+        l_second    0.5   \
+        w_mnr       1.5   \
         l_mnr       1.0   \
+        w_mpr       3.0   \
+        l_mpr       0.5   \
         w_hold      0.42  \
-        l_mnxa      1.0   \
-        l_mpxa      2.0   \
-        w_mno       1.0   \
-        l_mno       1.0   \
+        l_hold      1.0   \
         w_mpo       2.0   \
         l_mpo       0.5   \
+        w_mno       1.5   \
+        l_mno       1.0   \
+        mn1_half    0     \
+        iso_gate    SAE   \
         gate_gap    0.055 \
         diff_end    0.045 \
         jog         0.08  \
         edge        0.185 \
         tap_h       0.42  \
-        gap_latch   0.94  \
-        gap_set     0.47  \
+        gap_latch   0.985 \
+        row_pitch   0.39  \
+        gap_tail    0.78  \
+        gap_set     0.8   \
         gap_well    0.67  \
-        gap_hold    0.64  \
+        gap_out     0.83  \
+        stem_w      0.28  \
         sae_y       0.5   \
         sae_w       0.28  \
         tap_distance 5.0  \
     ]
 }
 
-# The bottom edge of each row, bottom up.
+# The bottom edge and height of each row, bottom up.
 proc grotile::sense_plan {p} {
     dict with p {}
     set y [dict create]
     dict set y ntap_bottom $nwell_encl
-    dict set y hold_p [expr {$nwell_encl + $tap_h + $mv_diff_tap}]
-    dict set y out_p [expr {[dict get $y hold_p] + $w_hold + $gap_hold}]
-    dict set y set_n [expr {[dict get $y out_p] + max($w_mpsn, $w_mpo) + $gap_well}]
-    dict set y hold_n [expr {[dict get $y set_n] + max($w_mnr, $w_mnsn) + $gap_set}]
-    dict set y ptap [expr {[dict get $y hold_n] + max($w_mno, $w_hold) + $ndiff_ptap}]
-    dict set y latch_n [expr {[dict get $y ptap] + $tap_h + $ndiff_ptap}]
-    dict set y latch_p [expr {[dict get $y latch_n] + max($w_mn1, $w_mn2, $w_mnt) + $gap_latch}]
-    dict set y ntap_top [expr {[dict get $y latch_p] + max($w_mpa, $w_mp1) + $mv_diff_tap}]
-    dict set y height [expr {[dict get $y ntap_top] + $tap_h + $nwell_encl}]
+    set at [expr {$nwell_encl + $tap_h + $mv_diff_tap}]
+    foreach {row h gap} [list \
+        row_a [expr {max($w_mpr, $w_mpo) / 2.0}] $gap_out \
+        row_b [expr {max($w_mpsn, $w_mpsnn + $w_hold + $mv_diff_space)}] $gap_well \
+        row_n1 [expr {max($w_mnsn, $w_mnr)}] $gap_set \
+        row_n2 [expr {max($w_hold, $w_mno / 2.0)}] $ndiff_ptap] {
+        dict set y $row $at
+        dict set y h_$row $h
+        set at [expr {$at + $h + $gap}]
+    }
+    dict set y ptap $at
+    set at [expr {$at + $tap_h + $ndiff_ptap}]
+    foreach {row h gap} [list \
+        row_n3 [expr {$w_mnsnn / 2.0}] $gap_tail \
+        latch_n [expr {max($w_mn1, $w_mn2, $w_mnt) / 2.0}] $gap_latch \
+        latch_p [expr {max($w_mpa, $w_mp1, $w_mpt / 2.0)}] $mv_diff_tap] {
+        dict set y $row $at
+        dict set y h_$row $h
+        set at [expr {$at + $h + $gap}]
+    }
+    dict set y ntap_top $at
+    dict set y height [expr {$at + $tap_h + $nwell_encl}]
     return $y
 }
 
 proc grotile::sense_check {p} {
     dict with p {}
-    foreach key {l_mpa l_mn1 l_mp1 l_mnt l_sense l_mnr l_mnxa l_mpxa l_mno l_mpo} {
+    foreach key {l_mpa l_mn1 l_mp1 l_mnt l_mpt l_sense l_second l_mnr l_mpr l_hold l_mpo l_mno} {
         if {[dict get $p $key] < $mv_gate_l} { error "sense: $key [dict get $p $key] is under the thick-oxide minimum" }
     }
-    foreach key {w_mpa w_mn1 w_mn2 w_mp1 w_mnt w_mnsn w_mpsn w_mnr w_hold w_mno w_mpo} {
+    foreach key {w_mpa w_mp1 w_mpsn w_mnsn w_mpsnn w_mnr w_hold} {
         if {[dict get $p $key] < 0.42} { error "sense: $key [dict get $p $key] is under the model's 0.42 um" }
     }
+    foreach key {w_mn1 w_mn2 w_mnt w_mpt w_mnsnn w_mpr w_mpo w_mno} {
+        if {[dict get $p $key] / 2.0 < 0.42} { error "sense: $key [dict get $p $key] gives fingers under the model's 0.42 um" }
+    }
+    if {$mn1_half ni {0 1}} { error "sense: mn1_half is 0 or 1, not $mn1_half" }
+    if {$iso_gate ni {SAE VSS}} { error "sense: iso_gate is SAE or VSS, not $iso_gate" }
     if {$gate_gap < 0.055} { error "sense: gate_gap $gate_gap is under the contact-to-gate spacing" }
     foreach key {gap_latch gap_well} {
         if {[dict get $p $key] < $ndiff_nwell + $nwell_encl} { error "sense: $key leaves no room for the n-well's edge" }
     }
-    if {$gap_latch < $pc_ndiff + 2 * $licon + $li_space + $pc_pdiff} { error "sense: gap_latch holds no two contact rows" }
-    if {$gap_well < $pc_ndiff + $licon + $pc_pdiff} { error "sense: gap_well holds no contact row" }
-    if {$gap_hold < 2 * $pc_pdiff + $licon} { error "sense: gap_hold holds no contact row" }
+    # contact rows: each gap holds a poly contact clear of both rows' diffusion and of
+    # the far row's gate ends
+    if {$row_pitch < 0.13 + $m1_space + 0.115} { error "sense: row_pitch $row_pitch puts the latch's metal1 rows too close" }
+    if {$gap_latch < $pc_ndiff + $licon + $row_pitch + $pc_pdiff} { error "sense: gap_latch holds no two contact rows" }
+    if {$gap_well < $pc_pdiff + $licon + $pc_ndiff} { error "sense: gap_well holds no contact row" }
+    foreach {key near} [list gap_out $pc_pdiff gap_set $pc_ndiff gap_tail $pc_ndiff] {
+        if {[dict get $p $key] < $near + $licon + $poly_encl_pc + $poly_space + $poly_ext - 1e-9} {
+            error "sense: $key holds no contact row"
+        }
+    }
 
     # the farthest diffusion of each row from its row's tap
     set y [sense_plan $p]
     dict with y {}
     set far [list \
-        [expr {$ptap - $set_n}] \
-        [expr {$latch_n + max($w_mn1, $w_mn2, $w_mnt) - $ptap - $tap_h}] \
-        [expr {$ntap_top - $latch_p}] \
-        [expr {$out_p + max($w_mpsn, $w_mpo) - $ntap_bottom - $tap_h}]]
+        [expr {$row_b + $h_row_b - $ntap_bottom - $tap_h}] \
+        [expr {$ptap - $row_n1}] \
+        [expr {$latch_n + $h_latch_n - $ptap - $tap_h}] \
+        [expr {$ntap_top - $latch_p}]]
     foreach d $far {
         if {$d > $tap_distance + 1e-9} { error "sense: a diffusion lies [format %.3f $d] um from its tap, over $tap_distance" }
     }
@@ -129,11 +166,13 @@ proc grotile::sense_strip {p kind y0 items anchor x align} {
     set shift [expr {$x - [lindex $cx $anchor]}]
     set x0 $shift
     set x1 [expr {[lindex $cx end] + $hk + $diff_end + $shift}]
-    # An end near the cell's side runs out to the edge margin, so that the thick-oxide
-    # marker meets the neighbour's on the side instead of leaving a gap under its spacing.
-    if {$x0 < 0.15 - 1e-9 || $x1 > $width - 0.15 + 1e-9} { error "sense: a strip runs past the cell's side ($x0 $x1)" }
-    if {$x0 > $edge && $x0 < $edge + 0.35} { set x0 $edge }
-    if {$x1 < $width - $edge && $x1 > $width - $edge - 0.35} { set x1 [expr {$width - $edge}] }
+    # An n-diffusion end near the cell's side runs out to the edge margin, so that the
+    # thick-oxide marker meets the neighbour's on the side instead of leaving a gap under
+    # its spacing. A p-diffusion keeps the n-well's enclosure; the marker covers the well.
+    set margin [expr {$kind eq "p" ? $nwell_encl : 0.15}]
+    if {$x0 < $margin - 1e-9 || $x1 > $width - $margin + 1e-9} { error "sense: a strip runs past the cell's side ($x0 $x1)" }
+    if {$kind eq "n" && $x0 > $edge && $x0 < $edge + 0.35} { set x0 $edge }
+    if {$kind eq "n" && $x1 < $width - $edge && $x1 > $width - $edge - 0.35} { set x1 [expr {$width - $edge}] }
     set diff [expr {$kind eq "n" ? "mvndiff" : "mvpdiff"}]
     set ct [expr {$kind eq "n" ? "mvndc" : "mvpdc"}]
 
@@ -245,6 +284,16 @@ proc grotile::sense_tap {p kind y0} {
     }
 }
 
+# A metal2 line of width w at x from y0 to y1.
+proc grotile::sense_m2 {x y0 y1 {w 0.14}} {
+    rect metal2 [expr {$x - $w / 2.0}] [expr {min($y0, $y1)}] [expr {$x + $w / 2.0}] [expr {max($y0, $y1)}]
+}
+
+# A metal1 run at y from x0 to x1, wide enough for the mcon and via1 pads at its ends.
+proc grotile::sense_m1 {y x0 x1} {
+    rect metal1 [expr {min($x0, $x1) - 0.16}] [expr {$y - 0.13}] [expr {max($x0, $x1) + 0.16}] [expr {$y + 0.13}]
+}
+
 proc grotile::sense_draw {name args} {
     set p [params [sense_defaults] {*}$args]
     # the column pitch: a strap and a bitcell; BL and BLB on the tiled column's tracks
@@ -259,18 +308,21 @@ proc grotile::sense_draw {name args} {
     set H $height
     set c [expr {$W / 2.0}]
     set hk [expr {$licon / 2.0}]
+    set bar_h [expr {$hk + 0.05}]
+    set pad [expr {$hk + $poly_encl_pc}]
     set bl_x [expr {[dict get $strap width] + [dict get $cell blc]}]
     set blb_x [expr {$W - [dict get $cell blc]}]
+    foreach key {mn1 mn2 mnt mpt mnsnn mpr mno mpo} { set f_$key [expr {[set w_$key] / 2.0}] }
     load $name -force
 
     # wells, taps and rails
-    set latch_n1 [expr {$latch_n + max($w_mn1, $w_mn2, $w_mnt)}]
-    set latch_p1 [expr {$latch_p + max($w_mpa, $w_mp1)}]
-    set out_p1 [expr {$out_p + max($w_mpsn, $w_mpo)}]
-    set set_n1 [expr {$set_n + max($w_mnr, $w_mnsn)}]
-    set hold_n1 [expr {$hold_n + max($w_mno, $w_hold)}]
-    set hold_p1 [expr {$hold_p + $w_hold}]
-    rect nwell 0 0 $W [expr {$set_n - $ndiff_nwell}]
+    set latch_n1 [expr {$latch_n + $h_latch_n}]
+    set latch_p1 [expr {$latch_p + $h_latch_p}]
+    set row_a1 [expr {$row_a + $h_row_a}]
+    set row_b1 [expr {$row_b + $h_row_b}]
+    set row_n11 [expr {$row_n1 + $h_row_n1}]
+    set row_n31 [expr {$row_n3 + $h_row_n3}]
+    rect nwell 0 0 $W [expr {$row_n1 - $ndiff_nwell}]
     rect nwell 0 [expr {$latch_n1 + $ndiff_nwell}] $W $H
     sense_tap $p n $ntap_bottom
     sense_tap $p p $ptap
@@ -285,72 +337,98 @@ proc grotile::sense_draw {name args} {
     rect metal1 0 $vdd_top0 $W $H
 
     # latch n-strip: the tail MNT, MN1 and MN2 in two fingers each, about the middle T
-    set items [list VSS [list SAE $l_mnt $w_mnt] T [list SB $l_mn1 $w_mn1] S [list SB $l_mn1 $w_mn1] T \
-                   [list S $l_mn1 $w_mn2] SB [list S $l_mn1 $w_mn2] T [list SAE $l_mnt $w_mnt] VSS]
+    set items [list VSS [list SAE $l_mnt $f_mnt] T [list SB $l_mn1 $f_mn1] S [list SB $l_mn1 $f_mn1] T \
+                   [list S $l_mn1 $f_mn2] SB [list S $l_mn1 $f_mn2] T [list SAE $l_mnt $f_mnt] VSS]
     set LN [sense_strip $p n $latch_n $items 3 $c bottom]
-    # latch p-strip: MPA, MP1, MP2, MPB, the pass devices top-aligned
-    set items [list BL [list SAE $l_mpa $w_mpa] S [list SB $l_mp1 $w_mp1] VDD [list S $l_mp1 $w_mp1] SB \
-                   [list SAE $l_mpa $w_mpa] BLB]
-    set LP [sense_strip $p p $latch_p $items 2 $c top]
-    foreach i {2 3} {
-        if {abs([lindex [sense_gate $LN $i] 0] - [lindex [sense_gate $LP [expr {$i - 1}]] 0]) > 1e-9} {
-            error "sense: the latch's n and p gates do not line up"
-        }
-    }
+    # latch p-strip: MPA, MP1, MPT in two fingers about the middle T, MP2, MPB, top-aligned
+    set items [list BL [list SAE $l_mpa $w_mpa] S [list SB $l_mp1 $w_mp1] VDD [list SAE $l_mpt $f_mpt] T \
+                   [list SAE $l_mpt $f_mpt] VDD [list S $l_mp1 $w_mp1] SB [list SAE $l_mpa $w_mpa] BLB]
+    set LP [sense_strip $p p $latch_p $items 3 $c top]
 
-    # latch gates: the inner fingers run from strip to strip, bars join the outer ones;
-    # S's contact on the lower row, SB's on the upper one
+    # latch gates: MP1 continues MN1's outer finger, MP2 MN2's; bars join the inner
+    # fingers, SB's on the upper row, S's on the lower one
     set y_s [expr {$latch_n1 + $pc_ndiff + $hk}]
-    set y_sb [expr {$y_s + $licon + $li_space}]
-    if {$y_sb + $hk + $pc_pdiff > $latch_p + 1e-9} { error "sense: the latch's contact rows do not fit" }
-    set bar_h [expr {$hk + 0.05}]
-    sense_poly $LN 2 [expr {$latch_n - $poly_ext}] [expr {$latch_p1 + $poly_ext}]
-    sense_poly $LN 3 [expr {$latch_n - $poly_ext}] [expr {$latch_p1 + $poly_ext}]
-    sense_poly $LN 1 [expr {$latch_n - $poly_ext}] [expr {$y_sb + $bar_h}]
-    sense_poly $LN 4 [expr {$latch_n - $poly_ext}] [expr {$y_s + $bar_h}]
-    lassign [sense_gate $LN 1] g1a0 -
-    lassign [sense_gate $LN 2] - g1b1
-    lassign [sense_gate $LN 3] g2a0 -
-    lassign [sense_gate $LN 4] - g2b1
-    rect poly $g1a0 [expr {$y_sb - $bar_h}] $g1b1 [expr {$y_sb + $bar_h}]
-    rect poly $g2a0 [expr {$y_s - $bar_h}] $g2b1 [expr {$y_s + $bar_h}]
-    set pc_s [expr {$g2a0 + $hk + 0.055}]
-    set pc_sb [expr {$W - $pc_s}]
-    cut pc $pc_s $y_s
-    cut pc $pc_sb $y_sb
-    # S and SB: li1 from strip to strip, a row across to the other side's gates
-    set s_x [sense_col $LN 2]
-    set sb_x [sense_col $LN 4]
-    foreach x [list $s_x $sb_x] n {2 4} pcol {1 3} {
-        rect locali [expr {$x - $hk}] [lindex [sense_col_li $LN $n] 0] [expr {$x + $hk}] [lindex [sense_col_li $LP $pcol] 1]
+    set y_sb [expr {$y_s + $row_pitch}]
+    set bottom [expr {$latch_n - $poly_ext}]
+    set top [expr {$latch_p1 + $poly_ext}]
+    lassign [sense_gate $LN 1] n1a0 n1a1
+    lassign [sense_gate $LN 2] n1b0 n1b1
+    lassign [sense_gate $LN 3] n2a0 n2a1
+    lassign [sense_gate $LN 4] n2b0 n2b1
+    lassign [sense_gate $LP 1] p10 p11
+    lassign [sense_gate $LP 4] p20 p21
+    if {min($n1a1, $p11) - max($n1a0, $p10) < 2 * $pad || min($n2b1, $p21) - max($n2b0, $p20) < 2 * $pad} {
+        error "sense: MP1 and MP2 do not stand over MN1's and MN2's outer fingers"
     }
-    rect locali [expr {$s_x - $hk}] [expr {$y_s - $hk}] [expr {$pc_s + $hk + $li_encl}] [expr {$y_s + $hk}]
-    rect locali [expr {$pc_sb - $hk - $li_encl}] [expr {$y_sb - $hk}] [expr {$sb_x + $hk}] [expr {$y_sb + $hk}]
-    setbox $s_x $y_sb $s_x $y_sb
+    sense_poly $LN 1 $bottom [expr {$y_sb + $bar_h}]
+    sense_poly $LP 1 [expr {$y_sb - $bar_h}] $top
+    sense_poly $LN 4 $bottom [expr {$y_s + $bar_h}]
+    sense_poly $LP 4 [expr {$y_s - $bar_h}] $top
+    sense_poly $LN 3 $bottom [expr {$y_s + $bar_h}]
+    rect poly $n2a0 [expr {$y_s - $bar_h}] [expr {max($n2b1, $p21)}] [expr {$y_s + $bar_h}]
+    set pc_s [expr {max($n2a0 + $pad, $c + $licon + $li_space)}]
+    set pc_sb [expr {$W - $pc_s}]
+    if {$mn1_half} {
+        # MN1's inner finger gated by T, its own source: off, so that MN1 works at half its width
+        sense_poly $LN 2 $bottom [expr {$y_sb + $pad}]
+        rect poly [expr {min($n1a0, $p10)}] [expr {$y_sb - $bar_h}] [expr {max($n1a1, $p11)}] [expr {$y_sb + $bar_h}]
+        set pc_sb [expr {(max($n1a0, $p10) + min($n1a1, $p11)) / 2.0}]
+        set x [expr {($n1b0 + $n1b1) / 2.0}]
+        sense_pc $x $y_sb y
+        rect locali [expr {$x - $hk}] [expr {$y_sb - $hk}] [expr {$c + $hk}] [expr {$y_sb + $hk}]
+        rect locali [expr {$c - $hk}] [lindex [sense_col_li $LN 3] 1] [expr {$c + $hk}] [expr {$y_sb + $hk}]
+    } else {
+        sense_poly $LN 2 $bottom [expr {$y_sb + $bar_h}]
+        rect poly [expr {min($n1a0, $p10)}] [expr {$y_sb - $bar_h}] $n1b1 [expr {$y_sb + $bar_h}]
+    }
+    # S and SB: li1 joins each side's drains, metal1 crosses to the other side's gates
+    set s_n [sense_col $LN 2]
+    set s_p [sense_col $LP 1]
+    set sb_n [sense_col $LN 4]
+    set sb_p [sense_col $LP 5]
+    rect locali [expr {$s_n - $hk}] [lindex [sense_col_li $LN 2] 1] [expr {$s_n + $hk}] [expr {$y_s + $hk}]
+    rect locali [expr {$s_p - $hk}] [expr {$y_s - $hk}] [expr {$s_n + $hk}] [expr {$y_s + $hk}]
+    rect locali [expr {$s_p - $hk}] [expr {$y_s - $hk}] [expr {$s_p + $hk}] [lindex [sense_col_li $LP 1] 0]
+    rect locali [expr {$sb_n - $hk}] [lindex [sense_col_li $LN 4] 1] [expr {$sb_n + $hk}] [expr {$y_sb + $hk}]
+    rect locali [expr {$sb_n - $hk}] [expr {$y_sb - $hk}] [expr {$sb_p + $hk}] [expr {$y_sb + $hk}]
+    rect locali [expr {$sb_p - $hk}] [expr {$y_s - $hk}] [expr {$sb_p + $hk}] [lindex [sense_col_li $LP 5] 0]
+    foreach net {S SB} from [list $s_n $sb_n] to [list $pc_s $pc_sb] yr [list $y_s $y_sb] {
+        # SB's contact lies flat where the patch moves it over S's li1 row
+        sense_pc $to $yr [expr {$to < $s_n ? "x" : "y"}]
+        sense_mcon $to $yr
+        sense_mcon $from $yr
+        rect metal1 [expr {min($from, $to) - 0.145}] [expr {$yr - 0.115}] [expr {max($from, $to) + 0.145}] [expr {$yr + 0.115}]
+    }
+    setbox $s_p $y_sb $s_p $y_sb
     label S c locali
-    setbox $sb_x $y_s $sb_x $y_s
+    setbox $sb_p $y_sb $sb_p $y_sb
     label SB c locali
-    # S and SB leave on metal2 for the sense inverters
-    set y_v [expr {($y_s + $y_sb) / 2.0}]
-    foreach x [list $s_x $sb_x] {
-        sense_mcon $x $y_v
-        via1 $x $y_v x
+    # S and SB leave on metal2 for the first inverters
+    foreach x [list $s_p $sb_p] {
+        sense_mcon $x $y_s
+        via1 $x $y_s x
     }
 
     # tail gates: contacts on the lower row, metal1 up to SAE
     set y_sae [expr {$latch_p + $sae_y}]
     foreach i {0 5} {
         set x [sense_gate_x $LN $i]
-        sense_poly $LN $i [expr {$latch_n - $poly_ext}] [expr {$y_s + $bar_h}]
+        sense_poly $LN $i $bottom [expr {$y_s + $bar_h}]
         sense_pc $x $y_s x
         sense_mcon $x $y_s
         rect metal1 [expr {$x - 0.145}] $y_s [expr {$x + 0.145}] $y_sae
     }
-    # T: the three T columns joined in metal1 over the strip
+    # T: the three T columns joined in metal1 over the strip, MPT's drain on metal2
     set t_y [expr {($latch_n + $latch_n1) / 2.0}]
     set t_xs [list [sense_col $LN 1] [sense_col $LN 3] [sense_col $LN 5]]
     foreach x $t_xs { sense_mcon $x $t_y }
     rect metal1 [expr {[lindex $t_xs 0] - 0.145}] [expr {$t_y - 0.13}] [expr {[lindex $t_xs end] + 0.145}] [expr {$t_y + 0.13}]
+    via1 $c $t_y x
+    lassign [sense_col_li $LP 3] l0 l1
+    set t_p [expr {($l0 + $l1) / 2.0}]
+    sense_mcon $c $t_p
+    via1 $c $t_p x
+    sense_m2 $c $t_y $t_p 0.2
     set x [expr {([lindex $t_xs 0] + [lindex $t_xs 1]) / 2.0}]
     setbox $x $t_y $x $t_y
     label T c metal1
@@ -360,177 +438,277 @@ proc grotile::sense_draw {name args} {
         rect locali [expr {$x - $hk}] $ptap [expr {$x + $hk}] [lindex [sense_col_li $LN $i] 1]
     }
 
-    # pass gates: contacts under the narrow pass devices, on the SAE line
-    foreach i {0 3} {
+    # pass and precharge gates: contacts under the narrow devices, on the SAE line
+    foreach i {0 2 3 5} {
         set x [sense_gate_x $LP $i]
-        sense_poly $LP $i [expr {$y_sae - $hk - $poly_encl_pc}] [expr {$latch_p1 + $poly_ext}]
+        sense_poly $LP $i [expr {$y_sae - $pad}] $top
         sense_pc $x $y_sae y
-        cut mcon $x $y_sae
+        if {$iso_gate eq "SAE" || $i in {2 3}} { cut mcon $x $y_sae }
+    }
+    if {$iso_gate eq "VSS"} {
+        # isolation held on: the pass gates on li1 from the tail's sources
+        foreach i {0 6} pi {0 5} {
+            set x [sense_col $LN $i]
+            set g [sense_gate_x $LP $pi]
+            rect locali [expr {$x - $hk}] [lindex [sense_col_li $LN $i] 1] [expr {$x + $hk}] [expr {$y_sae + $hk}]
+            rect locali [expr {min($x, $g) - $hk}] [expr {$y_sae - $hk}] [expr {max($x, $g) + $hk}] [expr {$y_sae + $hk}]
+        }
     }
     rect metal1 0 [expr {$y_sae - $sae_w / 2.0}] $W [expr {$y_sae + $sae_w / 2.0}]
-    # MP1 and MP2 sources: li1 up to the n+ tap
-    set x [sense_col $LP 2]
-    rect locali [expr {$x - $hk}] [lindex [sense_col_li $LP 2] 0] [expr {$x + $hk}] [expr {$ntap_top + $tap_h}]
-    # BL and BLB: down the column's tracks from the top edge, a metal2 jog to the pass devices
+    # MP1, MP2 and MPT sources: li1 up to the n+ tap
+    foreach i {2 4} {
+        set x [sense_col $LP $i]
+        rect locali [expr {$x - $hk}] [lindex [sense_col_li $LP $i] 0] [expr {$x + $hk}] [expr {$ntap_top + $tap_h}]
+    }
+    # BL and BLB: metal1 from the pass devices to the column's tracks, metal2 to the top edge
     set bl_y [expr {$latch_p1 - $w_mpa / 2.0}]
-    foreach track [list $bl_x $blb_x] i {0 4} {
+    foreach track [list $bl_x $blb_x] i {0 6} {
         set x [sense_col $LP $i]
         sense_mcon $x $bl_y
-        via1 $x $bl_y x
-        set a [expr {$x < $track ? $x - 0.13 : $track - 0.15}]
-        set b [expr {$x < $track ? $track + 0.15 : $x + 0.13}]
-        rect metal2 $a [expr {$bl_y - 0.16}] $b [expr {$bl_y + 0.16}]
+        sense_m1 $bl_y $x $track
+        via1 $track $bl_y x
         rect metal2 [expr {$track - 0.15}] [expr {$bl_y - 0.16}] [expr {$track + 0.15}] $H
     }
 
-    # output rows: MNXA, MNO in two fingers, MNXB; MNR and MNSN, MNSB and MNS; MPSN,
-    # MPO in two fingers, MPSB; MPXA and MPXB
-    set items [list XA [list XB $l_mnxa $w_hold] VSS [list XB $l_mno $w_mno] DOUT [list XB $l_mno $w_mno] VSS \
-                   [list XA $l_mnxa $w_hold] XB]
-    set HN [sense_strip $p n $hold_n $items 2 $c bottom]
-    set items [list SN [list S $l_sense $w_mpsn] VDD [list XB $l_mpo $w_mpo] DOUT [list XB $l_mpo $w_mpo] VDD \
-                   [list SB $l_sense $w_mpsn] SBN]
-    set OP [sense_strip $p p $out_p $items 2 $c bottom]
-    # MNSN lines up with MPSN (MNSB with MPSB), one gate for each inverter
-    set x [expr {[lindex [sense_gate $OP 0] 1] + $gate_gap + $hk}]
-    set SA [sense_strip $p n $set_n [list XA [list SN $l_mnr $w_mnr] VSS [list S $l_sense $w_mnsn] SN] 2 $x bottom]
-    set SB [sense_mirror_strip $p n $set_n [list XB [list SBN $l_mnr $w_mnr] VSS [list SB $l_sense $w_mnsn] SBN] 2 $x bottom]
-    set HP [sense_strip $p p $hold_p [list XA [list XB $l_mpxa $w_hold] VDD [list XA $l_mpxa $w_hold] XB] 1 $c bottom]
-
-    # S and SB: a contact above each sense nfet, the metal2 from the latch landing beside it
-    set y_in [expr {$set_n + $w_mnsn + $pc_ndiff + $hk}]
-    foreach strip [list $SA $SB] gi {1 0} oi {0 3} lx [list $s_x $sb_x] {
-        lassign [sense_gate $strip $gi] g0 g1
-        set x [expr {($g0 + $g1) / 2.0}]
-        if {abs([lindex [sense_gate $OP $oi] 0] - $g0) > 1e-9} { error "sense: the sense inverter's gates do not line up" }
-        rect poly $g0 [expr {$out_p - $poly_ext}] $g1 [expr {$y_in + $hk + $poly_encl_pc}]
-        sense_pc $x $y_in y
-        sense_mcon $x $y_in
-        via1 $lx $y_in x
-        rect metal1 [expr {min($x, $lx) - 0.145}] [expr {$y_in - 0.13}] [expr {max($x, $lx) + 0.16}] [expr {$y_in + 0.13}]
-        rect metal2 [expr {$lx - 0.13}] [expr {$y_in - 0.16}] [expr {$lx + 0.13}] [expr {$y_v + 0.16}]
+    # tail of the second inverters: MNSNN and MNSBNN in two fingers each about the
+    # middle T, under the latch's T columns
+    set items [list T [list SN $l_second $f_mnsnn] SNN [list SN $l_second $f_mnsnn] T \
+                   [list SBN $l_second $f_mnsnn] SBNN [list SBN $l_second $f_mnsnn] T]
+    set N3 [sense_strip $p n $row_n3 $items 2 $c bottom]
+    foreach i {0 2 4} j {1 3 5} {
+        set x [sense_col $N3 $i]
+        if {abs($x - [sense_col $LN $j]) > 1e-9} { error "sense: the second inverters' T columns do not meet the latch's" }
+        rect locali [expr {$x - $hk}] [lindex [sense_col_li $N3 $i] 1] [expr {$x + $hk}] [lindex [sense_col_li $LN $j] 0]
+    }
+    # SN and SBN gates: a bar over each pair, its contact on metal2 down to the inverters
+    set y_n3 [expr {$row_n31 + $pc_ndiff + $hk}]
+    set sn_x [expr {max([lindex [sense_gate $N3 0] 0] + $pad, [sense_col $N3 0] + $licon + $li_space)}]
+    set sbn_x [expr {$W - $sn_x}]
+    foreach pair {{0 1} {2 3}} x [list $sn_x $sbn_x] {
+        lassign $pair a b
+        sense_poly $N3 $a [expr {$row_n3 - $poly_ext}] $y_n3
+        sense_poly $N3 $b [expr {$row_n3 - $poly_ext}] $y_n3
+        rect poly [lindex [sense_gate $N3 $a] 0] [expr {$y_n3 - $bar_h}] [lindex [sense_gate $N3 $b] 1] [expr {$y_n3 + $bar_h}]
+        sense_pc $x $y_n3 y
+        sense_mcon $x $y_n3
+        via1 $x $y_n3 x
+    }
+    # SNN and SBNN drains on metal2 down to the second inverters' pfets
+    set snn_x [sense_col $N3 1]
+    set sbnn_x [sense_col $N3 3]
+    set y_n3m [expr {$row_n3 + $h_row_n3 / 2.0}]
+    foreach x [list $snn_x $sbnn_x] net {SNN SBNN} {
+        sense_mcon $x $y_n3m
+        via1 $x $y_n3m x
+        setbox $x $y_n3m $x $y_n3m
+        label $net c locali
     }
 
-    # SN and SBN: li1 rows over the n-well's edge to MNR's and MNS's gates
-    set y_well [expr {$out_p1 + $pc_pdiff + $hk}]
-    if {$y_well + $hk + $pc_ndiff > $set_n + 1e-9} { error "sense: gap_well holds no contact row" }
-    foreach strip [list $SA $SB] gi {0 1} ci {2 0} oc {0 4} net {SN SBN} {
-        set x [sense_gate_x $strip $gi]
-        sense_poly $strip $gi [expr {$y_well - $hk - $poly_encl_pc}] [expr {$set_n1 + $poly_ext}]
+    # output hold row: MNXA, MNO in two fingers, MNXB
+    set items [list XA [list XB $l_hold $w_hold] VSS [list XB $l_mno $f_mno] DOUT [list XB $l_mno $f_mno] VSS \
+                   [list XA $l_hold $w_hold] XB]
+    set N2 [sense_strip $p n $row_n2 $items 2 $c bottom]
+    # sense rows: MNSN and MNR, MNS and MNSB under MPSN and MPSNN, MPSBNN and MPSB; the
+    # hold pfets MPXA and MPXB under MPSNN and MPSBNN; MPR, MPO and MPS in two fingers each
+    set x0 [expr {$nwell_encl + $diff_end + $hk}]
+    set N1L [sense_strip $p n $row_n1 [list SN [list S $l_sense $w_mnsn] VSS [list SN $l_mnr $w_mnr] XA] 0 $x0 bottom]
+    set N1R [sense_mirror_strip $p n $row_n1 [list SBN [list SB $l_sense $w_mnsn] VSS [list SBN $l_mnr $w_mnr] XB] 0 $x0 bottom]
+    set PL [sense_strip $p p $row_b [list SN [list S $l_sense $w_mpsn] VDD [list SN $l_second $w_mpsnn] SNN] 0 $x0 top]
+    set PR [sense_mirror_strip $p p $row_b [list SBN [list SB $l_sense $w_mpsn] VDD [list SBN $l_second $w_mpsnn] SBNN] 0 $x0 top]
+    set HO [sense_strip $p p $row_b [list XA [list XB $l_hold $w_hold] VDD [list XA $l_hold $w_hold] XB] 1 $c bottom]
+    set items [list VDD [list SNN $l_mpr $f_mpr] XB [list SNN $l_mpr $f_mpr] VDD [list XB $l_mpo $f_mpo] DOUT \
+                   [list XB $l_mpo $f_mpo] VDD [list SBNN $l_mpr $f_mpr] XA [list SBNN $l_mpr $f_mpr] VDD]
+    set RA [sense_strip $p p $row_a $items 3 $c bottom]
+    foreach {n pstrip} [list $N1L $PL $N1R $PR] {
+        foreach i {0 1} {
+            lassign [sense_gate $n $i] a0 a1
+            lassign [sense_gate $pstrip $i] b0 b1
+            if {$b0 < $a0 - 1e-9 || $b1 > $a1 + 1e-9} { error "sense: the inverters' gates do not line up" }
+        }
+    }
+    # the hold pfets stand below MPSNN and MPSBNN, clear of MPSN's and MPSB's diffusion
+    set wide1 [expr {[lindex [sense_gate $PL 1] 0] - $jog}]
+    set hold0 [expr {[sense_col $HO 0] - $hk - $diff_end}]
+    if {$hold0 - $wide1 < $mv_diff_space - 1e-9 || $w_hold + $w_mpsnn + $mv_diff_space > $h_row_b + 1e-9} {
+        error "sense: the hold pfets do not fit under MPSNN and MPSBNN"
+    }
+
+    # metal2 tracks of the lower rows: XA beside SNN and XB beside SBNN, each pair
+    # falling together, so that their coupling speeds the output latch up
+    set xa_x [expr {$c - 0.39}]
+    set xb_x [expr {$c + 0.39}]
+    set vss_l [expr {[sense_col $N1L 1] - 0.135}]
+    set vss_r [expr {$W - $vss_l}]
+
+    # S and SB: contacts above MNSN and MNSB on gates shared with MPSN and MPSB
+    set y_in [expr {$row_n11 + $pc_ndiff + $hk}]
+    foreach n [list $N1L $N1R] i {0 1} track [list $s_p $sb_p] {
+        lassign [sense_gate $n $i] g0 g1
+        set x [expr {($g0 + $g1) / 2.0}]
+        rect poly $g0 [expr {$row_b - $poly_ext}] $g1 [expr {$y_in + $pad}]
+        sense_pc $x $y_in y
+        sense_mcon $x $y_in
+        via1 $track $y_in x
+        sense_m1 $y_in $x $track
+        sense_m2 $track $y_in $y_s 0.2
+    }
+
+    # SN and SBN: one gate for MPSNN and MNR (MPSBNN and MNS), a contact over the
+    # n-well's edge, li1 rows to the drains and to the metal2 from the tail row
+    set y_well [expr {$row_b1 + $pc_pdiff + $hk}]
+    foreach n [list $N1L $N1R] pstrip [list $PL $PR] gi {1 0} ci {0 2} net {SN SBN} track [list $sn_x $sbn_x] {
+        lassign [sense_gate $n $gi] a0 a1
+        lassign [sense_gate $pstrip $gi] b0 b1
+        rect poly $b0 [expr {$row_b1 - $w_mpsnn - $poly_ext}] $b1 [expr {$row_n1 - $poly_ext}]
+        rect poly $a0 [expr {$row_n1 - $poly_ext}] $a1 [expr {$row_n1 + $w_mnr + $poly_ext}]
+        set x [expr {($b0 + $b1) / 2.0}]
         sense_pc $x $y_well x
-        set xc [sense_col $strip $ci]
-        set xo [sense_col $OP $oc]
-        rect locali [expr {min($x, $xc) - $hk - $li_encl}] [expr {$y_well - $hk}] [expr {max($x, $xc) + $hk + $li_encl}] [expr {$y_well + $hk}]
-        rect locali [expr {$xc - $hk}] [expr {$y_well - $hk}] [expr {$xc + $hk}] [lindex [sense_col_li $strip $ci] 1]
-        rect locali [expr {$xo - $hk}] [lindex [sense_col_li $OP $oc] 0] [expr {$xo + $hk}] [expr {$y_well + $hk}]
+        set xc [sense_col $n $ci]
+        rect locali [expr {min($xc, $track) - $hk}] [expr {$y_well - $hk}] [expr {max($xc, $track) + $hk}] [expr {$y_well + $hk}]
+        rect locali [expr {$xc - $hk}] [lindex [sense_col_li $pstrip $ci] 0] [expr {$xc + $hk}] [lindex [sense_col_li $n $ci] 1]
+        sense_mcon $track $y_well
+        via1 $track $y_well x
+        sense_m2 $track $y_well $y_n3
         setbox $xc $y_well $xc $y_well
         label $net c locali
     }
 
-    # XB gates: MNO's fingers and MPO's joined by bars and a stem between the set row's
-    # halves; MPXA's gate continues MPO's first finger; MNXA has a contact of its own
-    lassign [sense_gate $HN 1] o0 -
-    lassign [sense_gate $HN 2] - o1
-    set y_bar [expr {$hold_n - $pc_ndiff - $hk}]
-    set bar0 [expr {$y_bar - $hk - $poly_encl_pc}]
-    sense_poly $HN 1 $bar0 [expr {$hold_n1 + $poly_ext}]
-    sense_poly $HN 2 $bar0 [expr {$hold_n1 + $poly_ext}]
-    rect poly $o0 $bar0 $o1 [expr {$hold_n - $poly_ext}]
-    lassign [sense_gate $OP 1] p0 p01
-    lassign [sense_gate $OP 2] - p1
-    sense_poly $OP 1 [expr {$hold_p1 + $poly_ext}] [expr {$out_p1 + $poly_ext}]
-    sense_poly $OP 2 [expr {$out_p - $poly_ext}] [expr {$out_p1 + $poly_ext}]
-    rect poly $p0 [expr {$out_p1 + $poly_ext}] $p1 [expr {$out_p1 + $poly_ext + 0.2}]
-    rect poly [expr {$c - 0.15}] [expr {$out_p1 + $poly_ext}] [expr {$c + 0.15}] $bar0
-    if {abs([lindex [sense_gate $HP 0] 1] - $p01) > 1e-9} { error "sense: MPXA's gate does not meet MPO's" }
-    sense_poly $HP 0 [expr {$hold_p - $poly_ext}] [expr {$hold_p1 + $poly_ext}]
-    sense_pc $c $y_well x
-    sense_mcon $c $y_well
-    # MNXA: a contact above its narrow diffusion, li1 down over the gate to a contact on the bar
-    set y_hold [expr {$hold_n + $w_hold + $pc_ndiff + $hk}]
-    set x [sense_gate_x $HN 0]
-    sense_poly $HN 0 [expr {$hold_n - $poly_ext}] [expr {$y_hold + $hk + $poly_encl_pc}]
-    cut pc $x $y_hold
-    set bar_pc [expr {$o0 + $hk + $poly_encl_pc + 0.06}]
-    cut pc $bar_pc $y_bar
-    rect locali [expr {$x - $hk}] [expr {$y_bar - $hk}] [expr {$x + $hk}] [expr {$y_hold + $hk + $li_encl}]
-    rect locali [expr {$x - $hk}] [expr {$y_bar - $hk}] [expr {$bar_pc + $hk + $li_encl}] [expr {$y_bar + $hk}]
-
-    # XA gates: MNXB's contact above its narrow diffusion, MPXB's over the hold row
-    set xb_g [sense_gate_x $HN 3]
-    sense_poly $HN 3 [expr {$hold_n - $poly_ext}] [expr {$y_hold + $hk + $poly_encl_pc}]
-    sense_pc $xb_g $y_hold y
-    sense_mcon $xb_g $y_hold
-    lassign [sense_gate $HP 1] q0 q1
-    set y_hp [expr {$hold_p1 + $pc_pdiff + $hk}]
-    if {$y_hp + $hk + $pc_pdiff > $out_p + 1e-9} { error "sense: gap_hold holds no contact row" }
-    set xp_g [expr {max([lindex [sense_gate $OP 3] 1] + $poly_space + $poly_encl_pc + $hk, ($q0 + $q1) / 2.0)}]
-    if {$xp_g + $hk + $poly_encl_pc > $q1 + 1e-9} { error "sense: no room for MPXB's gate contact" }
-    sense_poly $HP 1 [expr {$hold_p - $poly_ext}] [expr {$hold_p1 + $poly_ext}]
-    rect poly [expr {$xp_g - $hk - $poly_encl_pc}] $hold_p1 $q1 [expr {$y_hp + $hk + $poly_encl_pc}]
-    sense_pc $xp_g $y_hp x
-    sense_mcon $xp_g $y_hp
-
-    # VDD of the output p-rows: li1 across the gap over the hold row, down its middle to the tap
-    set v0 [sense_col $OP 1]
-    set v1 [sense_col $OP 3]
-    foreach x [list $v0 $v1] i {1 3} {
-        rect locali [expr {$x - $hk}] [expr {$y_hp - $hk}] [expr {$x + $hk}] [lindex [sense_col_li $OP $i] 1]
+    # SNN and SBNN: metal2 down past the pfets' drains to MPR's and MPS's gates
+    set y_out [expr {$row_a1 + $pc_pdiff + $hk}]
+    set y_snn [expr {$row_b1 - 0.25}]
+    foreach pstrip [list $PL $PR] ci {2 0} track [list $snn_x $sbnn_x] gates {{0 1} {4 5}} {
+        set xc [sense_col $pstrip $ci]
+        sense_mcon $xc $y_snn
+        sense_m1 $y_snn $xc $track
+        via1 $track $y_snn x
+        sense_m2 $track $y_out $y_n3m
+        lassign $gates a b
+        lassign [sense_gate $RA $a] g0 -
+        lassign [sense_gate $RA $b] - g1
+        foreach i $gates { sense_poly $RA $i [expr {$row_a - $poly_ext}] $y_out }
+        rect poly $g0 [expr {$y_out - $pad}] $g1 [expr {$y_out + $pad}]
+        set x [expr {$xc < $c ? $g1 - $pad : $g0 + $pad}]
+        sense_pc $x $y_out y
+        sense_mcon $x $y_out
+        sense_m1 $y_out $x $track
+        via1 $track $y_out x
     }
-    rect locali [expr {$v0 - $hk}] [expr {$y_hp - $hk}] [expr {$v1 + $hk}] [expr {$y_hp + $hk}]
-    set x [sense_col $HP 1]
-    rect locali [expr {$x - $hk}] $ntap_bottom [expr {$x + $hk}] [expr {$y_hp + $hk}]
 
-    # VSS of the hold row: li1 up to the p+ tap; of the set row: metal2 up to the VSS rail
-    foreach i {1 3} {
-        set x [sense_col $HN $i]
-        rect locali [expr {$x - $hk}] [lindex [sense_col_li $HN $i] 0] [expr {$x + $hk}] $ptap
+    # VDD of the output rows: li1 down to the bottom tap; the hold pfets' source up
+    # and across to MPSNN's
+    foreach i {0 2 4 6} {
+        set x [sense_col $RA $i]
+        rect locali [expr {$x - $hk}] $ntap_bottom [expr {$x + $hk}] [lindex [sense_col_li $RA $i] 1]
     }
-    foreach strip [list $SA $SB] {
+    foreach strip [list $PL $PR] {
         set x [sense_col $strip 1]
-        set yv [expr {[lindex [sense_col_li $strip 1] 1] - 0.25}]
-        sense_mcon $x $yv
-        via1 $x $yv x
-        via1 $x $vss_y x
-        rect metal2 [expr {$x - 0.13}] $yv [expr {$x + 0.13}] $vss_y
+        foreach i {1 5} {
+            if {abs([sense_col $RA $i] - $x) < $licon + $li_space - 1e-9} { error "sense: VDD of the sense rows runs into an output drain" }
+        }
+        rect locali [expr {$x - $hk}] $ntap_bottom [expr {$x + $hk}] [lindex [sense_col_li $strip 1] 0]
+    }
+    set y_vr [expr {$row_b + 0.83}]
+    set x [sense_col $PL 1]
+    rect locali [expr {$c - $hk}] [lindex [sense_col_li $HO 1] 0] [expr {$c + $hk}] [expr {$y_vr + $hk}]
+    rect locali [expr {$x - $hk}] [expr {$y_vr - $hk}] [expr {$c + $hk}] [expr {$y_vr + $hk}]
+
+    # VSS of the hold row: li1 up to the p+ tap; of the sense rows: metal2 up to the rail
+    foreach i {1 3} {
+        set x [sense_col $N2 $i]
+        rect locali [expr {$x - $hk}] [lindex [sense_col_li $N2 $i] 0] [expr {$x + $hk}] $ptap
+    }
+    set y_v [expr {$row_n11 - 0.3}]
+    foreach n [list $N1L $N1R] track [list $vss_l $vss_r] {
+        set x [sense_col $n 1]
+        sense_mcon $x $y_v
+        via1 $track $y_v x
+        via1 $track $vss_y x
+        sense_m2 $track $y_v $vss_y 0.2
     }
 
-    # DOUT: metal2 from the hold row's middle column through MPO's down over the bottom edge
-    set d_top [expr {$hold_n + $w_mno / 2.0 - 0.25}]
-    foreach x [list [sense_col $HN 2] [sense_col $OP 2]] yd [list $d_top [expr {$out_p + $w_mpo / 2.0}]] {
-        sense_mcon $x $yd
-        via1 $x $yd x
-    }
-    rect metal2 [expr {$c - 0.15}] 0 [expr {$c + 0.15}] [expr {$d_top + 0.16}]
+    # XB gates: MNO's fingers and MNXA joined by a bar under the hold row, a stem down
+    # between the sense rows to MPXA, which continues into MPO's fingers
+    set y_bar [expr {$row_n2 - $pc_ndiff - $hk}]
+    lassign [sense_gate $N2 0] x00 x01
+    lassign [sense_gate $N2 2] - o1
+    lassign [sense_gate $N1L 0] - s1
+    set bar0 [expr {max($x00, $s1 + $poly_space)}]
+    if {$bar0 > $x01 - 0.2} { error "sense: the XB bar does not reach MNXA" }
+    foreach i {1 2} { sense_poly $N2 $i [expr {$y_bar - $pad}] [expr {$row_n2 + $f_mno + $poly_ext}] }
+    sense_poly $N2 0 [expr {$row_n2 - $poly_ext}] [expr {$row_n2 + $w_hold + $poly_ext}]
+    rect poly $bar0 [expr {$y_bar - $pad}] $o1 [expr {$row_n2 - $poly_ext}]
+    lassign [sense_gate $HO 0] h0 h1
+    set stem0 [expr {$h1 - $stem_w}]
+    set n1l1 [expr {[sense_col $N1L 2] + $hk + $diff_end}]
+    if {$stem0 < $n1l1 + $poly_diff - 1e-9 || $h1 > $o1} { error "sense: the XB stem does not pass between the sense rows" }
+    rect poly $stem0 [expr {$row_b + $w_hold}] $h1 [expr {$y_bar - $pad}]
+    sense_poly $HO 0 [expr {$row_b - $poly_ext}] [expr {$row_b + $w_hold + $poly_ext}]
+    lassign [sense_gate $RA 2] m0 m1
+    lassign [sense_gate $RA 3] - m3
+    if {$m0 < $h0 - 1e-9 || $m1 > $h1 + 1e-9} { error "sense: MPO's finger does not stand under MPXA" }
+    foreach i {2 3} { sense_poly $RA $i [expr {$row_a - $poly_ext}] $y_out }
+    rect poly $m0 [expr {$y_out - $pad}] $m3 [expr {$y_out + $pad}]
+    rect poly $m0 $y_out $m1 $row_b
+    # XB: a contact on the stem above the hold pfets
+    set y_xbb [expr {$y_vr + 0.44}]
+    set x [expr {$h1 - $stem_w / 2.0}]
+    rect poly [expr {$x - $pad}] [expr {$y_xbb - $pad}] [expr {$x + $pad}] [expr {$y_xbb + $pad}]
+    sense_pc $x $y_xbb y
+    sense_mcon $x $y_xbb
+    sense_m1 $y_xbb $x $xb_x
+    via1 $xb_x $y_xbb x
 
-    # XA: metal1 down the left side from the hold row to MPXA, across to MNXB's and MPXB's gates
-    set xa [sense_col $SA 0]
-    set y_hn [expr {[lindex [sense_col_li $HN 0] 0] + $hk + $li_encl}]
-    set y_hp0 [expr {$hold_p + $w_hold / 2.0}]
-    set y_mid [expr {($set_n + $set_n1) / 2.0}]
-    rect metal1 [expr {$xa - 0.145}] [expr {$y_hp0 - 0.13}] [expr {$xa + 0.145}] [expr {$y_hold + 0.13}]
-    sense_mcon $xa $y_mid
-    foreach x [list [sense_col $HN 0] [sense_col $HP 0]] yc [list $y_hn $y_hp0] {
-        sense_mcon $x $yc
-        rect metal1 [expr {$xa - 0.145}] [expr {$yc - 0.115}] [expr {$x + 0.145}] [expr {$yc + 0.115}]
-    }
-    rect metal1 [expr {$xa - 0.145}] [expr {$y_hold - 0.13}] [expr {$xb_g + 0.145}] [expr {$y_hold + 0.13}]
-    rect metal1 [expr {$xa - 0.145}] [expr {$y_hp - 0.13}] [expr {$xp_g + 0.145}] [expr {$y_hp + 0.13}]
-    set yl [expr {$y_mid + 0.5}]
-    setbox $xa $yl $xa $yl
-    label XA c metal1
+    # XA gates: MNXB's contact above its narrow diffusion, MPXB's above its own
+    set y_hold [expr {$row_n2 + $w_hold + $pc_ndiff + $hk}]
+    set x [sense_gate_x $N2 3]
+    sense_poly $N2 3 [expr {$row_n2 - $poly_ext}] [expr {$y_hold + $pad}]
+    sense_pc $x $y_hold y
+    sense_mcon $x $y_hold
+    sense_m1 $y_hold $x $xa_x
+    via1 $xa_x $y_hold x
+    set y_hp [expr {$row_b + $w_hold + $pc_pdiff + $hk}]
+    lassign [sense_gate $HO 1] g0 g1
+    set x [expr {max($g0 + $pad, $c + $licon + $li_space)}]
+    sense_poly $HO 1 [expr {$row_b - $poly_ext}] [expr {$row_b + $w_hold + $poly_ext}]
+    rect poly [expr {$x - $pad}] [expr {$row_b + $w_hold}] [expr {$x + $pad}] [expr {$y_hp + $pad}]
+    sense_pc $x $y_hp y
+    sense_mcon $x $y_hp
+    sense_m1 $y_hp $x $xa_x
+    via1 $xa_x $y_hp x
 
-    # XB: metal1 down the right side, across to the stem's contact
-    set xb [sense_col $SB 2]
-    rect metal1 [expr {$xb - 0.145}] [expr {$y_hp0 - 0.13}] [expr {$xb + 0.145}] [expr {$y_hn + 0.13}]
-    sense_mcon $xb $y_mid
-    foreach x [list [sense_col $HN 4] [sense_col $HP 2]] yc [list $y_hn $y_hp0] {
-        sense_mcon $x $yc
-        rect metal1 [expr {$x - 0.145}] [expr {$yc - 0.115}] [expr {$xb + 0.145}] [expr {$yc + 0.115}]
+    # XA and XB drains: hold row, sense rows, hold pfets, MPR and MPS
+    set y_n2 [expr {$row_n2 + $w_hold / 2.0}]
+    set y_xb [expr {$row_n1 + 0.35}]
+    set y_xa [expr {$row_n1 + $w_mnr - 0.35}]
+    set y_h [expr {$row_b + $w_hold / 2.0}]
+    set y_rb [expr {$row_a + 1.15}]
+    set y_ra [expr {$row_a + 0.7}]
+    foreach strip [list $N2 $N2 $N1R $N1L $HO $HO $RA $RA] i {0 4 0 2 0 2 1 5} yr [list $y_n2 $y_n2 $y_xb $y_xa $y_h $y_h $y_rb $y_ra] {
+        set x [sense_col $strip $i]
+        set track [expr {[lindex [dict get $strip cols] $i 0] eq "XB" ? $xb_x : $xa_x}]
+        sense_mcon $x $yr
+        sense_m1 $yr $x $track
+        via1 $track $yr x
     }
-    rect metal1 [expr {$c - 0.145}] [expr {$y_well - 0.13}] [expr {$xb + 0.145}] [expr {$y_well + 0.13}]
-    setbox $xb $yl $xb $yl
-    label XB c metal1
+    sense_m2 $xb_x $y_rb $y_n2
+    sense_m2 $xa_x $y_ra $y_hold
+    foreach net {XA XB} x [list $xa_x $xb_x] {
+        set yl [expr {($y_hp + $y_xbb) / 2.0}]
+        setbox $x $yl $x $yl
+        label $net c metal2
+    }
+
+    # DOUT: MNO's drain down in li1 between the sense rows, metal2 from there through
+    # MPO's drain over the bottom edge
+    set y_dn [expr {$y_xa + 0.5}]
+    set x [sense_col $N2 2]
+    rect locali [expr {$x - $hk}] [expr {$y_dn - $hk}] [expr {$x + $hk}] [lindex [sense_col_li $N2 2] 0]
+    sense_mcon $x $y_dn
+    via1 $x $y_dn x
+    set y_dp [expr {$row_a + 0.25}]
+    sense_mcon $c $y_dp
+    via1 $c $y_dp x
+    sense_m2 $c 0 $y_dn 0.2
 
     # the strap's supply lines on metal2, the full height, joined to the rails
     set hm [expr {[dict get $strap m2_w] / 2.0}]
@@ -546,7 +724,7 @@ proc grotile::sense_draw {name args} {
     pin BL   metal2 [expr {$bl_x - 0.15}] [expr {$H - 0.5}] [expr {$bl_x + 0.15}] $H 1
     pin BLB  metal2 [expr {$blb_x - 0.15}] [expr {$H - 0.5}] [expr {$blb_x + 0.15}] $H 2
     pin SAE  metal1 0 [expr {$y_sae - $sae_w / 2.0}] $W [expr {$y_sae + $sae_w / 2.0}] 3 input
-    pin DOUT metal2 [expr {$c - 0.15}] 0 [expr {$c + 0.15}] 0.5 4 output
+    pin DOUT metal2 [expr {$c - 0.1}] 0 [expr {$c + 0.1}] 0.5 4 output
     pin VDD  metal1 [expr {$c + 1.0}] 0 [expr {$c + 1.5}] $vdd_bottom1 5 inout power
     pin VDD  metal1 [expr {$c - 0.25}] $vdd_top0 [expr {$c + 0.25}] $H 5 inout power
     pin VSS  metal1 [expr {$c - 0.25}] $vss0 [expr {$c + 0.25}] $vss1 6 inout ground
