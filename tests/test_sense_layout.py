@@ -1,4 +1,4 @@
-"""Tests of the sense amplifier's layout: its bitlines, its symmetry, its taps and its generator's limits."""
+"""Tests of the sense amplifier's layout: its bitlines, its symmetry, its taps, its fault patches and its generator's limits."""
 import os
 import re
 import subprocess
@@ -9,6 +9,9 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "checks"))
+from layout import labelled_nets  # noqa: E402
+
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
 GDS = ROOT / "build" / "gds" / "grotile_sense.gds"
 LEF = ROOT / "views" / "lef" / "grotile_sense.lef"
@@ -63,10 +66,11 @@ def test_sense_devices_are_mirror_images():
         assert odd.is_empty(), f"{name}: {odd.count()} pieces differ from their mirror image, the first at {odd.bbox()}"
 
 
-@pytest.mark.parametrize("distance, missing", [(5.0, False), (4.8, True)])
+@pytest.mark.parametrize("distance, missing", [(5.0, False), (4.55, True)])
 def test_sense_taps_within_the_tap_distance(distance, missing):
-    """The ring check finds every diffusion within 5 um of its tap and the farthest (4.84 um)
-    past 4.8 um; it reports the ring open, since the cell has none, and nothing else."""
+    """The ring check finds every diffusion within 5 um of its tap and the farthest (4.60 um,
+    the top of the sense pfets' row) past 4.55 um; it reports the ring open, since the cell
+    has none, and nothing else."""
     done = subprocess.run([sys.executable, str(ROOT / "checks" / "ring_taps.py"), str(GDS), "grotile_sense",
                            "--tap-distance", str(distance)], cwd=ROOT / "checks", capture_output=True, text=True)
     lines = done.stdout.splitlines()
@@ -82,10 +86,14 @@ def build(call, out):
 
 
 @pytest.mark.parametrize("call, says", [
-    ("sense_draw tap_distance 4.835", "4.840 um from its tap, over 4.835"),
+    ("sense_draw tap_distance 4.595", "4.600 um from its tap, over 4.595"),
     ("sense_draw w_mnsn 0.415", "w_mnsn 0.415 is under the model's 0.42 um"),
+    ("sense_draw w_mpr 0.83", "w_mpr 0.83 gives fingers under the model's 0.42 um"),
     ("sense_draw l_mnr 0.495", "l_mnr 0.495 is under the thick-oxide minimum"),
-    ("sense_draw gap_latch 0.93", "gap_latch holds no two contact rows"),
+    ("sense_draw gap_latch 0.98", "gap_latch holds no two contact rows"),
+    ("sense_draw gap_out 0.82", "gap_out holds no contact row"),
+    ("sense_draw mn1_half 2", "mn1_half is 0 or 1, not 2"),
+    ("sense_draw iso_gate VDD", "iso_gate is SAE or VSS, not VDD"),
 ])
 def test_sense_generator_refuses_a_plan_it_cannot_draw(tmp_path, call, says):
     done = build(call, tmp_path)
@@ -94,6 +102,56 @@ def test_sense_generator_refuses_a_plan_it_cannot_draw(tmp_path, call, says):
 
 
 def test_sense_generator_draws_at_the_tap_distance(tmp_path):
-    """The plan's farthest diffusion lies 4.84 um from its tap: a tap distance of 4.84 draws."""
-    done = build("sense_draw tap_distance 4.84", tmp_path)
+    """The plan's farthest diffusion lies 4.60 um from its tap: a tap distance of 4.6 draws."""
+    done = build("sense_draw tap_distance 4.6", tmp_path)
     assert done.returncode == 0 and (tmp_path / "gds" / "grotile_sense.gds").is_file(), done.stdout[-1500:]
+
+
+def gates_by_net(gds):
+    """{label: number of gates (poly over diffusion) whose poly lies on the labelled net}."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("grotile_sense")
+    tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    tracer.threads = 1
+
+    def region(spec):
+        return db.Region(top.begin_shapes_rec(layout.layer(*spec)))
+
+    diff, tap, poly = region((65, 20)), region((65, 44)), region((66, 20))
+    layers = {"sd": diff - poly, "tap": tap, "poly": poly, "licon": region((66, 44)), "li": region((67, 20)),
+              "mcon": region((67, 44)), "met1": region((68, 20)), "via1": region((68, 44)), "met2": region((69, 20))}
+    for name, shapes in layers.items():
+        tracer.register(shapes, name)
+        tracer.connect(shapes)
+    names = list(layers)
+    for a, b in [("sd", "licon"), ("tap", "licon"), ("poly", "licon")] + list(zip(names[3:], names[4:])):
+        tracer.connect(layers[a], layers[b])
+    tracer.extract_netlist()
+    nets = labelled_nets(layout, top, tracer, {"li": layers["li"], "met1": layers["met1"], "met2": layers["met2"]})
+    ids = {label: {net.cluster_id for net in found if net is not None} for label, found in nets.items()}
+    counts = {label: 0 for label in ids}
+    for gate in (poly & diff).merged().each():
+        net = tracer.probe_net(layers["poly"], gate.bbox().center())
+        for label, clusters in ids.items():
+            counts[label] += net is not None and net.cluster_id in clusters
+    return counts
+
+
+@pytest.mark.parametrize("call, expected", [
+    (None, {"T": 0, "SB": 5, "SAE": 6, "VSS": 0}),
+    ("sense_draw mn1_half 1", {"T": 1, "SB": 4, "SAE": 6, "VSS": 0}),
+    ("sense_draw iso_gate VSS", {"T": 0, "SB": 5, "SAE": 4, "VSS": 2}),
+])
+def test_sense_fault_patches_move_the_gates(tmp_path, call, expected):
+    """The half-width patch turns one of MN1's two fingers off with its gate on T; the
+    isolation patch puts MPA's and MPB's gates on VSS. Each draws clean (the build keeps
+    no layout with a Magic DRC error); the gates are counted on the traced nets (SB: MN1's
+    two fingers, MP1, MPSB, MNSB; SAE: MPA, MPB, MPT's and MNT's two fingers)."""
+    gds = GDS
+    if call:
+        done = build(call, tmp_path)
+        gds = tmp_path / "gds" / "grotile_sense.gds"
+        assert done.returncode == 0 and gds.is_file(), done.stdout[-1500:] + done.stderr[-500:]
+    counts = gates_by_net(gds)
+    assert {label: counts.get(label) for label in expected} == expected
