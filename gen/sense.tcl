@@ -16,7 +16,7 @@ proc grotile::sense_defaults {} {
         l_mn1       0.5   \
         w_mp1       2.0   \
         l_mp1       0.5   \
-        w_mnt       4.0   \
+        w_mnt       3.0   \
         l_mnt       1.0   \
         w_mpt       1.0   \
         l_mpt       0.5   \
@@ -26,7 +26,7 @@ proc grotile::sense_defaults {} {
         w_mpsnn     0.84  \
         w_mnsnn     2.0   \
         l_second    0.5   \
-        w_mnr       1.5   \
+        w_mnr       1.0   \
         l_mnr       1.0   \
         w_mpr       3.0   \
         l_mpr       0.5   \
@@ -34,7 +34,7 @@ proc grotile::sense_defaults {} {
         l_hold      1.0   \
         w_mpo       2.0   \
         l_mpo       0.5   \
-        w_mno       1.5   \
+        w_mno       1.0   \
         l_mno       1.0   \
         mn1_half    0     \
         iso_gate    SAE   \
@@ -62,11 +62,14 @@ proc grotile::sense_plan {p} {
     set y [dict create]
     dict set y ntap_bottom $nwell_encl
     set at [expr {$nwell_encl + $tap_h + $mv_diff_tap}]
+    # the hold row's gap also holds MNXB's gate contact, its metal1 clear of the VSS rail
+    set h_hold [expr {max($w_hold, $w_mno / 2.0)}]
+    set gap_hold [expr {max($ndiff_ptap, $w_hold + $pc_ndiff + $licon / 2.0 + 0.13 + $m1_space + 0.07 - $h_hold)}]
     foreach {row h gap} [list \
         row_a [expr {max($w_mpr, $w_mpo) / 2.0}] $gap_out \
         row_b [expr {max($w_mpsn, $w_mpsnn + $w_hold + $mv_diff_space)}] $gap_well \
         row_n1 [expr {max($w_mnsn, $w_mnr)}] $gap_set \
-        row_n2 [expr {max($w_hold, $w_mno / 2.0)}] $ndiff_ptap] {
+        row_n2 $h_hold $gap_hold] {
         dict set y $row $at
         dict set y h_$row $h
         set at [expr {$at + $h + $gap}]
@@ -345,10 +348,10 @@ proc grotile::sense_draw {name args} {
                    [list SAE $l_mpt $f_mpt] VDD [list S $l_mp1 $w_mp1] SB [list SAE $l_mpa $w_mpa] BLB]
     set LP [sense_strip $p p $latch_p $items 3 $c top]
 
-    # latch gates: MP1 continues MN1's outer finger, MP2 MN2's; bars join the inner
-    # fingers, SB's on the upper row, S's on the lower one
-    set y_s [expr {$latch_n1 + $pc_ndiff + $hk}]
-    set y_sb [expr {$y_s + $row_pitch}]
+    # latch gates: MP1 continues MN1's outer finger, MP2 MN2's; a bar on the lower row
+    # joins each side's fingers, its contact over the inner finger
+    set y_g [expr {$latch_n1 + $pc_ndiff + $hk}]
+    set y_d [expr {$y_g + $row_pitch}]
     set bottom [expr {$latch_n - $poly_ext}]
     set top [expr {$latch_p1 + $poly_ext}]
     lassign [sense_gate $LN 1] n1a0 n1a1
@@ -360,78 +363,108 @@ proc grotile::sense_draw {name args} {
     if {min($n1a1, $p11) - max($n1a0, $p10) < 2 * $pad || min($n2b1, $p21) - max($n2b0, $p20) < 2 * $pad} {
         error "sense: MP1 and MP2 do not stand over MN1's and MN2's outer fingers"
     }
-    sense_poly $LN 1 $bottom [expr {$y_sb + $bar_h}]
-    sense_poly $LP 1 [expr {$y_sb - $bar_h}] $top
-    sense_poly $LN 4 $bottom [expr {$y_s + $bar_h}]
-    sense_poly $LP 4 [expr {$y_s - $bar_h}] $top
-    sense_poly $LN 3 $bottom [expr {$y_s + $bar_h}]
-    rect poly $n2a0 [expr {$y_s - $bar_h}] [expr {max($n2b1, $p21)}] [expr {$y_s + $bar_h}]
-    set pc_s [expr {max($n2a0 + $pad, $c + $licon + $li_space)}]
+    foreach i {1 2 3 4} { sense_poly $LN $i $bottom [expr {$y_g + $bar_h}] }
+    foreach i {1 4} { sense_poly $LP $i [expr {$y_g - $bar_h}] $top }
+    rect poly $n2a0 [expr {$y_g - $bar_h}] [expr {max($n2b1, $p21)}] [expr {$y_g + $bar_h}]
+    set pc_s [expr {$n2a0 + $pad}]
     set pc_sb [expr {$W - $pc_s}]
-    if {$mn1_half} {
-        # MN1's inner finger gated by T, its own source: off, so that MN1 works at half its width
-        sense_poly $LN 2 $bottom [expr {$y_sb + $pad}]
-        rect poly [expr {min($n1a0, $p10)}] [expr {$y_sb - $bar_h}] [expr {max($n1a1, $p11)}] [expr {$y_sb + $bar_h}]
-        set pc_sb [expr {(max($n1a0, $p10) + min($n1a1, $p11)) / 2.0}]
-        set x [expr {($n1b0 + $n1b1) / 2.0}]
-        sense_pc $x $y_sb y
-        rect locali [expr {$x - $hk}] [expr {$y_sb - $hk}] [expr {$c + $hk}] [expr {$y_sb + $hk}]
-        rect locali [expr {$c - $hk}] [lindex [sense_col_li $LN 3] 1] [expr {$c + $hk}] [expr {$y_sb + $hk}]
-    } else {
-        sense_poly $LN 2 $bottom [expr {$y_sb + $bar_h}]
-        rect poly [expr {min($n1a0, $p10)}] [expr {$y_sb - $bar_h}] $n1b1 [expr {$y_sb + $bar_h}]
-    }
-    # S and SB: li1 joins each side's drains, metal1 crosses to the other side's gates
     set s_n [sense_col $LN 2]
     set s_p [sense_col $LP 1]
     set sb_n [sense_col $LN 4]
     set sb_p [sense_col $LP 5]
-    rect locali [expr {$s_n - $hk}] [lindex [sense_col_li $LN 2] 1] [expr {$s_n + $hk}] [expr {$y_s + $hk}]
-    rect locali [expr {$s_p - $hk}] [expr {$y_s - $hk}] [expr {$s_n + $hk}] [expr {$y_s + $hk}]
-    rect locali [expr {$s_p - $hk}] [expr {$y_s - $hk}] [expr {$s_p + $hk}] [lindex [sense_col_li $LP 1] 0]
-    rect locali [expr {$sb_n - $hk}] [lindex [sense_col_li $LN 4] 1] [expr {$sb_n + $hk}] [expr {$y_sb + $hk}]
-    rect locali [expr {$sb_n - $hk}] [expr {$y_sb - $hk}] [expr {$sb_p + $hk}] [expr {$y_sb + $hk}]
-    rect locali [expr {$sb_p - $hk}] [expr {$y_s - $hk}] [expr {$sb_p + $hk}] [lindex [sense_col_li $LP 5] 0]
-    foreach net {S SB} from [list $s_n $sb_n] to [list $pc_s $pc_sb] yr [list $y_s $y_sb] {
-        # SB's contact lies flat where the patch moves it over S's li1 row
-        sense_pc $to $yr [expr {$to < $s_n ? "x" : "y"}]
-        sense_mcon $to $yr
-        sense_mcon $from $yr
-        rect metal1 [expr {min($from, $to) - 0.145}] [expr {$yr - 0.115}] [expr {max($from, $to) + 0.145}] [expr {$yr + 0.115}]
+    if {$pc_sb - $pad - $s_n - $hk < $li_space - 1e-9} { error "sense: the latch's gate contacts run into the drains' li1" }
+    if {$mn1_half} {
+        # MN1's inner finger gated by T, its own source: off, so that MN1 works at half its
+        # width; its contact on li1 down to the middle T column, SB's on the outer finger
+        # and MP1, joined to the crossing on metal1
+        rect poly [expr {min($n1a0, $p10)}] [expr {$y_g - $bar_h}] [expr {max($n1a1, $p11)}] [expr {$y_g + $bar_h}]
+        sense_pc $pc_sb $y_g x
+        set t0 [expr {[lindex [sense_col_li $LN 3] 1] - $licon}]
+        rect locali [expr {$pc_sb - $pad}] $t0 [expr {$pc_sb + $pad}] [expr {$y_g + $hk}]
+        rect locali [expr {$pc_sb - $pad}] $t0 [expr {$c + $hk}] [lindex [sense_col_li $LN 3] 1]
+        set x [expr {(max($n1a0, $p10) + min($n1a1, $p11)) / 2.0}]
+        sense_pc $x $y_g x
+        sense_mcon $x $y_g
+        rect metal1 [expr {$x - 0.145}] [expr {$y_g - 0.115}] [expr {$pc_sb + 0.145}] [expr {$y_g + 0.115}]
+    } else {
+        rect poly [expr {min($n1a0, $p10)}] [expr {$y_g - $bar_h}] $n1b1 [expr {$y_g + $bar_h}]
+        sense_pc $pc_sb $y_g x
+        sense_mcon $pc_sb $y_g
     }
-    setbox $s_p $y_sb $s_p $y_sb
-    label S c locali
-    setbox $sb_p $y_sb $sb_p $y_sb
-    label SB c locali
+    # S and SB: li1 joins each side's drains on the upper row
+    foreach n [list $s_n $sb_n] pp [list $s_p $sb_p] i {2 4} j {1 5} {
+        rect locali [expr {$n - $hk}] [lindex [sense_col_li $LN $i] 1] [expr {$n + $hk}] [expr {$y_d + $hk}]
+        rect locali [expr {min($n, $pp) - $hk}] [expr {$y_d - $hk}] [expr {max($n, $pp) + $hk}] [expr {$y_d + $hk}]
+        rect locali [expr {$pp - $hk}] [expr {$y_d - $hk}] [expr {$pp + $hk}] [lindex [sense_col_li $LP $j] 0]
+    }
+    # the crossing: S's li1 on to MN2's bar, SB's metal1 over it to MN1's
+    rect locali [expr {$s_n - $hk}] [expr {$y_d - $hk}] [expr {$pc_s + $hk}] [expr {$y_d + $hk}]
+    rect locali [expr {$pc_s - $hk}] $y_g [expr {$pc_s + $hk}] [expr {$y_d + $hk}]
+    sense_pc $pc_s $y_g x
+    sense_mcon $sb_n $y_d
+    rect metal1 [expr {$pc_sb - 0.145}] [expr {$y_g - 0.115}] [expr {$pc_sb + 0.145}] [expr {$y_d + 0.115}]
+    rect metal1 [expr {$pc_sb - 0.145}] [expr {$y_d - 0.115}] [expr {$sb_n + 0.145}] [expr {$y_d + 0.115}]
+    foreach x [list $s_p $sb_p] net {S SB} {
+        set yl [expr {$y_d + $hk + 0.1}]
+        setbox $x $yl $x $yl
+        label $net c locali
+    }
     # S and SB leave on metal2 for the first inverters
     foreach x [list $s_p $sb_p] {
-        sense_mcon $x $y_s
-        via1 $x $y_s x
+        sense_mcon $x $y_d
+        via1 $x $y_d x
     }
 
     # tail gates: contacts on the lower row, metal1 up to SAE
     set y_sae [expr {$latch_p + $sae_y}]
     foreach i {0 5} {
         set x [sense_gate_x $LN $i]
-        sense_poly $LN $i $bottom [expr {$y_s + $bar_h}]
-        sense_pc $x $y_s x
-        sense_mcon $x $y_s
-        rect metal1 [expr {$x - 0.145}] $y_s [expr {$x + 0.145}] $y_sae
+        sense_poly $LN $i $bottom [expr {$y_g + $bar_h}]
+        sense_pc $x $y_g x
+        sense_mcon $x $y_g
+        rect metal1 [expr {$x - 0.145}] $y_g [expr {$x + 0.145}] $y_sae
     }
-    # T: the three T columns joined in metal1 over the strip, MPT's drain on metal2
+    # T: the three T columns joined in metal1 over the strip; MPT's drain on metal2, down
+    # both sides of the crossing
     set t_y [expr {($latch_n + $latch_n1) / 2.0}]
     set t_xs [list [sense_col $LN 1] [sense_col $LN 3] [sense_col $LN 5]]
     foreach x $t_xs { sense_mcon $x $t_y }
     rect metal1 [expr {[lindex $t_xs 0] - 0.145}] [expr {$t_y - 0.13}] [expr {[lindex $t_xs end] + 0.145}] [expr {$t_y + 0.13}]
-    via1 $c $t_y x
     lassign [sense_col_li $LP 3] l0 l1
     set t_p [expr {($l0 + $l1) / 2.0}]
     sense_mcon $c $t_p
     via1 $c $t_p x
-    sense_m2 $c $t_y $t_p 0.2
+    set t_l [expr {$s_p + 0.13 + $m2_space + 0.1}]
+    if {$t_l + 0.1 > $pc_sb - 0.145} { error "sense: T's metal2 runs over the crossing" }
+    foreach x [list $t_l [expr {$W - $t_l}]] {
+        via1 $x $t_y x
+        sense_m2 $x [expr {$t_y - 0.16}] [expr {$t_p + 0.1}] 0.2
+    }
+    rect metal2 [expr {$t_l - 0.1}] [expr {$t_p - 0.1}] [expr {$W - $t_l + 0.1}] [expr {$t_p + 0.1}]
     set x [expr {([lindex $t_xs 0] + [lindex $t_xs 1]) / 2.0}]
     setbox $x $t_y $x $t_y
     label T c metal1
+    # shields: SB's metal1 over the crossing has no mirror image in S, so VDD metal1
+    # stands between it and SAE's line, VSS metal1 between it and T's
+    set sh_x [expr {[sense_gate_x $LN 0] + 0.145 + $m1_space}]
+    set sh0 [expr {$y_d + 0.13 + $m1_space}]
+    set sh1 [expr {$y_sae - $sae_w / 2.0 - $m1_space}]
+    set sl0 [expr {($t_y + 0.13 + $y_g - 0.115) / 2.0 - 0.14}]
+    set sl1 [expr {$sl0 + 0.28}]
+    set y_vs [expr {max([lindex [sense_col_li $LP 2] 0] + $hk, $sh0 + 0.03 + $hk)}]
+    if {$y_vs + $hk + 0.03 > $sh1 + 1e-9 || $sl0 - $t_y - 0.13 < $m1_space - 1e-9 || $y_g - 0.115 - $sl1 < $m1_space - 1e-9} {
+        error "sense: no room for the crossing's shields"
+    }
+    rect metal1 $sh_x $sh0 [expr {$W - $sh_x}] $sh1
+    foreach i {2 4} { cut mcon [sense_col $LP $i] $y_vs }
+    foreach i {0 6} {
+        set x [sense_col $LN $i]
+        set y [expr {[lindex [sense_col_li $LN $i] 1] - $hk}]
+        sense_mcon $x $y
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] $sl1
+    }
+    rect metal1 [expr {[sense_col $LN 0] - 0.145}] $sl0 [expr {[sense_col $LN 6] + 0.145}] $sl1
+
     # tail sources: li1 down to the p+ tap
     foreach i {0 6} {
         set x [sense_col $LN $i]
@@ -460,15 +493,21 @@ proc grotile::sense_draw {name args} {
         set x [sense_col $LP $i]
         rect locali [expr {$x - $hk}] [lindex [sense_col_li $LP $i] 0] [expr {$x + $hk}] [expr {$ntap_top + $tap_h}]
     }
-    # BL and BLB: metal1 from the pass devices to the column's tracks, metal2 to the top edge
+    # BL and BLB: metal1 from the pass devices to BL's track and its mirror image, metal2
+    # to the top edge, BLB's over the top rail out to its own track
     set bl_y [expr {$latch_p1 - $w_mpa / 2.0}]
-    foreach track [list $bl_x $blb_x] i {0 6} {
+    set blb_m [expr {$W - $bl_x}]
+    set y_j [expr {$vdd_top0 + 0.15}]
+    foreach track [list $bl_x $blb_m] i {0 6} {
         set x [sense_col $LP $i]
         sense_mcon $x $bl_y
         sense_m1 $bl_y $x $track
         via1 $track $bl_y x
-        rect metal2 [expr {$track - 0.15}] [expr {$bl_y - 0.16}] [expr {$track + 0.15}] $H
     }
+    rect metal2 [expr {$bl_x - 0.15}] [expr {$bl_y - 0.16}] [expr {$bl_x + 0.15}] $H
+    rect metal2 [expr {$blb_m - 0.15}] [expr {$bl_y - 0.16}] [expr {$blb_m + 0.15}] [expr {$y_j + 0.15}]
+    rect metal2 [expr {$blb_m - 0.15}] [expr {$y_j - 0.15}] [expr {$blb_x + 0.15}] [expr {$y_j + 0.15}]
+    rect metal2 [expr {$blb_x - 0.15}] [expr {$y_j - 0.15}] [expr {$blb_x + 0.15}] $H
 
     # tail of the second inverters: MNSNN and MNSBNN in two fingers each about the
     # middle T, under the latch's T columns
@@ -550,7 +589,7 @@ proc grotile::sense_draw {name args} {
         sense_mcon $x $y_in
         via1 $track $y_in x
         sense_m1 $y_in $x $track
-        sense_m2 $track $y_in $y_s 0.2
+        sense_m2 $track $y_in $y_d 0.2
     }
 
     # SN and SBN: one gate for MPSNN and MNR (MPSBNN and MNS), a contact over the
