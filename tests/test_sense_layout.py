@@ -45,6 +45,17 @@ def test_sense_bitlines_on_the_column_tracks(pin):
     assert top == [(pytest.approx(x0 + STRAP), pytest.approx(x1 + STRAP))], f"{pin}: {top}"
 
 
+def test_sense_blb_runs_on_the_mirror_image_of_bl_over_the_latch():
+    """BLB's metal1 from its pass device is BL's mirror image, and its metal2 rises from
+    there on BL's mirror image before it turns out to its own track."""
+    width, _ = lef_size(LEF)
+    (bl1,), (blb1,) = rects(LEF, "BL", "met1"), rects(LEF, "BLB", "met1")
+    assert (blb1[0], blb1[2]) == (pytest.approx(width - bl1[2]), pytest.approx(width - bl1[0]))
+    (bl2,) = rects(LEF, "BL", "met2")
+    rising = [r for r in rects(LEF, "BLB", "met2") if r[1] == pytest.approx(bl2[1])]
+    assert [(r[0], r[2]) for r in rising] == [(pytest.approx(width - bl2[2]), pytest.approx(width - bl2[0]))], rising
+
+
 def test_sense_devices_are_mirror_images():
     """Wells, diffusion, taps, their contacts and the gates are mirror images about the
     centre line, so that S and SB see the same devices (the gates' contacts are not)."""
@@ -94,6 +105,7 @@ def build(call, out):
     ("sense_draw gap_out 0.82", "gap_out holds no contact row"),
     ("sense_draw mn1_half 2", "mn1_half is 0 or 1, not 2"),
     ("sense_draw iso_gate VDD", "iso_gate is SAE or VSS, not VDD"),
+    ("sense_draw sae_y 0.46", "no room for the crossing's shields"),
 ])
 def test_sense_generator_refuses_a_plan_it_cannot_draw(tmp_path, call, says):
     done = build(call, tmp_path)
@@ -101,14 +113,18 @@ def test_sense_generator_refuses_a_plan_it_cannot_draw(tmp_path, call, says):
     assert not (tmp_path / "gds" / "grotile_sense.gds").exists()
 
 
-def test_sense_generator_draws_at_the_tap_distance(tmp_path):
-    """The plan's farthest diffusion lies 4.60 um from its tap: a tap distance of 4.6 draws."""
-    done = build("sense_draw tap_distance 4.6", tmp_path)
+@pytest.mark.parametrize("call", ["sense_draw tap_distance 4.6", "sense_draw sae_y 0.465"])
+def test_sense_generator_draws_at_its_limits(tmp_path, call):
+    """The plan's farthest diffusion lies 4.60 um from its tap: a tap distance of 4.6 draws.
+    With SAE's line 0.465 um over the latch's p-diffusion the shield under it still holds
+    its contacts to VDD. Each draws clean (the build keeps no layout with a Magic DRC error)."""
+    done = build(call, tmp_path)
     assert done.returncode == 0 and (tmp_path / "gds" / "grotile_sense.gds").is_file(), done.stdout[-1500:]
 
 
-def gates_by_net(gds):
-    """{label: number of gates (poly over diffusion) whose poly lies on the labelled net}."""
+def traced(gds):
+    """The layout, its top cell, its nets traced from diffusion to metal2, the traced
+    layers, {label: [net under each such label]} and the gates (poly over diffusion)."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell("grotile_sense")
@@ -129,13 +145,57 @@ def gates_by_net(gds):
         tracer.connect(layers[a], layers[b])
     tracer.extract_netlist()
     nets = labelled_nets(layout, top, tracer, {"li": layers["li"], "met1": layers["met1"], "met2": layers["met2"]})
+    return layout, top, tracer, layers, nets, (poly & diff).merged()
+
+
+def gates_by_net(gds):
+    """{label: number of gates (poly over diffusion) whose poly lies on the labelled net}."""
+    _, _, tracer, layers, nets, gates = traced(gds)
     ids = {label: {net.cluster_id for net in found if net is not None} for label, found in nets.items()}
     counts = {label: 0 for label in ids}
-    for gate in (poly & diff).merged().each():
+    for gate in gates.each():
         net = tracer.probe_net(layers["poly"], gate.bbox().center())
         for label, clusters in ids.items():
             counts[label] += net is not None and net.cluster_id in clusters
     return counts
+
+
+def unmirrored_wiring(gds):
+    """The pieces of S's poly, contacts, li1, metal1 and metal2 that SB's mirror image
+    does not cover, and the reverse, as um boxes; and the latch's gap (the top of S's
+    n-diffusion, the bottom of its p-diffusion)."""
+    layout, _, tracer, layers, nets, _ = traced(gds)
+    (s,), (sb,) = nets["S"], nets["SB"]
+    assert s is not None and sb is not None and s.cluster_id != sb.cluster_id
+    mirror = db.Trans(db.Trans.M90, db.Vector(round(lef_size(LEF)[0] / layout.dbu), 0))
+    pieces = []
+    for name in ["poly", "licon", "li", "mcon", "met1", "via1", "met2"]:
+        odd = tracer.shapes_of_net(s, layers[name], True) ^ tracer.shapes_of_net(sb, layers[name], True).transformed(mirror)
+        pieces += [(name, piece.bbox().to_dtype(layout.dbu)) for piece in odd.merged().each()]
+    drains = sorted((box.bbox().to_dtype(layout.dbu) for box in tracer.shapes_of_net(s, layers["sd"], True).merged().each()),
+                    key=lambda box: box.bottom)
+    return pieces, (drains[0].top, drains[-1].bottom)
+
+
+def test_sense_wiring_of_s_and_sb_is_mirrored_but_at_the_crossing():
+    """S's wiring is SB's mirror image except where the two cross (S on li1 under SB's
+    metal1): the pieces that differ lie in the latch's gap within 1 um of the centre line."""
+    pieces, (y0, y1) = unmirrored_wiring(GDS)
+    centre = lef_size(LEF)[0] / 2
+    assert pieces, "no crossing found"
+    outside = [(name, box) for name, box in pieces
+               if box.left < centre - 1.0 or box.right > centre + 1.0 or box.bottom < y0 or box.top > y1]
+    assert not outside, outside
+
+
+def test_sense_half_width_patch_breaks_the_mirror_image(tmp_path):
+    """The half-width patch moves SB's contact onto MN1's outer finger: the check finds
+    pieces outside the crossing's window."""
+    done = build("sense_draw mn1_half 1", tmp_path)
+    assert done.returncode == 0, done.stdout[-1500:] + done.stderr[-500:]
+    pieces, (y0, y1) = unmirrored_wiring(tmp_path / "gds" / "grotile_sense.gds")
+    centre = lef_size(LEF)[0] / 2
+    assert any(box.left < centre - 1.0 or box.bottom < y0 for _, box in pieces), pieces
 
 
 @pytest.mark.parametrize("call, expected", [
