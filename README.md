@@ -167,7 +167,10 @@ review as one table) and `plan-notes.md` (rules taken on for parts not built yet
   transistor-level column under two wordlines or a wordline during precharge;
   `res_probe.sh`, the resistor through signoff's drc, lvs and pex; `startup_from_zero.py`,
   the reference started from every node at 0 V; `precharge_window.toml`, the window the
-  timer must cover; `replica_width.sh`, the slack against the replica device's width).
+  timer must cover; `replica_width.sh`, the slack against the replica device's width;
+  `sense_read.py`, the sense amplifier's read delays and BL input capacitance on its
+  extracted netlist; `sense_coupling.py`, how equally the nets that move while SAE rises
+  couple into its latch nodes S and SB on that netlist).
 
 ## Behavioural Verilog
 
