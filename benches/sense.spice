@@ -15,12 +15,13 @@ Cblb blb 0 28f
 * The first firing of a run sets DOUT to the complement of what the second should read,
 * with 1 V so that even a broken amplifier reads it.
 .param t_pre1=1n
+.param t_recover=2n
 .param t_sae1={t_pre1 + 0.1n}
 .param t_fall1={t_sae1 + 1n}
 .param t_join2={t_fall1 + t_fast + 0.1n}
-.param t_pre2={t_join2 + 1n}
+.param t_pre2={t_join2 + t_recover}
 .param t_sae2={t_pre2 + 0.1n}
-.param t_high=1.5n
+.param t_high=3n
 .param t_end={t_sae2 + t_high + t_fast + 0.1n}
 Vpre pre 0 pwl(0 1 {t_pre1} 1 {t_pre1 + 10p} 0 {t_join2} 0 {t_join2 + 10p} 1 {t_pre2} 1 {t_pre2 + 10p} 0)
 * a conductance of 10 mS while PRE is 1, 1e-15 S while it is 0; a smooth join keeps the
@@ -90,6 +91,10 @@ tran 10p $&t_stop
 wrdata sense_kick.txt v(bl) v(blb) v(sae) v(dout)
 unset appendwrite
 echo "tran $&t_stop" > sense_stop.txt
+
+* The junctions' leakage is picoamperes, so gmin comes down from its 1e-12 S default, which
+* would add 3.3 pA across every reverse-biased junction.
+option gmin=1e-15
 
 * standby: the operating point at t = 0 (SAE low, the lines on their sources at VDD),
 * DOUT held high, then low
