@@ -16,7 +16,7 @@ proc grotile::sense_defaults {} {
         l_mn1       0.5   \
         w_mp1       2.0   \
         l_mp1       0.5   \
-        w_mnt       3.0   \
+        w_mnt       4.0   \
         l_mnt       1.0   \
         w_mpt       1.0   \
         l_mpt       0.5   \
@@ -26,15 +26,15 @@ proc grotile::sense_defaults {} {
         w_mpsnn     0.84  \
         w_mnsnn     2.0   \
         l_second    0.5   \
-        w_mnr       1.0   \
+        w_mnr       1.5   \
         l_mnr       1.0   \
         w_mpr       3.0   \
         l_mpr       0.5   \
         w_hold      0.42  \
         l_hold      1.0   \
-        w_mpo       2.0   \
+        w_mpo       3.0   \
         l_mpo       0.5   \
-        w_mno       1.0   \
+        w_mno       2.0   \
         l_mno       1.0   \
         mn1_half    0     \
         iso_gate    SAE   \
@@ -459,9 +459,9 @@ proc grotile::sense_draw {name args} {
     foreach i {2 4} { cut mcon [sense_col $LP $i] $y_vs }
     foreach i {0 6} {
         set x [sense_col $LN $i]
-        set y [expr {[lindex [sense_col_li $LN $i] 1] - $hk}]
+        set y [expr {min([lindex [sense_col_li $LN $i] 1] - $hk, ($sl0 + $sl1) / 2.0)}]
         sense_mcon $x $y
-        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] $sl1
+        rect metal1 [expr {$x - 0.145}] [expr {min($y - 0.115, $sl0)}] [expr {$x + 0.145}] $sl1
     }
     rect metal1 [expr {[sense_col $LN 0] - 0.145}] $sl0 [expr {[sense_col $LN 6] + 0.145}] $sl1
 
@@ -705,6 +705,11 @@ proc grotile::sense_draw {name args} {
     sense_mcon $x $y_hold
     sense_m1 $y_hold $x $xa_x
     via1 $xa_x $y_hold x
+    # MNXA's gate carries the mirror image of MNXB's contact, unwired, so that XB couples
+    # into S about as XA does into SB
+    set x [sense_gate_x $N2 0]
+    sense_poly $N2 0 [expr {$row_n2 - $poly_ext}] [expr {$y_hold + $pad}]
+    sense_pc $x $y_hold y
     set y_hp [expr {$row_b + $w_hold + $pc_pdiff + $hk}]
     lassign [sense_gate $HO 1] g0 g1
     set x [expr {max($g0 + $pad, $c + $licon + $li_space)}]
