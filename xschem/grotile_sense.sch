@@ -120,7 +120,7 @@ C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=S}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 0 0 0 {name=MNT
 L=1.0
-W=3.0
+W=4.0
 nf=2
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -300,7 +300,7 @@ C {lab_pin.sym} 2080 300 0 0 {name=l63 lab=SBN}
 C {lab_pin.sym} 2120 300 0 1 {name=l64 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MNS
 L=1.0
-W=1.0
+W=1.5
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -336,7 +336,7 @@ C {lab_pin.sym} 280 600 0 0 {name=l71 lab=SBNN}
 C {lab_pin.sym} 320 600 0 1 {name=l72 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 600 0 0 {name=MNR
 L=1.0
-W=1.0
+W=1.5
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -444,7 +444,7 @@ C {lab_pin.sym} 2080 600 0 0 {name=l95 lab=XA}
 C {lab_pin.sym} 2120 600 0 1 {name=l96 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 900 0 0 {name=MPO
 L=0.5
-W=2.0
+W=3.0
 nf=2
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -462,7 +462,7 @@ C {lab_pin.sym} -20 900 0 0 {name=l99 lab=XB}
 C {lab_pin.sym} 20 900 0 1 {name=l100 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 900 0 0 {name=MNO
 L=1.0
-W=1.0
+W=2.0
 nf=2
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
