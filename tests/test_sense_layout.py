@@ -215,3 +215,22 @@ def test_sense_fault_patches_move_the_gates(tmp_path, call, expected):
         assert done.returncode == 0 and gds.is_file(), done.stdout[-1500:] + done.stderr[-500:]
     counts = gates_by_net(gds)
     assert {label: counts.get(label) for label in expected} == expected
+
+
+def gate_contacts(gds, label):
+    """The layout and the poly contacts (licon over poly) of the labelled net, merged."""
+    layout, _, tracer, layers, nets, _ = traced(gds)
+    (net,) = nets[label]
+    assert net is not None, label
+    return layout, (tracer.shapes_of_net(net, layers["licon"], True) & layers["poly"]).merged()
+
+
+def test_sense_hold_row_gate_contacts_are_mirror_images():
+    """MNXA's gate (XB) carries a contact on the mirror image of MNXB's (XA), so that XB
+    couples into S as XA does into SB; XA's other contact (MPXB's) and XB's other (the
+    stem's above the hold pfets) are not mirror images, so exactly one pair matches."""
+    layout, xa = gate_contacts(GDS, "XA")
+    _, xb = gate_contacts(GDS, "XB")
+    mirror = db.Trans(db.Trans.M90, db.Vector(round(lef_size(LEF)[0] / layout.dbu), 0))
+    assert xa.count() == 2 and xb.count() == 2, (xa.count(), xb.count())
+    assert (xa.transformed(mirror) & xb).count() == 1
