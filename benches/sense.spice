@@ -21,7 +21,7 @@ Cblb blb 0 28f
 .param t_join2={t_fall1 + t_fast + 0.1n}
 .param t_pre2={t_join2 + t_recover}
 .param t_sae2={t_pre2 + 0.1n}
-.param t_high=3n
+.param t_high=2.5n
 .param t_end={t_sae2 + t_high + t_fast + 0.1n}
 Vpre pre 0 pwl(0 1 {t_pre1} 1 {t_pre1 + 10p} 0 {t_join2} 0 {t_join2 + 10p} 1 {t_pre2} 1 {t_pre2 + 10p} 0)
 * a conductance of 10 mS while PRE is 1, 1e-15 S while it is 0; a smooth join keeps the
@@ -59,18 +59,18 @@ set lo = -0.128
 set hi = 0.128
 foreach mid -0.128 0.128
   alter vtrial dc = $mid
-  tran 10p $&t_stop
-  let dout_first = mean(v(dout) * (time ge t_first - 20p) * (time le t_first)) / mean((time ge t_first - 20p) * (time le t_first))
-  let dout_second = mean(v(dout) * (time ge t_second - 20p) * (time le t_second)) / mean((time ge t_second - 20p) * (time le t_second))
+  tran 50p $&t_stop
+  let dout_first = mean(v(dout) * (time ge t_first - 100p) * (time le t_first)) / mean((time ge t_first - 100p) * (time le t_first))
+  let dout_second = mean(v(dout) * (time ge t_second - 100p) * (time le t_second)) / mean((time ge t_second - 100p) * (time le t_second))
   echo "$mid $&dout_first $&dout_second" >> sense_offset.txt
 end
 repeat 8
   let middle = ($lo + $hi) / 2
   set mid = "$&middle"
   alter vtrial dc = $mid
-  tran 10p $&t_stop
-  let dout_first = mean(v(dout) * (time ge t_first - 20p) * (time le t_first)) / mean((time ge t_first - 20p) * (time le t_first))
-  let dout_second = mean(v(dout) * (time ge t_second - 20p) * (time le t_second)) / mean((time ge t_second - 20p) * (time le t_second))
+  tran 50p $&t_stop
+  let dout_first = mean(v(dout) * (time ge t_first - 100p) * (time le t_first)) / mean((time ge t_first - 100p) * (time le t_first))
+  let dout_second = mean(v(dout) * (time ge t_second - 100p) * (time le t_second)) / mean((time ge t_second - 100p) * (time le t_second))
   echo "$mid $&dout_first $&dout_second" >> sense_offset.txt
   if dout_second gt supply / 2
     set hi = "$mid"
