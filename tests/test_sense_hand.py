@@ -22,10 +22,12 @@ OFF_VGS = 0.3    # a device with its gate this close to its source (or beyond) i
 MOVING_VDS = 0.1  # ... and leaks only with more than this across it
 STANDBY_TOLERANCE = 0.25
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+GMIN = ".option gmin=1e-15"  # as in the sense bench: the default 1e-12 S adds 3.3 pA a junction
 
 
 def devices(path, cell=SENSE):
-    """[{name, d, g, s, b, model, w, l, nf}] of a netlist's subcircuit, in um."""
+    """[{name, d, g, s, b, model, w, l, nf, params}] of a netlist's subcircuit, in um;
+    params is the instance's parameter text as written (areas and perimeters included)."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"no netlist {path}")
@@ -43,7 +45,8 @@ def devices(path, cell=SENSE):
             if not re.fullmatch(NUMBER, params.get(key, "")):
                 raise ValueError(f"{path}: a device with no number for {key}: {line!r}")
         found.append({"name": words[0], "d": words[1], "g": words[2], "s": words[3], "b": words[4], "model": words[5],
-                      "w": float(params["w"]), "l": float(params["l"]), "nf": int(float(params.get("nf", "1")))})
+                      "w": float(params["w"]), "l": float(params["l"]), "nf": int(float(params.get("nf", "1"))),
+                      "params": " ".join(words[6:])})
     if not found:
         raise ValueError(f"{path}: {cell} holds no device")
     return found
@@ -115,11 +118,11 @@ def lone_deck(every):
     """Each device alone, its terminals on sources at its standby voltages."""
     lines = []
     for k, device in enumerate(every):
-        lines += [f"X{k} d{k} g{k} s{k} b{k} {device['model']} W={device['w']} L={device['l']} nf={device['nf']}",
+        lines += [f"X{k} d{k} g{k} s{k} b{k} {device['model']} {device['params']}",
                   f"Vd{k} d{k} 0 {device['vd']}", f"Vg{k} g{k} 0 {device['vg']}", f"Vs{k} s{k} 0 {device['vs']}",
                   f"Vb{k} b{k} 0 {device['vb']}"]
     probes = [f"i(vs{k}) i(vb{k})" for k in range(len(every))]
-    lines += [".control", "op", *(f"print {probe}" for probe in probes), ".endc"]
+    lines += [GMIN, ".control", "op", *(f"print {probe}" for probe in probes), ".endc"]
     return "\n".join(lines)
 
 
@@ -135,7 +138,8 @@ def standby_deck(dout_high):
     """One amplifier with SAE low, the lines at VDD, XB tied to hold DOUT as asked."""
     tie = "Rt x1.xb vss 1k" if dout_high else "Rt x1.xb vdd 1k"
     return "\n".join([f"X1 bl blb sae dout vdd vss {SENSE}", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vbl bl 0 {vdd}",
-                      "Vblb blb 0 {vdd}", "Vsae sae 0 0", tie, ".control", "op", "print all", "print i(vss)", ".endc"])
+                      "Vblb blb 0 {vdd}", "Vsae sae 0 0", tie, GMIN, ".control", "op", "print all", "print i(vss)",
+                      ".endc"])
 
 
 def printed(output, name):
@@ -158,16 +162,15 @@ def extracted():
 @pytest.mark.parametrize("dout_high", [True, False])
 def test_standby_against_the_off_devices(extracted, tmp_path, dout_high):
     """At ff, 85 degC, nominal: the current out of VSS of the extracted amplifier in
-    standby, against the sum of the currents of the schematic's off devices, each
-    alone at the node voltages of the schematic's own operating point."""
-    found = devices(SCHEMATIC)
-    schematic = spice_run.run(standby_deck(dout_high), tmp_path / "schematic", "ff", includes=[SCHEMATIC])
-    every = biased(found, node_voltages(schematic))
+    standby (the bench's standby operating point), against the channel currents of its
+    off devices and the junction currents of its nfets, each device of the extracted
+    netlist alone at the node voltages of that operating point."""
+    output = spice_run.run(standby_deck(dout_high), tmp_path / "amplifier", "ff", includes=[extracted])
+    every = biased(devices(extracted), node_voltages(output))
     assert any(device["off"] for device in every), "no device is off in standby"
     channels, junctions = hand_standby(every, spice_run.run(lone_deck(every), tmp_path / "lone", "ff"))
     hand = channels + junctions
-    bench = printed(spice_run.run(standby_deck(dout_high), tmp_path / "extracted", "ff", includes=[extracted]),
-                    "i(vss)")
+    bench = printed(output, "i(vss)")
     print(f"ff, DOUT {'high' if dout_high else 'low'}: off devices "
           f"{', '.join(device['name'] for device in every if device['off'])}; their channels {channels * 1e12:.1f} pA, "
           f"the nfets' junctions {junctions * 1e12:.1f} pA, the extracted amplifier {bench * 1e12:.1f} pA")
@@ -184,8 +187,11 @@ def balance_deck():
 
 
 def test_offset_sigma_against_pelgrom(tmp_path):
-    """The 40 offsets of the tt run against the threshold mismatch of the latch pairs,
-    the pfets weighted by their gm against the nfets' at the latch's balance point."""
+    """The 40 offsets of the tt run against Pelgrom's law with the kit's matching
+    constants. The pfets conduct only once the latch nodes have fallen a threshold below
+    VDD, after the nfets have set the split, so the hand figure is the nfet pair's
+    threshold difference; the pfet pair weighted by its gm against the nfets' at the
+    latch's balance point bounds it from above."""
     found = {device["name"].upper(): device for device in devices(SCHEMATIC)}
     rows = [line for line in (CASES / "sense_offsets_tt.csv").read_text().splitlines() if not line.startswith("#")]
     offsets = [float(row["offset_mv"]) for row in csv.DictReader(rows)]
@@ -195,10 +201,13 @@ def test_offset_sigma_against_pelgrom(tmp_path):
     assert abs(printed(output, "v(x1.s)") - printed(output, "v(x1.sb)")) < 1e-3, "the latch does not rest balanced"
     gm_ratio = (printed(output, "@m.x1.xmp1.msky130_fd_pr__pfet_g5v0d10v5[gm]")
                 / printed(output, "@m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gm]"))
-    hand = pelgrom_offset(matching_constants(), found["XMN1"], found["XMP1"], gm_ratio)
-    print(f"tt: offset sigma {measured * 1000:.2f} mV over 40 samples, Pelgrom {hand * 1000:.2f} mV "
-          f"(pfet to nfet gm {gm_ratio:.3f})")
+    constants = matching_constants()
+    hand = pelgrom_offset(constants, found["XMN1"], found["XMP1"], 0.0)
+    bound = pelgrom_offset(constants, found["XMN1"], found["XMP1"], gm_ratio)
+    print(f"tt: offset sigma {measured * 1000:.2f} mV over 40 samples; the nfet pair by Pelgrom {hand * 1000:.2f} mV, "
+          f"with the pfet pair at {gm_ratio:.3f} of its weight {bound * 1000:.2f} mV")
     assert max(hand / measured, measured / hand) <= 1.3
+    assert measured <= bound
 
 
 # the checks' own cases
