@@ -101,6 +101,19 @@ CONDITIONS = {
         "ends below VDD - 10 mV a slack of -10000 ps. The locked rows run their 40 samples at tt; the\n"
         "own rows hold the same figures over 40 samples at each of the five corners. Design, margin\n"
         "and the hand check: the precharge timer page."),
+    "grotile_sense": (
+        "Conditions: `benches/sense.spice` with `benches/sense_post.py`, on the extracted amplifier, one\n"
+        "run a sample. Each bitline carries 28 fF and DOUT 20 fF; the lines are joined to sources near VDD\n"
+        "(one lowered by the differential) and float from 100 ps before SAE rises over 100 ps. Every\n"
+        "measured firing follows a firing of the complement with 1 V between the lines and 2 ns of\n"
+        "precharge. The offset is the middle of a 1 mV bracket found by bisection from plus and minus\n"
+        "128 mV (an offset outside them prints 10000 mV of its sign). The kickback is the largest move\n"
+        "of either line from its value as SAE crosses VDD/2 until DOUT settles within a tenth of VDD of\n"
+        "its new rail, the lines 100 mV apart either way; the decision time runs from SAE crossing VDD/2\n"
+        "to DOUT crossing it in those firings (a wrong read prints 10000 for both). The standby current\n"
+        "is the larger current out of VSS of two operating points with SAE low, the lines at VDD on their\n"
+        "sources and DOUT held high, then low, gmin 1e-15 S. The own nominal rows carry the two faults.\n"
+        "Design, layout and the second calculations: the sense amplifier page."),
 }
 
 

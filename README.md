@@ -88,6 +88,7 @@ interface (`doc/macro_flow.md`).
 | grotile_column_16_b10 | `gen/tiler.tcl` (kind column, 16 rows) | `xschem/blocks_sch.tcl` writes it | WL[r] BL[0] BLB[0] PRE_N VDD VSS | block (the timer benches' slice, and the timer's replica) |
 | grotile_bias | `gen/bias.tcl` | `xschem/grotile_bias.sch` | EN IOUT[0] IOUT[1] VDD VSS | block, own taps and ring (second release) |
 | grotile_precharge_timer | `gen/precharge_timer.tcl` | `xschem/grotile_precharge_timer.sch` | REQ PRE_N IB VDD VSS | block, own taps and ring, holding a ringed replica column (second release) |
+| grotile_sense | `gen/sense.tcl` | `xschem/grotile_sense.sch` | BL BLB SAE DOUT VDD VSS | latch sense amplifier on the column pitch, own taps, no ring (second release) |
 | grotile_array_4x12_b15, grotile_array_3x5_b20 | `make tile` (`gen/tile.sh`, the tiler) | `xschem/blocks_sch.tcl` writes them into `build/tile/xschem` | WL[r] BL[c] BLB[c] PRE_N VDD VSS | block (two shapes of the user's command, signed off) |
 | grotile_abut_dummy, grotile_abut_precharge | `gen/abut.tcl` | `xschem/abut_sch.py` writes them | | test structures |
 
@@ -104,7 +105,8 @@ wiring, tap distance, bench figures), `crossings.md` (every bench at the crossin
 of the operating range), `liberty.md` (the Liberty view of the 16x16 tile),
 `verilog.md` (the behavioural Verilog), `macro_flow.md` (the tile as a macro in
 OpenROAD), `bias.md` (the bias-current reference), `timer.md` (the precharge timer),
-the datasheets `datasheets/grotile_bias.md`, `grotile_precharge_timer.md`, `datasheets/grotile_bitcell.md`, `grotile_column_32.md`,
+`sense.md` (the latch sense amplifier),
+the datasheets `datasheets/grotile_bias.md`, `grotile_precharge_timer.md`, `grotile_sense.md`, `datasheets/grotile_bitcell.md`, `grotile_column_32.md`,
 `grotile_array_8x8_b10.md` and `grotile_array_16x16_b10.md` (written by
 `datasheets/make_datasheet.py` from a signoff run), `design_review.rst` (every
 review as one table) and `plan-notes.md` (rules taken on for parts not built yet).
@@ -152,6 +154,11 @@ review as one table) and `plan-notes.md` (rules taken on for parts not built yet
   with `benches/timer_post.py`: the timer biased by grotile_bias over the extracted
   16-cell slice (40 samples at five corners) and over the whole 16x16 (one run a
   corner): the pulse and the slack after the last bitline settles.
+- `benches/sense.spice` with `benches/sense_post.py`: the bench `sense` of
+  `signoff/grotile_periphery.toml` on the extracted amplifier, 28 fF on each bitline and
+  20 fF on DOUT (40 samples at five corners): the offset by bisection to 1 mV, the
+  kickback and decision time of firings 100 mV apart, the standby current out of VSS with
+  DOUT held high and low; every measured firing follows a firing of its complement.
 - `benches/precharge.spice`: own characterisation of the precharge time on a
   32-cell column (run by `tests/test_precharge_time.py`).
 - `benches/spice_run.py`: the project's own ngspice runner (one folder and one
