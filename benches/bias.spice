@@ -23,12 +23,6 @@ wrdata bias_op.txt iout0 iout1 idd
 let supply = v(vdd)
 set supply = $&supply
 
-* the supply from 3.0 to 3.6 V, EN following it
-dc vdd 3.0 3.6 0.05
-let iout0 = 0 - i(vo0)
-let iout1 = 0 - i(vo1)
-wrdata bias_line.txt iout0 iout1
-
 * EN low, settled
 alter venable dc = 0
 op
@@ -48,6 +42,25 @@ tran 20n 16u
 let iout0 = 0 - i(vo0)
 let iout1 = 0 - i(vo1)
 wrdata bias_ramp.txt v(vdd) iout0 iout1
+
+* the supply from 3.0 to 3.6 V in 50 mV steps held 2.5 us each, EN still tied high
+* The steps settle in a transient from VDD at 0 V rather than in a dc sweep or operating
+* points: a Newton solve from a guess or from the last step can throw R1's bars hundreds of
+* volts out, past the range of the res_xhigh_po model, whose body then overflows and voids
+* the run. Linearize puts a point every 50 ns, so step k ends at point 300 + 50 k.
+alter @vdd[pwl] = [ 0 0 10u 3.00 15u 3.00 15.1u 3.05 17.5u 3.05 17.6u 3.10 20u 3.10 20.1u 3.15 22.5u 3.15 22.6u 3.20 25u 3.20 25.1u 3.25 27.5u 3.25 27.6u 3.30 30u 3.30 30.1u 3.35 32.5u 3.35 32.6u 3.40 35u 3.40 35.1u 3.45 37.5u 3.45 37.6u 3.50 40u 3.50 40.1u 3.55 42.5u 3.55 42.6u 3.60 45u 3.60 ]
+tran 50n 45u
+linearize i(vo0) i(vo1)
+set line = $curplot
+setplot new
+compose v-sweep start=3.0 stop=3.6 step=0.05
+let iout0 = vector(13)
+let iout1 = vector(13)
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12
+  let iout0[$step] = 0 - {$line}.vo0#branch[300 + 50 * $step]
+  let iout1[$step] = 0 - {$line}.vo1#branch[300 + 50 * $step]
+end
+wrdata bias_line.txt iout0 iout1
 
 shell sh $ROOT/benches/cpu_time.sh
 .endc

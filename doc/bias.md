@@ -145,9 +145,59 @@ signoff/crossings_periphery.toml --only spec`:
 At the five crossings of the operating range, every binding row of the bias bench is met. The figures and the run (`make crossings`, commit e1022dc, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: bias -->
 
-One run of the bias bench holds every analysis and takes 0.75 to 1.1 CPU-s on the
-extracted block; the 44 runs of the configuration's rows took 36.6 CPU-s and the
-start-up fault 75 CPU-s of ngspice (84 runs) besides its build.
+One run of the bias bench holds every analysis. With the dc sweep of the section below
+it took 0.75 to 1.1 CPU-s on the extracted block, and the 44 runs of the configuration's
+rows took 36.6 CPU-s and the start-up fault 75 CPU-s of ngspice (84 runs) besides its
+build. The supply steps that replaced the sweep bring a run to 1.0 to 1.8 CPU-s (the 400
+runs of the table below, three at a time, which took 0.7 to 1.3 CPU-s with the sweep).
+
+## Supply change
+
+The supply change is read in a transient at the end of the bench. EN is tied to VDD,
+VDD rises from 0 to 3.0 V in 10 us and then climbs to 3.6 V in 50 mV steps held 2.5 us
+each, and both outputs are read at the end of every step. Each reading is the settled
+operating point of its supply. At tt without mismatch the 13 readings agree with those
+of a dc sweep to 1e-7 of IOUT, and every figure of `signoff sim
+signoff/grotile_periphery.toml bias --corner tt --samples 0` prints the same digits with
+the steps as with the sweep at commit d1330af (supply change 0.737813 %).
+
+The bench used to run `dc vdd 3.0 3.6 0.05`, and that sweep lost runs to R1's model. The
+body of res_xhigh_po has the resistance rbody (1 - bp2 + bp2 sqrt(1 + (bq2 Efac V)^2))
+with bp2 = -0.1228 and bq2 = 1.304, and Efac is 0.0294 /V for our bars, so the
+resistance of a bar falls to zero at 237 V across it and is negative beyond. When a
+Newton iteration throws R1's chain that far out, from the sweep's first guess or from
+the step before, the chain has almost no conductance left. The next iterate puts its
+nodes near 1e150 V and the square overflows (`Error: 9.77489e+154, 2 out of range for ^`
+in `b.xdut.x28.x0.brbody`). ngspice goes on through gmin stepping, but signoff voids a
+run that logs an error, so every bias row of that sample reads not measured. The start
+of the sweep is not the only trigger. In the lost ss sample below the sweep converged at
+3.0, 3.05 and 3.1 V and failed on its step to 3.15 V, while an operating point at
+3.15 V alone converges (the run's deck, rerun with the sweep cut short). The negative
+branch also holds solutions that are not physical, and the sweep can settle in one
+without any message. In the other ss sample of the table it did so from 3.2 V on: R1's
+chain fell by about 130 V a bar to -1300 V, the outputs read 14 to 18 uA and the supply
+change 115.83 %.
+
+The transient's operating point has VDD and EN at 0 V, where the block carries no
+current, and ngspice shortens a time step whose iteration fails, so the supply change
+needs no Newton solve of the running block from a guess. We ran 200 samples at ss and at
+ff with a seed the project had not used, `signoff sim signoff/grotile_periphery.toml
+bias --corner CORNER --samples 200 --seed 24001 -j 3` (samples 240010001 to 240010200),
+on the bench with the sweep at commit d1330af and with the steps:
+
+| corner | bench | runs lost | samples off the physical branch |
+|---|---|---|---|
+| ss | dc sweep | 1 (sample 240010006) | 1 (sample 240010136) |
+| ss | steps | 0 | 0 |
+| ff | dc sweep | 1 (sample 240010199) | 0 |
+| ff | steps | 0 | 0 |
+
+In the 199 samples at each corner that both benches measured, every other figure prints
+the same digits, and the supply change moves by at most 1.4e-5 percentage points apart
+from sample 240010136. With the steps the supply change reads 0.7833 % at ss and
+0.7144 % at ff (mean plus 3 sigma). `tests/test_bias_line.py` runs the first six samples
+of the ss set through signoff (about 10 CPU-s), the sixth being the one the sweep lost,
+and requires the 3.3 V step to equal the operating point to 1e-6 of IOUT.
 
 ## Probes
 
