@@ -18,11 +18,11 @@ foreach beta $betas {
     lappend lines "Xc$beta [join $ports] bl$beta blb$beta pre_n vdd 0 grotile_column_32_b$beta"
 }
 lappend lines "Vdd vdd 0 {vdd}" "" \
-    "* precharge, then the wordline with a t_fast edge; sense t_read after it crosses VDD/2" \
-    ".param t_wl={t_pre + 2 * t_fast}" \
-    ".param t_sense={t_wl + t_fast / 2 + t_read}" \
-    "Vpre pre_n 0 pwl(0 0 {t_pre} 0 {t_pre + t_fast} {vdd})" \
-    "Vwl wl 0 pwl(0 0 {t_wl} 0 {t_wl + t_fast} {vdd})" "" \
+    "* precharge, then the wordline t_fast / 2 after PRE_N is high; sense t_read after it crosses VDD/2" \
+    ".param t_wl={t_pre + t_pre_rise + t_fast / 2}" \
+    ".param t_sense={t_wl + t_wl_rise / 2 + t_read}" \
+    "Vpre pre_n 0 pwl(0 0 {t_pre} 0 {t_pre + t_pre_rise} {vdd})" \
+    "Vwl wl 0 pwl(0 0 {t_wl} 0 {t_wl + t_wl_rise} {vdd})" "" \
     "* the selected cell holds Q = 0, which discharges BL; the others hold Q = 1"
 foreach beta $betas {
     set ic [list "v(bl$beta)={vdd}" "v(blb$beta)={vdd}"]

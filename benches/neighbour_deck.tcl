@@ -32,20 +32,20 @@ set wl {}; set bl {}; set blb {}
 for {set i 0} {$i < $size} {incr i} { lappend wl wl$i; lappend bl bl$i; lappend blb blb$i }
 lappend lines "Xa [join $wl] [join $bl] [join $blb] pre_n vdd 0 grotile_array_16x16_b10" \
     "Vdd vdd 0 {vdd}" "" \
-    "* cycle k: precharge for t_pre, then wordline k t_fast after PRE_N is high again" \
-    ".param t_wl={t_pre + 2 * t_fast}" \
-    ".param t_wl_off={t_cycle - 5 * t_fast}" \
+    "* cycle k: precharge for t_pre, then wordline k t_fast / 2 after PRE_N is high again" \
+    ".param t_wl={t_pre + t_pre_rise + t_fast / 2}" \
+    ".param t_wl_off={t_cycle - t_wl_fall - t_fast}" \
     ".param t_end={$reads * t_cycle}"
 set pre [list 0 0]
 for {set k 0} {$k < $reads} {incr k} {
-    if {$k > 0} { lappend pre "{$k * t_cycle}" {{vdd}} "{$k * t_cycle + t_fast}" 0 }
-    lappend pre "{$k * t_cycle + t_pre}" 0 "{$k * t_cycle + t_pre + t_fast}" {{vdd}}
+    if {$k > 0} { lappend pre "{$k * t_cycle}" {{vdd}} "{$k * t_cycle + t_pre_fall}" 0 }
+    lappend pre "{$k * t_cycle + t_pre}" 0 "{$k * t_cycle + t_pre + t_pre_rise}" {{vdd}}
 }
 lappend lines "Vpre pre_n 0 pwl([join $pre])"
 for {set r 0} {$r < $size} {incr r} {
     if {$r < $reads} {
-        lappend lines "Vwl$r wl$r 0 pwl(0 0 {$r * t_cycle + t_wl} 0 {$r * t_cycle + t_wl + t_fast} {vdd}\
-            {$r * t_cycle + t_wl_off} {vdd} {$r * t_cycle + t_wl_off + t_fast} 0)"
+        lappend lines "Vwl$r wl$r 0 pwl(0 0 {$r * t_cycle + t_wl} 0 {$r * t_cycle + t_wl + t_wl_rise} {vdd}\
+            {$r * t_cycle + t_wl_off} {vdd} {$r * t_cycle + t_wl_off + t_wl_fall} 0)"
     } else {
         lappend lines "Vwl$r wl$r 0 0"
     }

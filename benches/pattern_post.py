@@ -1,4 +1,4 @@
-"""Post script of the pattern benches: errors and min_diff_mv from pattern_waves.txt, and the bits read."""
+"""Post script of the pattern benches: errors, min_diff_mv and the lines' extremes, and the bits read."""
 import re
 import sys
 from pathlib import Path
@@ -97,16 +97,49 @@ def write_reads(path, pattern, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def extremes(block, size=SIZE):
+    """(greatest, least) voltage that any BL or BLB reaches in the waves."""
+    waves = [measure.column(block, f"v({side}{col})") for side in ("bl", "blb") for col in range(size)]
+    if any(not len(wave) or not np.all(np.isfinite(wave)) for wave in waves):
+        raise measure.MeasureError("a bitline wave is empty or not finite")
+    return max(float(np.max(wave)) for wave in waves), min(float(np.min(wave)) for wave in waves)
+
+
+def disturbance(block, vdd, size=SIZE):
+    """{"high": (volts, row, col, time), "low": ...}: the most that an unselected cell's storage
+    node moves while its own bitline lies below 0 V. A node on the line (Q on BL, QB on BLB) that
+    holds a 1 counts its drop below VDD, one that holds a 0 its distance from 0 V; a cell is
+    unselected through a dip when its wordline stays below a tenth of VDD from the dip's first
+    sample to its last. Waves without such a dip give zeros at row and column -1."""
+    time = measure.column(block, "time")
+    worst = {"high": (0.0, -1, -1, 0.0), "low": (0.0, -1, -1, 0.0)}
+    for col in range(size):
+        for side, node in (("bl", "q"), ("blb", "qb")):
+            under = (measure.column(block, f"v({side}{col})") < 0).astype(int)
+            edges = np.diff(np.concatenate([[0], under, [0]]))
+            for first, stop in zip(np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0]):
+                for row in range(size):
+                    if np.max(measure.column(block, f"v(wl{row})")[first:stop]) >= vdd / 10:
+                        continue
+                    wave = measure.column(block, f"v(xa.{node}_r{row}_c{col})")[first:stop]
+                    kind, moved = ("high", vdd - wave) if wave[0] > vdd / 2 else ("low", np.abs(wave))
+                    at = int(np.argmax(moved))
+                    if moved[at] > worst[kind][0]:
+                        worst[kind] = (float(moved[at]), row, col, float(time[first + at]))
+    return worst
+
+
 def run_figures(folder, vdd, pattern):
-    """errors and min_diff_mv of the run folder's pattern_waves.txt; the bits read go
-    to pattern_reads.txt beside it."""
+    """errors, min_diff_mv and the lines' extremes of the run folder's pattern_waves.txt;
+    the bits read go to pattern_reads.txt beside it."""
     blocks = measure.read_blocks(Path(folder) / "pattern_waves.txt")
     if len(blocks) != 1:
         raise measure.MeasureError(f"pattern_waves.txt holds {len(blocks)} blocks, not 1")
     sensed = reads(blocks[0], vdd, stimulus("t_read"))
     errors, least = figures(pattern, sensed)
     write_reads(Path(folder) / "pattern_reads.txt", pattern, read_bits(pattern, sensed))
-    return {"errors": errors, "min_diff_mv": least}
+    high, low = extremes(blocks[0])
+    return {"errors": errors, "min_diff_mv": least, "line_high_v": high, "line_low_v": low}
 
 
 def main(argv):

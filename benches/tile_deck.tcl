@@ -101,25 +101,26 @@ proc deck {size} {
         ".option gmin=1e-15" ".options klu" ""
     lappend lines {*}[tile_array $size] "" \
         "* timeline: PRE_N low for t_low after a read left one line of each pair at 0 V; a read of" \
-        "* row $tile_row; a precharge of t_pre; then, with every line held at VDD, the capacitance edges" \
+        "* row $tile_row; a precharge of t_pre; then, with every line held at VDD, the capacitance edges," \
+        "* which keep t_fast because a charge over swing does not depend on the edge" \
         ".param t_a=200p" \
         ".param t_low=3n" \
         ".param t_b={t_a + t_low}" \
-        ".param t_wl={t_b + 2 * t_fast}" \
-        ".param t_sense={t_wl + t_fast / 2 + t_read}" \
-        ".param t_c={t_sense + 3 * t_fast}" \
+        ".param t_wl={t_b + t_pre_rise + t_fast / 2}" \
+        ".param t_sense={t_wl + t_wl_rise / 2 + t_read}" \
+        ".param t_c={t_sense + 2 * t_fast + t_wl_fall}" \
         ".param t_d={t_c + t_pre}" \
-        ".param t_hold={t_d + 2 * t_fast}" \
+        ".param t_hold={t_d + t_pre_rise + t_fast}" \
         ".param t_win=300p" \
         ".param t_w={t_hold + t_win}" \
         ".param t_l={t_w + 2 * t_win}" \
         ".param t_lb={t_l + 2 * t_win}" \
         ".param t_end={t_lb + 2 * t_win}" "" \
         "* the operating point takes each source's dc value, the transient its pwl" \
-        "Vpre pre_n 0 dc {vdd} pwl(0 {vdd} {t_a} {vdd} {t_a + t_fast} 0 {t_b} 0 {t_b + t_fast} {vdd}\
-            {t_c} {vdd} {t_c + t_fast} 0 {t_d} 0 {t_d + t_fast} {vdd})"
-    lappend lines {*}[tile_wordlines $size "0 0 {t_wl} 0 {t_wl + t_fast} {vdd} {t_sense + t_fast} {vdd}\
-        {t_sense + 2 * t_fast} 0 {t_w} 0 {t_w + t_fast} {vdd} {t_w + t_win} {vdd} {t_w + t_win + t_fast} 0"] \
+        "Vpre pre_n 0 dc {vdd} pwl(0 {vdd} {t_a} {vdd} {t_a + t_pre_fall} 0 {t_b} 0 {t_b + t_pre_rise} {vdd}\
+            {t_c} {vdd} {t_c + t_pre_fall} 0 {t_d} 0 {t_d + t_pre_rise} {vdd})"
+    lappend lines {*}[tile_wordlines $size "0 0 {t_wl} 0 {t_wl + t_wl_rise} {vdd} {t_sense + t_fast} {vdd}\
+        {t_sense + t_fast + t_wl_fall} 0 {t_w} 0 {t_w + t_fast} {vdd} {t_w + t_win} {vdd} {t_w + t_win + t_fast} 0"] \
         "" "* each line's own source, on through a switch in the operating point and from t_hold"
     set swing "0 {vdd} {%s} {vdd} {%s + t_fast} 0 {%s + t_win} 0 {%s + t_win + t_fast} {vdd}"
     lappend lines {*}[tile_line_sources $size "0 0 {t_hold} 0 {t_hold + t_fast} {vdd}" \

@@ -143,7 +143,7 @@ def figures(folder, vdd):
         "read_diff_mv": read_diff_mv(block, vdd, row, stimulus("t_read")),
         "pre_delay_ps": delay * 1e12,
         "pre_slew_ps": slew * 1e12,
-        "cap_pre_n_ff": charge_ff(block, "vpre", "v(pre_n)", vdd, 0, t_fast, falling=True),
+        "cap_pre_n_ff": charge_ff(block, "vpre", "v(pre_n)", vdd, 0, stimulus("t_pre_fall"), falling=True),
         f"cap_wl{row}_ff": charge_ff(block, f"vwl{row}", f"v(wl{row})", vdd, 1, t_fast),
         f"cap_bl{col}_ff": charge_ff(block, f"vbl{col}", f"v(bl{col})", vdd, -1, t_fast, falling=True),
         f"cap_blb{col}_ff": charge_ff(block, f"vblb{col}", f"v(blb{col})", vdd, -1, t_fast, falling=True),

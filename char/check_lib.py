@@ -5,16 +5,20 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import liberty  # noqa: E402
+import tile_post  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TILE = "grotile_array_16x16_b10"
 TOLERANCE = 0.05       # a Liberty figure against the bench's
 STUDY_TOLERANCE = 0.05  # the bench's leakage against the study's tile
 STUDY = ROOT / "study" / "leakage_ensemble" / "data" / "tile.csv"
-# the bench's point: PRE_N's edge of t_fast (100 ps rail to rail, 60 ps from 80 % to 20 %), no load
-POINT = (60e-12, 0.0)
+# the bench's point: PRE_N's fall of t_pre_fall (304 ps rail to rail, 182.4 ps from 80 % to 20 %), no load
+POINT = ((tile_post.SLEW_HIGH - tile_post.SLEW_LOW) * tile_post.stimulus("t_pre_fall"), 0.0)
 
 
 class CheckError(Exception):
@@ -35,6 +39,16 @@ def bench_figures(text, bench="tile", corner="tt"):
     return found
 
 
+def between(table, slew, load):
+    """A table's entry at a grid load, straight between the two grid slews either side of slew."""
+    j = np.nonzero(np.isclose(table.loads, load, rtol=1e-6, atol=1e-18))[0]
+    if len(j) != 1:
+        raise CheckError(f"load {load:.4g} F is no point of the table")
+    if not table.slews[0] <= slew <= table.slews[-1] or np.any(np.diff(table.slews) <= 0):
+        raise CheckError(f"slew {slew:.4g} s lies outside the table's rising slews {table.slews}")
+    return float(np.interp(slew, table.slews, table.values[:, j[0]]))
+
+
 def liberty_figures(path, vdd):
     """{what: (value, the bench figure it answers to)} of the tile in a Liberty file, in the
     bench's units: capacitances in fF, times in ps, leakage as the current out of VSS in nA."""
@@ -51,7 +65,7 @@ def liberty_figures(path, vdd):
     for name in ("BL", "BLB"):
         for kind, figure in (("cell_rise", "pre_delay_ps"), ("rise_transition", "pre_slew_ps")):
             table = liberty.enable_table(liberty.pin(cell, name), kind, library)
-            found[f"{name} {kind} at {POINT[0] * 1e12:g} ps, {POINT[1] * 1e15:g} fF"] = (table.at(*POINT) * 1e12, figure)
+            found[f"{name} {kind} at {POINT[0] * 1e12:g} ps, {POINT[1] * 1e15:g} fF"] = (between(table, *POINT) * 1e12, figure)
     return found
 
 

@@ -46,6 +46,11 @@ def bench_body(wordline=True, sink=False):
     if not wordline:
         body, count = re.subn(r"^Vwl wl 0 pwl\(.*\)$", "Vwl wl 0 0", body, flags=re.M)
         assert count == 1, "bitline.spice: no single wordline source"
+    else:
+        # The hand figure takes the full read current from the wordline's crossing on, so the
+        # wordline rises in t_fast here and not over the driver's ramp of the bench.
+        body, count = re.subn(r"^(Vwl wl 0 pwl\(.*)\bt_wl_rise\b", r"\1t_fast", body, flags=re.M)
+        assert count == 1, "bitline.spice: no single wordline ramp of t_wl_rise"
     if sink:
         body += "\n" + "\n".join(f"Isink{beta} bl{beta} 0 pwl(0 0 {{t_wl}} 0 {{t_wl + 1p}} {SINK})" for beta in BETAS)
     return body

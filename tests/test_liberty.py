@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,13 +36,15 @@ def bench(tmp_path_factory):
     return {corner: check_lib.bench_figures(done.stdout, "tile", corner) for corner in ("tt", "ff")}
 
 
-def replaced(tmp_path, pattern, value):
-    """A copy of the tt Liberty with the number that pattern's group 2 matches first set to value."""
+def replaced(tmp_path, patterns, value):
+    """A copy of the tt Liberty with the number that each pattern's group 2 matches first set to value."""
     text = Path(str(LIB).format("tt")).read_text()
-    match = re.search(pattern, text, re.S)
-    assert match, pattern
+    for pattern in patterns:
+        match = re.search(pattern, text, re.S)
+        assert match, pattern
+        text = text[:match.start(2)] + f"{value:.9g}" + text[match.end(2):]
     path = tmp_path / "replaced.lib"
-    path.write_text(text[:match.start(2)] + f"{value:.9g}" + text[match.end(2):])
+    path.write_text(text)
     return path
 
 
@@ -57,8 +60,10 @@ def test_every_liberty_figure_against_the_bench(bench):
 
 
 WL_CAP = r"(bus \(WL\) \{.*?capacitance : )([\d.eE+-]+)"
-BL_DELAY = r"(bus \(BL\) \{.*?cell_rise \(grotile_tile_precharge\) \{\s*values \(\")([\d.eE+-]+)"
-CASES = {"WL capacitance": (WL_CAP, "cap_wl0_ff", 1), "BL cell_rise": (BL_DELAY, "pre_delay_ps", 1e-3)}
+# the bench's slew lies between the table's first two: both entries at no load
+BL_DELAY = [r"(bus \(BL\) \{.*?cell_rise \(grotile_tile_precharge\) \{\s*values \(\")([\d.eE+-]+)",
+            r"(bus \(BL\) \{.*?cell_rise \(grotile_tile_precharge\) \{\s*values \(\"[^\"]*\", \\\s*\")([\d.eE+-]+)"]
+CASES = {"WL capacitance": ([WL_CAP], "cap_wl0_ff", 1), "BL cell_rise": (BL_DELAY, "pre_delay_ps", 1e-3)}
 
 
 @pytest.mark.parametrize("case", list(CASES))
@@ -175,3 +180,40 @@ def test_study_figures_missing_or_garbled_fail(tmp_path):
     path.write_text("corner,spread,uniform_mean_pa\nff,kit,11367.8\nff,kit,11367.8\n")
     with pytest.raises(check_lib.CheckError, match="not one"):
         check_lib.study_tile_na("ff", path)
+
+
+# the Liberty's value at the bench's slew, between two grid slews
+
+TABLE = liberty.Table(slews=np.array([60e-12, 240e-12, 600e-12]), loads=np.array([0.0, 25e-15]),
+                      values=np.array([[100e-12, 200e-12], [190e-12, 300e-12], [400e-12, 500e-12]]))
+
+
+@pytest.mark.parametrize("slew, value", [(60e-12, 100e-12), (240e-12, 190e-12), (150e-12, 145e-12), (420e-12, 295e-12)])
+def test_between_grid_slews_is_straight(slew, value):
+    assert check_lib.between(TABLE, slew, 0.0) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("slew", [59e-12, 601e-12])
+def test_slew_outside_the_table_fails(slew):
+    with pytest.raises(check_lib.CheckError, match="outside"):
+        check_lib.between(TABLE, slew, 0.0)
+
+
+def test_load_off_the_grid_fails():
+    with pytest.raises(check_lib.CheckError, match="no point"):
+        check_lib.between(TABLE, 100e-12, 10e-15)
+
+
+def test_slews_out_of_order_fail():
+    table = liberty.Table(slews=TABLE.slews[::-1], loads=TABLE.loads, values=TABLE.values[::-1])
+    with pytest.raises(check_lib.CheckError, match="outside"):
+        check_lib.between(table, 100e-12, 0.0)
+
+
+def test_bench_point_is_the_tile_decks_pre_n_fall():
+    """The bench's PRE_N falls over t_pre_fall rail to rail, so its 20-80 % slew is 0.6 of it."""
+    deck = (ROOT / "benches" / "tile_16x16.spice").read_text()
+    assert "{t_a + t_pre_fall} 0" in deck
+    text = (ROOT / "benches" / "stimulus.spice").read_text()
+    ramp = float(re.search(r"^\.param t_pre_fall=([\d.]+)p$", text, re.M)[1]) * 1e-12
+    assert check_lib.POINT == (pytest.approx(0.6 * ramp, rel=1e-12), 0.0)

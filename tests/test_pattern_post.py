@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,7 +97,7 @@ def test_clean_run(tmp_path):
     pattern_waves.write(tmp_path / "pattern_waves.txt", pattern_post.PATTERNS["checkerboard"], swing=0.5)
     code, figures, err = post("checkerboard", tmp_path)
     assert code == 0, err
-    assert figures == {"errors": "0", "min_diff_mv": "500"}
+    assert figures == {"errors": "0", "min_diff_mv": "500", "line_high_v": "3.3", "line_low_v": "2.8"}
 
 
 @pytest.mark.parametrize("volts, errors", [(0.0999, 1), (0.1001, 0)])
@@ -242,8 +243,8 @@ def vectors(pattern):
 
 @pytest.mark.parametrize("pattern", ["checkerboard", "inverse", "walking"])
 def test_vectors_follow_the_deck(pattern):
-    """Every wordline rises in the cycles in which the deck pulses it, 250 ps after PRE_N
-    rises and 100 ps after the drivers are enabled in a write; in that cycle d holds the
+    """Every wordline rises in the cycles in which the deck pulses it, 378 ps after PRE_N
+    rises and 191 ps after the drivers are enabled in a write (midpoints); in that cycle d holds the
     deck's BL data and db its complement; a read (drivers off) is sensed 2 ns later on
     one row; PRE_N is low exactly when no wordline is high."""
     pulses, data = deck_cycles(pattern)
@@ -257,7 +258,7 @@ def test_vectors_follow_the_deck(pattern):
         for r in range(16):
             if wl >> r & 1 and not previous[4] >> r & 1:
                 cycle, offset = divmod(t, 5000)
-                assert offset == 2250 and en == (cycle < lead + 16), (pattern, t)
+                assert offset == 2540 and en == (cycle < lead + 16), (pattern, t)
                 rises.setdefault(r, []).append(cycle)
                 if en:
                     assert all((d >> c & 1) == (data[c][cycle] == "{vdd}") for c in range(16)), (pattern, t)
@@ -265,16 +266,137 @@ def test_vectors_follow_the_deck(pattern):
     assert rises == pulses
     senses = [row for row in rows if row[3]]
     reads = [row for row in senses if not row[2]]
-    assert len(reads) == 16 and all(row[0] % 5000 == 4250 and bin(row[4]).count("1") == 1 for row in reads)
+    assert len(reads) == 16 and all(row[0] % 5000 == 4540 and bin(row[4]).count("1") == 1 for row in reads)
     assert [row[4].bit_length() - 1 for row in reads] == list(range(16))
 
 
-def test_generator_refuses_a_sense_on_an_edge(tmp_path):
-    """t_read of 2.3 ns puts the sense instant on the falling wordline."""
-    done = generate(tmp_path, lambda text: text.replace(".param t_read=2n", ".param t_read=2.3n"))
-    assert done.returncode != 0 and "falls on an edge" in done.stderr
+@pytest.mark.parametrize("t_read, refused", [("2.039n", False), ("2.04n", True), ("2.1n", True), ("2.3n", True)])
+def test_generator_refuses_a_sense_on_an_edge(tmp_path, t_read, refused):
+    """The wordline rises through VDD/2 2540 ps into the cycle and starts to fall at 4580 ps:
+    a t_read of 2.04 ns or more puts the sense instant on its fall (2.1 ns before its
+    midpoint, which the vectors alone would not refuse)."""
+    done = generate(tmp_path, lambda text: text.replace(".param t_read=2n", f".param t_read={t_read}"))
+    assert (done.returncode != 0) is refused, done.stderr
+    assert ("falls on the wordline's fall" in done.stderr) is refused
+    assert (tmp_path / "pattern_checkerboard.spice").exists() is not refused
 
 
 def test_generator_refuses_a_missing_time(tmp_path):
     done = generate(tmp_path, lambda text: text.replace(".param t_fast=100p\n", ""))
     assert done.returncode != 0 and not (tmp_path / "pattern_checkerboard.vec").exists()
+
+
+# the lines' extremes
+
+def lines_block(size=2, **changed):
+    """Waves of size columns at VDD over four instants, with {name: (index, volts)} changed."""
+    block = {"time": np.array([0.0, 1e-9, 2e-9, 3e-9])}
+    for side in ("bl", "blb"):
+        for col in range(size):
+            block[f"v({side}{col})"] = np.full(4, 3.3)
+    for name, (index, volts) in changed.items():
+        block[name][index] = volts
+    return block
+
+
+@pytest.mark.parametrize("first, second", [("v(bl0)", "v(blb1)"), ("v(blb1)", "v(bl0)")])
+def test_extremes_either_line(first, second):
+    """A line at 3.55 V and another at 3.52 V, then -0.12 V and -0.15 V, in either order."""
+    block = lines_block(**{first: (1, 3.55)})
+    block[second][2] = 3.52
+    block[first][3], block[second][0] = -0.12, -0.15
+    assert pattern_post.extremes(block, size=2) == (pytest.approx(3.55), pytest.approx(-0.15))
+
+
+def test_extremes_refuse_a_missing_line():
+    block = lines_block()
+    del block["v(blb1)"]
+    with pytest.raises(measure.MeasureError, match="blb1"):
+        pattern_post.extremes(block, size=2)
+
+
+def test_extremes_refuse_a_wave_that_is_not_finite():
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        pattern_post.extremes(lines_block(**{"v(bl1)": (2, float("nan"))}), size=2)
+
+
+def test_extremes_in_the_post_scripts_figures(tmp_path):
+    path = pattern_waves.write(tmp_path / "pattern_waves.txt", pattern_post.PATTERNS["checkerboard"], swing=0.5)
+    text = path.read_text().splitlines()
+    names = text[0].split()
+    row = text[5].split()
+    row[names.index("v(blb9)")] = "3.612000e+00"
+    row[names.index("v(bl4)")] = "-2.210000e-01"
+    text[5] = " ".join(row)
+    path.write_text("\n".join(text) + "\n")
+    code, figures, err = post("checkerboard", tmp_path)
+    assert code == 0, err
+    assert (figures["line_high_v"], figures["line_low_v"]) == ("3.612", "-0.221")
+
+
+# an unselected cell's node while its bitline lies below 0 V
+
+def cells_block(size=2):
+    """One column pair of size rows over five instants: every wordline low, Q of row r
+    at VDD for odd r, else 0, QB its complement, the lines at VDD."""
+    block = lines_block(size)
+    block["time"] = np.arange(5) * 1e-9
+    for name in list(block):
+        if name != "time":
+            block[name] = np.full(5, 3.3)
+    for row in range(size):
+        block[f"v(wl{row})"] = np.zeros(5)
+        for col in range(size):
+            q = 3.3 if row % 2 else 0.0
+            block[f"v(xa.q_r{row}_c{col})"] = np.full(5, q)
+            block[f"v(xa.qb_r{row}_c{col})"] = np.full(5, 3.3 - q)
+    return block
+
+
+def test_disturbance_counts_only_while_the_line_is_below_0_v():
+    """BL0 dips at instant 2: Q of row 1 (a 1) falls by 40 mV then, and by 90 mV at
+    instant 3 when BL0 is back above 0 V, which does not count."""
+    block = cells_block()
+    block["v(bl0)"][2] = -0.2
+    block["v(xa.q_r1_c0)"][2:4] = [3.26, 3.21]
+    found = pattern_post.disturbance(block, 3.3, size=2)
+    assert found["high"][0] == pytest.approx(0.04) and found["high"][1:] == (1, 0, pytest.approx(2e-9))
+    assert found["low"] == (0.0, -1, -1, 0.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_disturbance_takes_the_worst_node_either_order(order):
+    """Two cells that hold 0 on BLB rise by 15 and 25 mV, in either order of columns."""
+    block = cells_block()
+    for col, volts in zip((0, 1) if order == 0 else (1, 0), (0.015, 0.025)):
+        block[f"v(blb{col})"][3] = -0.3
+        block[f"v(xa.qb_r1_c{col})"][3] = volts
+    found = pattern_post.disturbance(block, 3.3, size=2)
+    assert found["low"][0] == pytest.approx(0.025) and found["low"][1:3] == (1, 1 if order == 0 else 0)
+
+
+def test_disturbance_skips_the_selected_row():
+    """Row 1's wordline is high while BL0 dips: its node is being written, not disturbed."""
+    block = cells_block()
+    block["v(bl0)"][2] = -0.2
+    block["v(wl1)"][2] = 3.3
+    block["v(xa.q_r1_c0)"][2] = 2.0
+    assert pattern_post.disturbance(block, 3.3, size=2)["high"] == (0.0, -1, -1, 0.0)
+
+
+def test_disturbance_skips_a_wordline_that_falls_during_the_dip():
+    """WL1 is still high when BL0 goes below 0 V at instant 1 and low at instant 2: row 1 was
+    selected in that dip, so its node's 300 mV at instant 2 does not count."""
+    block = cells_block()
+    block["v(bl0)"][1:3] = [-0.1, -0.25]
+    block["v(wl1)"][1] = 1.0
+    block["v(xa.q_r1_c0)"][2] = 3.0
+    assert pattern_post.disturbance(block, 3.3, size=2)["high"] == (0.0, -1, -1, 0.0)
+
+
+def test_disturbance_refuses_a_missing_node():
+    block = cells_block()
+    block["v(bl1)"][1] = -0.1
+    del block["v(xa.q_r0_c1)"]
+    with pytest.raises(measure.MeasureError, match="q_r0_c1"):
+        pattern_post.disturbance(block, 3.3, size=2)
