@@ -400,3 +400,16 @@ def test_disturbance_refuses_a_missing_node():
     del block["v(xa.q_r0_c1)"]
     with pytest.raises(measure.MeasureError, match="q_r0_c1"):
         pattern_post.disturbance(block, 3.3, size=2)
+
+
+def test_line_extremes_probe_reads_a_lone_pair_and_refuses_no_lines(tmp_path):
+    """The timer's slice names its pair v(bl), v(blb); waves with no bitline fail."""
+    probe = ROOT / "benches" / "probes" / "line_extremes.py"
+    slice_waves = tmp_path / "slice.txt"
+    slice_waves.write_text("time v(pre_n) v(bl) v(blb)\n0 3.3 0 3.3\n1e-9 0 3.52 3.31\n2e-9 3.3 3.3 3.3\n")
+    done = subprocess.run([sys.executable, str(probe), str(slice_waves)], capture_output=True, text=True)
+    assert done.returncode == 0 and "line_high_v = 3.5200, line_low_v = 0.0000" in done.stdout, done.stderr
+    bare = tmp_path / "bare.txt"
+    bare.write_text("time v(pre_n)\n0 3.3\n1e-9 0\n")
+    done = subprocess.run([sys.executable, str(probe), str(bare)], capture_output=True, text=True)
+    assert done.returncode == 1 and "no bitline" in done.stderr
