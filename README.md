@@ -167,7 +167,11 @@ review as one table) and `plan-notes.md` (rules taken on for parts not built yet
   transistor-level column under two wordlines or a wordline during precharge;
   `res_probe.sh`, the resistor through signoff's drc, lvs and pex; `startup_from_zero.py`,
   the reference started from every node at 0 V; `precharge_window.toml`, the window the
-  timer must cover; `replica_width.sh`, the slack against the replica device's width).
+  timer must cover; `replica_width.sh`, the slack against the replica device's width;
+  `driver_edges.toml`, drawn drivers' edges on the 16x16 against the benches' ramps;
+  `line_junctions.toml`, a bitline's currents past the rails; `cell_disturb.sh`, a pattern
+  deck at a 20 ps step with every cell's nodes; `line_extremes.py`, a bench's highest and
+  lowest bitline).
 
 ## Behavioural Verilog
 

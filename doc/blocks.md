@@ -202,15 +202,18 @@ commit 87c9867); the blocks pass all three.
 
 Two benches load these blocks, both on the extracted netlists, with drivers and
 sensing that are the bench's own ideal sources (`benches/stimulus.spice` holds the
-timing).
+timing). PRE_N and the wordlines are ramps with the 10-90 % times of drawn drivers on
+the extracted 16x16 at ff, the fastest corner: PRE_N falls over 304 ps and rises over
+324 ps, a wordline rises over 332 ps and falls over 320 ps (the timer's PRE_N inverter
+and a wordline inverter of half its width; the grotile_array_16x16_b10 datasheet names
+the drivers and the probe that measured them).
 
 The bitline bench (`benches/bitline.spice`, written by `benches/bitline_deck.tcl`)
 holds the three columns in one deck. `.ic` puts 0 in row 0 of each column, so that
 it discharges BL, and 1 in the 31 other cells, the data that fights the read. PRE_N
-is low for 2 ns, rises over 100 ps, and WL[0] rises 100 ps later over 100 ps; the
-figure is BLB minus BL 2 ns after WL[0] crosses VDD/2. The rising PRE_N kicks both
-bitlines about 170 mV above VDD through the precharge devices' gate overlap before
-the read starts.
+is low for 2 ns and rises, and WL[0] rises 50 ps after it is high; the figure is BLB minus BL
+2 ns after WL[0] crosses VDD/2. The rising PRE_N lifts both bitlines above VDD through
+the precharge devices' gate overlap and channel charge before the read starts.
 
 ![one read of each beta at ss](img/bitline_read_ss.png)
 
@@ -232,7 +235,7 @@ wordline crosses VDD/2. `benches/pattern_post.py` signs that differential by the
 stored bit (a 1, Q high, discharges BLB) and counts a bit wrong when it is under
 100 mV. Checkerboard stores (r + c) mod 2, inverse its complement, walking ones a 1
 at column r of row r. The drivers, the wordlines and PRE_N are the bench's ideal
-sources and switches; no driver is part of the block.
+sources and switches, with the ramps above; no driver is part of the block.
 
 A cell whose BLB contact is open cannot be written from 0 to 1. Before the decks
 started from the complement, such a cell kept the 1 of a first all-ones cycle and
@@ -243,29 +246,35 @@ hold this: `bitline_contact_pattern` opens the BL contact of cell (5, 7), which 
 checkerboard stores as 0, and `bitline_contact_blb_pattern` the BLB contact of cell
 (5, 6), which it stores as 1; each must fail the checkerboard's row.
 
-The plot shows the read of row 5 in the checkerboard at ss, from the CI run named
-below (`doc/plot_reads.py`): with a strap between every two columns, every high line
-holds near 3.4 V while its partner falls.
+The plot shows the read of row 5 in the checkerboard at ss, from CI's run of commit
+340a96c with the 100 ps edges that the benches had then (`doc/plot_reads.py`): with a
+strap between every two columns, every high line holds near 3.4 V while its partner
+falls.
 
 ![the read of row 5 in the checkerboard at ss](img/pattern_read_ss.png)
 
-From `signoff run signoff/grotile.toml` in `.ci/run` on a fresh clone of commit
-340a96c, 2026-12-25 (mean - 3 sigma / mean + 3 sigma of 40 samples for the bitline
-rows; one run for the pattern and neighbour rows):
+From `signoff sim signoff/grotile.toml bitline -j 3` and `signoff sim
+signoff/grotile.toml pattern_checkerboard pattern_inverse pattern_walking neighbour -j 3`
+on the tree of commit 09dc05f, 2026-12-26 (mean - 3 sigma / mean + 3 sigma of 40
+samples for the bitline rows; one run for the pattern and neighbour rows):
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bitline_b10 | at least 100 mV | 3007 / 3038 | 2858 / 2898 | 3125 / 3147 |
-| bitline_b15 | at least 100 mV | 2875 / 2924 | 2676 / 2739 | 3034 / 3069 |
-| bitline_b20 | at least 100 mV | 2705 / 2768 | 2449 / 2527 | 2914 / 2961 |
-| pattern_checkerboard (errors, least differential) | 0 bits, at least 100 mV | | 0, 3361 mV | 0, 3412 mV |
-| pattern_inverse | 0 bits, at least 100 mV | | 0, 3362 mV | 0, 3412 mV |
-| pattern_walking | 0 bits, at least 100 mV | | 0, 3359 mV | 0, 3410 mV |
-| neighbour_spread_16x16_b10 (own row) | at most 10 % | 2.41 % | 2.36 % | 2.47 % |
+| bitline_b10 | at least 100 mV | 2969 / 3002 | 2817 / 2860 | 3089 / 3112 |
+| bitline_b15 | at least 100 mV | 2830 / 2882 | 2629 / 2695 | 2991 / 3029 |
+| bitline_b20 | at least 100 mV | 2657 / 2723 | 2400 / 2480 | 2867 / 2916 |
+| pattern_checkerboard (errors, least differential) | 0 bits, at least 100 mV | | 0, 3309 mV | 0, 3351 mV |
+| pattern_inverse | 0 bits, at least 100 mV | | 0, 3309 mV | 0, 3359 mV |
+| pattern_walking | 0 bits, at least 100 mV | | 0, 3314 mV | 0, 3359 mV |
+| neighbour_spread_16x16_b10 (own row) | at most 10 % | 2.42 % | 2.37 % | 2.48 % |
 
-The pattern differentials exceed VDD: PRE_N rising kicks the high bitline about 0.1
-to 0.15 V above VDD through the precharge devices' gate overlap, and the low one
-ends near ground.
+With the 100 ps edges that the benches had before (CI's run on a fresh clone of commit
+340a96c, 2026-12-25), the bitline rows read 35 to 49 mV higher and the pattern rows
+45 to 61 mV higher. The pattern differentials exceed VDD: PRE_N rising lifts the high
+bitline about 0.2 V above VDD through the precharge devices' gate overlap and channel
+charge, the rising wordline lifts it by a further 30 mV, and the low one ends near
+ground. The grotile_array_16x16_b10 datasheet (section Bitlines beyond the rails) gives
+these levels, those below ground, and what they do to the devices on the line.
 
 At the sense instant the discharged bitline is near ground, so the figures measure
 the read's completion more than its speed. The early discharge is checked by hand

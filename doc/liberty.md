@@ -94,7 +94,7 @@ its BLB arc is its BL arc.
 | signoff's logic and arcs checks | the precharge cell simulated again: its function, every delay and transition at a grid point, between points and at the sharpest bend within 5 % or 2 ps, its PRE_N capacitance within a factor of 1.35 | the same run |
 | the tile bench | the three rows of the specification, in place of logic and arcs for the tile | the same run |
 | rebuilt | the committed libraries equal the ones `make lib` builds, figures within 1 % | the same run |
-| Liberty against the bench | every figure of the tile's library against the bench's figure of the same quantity at the bench's table point (60 ps, no load), within 5 %, with a case just past 5 % either way and a missing or garbled library, which fail | `tests/test_liberty.py` |
+| Liberty against the bench | every figure of the tile's library against the bench's figure of the same quantity at the bench's point (a slew of 182.4 ps, read straight between the table's 60 and 240 ps, no load), within 5 %, with a case just past 5 % either way, a slew or load off the table and a missing or garbled library, which fail | `tests/test_liberty.py` |
 | a capacitance by hand | WL[0] against the gate area of the 16 access devices that form a channel times the oxide's capacitance per area, their overlap and the extracted wiring, within 1.4 either way | `tests/test_liberty.py` |
 | leakage against the ensemble study | the bench's leakage against the study's tile, within 5 %, at tt and ff | `tests/test_liberty.py` |
 | the characteriser | its writer on waves of known figures, a transition off its index, a short, missing or garbled run | `tests/test_char.py`, `tests/test_tile_post.py` |
@@ -102,13 +102,16 @@ its BLB arc is its BL arc.
 The tile bench, `benches/tile_16x16.spice` (written by `benches/tile_deck.tcl`, with
 `benches/tile_post.py`), is one run a corner without mismatch. Its operating point gives
 the leakage in the first state above. Its transient starts after a read of row 0 that
-left one line of each pair at 0 V: PRE_N falls over 100 ps and stays low for 3 ns, and
+left one line of each pair at 0 V: PRE_N falls over 304 ps and stays low for 3 ns, and
 the precharge time runs from PRE_N through VDD/2 until every line stays within 10 mV of
 VDD. Row 0 is then read with every other row holding the complement of its data, and
 the least signed differential is taken 2 ns after WL[0] crosses VDD/2. After a further
 precharge, every line is held at VDD and the bench swings WL[0], BL[0] and BLB[0] as
 the characteriser does. It also prints the precharge arc of its PRE_N edge with no load
-on any line.
+on any line. PRE_N and WL[0] take the ramps of drawn drivers at ff, the fastest corner (the
+grotile_array_16x16_b10 datasheet names the drivers), so the bench's PRE_N edge has a slew of 182.4 ps from
+80 % to 20 %, which lies between two slews of the table; the characteriser's own runs keep
+their edges.
 
 The bench's leakage counts the current out of VSS with every line held by its own
 source, so the access devices' leakage from the lines is counted as well as the
@@ -137,29 +140,31 @@ The libraries as committed, written by `make lib` on the tree of commit b5367e0,
 | precharge cell PRE_N capacitance | fF | 9.396 | 9.231 | 9.570 |
 | area of the tile | um2 | 9979 | 9979 | 9979 |
 
-The tile bench in `signoff run signoff/grotile_lib.toml -j 3` on the tree of commit
-335384b, 2026-12-25 (verdict SIGNOFF PASS):
+The tile bench in `signoff sim signoff/grotile_lib.toml tile -j 3` on the tree of commit
+09dc05f, with the drivers' ramps:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | tile_leak | at most 51.2 nA | 5.615 | 2.847 | 11.26 |
-| tile_precharge | at most 2 ns | 0.734 | 0.810 | 0.664 |
-| tile_read_diff | at least 100 mV | 3392 | 3362 | 3411 |
+| tile_precharge | at most 2 ns | 0.773 | 0.851 | 0.702 |
+| tile_read_diff | at least 100 mV | 3342 | 3316 | 3356 |
 
-The same run's bench figures against the libraries, the largest deviation of each kind
-over the two buses (the test holds them at tt):
+The same run's bench figures against the libraries (`check_lib.compare` of that commit),
+the largest deviation of each kind over the two buses (the test holds them at tt):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | leakage, both states | 0.00 % | 0.00 % | 0.00 % |
-| WL[r] capacitance | +0.07 % | +0.08 % | +0.16 % |
-| PRE_N capacitance | -0.36 % | -0.49 % | -0.26 % |
-| BL[c] and BLB[c] capacitance | +0.22 % | +0.23 % | +0.20 % |
-| delay at 60 ps, no load | -0.42 % | -0.42 % | -0.47 % |
-| transition at 60 ps, no load | -0.25 % | -0.23 % | -0.22 % |
+| WL[r] capacitance | +0.07 % | +0.08 % | +0.14 % |
+| PRE_N capacitance | -0.22 % | -0.36 % | -0.11 % |
+| BL[c] and BLB[c] capacitance | +0.22 % | +0.23 % | +0.04 % |
+| delay at 182.4 ps, no load | -0.42 % | -0.37 % | -0.56 % |
+| transition at 182.4 ps, no load | +2.74 % | +2.14 % | +2.99 % |
 
 The bench's figure of a delay is that of the slowest of all 32 lines, and the
-library's that of the slowest line of one bus, so the library reads a little lower.
+library's that of the slowest line of one bus, so the library reads a little lower. At
+the bench's slew the library's figure is read straight between two slews of the table,
+and its transition reads 2 to 3 % above the bench's.
 The bench measures the leakage with PRE_N high only. The library's figure for PRE_N low
 is held against it too, because the precharge devices then hold the lines with no
 voltage across them, and the characteriser's two operating points agree within 0.01 %.

@@ -160,6 +160,15 @@ not simulated. The reference must be running before REQ rises. Without IB the de
 still ends the pulse, because MNS still switches, but X is then held only by its
 own charge.
 
+PRE_N's rise leaves every bitline above VDD, because the edge couples into the lines
+through the precharge devices' gate overlap and channel charge before they turn off.
+The lines reach up to 3.545 V on the slice and 3.498 V on the 16x16, both at
+the fast corners (`signoff sim signoff/grotile_periphery.toml timer timer_tile --corner
+tt,ss,ff,ss_lowrc,ff_highrc --samples 0 -j 3` on the tree of commit 09dc05f, read by
+`benches/probes/line_extremes.py` of commit 45aba92). The grotile_array_16x16_b10 datasheet
+(section Bitlines beyond the rails) gives the current that this drives into the
+precharge devices' n-well and back into VDD.
+
 ## Figures
 
 The datasheet holds the rows of `signoff run signoff/grotile_periphery.toml`. The
@@ -203,3 +212,4 @@ build. The whole configuration, the reference included, took 234 s on two cores
 |---|---|---|
 | the window | `signoff sim benches/probes/precharge_window.toml window --corner tt,ss,ff,ss_lowrc,ff_highrc` and `window_slice --corner tt,ss,ff --samples 40` (commit 5a63a99) | the table under The window |
 | replica width | `bash benches/probes/replica_width.sh 1.2 1.7 2.4 3.4` (commit 9b019be) | the table under Replica and margin |
+| lines above VDD | `build/venv/bin/python benches/probes/line_extremes.py` on the timer benches' waves (commit 45aba92) | the levels under Using it |
