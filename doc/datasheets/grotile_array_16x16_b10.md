@@ -48,7 +48,10 @@ after its wordline crosses VDD/2. PRE_N and the wordlines are straight ramps who
 times are those of drawn drivers on the extracted 16x16 at ff, the fastest corner: the
 timer's PRE_N inverter (pfet_g5v0d10v5 of W 16 um, nfet_g5v0d10v5 of W 8 um, L 0.5 um)
 falls in 243 ps and rises in 259 ps, and a wordline inverter of W 8 and 4 um rises in
-266 ps and falls in 256 ps (`benches/probes/driver_edges.toml`). The ramps last 304 and
+266 ps and falls in 256 ps (`benches/probes/driver_edges.toml`). With the extraction's wire
+resistance as well, these edges read 242, 264, 269 and 258 ps, within 2 % (`signoff sim
+benches/probes/driver_edges.toml edges_alone --corner ff -D parasitics=rc`, commit
+0858ea4, against 243, 259, 267 and 256 ps in the same deck without it). The ramps last 304 and
 324 ps (PRE_N) and 332 and 320 ps (wordline) from rail to rail. Each write driver is a
 switch of 2.2 kOhm onto an ideal data source, the on-resistance of a pfet_g5v0d10v5 of
 W 4 um and L 0.5 um at ss and 85 degC (its nfet partner of W 2 um, L 0.5 um has
