@@ -962,3 +962,114 @@ while building the two blocks.
        ``::test_crossings_each_pass_once_and_in_order``,
        ``::test_crossings_of_a_garbled_wave_fail`` (each sense swapped fails them);
        ``tests/test_bias_hand.py``
+
+Eleventh review: the timer's slack, the reference's post scripts, the bitlines, the lock
+-----------------------------------------------------------------------------------------
+
+Cases F1 to F7 were found on a reading of the second release's landing; each names the
+case as it was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - with the replica doubled (tt) BL is 21 mV short when PRE_N starts to rise, and
+       PRE_N's own edge carries it over VDD - 10 mV, so the slack read 79 to 84 ps,
+       caught by 16 ps only
+     - high
+     - a line counts as precharged only if it is at the level when PRE_N rises
+       through 2 % of VDD (a tenth of VDD would still let the edge add 16 mV); the
+       fault now fails all 40 samples outright, its later line 10.6 to 13.6 mV short,
+       and the design's least slack stays 177.8 ps (ff_highrc) at the five corners
+     - ``tests/test_timer_post.py::test_line_must_be_up_before_pre_n_leaves_its_low_level``,
+       ``::test_line_carried_over_the_level_by_the_edge_fails``; ``signoff sim
+       signoff/grotile_periphery.toml timer --corner tt,ss,ff,ss_lowrc,ff_highrc
+       --samples 40`` on the design and at tt on the patched copy (commit c4703d9)
+   * - F2
+     - ``rises[-1]`` changed to ``rises[0]`` in the timer's settling time passed
+       every test
+     - medium
+     - a line that reaches the level at 0.9 ns, dips 50 mV and is back at 1.45 ns
+       gives 50 ps, with the lines in both orders (600 ps with the first arrival)
+     - ``tests/test_timer_post.py::test_line_that_dips_counts_from_its_last_return``
+   * - F3
+     - a start-up wave cut at 1.5 us and a ramp cut at 10.385 us gave
+       ``startup_us = 0.95`` with exit 0; the timer's waves were not held to the
+       deck's end either
+     - high
+     - each deck writes its stop times beside its waves (``bias_stop.txt``,
+       ``timer_stop.txt``) and both post scripts refuse a wave that stops short of
+       them
+     - ``tests/test_bias_post.py::test_waves_short_of_the_stop_time_fail``,
+       ``::test_missing_or_garbled_stop_times_fail``;
+       ``tests/test_timer_post.py::test_script_refuses_waves_short_of_the_stop_time``,
+       ``::test_script_fails_on_a_missing_or_garbled_stop_time``
+   * - F4
+     - outputs at 1 uA from t = 0 gave ``startup_us = 0``, and EN's threshold moved
+       to 0.9 VDD passed every test
+     - high
+     - every output must be under 0.1 uA when EN crosses VDD/2, else the sample
+       reads 10000 us; a slow EN edge (2 us) tells VDD/2 from 0.9 VDD
+     - ``tests/test_bias_post.py::test_outputs_already_on_when_en_rises_fail``,
+       ``::test_floor_when_en_crosses_half_the_supply``,
+       ``::test_slow_en_edge_is_timed_from_half_the_supply``
+   * - F5
+     - with seed 24001, bias sample 240010006 at ss stopped at the supply sweep's
+       3.15 V step with ``out of range for ^`` in the res_xhigh_po body (ff sample
+       240010199 likewise), so every bias row read "not measured"; sample 240010136
+       settled silently on a solution with R1's chain at -1300 V and read a supply
+       change of 115.83 %
+     - high
+     - the model's body resistance folds to zero at about 237 V a bar, and any Newton
+       step of the dc sweep can throw the chain past it; the supply change is now read
+       from 13 steps of VDD (3.0 to 3.6 V by 50 mV, each settled 2.5 us) in a transient
+       from 0 V, run last so that the other analyses start as before. Design and limits
+       unchanged
+     - ``tests/test_bias_line.py`` (six ss samples of seed 24001, failing on the sweep);
+       ``signoff sim signoff/grotile_periphery.toml bias --corner ss`` and ``--corner
+       ff --samples 200 --seed 24001``: no run lost (one each before), every other
+       figure unchanged (commit 088f4c2)
+   * - F6
+     - on the extracted 16x16 the pattern benches swung the bitlines from -0.39 V to
+       3.59 V (tt) with PRE_N and wordline ramps of 100 ps, faster than a drawn 3.3 V
+       driver gives on the tile's lines; the timer's own PRE_N rise left every line
+       0.20 to 0.25 V above VDD; no page stated either excursion or its effect
+     - low
+     - PRE_N and the wordlines take ramps with the 10-90 % times of drawn drivers at ff
+       (the timer's 16 / 8 um inverter, an 8 / 4 um wordline inverter; ``t_pre_fall``
+       304, ``t_pre_rise`` 324, ``t_wl_rise`` 332, ``t_wl_fall`` 320 ps) in the
+       pattern, neighbour, bitline and tile benches; the 16x16's datasheet states the
+       levels (3.53 V; -0.16 V, and -0.27 V with 16 wordlines falling together; the
+       timer's 3.545 V) and their effect (19 pA into the n-well at +245 mV; an
+       unselected cell's node moves 1.6 mV at most); every re-run row holds
+     - ``tests/test_pattern_post.py::test_extremes_either_line``,
+       ``::test_disturbance_counts_only_while_the_line_is_below_0_v``,
+       ``::test_generator_refuses_a_sense_on_an_edge``;
+       ``tests/test_liberty.py::test_between_grid_slews_is_straight``; the probe runs
+       named in the 16x16's datasheet (``driver_edges.toml``, ``cell_disturb.sh``,
+       ``line_junctions.toml``, commits 09dc05f and 0858ea4)
+   * - F7
+     - the lock changed: the periphery's limits hold the sense amplifier's and the sense
+       timer's rows, and the 5 V variant has its own limits; the crossings rows typed out
+       from the old limits no longer matched them
+     - medium
+     - the lock copied in; each sense and read row listed in ``signoff/pending`` as not
+       built yet (``read_access_goal`` is a stretch row, which fails nothing, so it has
+       no row); ``todo:later:five_volt`` kept; the crossings rows typed out again
+     - ``signoff lock``; ``tests/test_crossings_report.py`` (the rows' check)
+   * - F8
+     - found while mending F5: the bias bench's standby operating point has more than
+       one solution; with only the analysis before it changed, it read 150 pA instead of
+       35 pA at tt (both converged, differing mainly in SU and in microvolts on ENB and PG)
+     - medium
+     - none yet: both readings hold bias_standby (1 nA); the supply steps run last, so the
+       standby point starts as before and its figure is unchanged. Open: an operating
+       point that starts from a stated state, not from whatever ran before
+     - the runs of F5's helper, not committed as a test; listed in the closing note of
+       issue 24

@@ -158,8 +158,9 @@ CONDITIONS = {
         "read left row 0's cell holding 0, so BL starts at 0 V and BLB at VDD (in the tile, BL of the\n"
         "even columns and BLB of the odd ones at 0 V). The pulse is the time PRE_N stays below VDD/2;\n"
         "the slack runs from the last bitline's last rise through VDD - 10 mV to PRE_N crossing VDD/2\n"
-        "on its rise. A pulse that has not ended 3 ns after REQ rises prints 10000 ns, a bitline that\n"
-        "ends below VDD - 10 mV a slack of -10000 ps. The locked rows run their 40 samples at tt; the\n"
+        "on its rise; a line counts only if it is at that level before PRE_N rises through 2 % of VDD.\n"
+        "A pulse that has not ended 3 ns after REQ rises prints 10000 ns, a bitline that is not at\n"
+        "the level by then a slack of -10000 ps. The locked rows run their 40 samples at tt; the\n"
         "own rows hold the same figures over 40 samples at each of the five corners. Design, margin\n"
         "and the hand check: the precharge timer page."),
 }
