@@ -22,6 +22,8 @@ RUNS = [
         ("bias", "Bias-current reference (bias bench)", "bias.md", "the bias bench"),
         ("timer", "Precharge timer (timer benches)", "timer.md",
          "the timer benches on the column slice and on the 16x16"),
+        ("sense", "Latch sense amplifier (sense bench)", "sense.md",
+         "the sense bench, nominal and over 40 mismatch samples,"),
     ]),
 ]
 MARK = "<!-- crossings: {} -->"
@@ -319,9 +321,9 @@ def page(run_folder, runs=RUNS):
              "periphery's adds ss devices with low R and C and ff devices with high R and C. The chips around",
              "grotile run from 3.0 V to 3.6 V and from -40 degC to 85 degC, so every row is also held, outside CI,",
              "at the five crossings of that range below. Each is an own row of a crossings configuration with the",
-             "specification's limit, judged by signoff over all five crossings. The cell bench runs once without",
-             "mismatch and over 40 fixed-seed mismatch samples at each crossing (the table gives mean minus and",
-             "plus 3 sigma, the lesser first). The precharge, bitline, pattern, bias and timer benches run once",
+             "specification's limit, judged by signoff over all five crossings. The cell and sense benches run once",
+             "without mismatch and over 40 fixed-seed mismatch samples at each crossing (the table gives mean minus",
+             "and plus 3 sigma, the lesser first). The precharge, bitline, pattern, bias and timer benches run once",
              "without mismatch, and the precharge figures have own limits. The timer's row on the whole 16x16",
              "names no corner, so it holds at every corner of its configuration, the crossings included. The hold",
              "row's supply (1.5 V) and the retention grid are the specification's at every crossing.", "",

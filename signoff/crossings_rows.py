@@ -8,7 +8,7 @@ SIGNOFF = ROOT / "signoff"
 # limits, crossings configuration, rows it includes, benches that also run 40 mismatch samples at each crossing
 SETS = [
     ("grotile.limits.toml", "crossings.toml", "crossings_rows.toml", {"cell"}),
-    ("grotile_periphery.limits.toml", "crossings_periphery.toml", "crossings_periphery_rows.toml", set()),
+    ("grotile_periphery.limits.toml", "crossings_periphery.toml", "crossings_periphery_rows.toml", {"sense"}),
 ]
 REASON = "the crossings of the operating range, which CI does not visit; run by make crossings"
 
@@ -27,14 +27,17 @@ def entry(fields):
     return "[[spec]]\n" + "".join(f"{key} = {quoted(value)}\n" for key, value in fields.items())
 
 
-def rows(limits, crossings, sampled_benches=frozenset({"cell"}), source="grotile.limits.toml"):
+def rows(limits, crossings, sampled_benches=frozenset({"cell"}), source="grotile.limits.toml", benches=None):
     """The TOML text: for every row held at named corners or sampled at the typical corner
     alone, a nominal row at the crossings, and for a sampled bench also the row's own
     statistic. A row with neither corners nor samples holds at every corner of the
-    configuration already, the crossings included."""
+    configuration already, the crossings included. With benches given, a row whose bench
+    is not among them (not built yet) is left out until it is."""
     found = []
     for row in limits.get("spec", []):
         if "corners" not in row and "samples" not in row:
+            continue
+        if benches is not None and row["figure"].split(".")[0] not in benches:
             continue
         base = {"figure": row["figure"]}
         for kind in ("min", "max"):
@@ -54,6 +57,18 @@ def rows(limits, crossings, sampled_benches=frozenset({"cell"}), source="grotile
     return head + "\n" + "\n".join(found)
 
 
+def bench_names(path, seen=frozenset()):
+    """The [[bench]] names of a configuration and of every file it includes."""
+    if path in seen:
+        raise ValueError(f"{path} includes itself")
+    data = tomllib.loads(path.read_text())
+    include = data.get("include", [])
+    names = {bench["name"] for bench in data.get("bench", [])}
+    for name in [include] if isinstance(include, str) else include:
+        names |= bench_names(ROOT / name, seen | {path})
+    return names
+
+
 def main(argv):
     if argv[1:] not in ([], ["--check"]):
         print(__doc__, file=sys.stderr)
@@ -66,7 +81,7 @@ def main(argv):
             print(f"crossings_rows: {config} names no corner", file=sys.stderr)
             return 1
         limits = tomllib.loads((SIGNOFF / limits_name).read_text())
-        text = rows(limits, crossings, sampled_benches, limits_name)
+        text = rows(limits, crossings, sampled_benches, limits_name, bench_names(config))
         out = SIGNOFF / out_name
         if argv[1:]:
             if not out.is_file() or out.read_text() != text:

@@ -72,7 +72,7 @@ def run(folder, value=lambda row, crossing: 50.0, ends=(40.0, 60.0), drop=None, 
 
 
 MARKED = {"bitcell.md": ["cell"], "cells.md": ["precharge"], "blocks.md": ["bitline", "pattern", "neighbour"],
-          "bias.md": ["bias"], "timer.md": ["timer"]}
+          "bias.md": ["bias"], "timer.md": ["timer"], "sense.md": ["sense"]}
 
 
 def make(folder, tmp_path, marked=MARKED):
@@ -135,14 +135,30 @@ def test_every_limit_row_is_at_the_crossings():
                 assert row["name"] in names
                 continue
             assert f"{row['name']}_crossings" in names and row["name"] not in names
-            assert (f"{row['name']}_crossings_3sigma" in names) == row["figure"].startswith("cell.")
+            assert (f"{row['name']}_crossings_3sigma" in names) == (row["figure"].split(".")[0] in {"cell", "sense"})
     assert {"precharge_bl_short_crossings", "precharge_blb_short_crossings", "precharge_bl_settle_crossings"} \
         <= {row["name"] for row, _ in JUDGED["library"]}
-    assert {bench for _, bench in JUDGED["periphery"]} == {"bias", "timer", "timer_tile"}
+    assert {bench for _, bench in JUDGED["periphery"]} == {"bias", "timer", "timer_tile", "sense"}
 
 
-def test_periphery_rows_at_the_crossings_are_nominal():
-    assert not any("samples" in row for row, _ in JUDGED["periphery"])
+def test_periphery_rows_at_the_crossings_are_nominal_but_the_sense_benchs():
+    assert {bench for row, bench in JUDGED["periphery"] if "samples" in row} == {"sense"}
+
+
+def test_rows_of_a_bench_not_built_are_left_out():
+    """A row whose bench the configuration does not define yet gets no row at the
+    crossings; one whose bench it defines does, in either order."""
+    limits = {"spec": [{"name": "a", "figure": "read.x", "max": 1, "corners": ["tt"], "about": "a"},
+                       {"name": "b", "figure": "bias.y", "max": 2, "corners": ["tt"], "about": "b"}]}
+    for order in (limits["spec"], limits["spec"][::-1]):
+        found = tomllib.loads(crossings_rows.rows({"spec": order}, ["c1"], set(), benches={"bias"}))["spec"]
+        assert [row["name"] for row in found] == ["b_crossings"]
+    assert len(tomllib.loads(crossings_rows.rows(limits, ["c1"], set()))["spec"]) == 2
+
+
+def test_bench_names_follow_the_includes():
+    names = crossings_rows.bench_names(ROOT / "signoff" / "crossings_periphery.toml")
+    assert {"bias", "timer", "timer_tile", "sense"} <= names and "read" not in names
 
 
 @pytest.mark.parametrize("row, judged", [
@@ -217,8 +233,8 @@ def test_other_crossings_in_the_periphery_fail(tmp_path):
 
 def test_block_without_a_row_at_the_crossings_fails(tmp_path):
     name, config, blocks = crossings_report.RUNS[1]
-    runs = [crossings_report.RUNS[0], (name, config, blocks + [("sense", "Sense amplifier", "sense.md", "x")])]
-    with pytest.raises(crossings_report.ReportError, match="no row at the crossings for the block sense"):
+    runs = [crossings_report.RUNS[0], (name, config, blocks + [("read", "Read through the amplifier", "sense.md", "x")])]
+    with pytest.raises(crossings_report.ReportError, match="no row at the crossings for the block read"):
         crossings_report.page(run(tmp_path / "r"), runs)
 
 

@@ -130,6 +130,9 @@ as ss and ff_highrc as ff.
 The offset's nominal value is 0.5 mV at every corner, the middle of the bracket around
 zero.
 
+<!-- crossings: sense -->
+<!-- end of crossings: sense -->
+
 ## Recovery
 
 After a firing, one latch node sits at 0 V and the other has been coupled above VDD. When
