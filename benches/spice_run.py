@@ -69,3 +69,16 @@ def values(output):
         if match:
             found[match[1].lower()] = float(match[2])
     return found
+
+
+def subcircuit(path, cell):
+    """(ports, body lines) of a subcircuit of a netlist, continuation lines joined; raises
+    ValueError on a missing file or subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no netlist {path}")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    block = re.search(rf"^\.subckt {cell}\b(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not block:
+        raise ValueError(f"{path} holds no subcircuit {cell}")
+    return block[1].split(), [line for line in block[2].splitlines() if line.strip()]

@@ -28,15 +28,9 @@ GMIN = ".option gmin=1e-15"  # as in the sense bench: the default 1e-12 S adds 3
 def devices(path, cell=SENSE):
     """[{name, d, g, s, b, model, w, l, nf, params}] of a netlist's subcircuit, in um;
     params is the instance's parameter text as written (areas and perimeters included)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no netlist {path}")
-    text = re.sub(r"\n\+", " ", path.read_text())
-    block = re.search(rf"^\.subckt {cell}\b(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not block:
-        raise ValueError(f"{path} holds no subcircuit {cell}")
+    _, body = spice_run.subcircuit(path, cell)
     found = []
-    for line in block[2].splitlines():
+    for line in body:
         words = line.split()
         if not words or not words[0].upper().startswith("X") or "fet_" not in line:
             continue

@@ -41,15 +41,7 @@ def netlists():
 
 
 def subcircuit(path, cell):
-    """(ports, body lines) of a subcircuit of a netlist, continuation lines joined."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no netlist {path}")
-    text = re.sub(r"\n\+", " ", path.read_text())
-    block = re.search(rf"^\.subckt {cell}\b(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not block:
-        raise ValueError(f"{path} holds no subcircuit {cell}")
-    return block[1].split(), [line for line in block[2].splitlines() if line.strip()]
+    return spice_run.subcircuit(path, cell)
 
 
 def replica_device(path, cell=TIMER):
