@@ -199,3 +199,22 @@ def test_sampled_row_with_a_single_sample_fails(tmp_path):
              or "tt sample 1," in line]
     code, page, err = make_periphery(tmp_path, values="".join(lines))
     assert code == 1 and page is None and "bias_startup at tt: 1 values" in err
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_two_rows_of_one_text_keep_their_own_status(tmp_path, order):
+    """The two ends of one figure share their text in signoff's table; each row takes the
+    line of its own limit, in either order of the lines."""
+    sys.path.insert(0, str(SCRIPT.parent))
+    import make_datasheet
+    head = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+    lines = ["| offset | at most 50 | 24.4 | mV | ss | -22.3 | 24.4 | met |\n",
+             "| offset | at least -50 | -22.3 | mV | ff | -22.3 | 24.4 | met |\n"]
+    path = tmp_path / "table.md"
+    path.write_text(head + "".join(lines[::-1] if order else lines))
+    status = make_datasheet.read_status(path)
+    assert status[("offset", "at most 50")] == ("24.4", "ss", "met")
+    assert status[("offset", "at least -50")] == ("-22.3", "ff", "met")
+    path.write_text(head + lines[0] + lines[0])
+    with pytest.raises(make_datasheet.DatasheetError):
+        make_datasheet.read_status(path)

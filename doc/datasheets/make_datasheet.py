@@ -250,7 +250,9 @@ def read_values(path):
 
 
 def read_status(path):
-    """{about: (worst, where, status)} of spec/table.md."""
+    """{(about, limit): (worst, where, status)} of spec/table.md. Two rows may share a text
+    (the two ends of one figure), so the limit tells them apart; a pair that repeats is
+    refused."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -263,7 +265,10 @@ def read_status(path):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != len(TABLE_HEADER):
             raise DatasheetError(f"{path}, line {number}: {len(cells)} columns, not {len(TABLE_HEADER)}")
-        status[cells[0]] = (cells[2], cells[4], cells[7])
+        key = (cells[0], cells[1])
+        if key in status:
+            raise DatasheetError(f"{path}, line {number}: a second row '{cells[0][:40]}' {cells[1]}")
+        status[key] = (cells[2], cells[4], cells[7])
     return status
 
 
@@ -278,7 +283,7 @@ def table(folder, prefixes, limits):
         if not any(name.startswith(prefix) for prefix in prefixes):
             continue
         chosen += 1
-        if about not in status:
+        if (about, bound) not in status:
             raise DatasheetError(f"row {name} is not in the run's table")
         per = []
         if figure.endswith(".area_um2") or figure.endswith("_um"):
@@ -303,7 +308,7 @@ def table(folder, prefixes, limits):
                     raise DatasheetError(f"row {name} at {corner}: {len(found)} values, "
                                          f"not {'mean - 3 sigma and mean + 3 sigma' if statistical else 'one'}")
                 per.append(" / ".join(f"{v:.4g}" for v in found))
-        worst, where, state = status[about]
+        worst, where, state = status[(about, bound)]
         mark = " (stretch)" if stretch else " (own row)" if own else ""
         lines.append(f"| {name}{mark} | {bound} {unit} | " + " | ".join(per) + f" | {worst} {unit} ({where}) | {state} |")
     if not chosen:
