@@ -1161,3 +1161,10 @@ while drawing and running the amplifier.
        stage into XB, about 250 ps, and MPO and MNO into 20 fF) and the floorplan's
        wiring (about 0.18 ns) are where time can be won
      - bench ``sense`` (decision_ps); ``benches/probes/sense_read.py``
+   * - G8
+     - the datasheet script looked up signoff's table by a row's text alone; the two
+       offset rows share theirs, so sense_offset_high showed sense_offset_low's judged
+       value
+     - low
+     - the table is read by text and limit, and a repeated pair is refused
+     - ``tests/test_datasheet.py::test_two_rows_of_one_text_keep_their_own_status``
