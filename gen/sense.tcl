@@ -31,7 +31,8 @@ proc grotile::sense_defaults {} {
         w_mpr       3.0   \
         l_mpr       0.5   \
         w_hold      0.42  \
-        l_hold      1.0   \
+        l_hold_n    1.3   \
+        l_hold_p    1.0   \
         w_mpo       3.0   \
         l_mpo       0.5   \
         w_mno       2.0   \
@@ -91,7 +92,7 @@ proc grotile::sense_plan {p} {
 
 proc grotile::sense_check {p} {
     dict with p {}
-    foreach key {l_mpa l_mn1 l_mp1 l_mnt l_mpt l_sense l_second l_mnr l_mpr l_hold l_mpo l_mno} {
+    foreach key {l_mpa l_mn1 l_mp1 l_mnt l_mpt l_sense l_second l_mnr l_mpr l_hold_n l_hold_p l_mpo l_mno} {
         if {[dict get $p $key] < $mv_gate_l} { error "sense: $key [dict get $p $key] is under the thick-oxide minimum" }
     }
     foreach key {w_mpa w_mp1 w_mpsn w_mnsn w_mpsnn w_mnr w_hold} {
@@ -544,9 +545,11 @@ proc grotile::sense_draw {name args} {
     }
 
     # output hold row: MNXA, MNO in two fingers, MNXB
-    set items [list XA [list XB $l_hold $w_hold] VSS [list XB $l_mno $f_mno] DOUT [list XB $l_mno $f_mno] VSS \
-                   [list XA $l_hold $w_hold] XB]
-    set N2 [sense_strip $p n $row_n2 $items 2 $c bottom]
+    set items [list XA [list XB $l_hold_n $w_hold] VSS [list XB $l_mno $f_mno] DOUT [list XB $l_mno $f_mno] VSS \
+                   [list XA $l_hold_n $w_hold] XB]
+    if {[catch {sense_strip $p n $row_n2 $items 2 $c bottom} N2]} {
+        error "sense: l_hold_n $l_hold_n runs the hold row past the cell's side"
+    }
     # sense rows: MNSN and MNR, MNS and MNSB under MPSN and MPSNN, MPSBNN and MPSB; the
     # hold pfets MPXA and MPXB under MPSNN and MPSBNN; MPR, MPO and MPS in two fingers each
     set x0 [expr {$nwell_encl + $diff_end + $hk}]
@@ -554,7 +557,7 @@ proc grotile::sense_draw {name args} {
     set N1R [sense_mirror_strip $p n $row_n1 [list SBN [list SB $l_sense $w_mnsn] VSS [list SBN $l_mnr $w_mnr] XB] 0 $x0 bottom]
     set PL [sense_strip $p p $row_b [list SN [list S $l_sense $w_mpsn] VDD [list SN $l_second $w_mpsnn] SNN] 0 $x0 top]
     set PR [sense_mirror_strip $p p $row_b [list SBN [list SB $l_sense $w_mpsn] VDD [list SBN $l_second $w_mpsnn] SBNN] 0 $x0 top]
-    set HO [sense_strip $p p $row_b [list XA [list XB $l_hold $w_hold] VDD [list XA $l_hold $w_hold] XB] 1 $c bottom]
+    set HO [sense_strip $p p $row_b [list XA [list XB $l_hold_p $w_hold] VDD [list XA $l_hold_p $w_hold] XB] 1 $c bottom]
     set items [list VDD [list SNN $l_mpr $f_mpr] XB [list SNN $l_mpr $f_mpr] VDD [list XB $l_mpo $f_mpo] DOUT \
                    [list XB $l_mpo $f_mpo] VDD [list SBNN $l_mpr $f_mpr] XA [list SBNN $l_mpr $f_mpr] VDD]
     set RA [sense_strip $p p $row_a $items 3 $c bottom]
