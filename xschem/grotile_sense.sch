@@ -389,7 +389,7 @@ C {lab_pin.sym} 1220 570 0 1 {name=l82 lab=VDD}
 C {lab_pin.sym} 1180 600 0 0 {name=l83 lab=XB}
 C {lab_pin.sym} 1220 600 0 1 {name=l84 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 600 0 0 {name=MNXA
-L=1.0
+L=1.3
 W=0.42
 nf=1
 mult=1
@@ -425,7 +425,7 @@ C {lab_pin.sym} 1820 570 0 1 {name=l90 lab=VDD}
 C {lab_pin.sym} 1780 600 0 0 {name=l91 lab=XA}
 C {lab_pin.sym} 1820 600 0 1 {name=l92 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 600 0 0 {name=MNXB
-L=1.0
+L=1.3
 W=0.42
 nf=1
 mult=1
