@@ -101,6 +101,9 @@ def build(call, out):
     ("sense_draw w_mnsn 0.415", "w_mnsn 0.415 is under the model's 0.42 um"),
     ("sense_draw w_mpr 0.83", "w_mpr 0.83 gives fingers under the model's 0.42 um"),
     ("sense_draw l_mnr 0.495", "l_mnr 0.495 is under the thick-oxide minimum"),
+    ("sense_draw l_hold_n 0.495", "l_hold_n 0.495 is under the thick-oxide minimum"),
+    ("sense_draw l_hold_p 0.495", "l_hold_p 0.495 is under the thick-oxide minimum"),
+    ("sense_draw l_hold_n 1.32", "l_hold_n 1.32 runs the hold row past the cell's side"),
     ("sense_draw gap_latch 0.98", "gap_latch holds no two contact rows"),
     ("sense_draw gap_out 0.82", "gap_out holds no contact row"),
     ("sense_draw mn1_half 2", "mn1_half is 0 or 1, not 2"),
@@ -113,11 +116,12 @@ def test_sense_generator_refuses_a_plan_it_cannot_draw(tmp_path, call, says):
     assert not (tmp_path / "gds" / "grotile_sense.gds").exists()
 
 
-@pytest.mark.parametrize("call", ["sense_draw tap_distance 4.6", "sense_draw sae_y 0.465"])
+@pytest.mark.parametrize("call", ["sense_draw tap_distance 4.6", "sense_draw sae_y 0.465", "sense_draw l_hold_n 1.315"])
 def test_sense_generator_draws_at_its_limits(tmp_path, call):
     """The plan's farthest diffusion lies 4.60 um from its tap: a tap distance of 4.6 draws.
     With SAE's line 0.465 um over the latch's p-diffusion the shield under it still holds
-    its contacts to VDD. Each draws clean (the build keeps no layout with a Magic DRC error)."""
+    its contacts to VDD. The hold nfets at L=1.315 still leave the hold row inside the
+    cell's sides. Each draws clean (the build keeps no layout with a Magic DRC error)."""
     done = build(call, tmp_path)
     assert done.returncode == 0 and (tmp_path / "gds" / "grotile_sense.gds").is_file(), done.stdout[-1500:]
 
@@ -234,3 +238,17 @@ def test_sense_hold_row_gate_contacts_are_mirror_images():
     mirror = db.Trans(db.Trans.M90, db.Vector(round(lef_size(LEF)[0] / layout.dbu), 0))
     assert xa.count() == 2 and xb.count() == 2, (xa.count(), xb.count())
     assert (xa.transformed(mirror) & xb).count() == 1
+
+
+def test_sense_hold_nfets_longer_than_the_hold_pfets():
+    """The hold pair's gates (the only ones 0.42 um wide) are 1.3 um long on the nfets
+    MNXA and MNXB, outside the n-well, and 1.0 um on the pfets MPXA and MPXB, inside it."""
+    layout, top, _, _, _, gates = traced(GDS)
+    nwell = db.Region(top.begin_shapes_rec(layout.layer(64, 20))).merged()
+    found = {"n": [], "p": []}
+    for gate in gates.each():
+        box = gate.bbox().to_dtype(layout.dbu)
+        if box.height() == pytest.approx(0.42):
+            kind = "p" if nwell.interacting(db.Region(gate)).count() else "n"
+            found[kind].append(round(box.width(), 3))
+    assert found == {"n": [1.3, 1.3], "p": [1.0, 1.0]}, found
