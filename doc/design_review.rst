@@ -1168,3 +1168,12 @@ while drawing and running the amplifier.
      - low
      - the table is read by text and limit, and a repeated pair is refused
      - ``tests/test_datasheet.py::test_two_rows_of_one_text_keep_their_own_status``
+   * - G9
+     - at the kit's skew corner sf the standby current read 200.9 pA at mean + 3 sigma
+       (``signoff sim signoff/skew_periphery.toml sense --corner sf,fs --samples 40``),
+       over the 200 pA limit; a hold nfet at L = 1 um leaked 24.5 pA there
+     - medium
+     - the hold nfets MNXA and MNXB at L = 1.3 um (14.7 pA each at sf), the longest the
+       hold row allows in the column's width; the rows at sf and fs are held by own rows
+       of ``signoff/skew_periphery.toml``, run outside CI
+     - the sf and fs run named in the sense amplifier page

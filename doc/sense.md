@@ -55,7 +55,9 @@ The standby row (0.2 nA out of VSS at mean and 3 sigma) bounds everything else. 
 and 85 degC an nfet_g5v0d10v5 of 0.5 um length leaks about 250 pA per um of width with
 3.3 V across it, one of 1 um about 17 pA, while a pfet of 0.5 um leaks about 8 pA. Every
 nfet that is off with VDD across it while SAE is low therefore has a length of 1 um: the
-tail MNT, the set and reset devices MNS and MNR, the hold pair and MNO. Note that ngspice's
+tail MNT, the set and reset devices MNS and MNR, the hold pair and MNO. The hold nfets are
+longer still (1.3 um), because at sf one of them leaked 24.5 pA at 1 um, much of it a part that
+does not shrink with width. Note that ngspice's
 default gmin of 1e-12 S adds 3.3 pA across every reverse-biased junction, about 90 pA
 over this cell, so the bench lowers it to 1e-15 S for its standby operating points, as
 the cell bench does for the bitcell's leakage.
@@ -72,7 +74,8 @@ the cell bench does for the bitcell's leakage.
 | MNSNN, MNSBNN | 2 / 0.5 | 2 | second inverters' pull-downs, on T |
 | MNS, MNR | 1.5 / 1 | 1 | set pulls XB low, reset pulls XA low |
 | MPS, MPR | 3 / 0.5 | 2 | set pulls XA high, reset pulls XB high |
-| MPXA, MNXA, MPXB, MNXB | 0.42 / 1 | 1 | hold pair |
+| MPXA, MPXB | 0.42 / 1 | 1 | hold pair, pfets |
+| MNXA, MNXB | 0.42 / 1.3 | 1 | hold pair, nfets (the longest the hold row allows) |
 | MPO, MNO | 3 / 0.5, 2 / 1 | 2 | DOUT driver |
 
 ## Layout
