@@ -119,16 +119,21 @@ between the two (see Recovery below).
 
 Five corners, 40 fixed-seed samples each, on the extracted cell (`signoff sim
 signoff/grotile_periphery.toml sense --corner tt,ss,ff,ss_lowrc,ff_highrc --samples 40
--j 3`, commit 098cc74). The kit's R and C corners do not move this cell, so ss_lowrc reads
+-j 2`, commit 5ceb5ed). The kit's R and C corners do not move this cell, so ss_lowrc reads
 as ss and ff_highrc as ff.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| offset, mean - 3 sigma / mean + 3 sigma (mV) | -22.0 / 24.2 | -21.6 / 24.4 | -22.3 / 24.4 | -50 / +50 |
-| offset sigma (mV) | 7.69 | 7.67 | 7.78 | |
-| kickback, mean + 3 sigma (mV) | 40.7 | 38.9 | 42.5 | 100 |
-| standby, mean + 3 sigma (pA) | 60.2 | 32.7 | 115.3 | 200 |
-| decision from 100 mV, slowest sample (ps) | 806 | 874 | 746 | |
+| offset, mean - 3 sigma / mean + 3 sigma (mV) | -21.0 / 25.5 | -20.7 / 25.6 | -21.1 / 25.2 | -50 / +50 |
+| offset sigma (mV) | 7.76 | 7.73 | 7.71 | |
+| kickback, mean + 3 sigma (mV) | 40.9 | 39.1 | 42.7 | 100 |
+| standby, mean + 3 sigma (pA) | 58.3 | 32.0 | 110.3 | 200 |
+| decision from 100 mV, slowest sample (ps) | 814 | 881 | 755 | |
+
+At the kit's skew corners (`signoff sim signoff/skew_periphery.toml sense --corner sf,fs
+--samples 40 -j 2`, same commit) the offset lies within -21.1 / +25.6 mV, the kickback
+reaches 44.4 mV (fs) and the standby current 187.2 pA (sf), all at mean + 3 sigma; sf, with
+the nfets' leakage highest, sets the standby figure.
 
 The offset's nominal value is 0.5 mV at every corner, the middle of the bracket around
 zero.
@@ -142,7 +147,8 @@ After a firing, one latch node sits at 0 V and the other has been coupled above 
 SAE falls, the pass devices join them to their lines again and the nodes recover towards
 the lines with the tail node T. With 2 ns between the complement's firing and the measured
 one, the nominal offset is 0.5 mV; with 1.5 ns it moves to 2.5 mV at tt and 6.5 mV at ss
-(`signoff sim ... sense --corner tt,ss,ff --samples 0` with t_recover at 1.5 ns). The read
+(`signoff sim ... sense --corner tt,ss,ff --samples 0` with t_recover at 1.5 ns, on the
+seventh sizing of commit 098cc74). The read
 cycle of the next step must leave the amplifier about 2 ns of precharge after SAE falls,
 or the offset budget must carry this memory.
 
@@ -150,7 +156,7 @@ or the offset budget must carry this memory.
 
 `tests/test_sense_hand.py` holds three.
 
-- Offset. The 40 tt offsets have a sigma of 7.69 mV. Pelgrom's law with the kit's matching
+- Offset. The 40 tt offsets have a sigma of 7.76 mV. Pelgrom's law with the kit's matching
   constant for the nfet (8.2 mV um) gives 8.20 mV for the latch's nfet pair, and 10.08 mV
   with the pfet pair (12 mV um) weighted by its gm against the nfets' at the latch's
   balance point (0.346). The pfets conduct only once the nodes have fallen a threshold
@@ -159,12 +165,12 @@ or the offset budget must carry this memory.
   bound.
 - Standby. Each device of the extracted netlist alone, at the node voltages of the
   standby operating point (ff, nominal): the off devices' channel currents and the nfets'
-  junction currents sum to 103.2 pA against the amplifier's 102.8 pA with DOUT high, and
-  83.3 against 83.0 pA with DOUT low.
+  junction currents sum to 99.3 pA against the amplifier's 99.1 pA with DOUT high, and
+  79.6 against 79.2 pA with DOUT low.
 - Decision. At the latch's balance point (tt, schematic), the differential node
   capacitance is 21.2 fF and gm_n + gm_p - gds_n - gds_p is 412 uS, a time constant of
   51.5 ps, against 56.2 ps from the growth of the split after a small push. From 100 mV
-  to VDD/2 that is 144 ps of regeneration. The decision time of 796 ps at tt is mostly
+  to VDD/2 that is 144 ps of regeneration. The decision time of 805 ps at tt is mostly
   the rest of the path: the common-mode fall of both nodes before the latch splits them
   (about 100 ps), the two inverters, the output latch and MNO and MPO driving 20 fF.
 
@@ -175,6 +181,6 @@ or the offset budget must carry this memory.
 | MN1 at half width (one finger's gate on T) | `tests/faults/sense_input_half.patch` | sense_offset_low_nominal (ss) | caught: the offset lies beyond -128 mV (-10000 mV printed) |
 | MPA and MPB with their gates on VSS | `tests/faults/sense_isolation_on.patch` | sense_kickback_nominal (ff) | caught: 1494.6 mV |
 
-Both were judged by `signoff run signoff/grotile_periphery.toml --only faults -j 3` (commit
-098cc74 with this page's bench), which caught all four faults of the configuration in
-830 s.
+Both were judged by `signoff run signoff/grotile_periphery.toml --only faults -j 3` on the
+seventh sizing (commit 098cc74), which caught all four faults of the configuration in
+830 s; CI judges them again at every landing.
