@@ -1113,7 +1113,7 @@ while drawing and running the amplifier.
      - high
      - second inverters, footed on T so that they leak nothing while SAE is low, drive
        MPS and MPR, so each read pulls XA and XB both ways; DOUT now follows SAE by
-       0.74 to 0.87 ns either way
+       0.75 to 0.88 ns either way
      - bench ``sense`` (decision time); ``benches/probes/sense_read.py``
    * - G2
      - on the extracted cell the offset sat at +17 mV (3 mV on the schematic): SAE
@@ -1154,7 +1154,7 @@ while drawing and running the amplifier.
        same or carry the memory in its offset budget (open, next step)
      - ``signoff sim ... sense --corner tt,ss,ff --samples 0`` at 1.5 and 2 ns (sense page)
    * - G7
-     - the decision from 100 mV takes 0.74 to 0.87 ns on the extracted cell, so a read
+     - the decision from 100 mV takes 0.75 to 0.88 ns on the extracted cell, so a read
        from the wordline to DOUT within 0.8 ns (read_access) is out of reach as drawn
      - medium
      - open for the next step, which builds the read: the output path (the set and reset
