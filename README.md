@@ -41,8 +41,11 @@ specification's rows as own rows at the five crossings of the operating range (t
 by `signoff/crossings_rows.py` into `signoff/crossings_rows.toml` and
 `signoff/crossings_periphery_rows.toml`) and re-runs the rows of the configuration it
 includes at that configuration's corners; each run's verdict decides the exit. It then
-writes `doc/crossings.md` and a line for each block in its page, the reference's and
-the timer's included. Nothing built is committed.
+writes `doc/crossings.md` and a line for each block in its page, the reference's,
+the timer's and the sense amplifier's included. Nothing built is committed. The sense
+amplifier, which races nfets against pfets, also runs at the kit's skew corners sf and fs
+(`signoff sim signoff/skew_periphery.toml sense --corner sf,fs --samples 40`, outside CI,
+about 3 CPU-minutes).
 
 `make lib` characterises the Liberty of the 16x16 tile and the precharge cell at tt,
 ss and ff (`char/`, about 3 CPU-minutes) into `build/lib/CORNER/grotile.lib`;
