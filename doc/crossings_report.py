@@ -332,9 +332,11 @@ def page(run_folder, runs=RUNS):
     lines += ["", "| run | CPU-minutes | minutes wall | last line | spec check |", "|---|---|---|---|---|"]
     for one in done:
         items = one["spec"]["items"]
+        pending = sum(item["status"] != "pass" and bool(item.get("pending")) for item in items)
         lines.append(f"| `{one['command']}` | {one['cpu'] / 60:.1f} | {one['wall'] / 60:.1f} | "
                      f"SIGNOFF {one['verdict']} | {'passes' if one['spec'].get('status') == 'pass' else 'fails'}, "
-                     f"{sum(item['status'] == 'pass' for item in items)} of {len(items)} items passed |")
+                     f"{sum(item['status'] == 'pass' for item in items)} of {len(items)} items passed"
+                     + (f", {pending} open on the pending list" if pending else "") + " |")
     judges = [f"the {one['name']} run{' also judges its rows' if not index else ''} at {listing(one['others'])}"
               for index, one in enumerate(done)]
     lines += ["", f"The runs were made one after the other by `make crossings` on the tree of commit {made}, and "

@@ -445,3 +445,18 @@ def test_stepped_points_listed(tmp_path):
     for name in ("library/signoff/spec/cell/fast_hot_low_sample_3", "periphery/signoff/spec/bias/slow_cold"):
         assert f"| `{name}` | 1 | Note: Starting dynamic gmin stepping |  | not a hold sweep |" in page
     assert "/tt`" not in page
+
+
+def test_open_items_are_counted_apart(tmp_path):
+    """A failing item that signoff marks as pending is counted as open in the run's line; a
+    plain failure is not."""
+    folder = run(tmp_path / "r")
+    path = folder / "periphery" / "signoff" / "report.json"
+    data = json.loads(path.read_text())
+    data["checks"]["spec"]["items"].append({"name": "read_x", "status": "fail",
+                                             "text": "there is no [[bench]] named read yet",
+                                             "pending": "not built yet"})
+    data["checks"]["spec"]["items"].append({"name": "read_y", "status": "fail", "text": "missed"})
+    path.write_text(json.dumps(data))
+    text = crossings_report.page(folder)[0]
+    assert ", 1 open on the pending list |" in text

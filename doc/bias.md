@@ -148,7 +148,7 @@ the crossings as own rows of it, judged by `signoff run
 signoff/crossings_periphery.toml --only spec`:
 
 <!-- crossings: bias -->
-At the five crossings of the operating range, every binding row of the bias bench is met. The figures and the run (`make crossings`, commit e1022dc, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
+At the five crossings of the operating range, every binding row of the bias bench is met. The figures and the run (`make crossings`, commit 5ceb5ed, 2026-12-26) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: bias -->
 
 One run of the bias bench holds every analysis. With the dc sweep of the section below

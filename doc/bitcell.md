@@ -70,5 +70,5 @@ strap's lvs is a 'tool:' row.
 ## Crossings of the operating range
 
 <!-- crossings: cell -->
-At the five crossings of the operating range, every binding row of the cell bench, nominal and over 40 mismatch samples, is met. The stretch row snm_beta_spread misses (a stretch row gates nothing). The figures and the run (`make crossings`, commit e1022dc, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
+At the five crossings of the operating range, every binding row of the cell bench, nominal and over 40 mismatch samples, is met. The stretch row snm_beta_spread misses (a stretch row gates nothing). The figures and the run (`make crossings`, commit 5ceb5ed, 2026-12-26) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: cell -->

@@ -303,15 +303,15 @@ had the machine to itself.
 ## Crossings of the operating range
 
 <!-- crossings: bitline -->
-At the five crossings of the operating range, every binding row of the bitline bench is met. The figures and the run (`make crossings`, commit e1022dc, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
+At the five crossings of the operating range, every binding row of the bitline bench is met. The figures and the run (`make crossings`, commit 5ceb5ed, 2026-12-26) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: bitline -->
 
 <!-- crossings: pattern -->
-At the five crossings of the operating range, every binding row of the three pattern benches is met. The figures and the run (`make crossings`, commit e1022dc, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
+At the five crossings of the operating range, every binding row of the three pattern benches is met. The figures and the run (`make crossings`, commit 5ceb5ed, 2026-12-26) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: pattern -->
 
 <!-- crossings: neighbour -->
-At the five crossings of the operating range, every binding row of the neighbour bench is met. The figures and the run (`make crossings`, commit e1022dc, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
+At the five crossings of the operating range, every binding row of the neighbour bench is met. The figures and the run (`make crossings`, commit 5ceb5ed, 2026-12-26) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: neighbour -->
 
 ## Sign-off state

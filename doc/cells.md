@@ -71,7 +71,7 @@ and signoff holds it to the same own limits as own rows of the crossings
 configuration (at most 1 mV short of VDD at t_pre, BL settled within t_pre = 2 ns).
 
 <!-- crossings: precharge -->
-At the five crossings of the operating range, every binding row of the precharge bench (own limits) is met. The figures and the run (`make crossings`, commit e1022dc, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
+At the five crossings of the operating range, every binding row of the precharge bench (own limits) is met. The figures and the run (`make crossings`, commit 5ceb5ed, 2026-12-26) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: precharge -->
 
 ![grotile_precharge](img/grotile_precharge.png)

@@ -5,9 +5,9 @@ The library's specification holds every row at 3.3 V and 85 degC at tt, ss and f
 periphery's adds ss devices with low R and C and ff devices with high R and C. The chips around
 grotile run from 3.0 V to 3.6 V and from -40 degC to 85 degC, so every row is also held, outside CI,
 at the five crossings of that range below. Each is an own row of a crossings configuration with the
-specification's limit, judged by signoff over all five crossings. The cell bench runs once without
-mismatch and over 40 fixed-seed mismatch samples at each crossing (the table gives mean minus and
-plus 3 sigma, the lesser first). The precharge, bitline, pattern, bias and timer benches run once
+specification's limit, judged by signoff over all five crossings. The cell and sense benches run once
+without mismatch and over 40 fixed-seed mismatch samples at each crossing (the table gives mean minus
+and plus 3 sigma, the lesser first). The precharge, bitline, pattern, bias and timer benches run once
 without mismatch, and the precharge figures have own limits. The timer's row on the whole 16x16
 names no corner, so it holds at every corner of its configuration, the crossings included. The hold
 row's supply (1.5 V) and the retention grid are the specification's at every crossing.
@@ -22,10 +22,10 @@ row's supply (1.5 V) and the retention grid are the specification's at every cro
 
 | run | CPU-minutes | minutes wall | last line | spec check |
 |---|---|---|---|---|
-| `signoff run signoff/crossings.toml --only spec -j 3 --out build/crossings/library/signoff` | 78.2 | 26.5 | SIGNOFF PARTIAL | passes, 68 of 68 items passed |
-| `signoff run signoff/crossings_periphery.toml --only spec -j 3 --out build/crossings/periphery/signoff` | 9.1 | 3.2 | SIGNOFF PARTIAL | passes, 29 of 29 items passed |
+| `signoff run signoff/crossings.toml --only spec -j 6 --out build/crossings/library/signoff` | 72.7 | 12.7 | SIGNOFF PARTIAL | passes, 68 of 68 items passed |
+| `signoff run signoff/crossings_periphery.toml --only spec -j 6 --out build/crossings/periphery/signoff` | 19.6 | 3.4 | SIGNOFF PARTIAL | fails, 43 of 48 items passed, 5 open on the pending list |
 
-The runs were made one after the other by `make crossings` on the tree of commit e1022dc, 2026-12-25, and cost 87.3 CPU-minutes and 29.7 minutes wall together. Each crossings configuration includes the one that CI runs, so the library run also judges its rows at tt, ss and ff, and the periphery run at tt, ss, ff, ss_lowrc and ff_highrc. A run of some checks alone ends PARTIAL when none fails, FAIL when one does.
+The runs were made one after the other by `make crossings` on the tree of commit 5ceb5ed, 2026-12-26, and cost 92.3 CPU-minutes and 16.1 minutes wall together. Each crossings configuration includes the one that CI runs, so the library run also judges its rows at tt, ss and ff, and the periphery run at tt, ss, ff, ss_lowrc and ff_highrc. A run of some checks alone ends PARTIAL when none fails, FAIL when one does.
 
 ## Bitcells (cell bench)
 
@@ -77,26 +77,26 @@ snm_beta_spread names no corner, so signoff judges it at tt, ss and ff as well.
 
 | row | limit | run | slow_cold | fast_hot_low | fast_hot_high | passives_slow | transistors_slow | signoff |
 |---|---|---|---|---|---|---|---|---|
-| bitline_b10_crossings | at least 100 mV | nominal | 2900 | 2762 | 3492 | 3137 | 2879 | met |
-| bitline_b15_crossings | at least 100 mV | nominal | 2809 | 2666 | 3417 | 3052 | 2708 | met |
-| bitline_b20_crossings | at least 100 mV | nominal | 2660 | 2544 | 3314 | 2938 | 2489 | met |
+| bitline_b10_crossings | at least 100 mV | nominal | 2872 | 2728 | 3454 | 3101 | 2839 | met |
+| bitline_b15_crossings | at least 100 mV | nominal | 2772 | 2626 | 3373 | 3010 | 2662 | met |
+| bitline_b20_crossings | at least 100 mV | nominal | 2615 | 2501 | 3265 | 2892 | 2441 | met |
 
 ## 16x16 array (pattern benches)
 
 | row | limit | run | slow_cold | fast_hot_low | fast_hot_high | passives_slow | transistors_slow | signoff |
 |---|---|---|---|---|---|---|---|---|
 | pattern_checkerboard_16x16_b10_crossings | at most 0 bits | nominal | 0 | 0 | 0 | 0 | 0 | met |
-| pattern_checkerboard_margin_16x16_b10_crossings | at least 100 mV | nominal | 3081 | 3089 | 3726 | 3412 | 3361 | met |
+| pattern_checkerboard_margin_16x16_b10_crossings | at least 100 mV | nominal | 3040 | 3043 | 3659 | 3351 | 3309 | met |
 | pattern_inverse_16x16_b10_crossings | at most 0 bits | nominal | 0 | 0 | 0 | 0 | 0 | met |
-| pattern_inverse_margin_16x16_b10_crossings | at least 100 mV | nominal | 3084 | 3089 | 3726 | 3412 | 3362 | met |
+| pattern_inverse_margin_16x16_b10_crossings | at least 100 mV | nominal | 3040 | 3043 | 3660 | 3359 | 3309 | met |
 | pattern_walking_16x16_b10_crossings | at most 0 bits | nominal | 0 | 0 | 0 | 0 | 0 | met |
-| pattern_walking_margin_16x16_b10_crossings | at least 100 mV | nominal | 3083 | 3091 | 3728 | 3410 | 3359 | met |
+| pattern_walking_margin_16x16_b10_crossings | at least 100 mV | nominal | 3040 | 3038 | 3670 | 3359 | 3314 | met |
 
 ## 16x16 array (neighbour bench)
 
 | row | limit | run | slow_cold | fast_hot_low | fast_hot_high | passives_slow | transistors_slow | signoff |
 |---|---|---|---|---|---|---|---|---|
-| neighbour_spread_16x16_b10_crossings | at most 10 % | nominal | 2.434 | 2.47 | 2.473 | 2.471 | 2.36 | met |
+| neighbour_spread_16x16_b10_crossings | at most 10 % | nominal | 2.408 | 2.48 | 2.487 | 2.484 | 2.367 | met |
 
 ## Bias-current reference (bias bench)
 
@@ -120,9 +120,22 @@ snm_beta_spread names no corner, so signoff judges it at tt, ss and ff as well.
 
 timer_tile_slack names no corner, so signoff judges it at tt, ss, ff, ss_lowrc and ff_highrc as well.
 
+## Latch sense amplifier (sense bench)
+
+| row | limit | run | slow_cold | fast_hot_low | fast_hot_high | passives_slow | transistors_slow | signoff |
+|---|---|---|---|---|---|---|---|---|
+| sense_offset_high_crossings | at most 50 mV | nominal | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | met |
+| sense_offset_high_crossings_3sigma | at most 50 mV | 40 samples | -20.4 to 24.55 | -21.24 to 25.54 | -21.06 to 25.26 | -21.06 to 25.21 | -20.73 to 25.63 | met |
+| sense_offset_low_crossings | at least -50 mV | nominal | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | met |
+| sense_offset_low_crossings_3sigma | at least -50 mV | 40 samples | -20.4 to 24.55 | -21.24 to 25.54 | -21.06 to 25.26 | -21.06 to 25.21 | -20.73 to 25.63 | met |
+| sense_kickback_crossings | at most 100 mV | nominal | 26.62 | 36.28 | 46.02 | 41.24 | 37.65 | met |
+| sense_kickback_crossings_3sigma | at most 100 mV | 40 samples | 25.52 to 28.02 | 35.15 to 37.71 | 44.88 to 47.41 | 40.1 to 42.67 | 36.52 to 39.07 | met |
+| sense_standby_crossings | at most 0.2 nA | nominal | 8.341e-05 | 0.09581 | 0.1028 | 0.09906 | 0.02882 | met |
+| sense_standby_crossings_3sigma | at most 0.2 nA | 40 samples | 8.3e-05 to 8.38e-05 | 0.08531 to 0.1066 | 0.09173 to 0.1146 | 0.08832 to 0.1103 | 0.02553 to 0.032 | met |
+
 ## Operating points
 
-250 ngspice runs at the crossings. In 20 of them an operating point needed gmin stepping, and in 11 of those gmin stepping failed and ngspice went on to true gmin stepping or source stepping. For a hold sweep of the cell bench, each row below sets the hold SNM of that sweep's supply against the grid points either side (mV, beta 1.0 / 1.5 / 2.0), with the analyses numbered from 0 and the hold sweeps from 5. A point agrees when each cell's SNM lies within 10 mV of the line through its neighbours. Any other stepped point is listed alone.
+455 ngspice runs at the crossings. In 20 of them an operating point needed gmin stepping, and in 11 of those gmin stepping failed and ngspice went on to true gmin stepping or source stepping. For a hold sweep of the cell bench, each row below sets the hold SNM of that sweep's supply against the grid points either side (mV, beta 1.0 / 1.5 / 2.0), with the analyses numbered from 0 and the hold sweeps from 5. A point agrees when each cell's SNM lies within 10 mV of the line through its neighbours. Any other stepped point is listed alone.
 
 | run | analysis | last note | hold SNM on the grid | agrees |
 |---|---|---|---|---|
@@ -151,7 +164,11 @@ timer_tile_slack names no corner, so signoff judges it at tt, ss, ff, ss_lowrc a
 
 ## Misses
 
-None: signoff finds every binding row met, at the crossings and at the corners that CI runs.
+- read_sae_diff: there is no [[bench]] named read yet
+- read_errors: there is no [[bench]] named read yet
+- read_access: there is no [[bench]] named read yet
+- read_tile_errors: there is no [[bench]] named read_tile yet
+- read_tile_access: there is no [[bench]] named read_tile yet
 
 Stretch rows, which gate nothing:
 

@@ -139,6 +139,7 @@ The offset's nominal value is 0.5 mV at every corner, the middle of the bracket 
 zero.
 
 <!-- crossings: sense -->
+At the five crossings of the operating range, every binding row of the sense bench, nominal and over 40 mismatch samples, is met. The figures and the run (`make crossings`, commit 5ceb5ed, 2026-12-26) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: sense -->
 
 ## Recovery

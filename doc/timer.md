@@ -220,7 +220,7 @@ timer rows at the crossings as own rows of it, judged by `signoff run
 signoff/crossings_periphery.toml --only spec`:
 
 <!-- crossings: timer -->
-At the five crossings of the operating range, every binding row of the timer benches on the column slice and on the 16x16 is met. The figures and the run (`make crossings`, commit e1022dc, 2026-12-25) are in [grotile at the crossings of the operating range](crossings.md).
+At the five crossings of the operating range, every binding row of the timer benches on the column slice and on the 16x16 is met. The figures and the run (`make crossings`, commit 5ceb5ed, 2026-12-26) are in [grotile at the crossings of the operating range](crossings.md).
 <!-- end of crossings: timer -->
 
 One run of the slice bench takes about 1 CPU-s and one run of the tile bench 15 CPU-s.
