@@ -1071,8 +1071,8 @@ case as it was run.
      - none yet: both readings hold bias_standby (1 nA); the supply steps run last, so the
        standby point starts as before and its figure is unchanged. Open: an operating
        point that starts from a stated state, not from whatever ran before
-     - the runs of F5's helper, not committed as a test; listed in the closing note of
-       issue 24
+     - a probe run while mending F5, not committed as a test; open, and named in the
+       closing note of this review's landing
 
 Twelfth review: the latch sense amplifier
 -----------------------------------------
