@@ -48,7 +48,7 @@ cpu_sum() {
 }
 for pair in grotile:cell grotile:bitline grotile:pattern_checkerboard grotile:pattern_inverse grotile:pattern_walking \
             grotile:neighbour grotile:tile_8x8 grotile_lib:tile grotile_periphery:bias grotile_periphery:timer \
-            grotile_periphery:timer_tile; do
+            grotile_periphery:timer_tile grotile_periphery:sense; do
     report=build/signoff/${pair%%:*} bench=${pair#*:}
     runs=("$report"/spec/$bench/*/)
     if [ -d "${runs[0]}" ]; then cpu_sum "bench $bench" "${runs[@]}" || status=1
