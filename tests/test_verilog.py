@@ -204,6 +204,42 @@ def test_directed_case(simulators, case):
     agree(printed(icarus_done), printed(verilator_done))
 
 
+# start-up: inputs that change at the first instant
+
+START_BENCH = ROOT / "tests" / "verilog" / "start_tb.v"
+
+
+@pytest.fixture(scope="module")
+def start_benches(tmp_path_factory):
+    """{(simulator, style): command} of the start-up testbench; style 'declared' gives
+    the inputs values where they are declared, 'assigned' only in the initial block."""
+    commands = {}
+    for style, defines in (("declared", []), ("assigned", ["-DASSIGNED"])):
+        folder = tmp_path_factory.mktemp(f"start_icarus_{style}")
+        done = subprocess.run([tool("iverilog"), "-g2012", *defines, "-o", str(folder / "start_tb.vvp"),
+                               str(START_BENCH), str(MODEL)], capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+        commands["icarus", style] = [tool("vvp"), "-n", str(folder / "start_tb.vvp")]
+        folder = tmp_path_factory.mktemp(f"start_verilator_{style}")
+        flags = [flag if flag != "array_tb" else "start_tb" for flag in VERILATOR_FLAGS]
+        done = subprocess.run([tool("verilator"), *flags, *defines, "-Mdir", str(folder), str(START_BENCH), str(MODEL)],
+                              capture_output=True, text=True)
+        assert done.returncode == 0 and (folder / "Vstart_tb").is_file(), done.stdout[-3000:] + done.stderr[-3000:]
+        commands["verilator", style] = [str(folder / "Vstart_tb")]
+    return commands
+
+
+@pytest.mark.parametrize("start", [0, 1000])
+@pytest.mark.parametrize("style", ["declared", "assigned"])
+@pytest.mark.parametrize("simulator", ["icarus", "verilator"])
+def test_inputs_changed_at_the_first_instant(start_benches, simulator, style, start):
+    """PRE_N falls and row 0 rises at the first instant (0 ps, or 1 ns for comparison);
+    then the checkerboard, its inverse and walking ones are written and read, row 3 is
+    read twice and row 7 is raised during precharge: 50 reads, none wrong."""
+    done = subprocess.run([*start_benches[simulator, style], f"+start={start}"], capture_output=True, text=True)
+    assert done.returncode == 0 and "start_tb: 50 reads, 0 wrong" in done.stdout, done.stdout[-2000:]
+
+
 # sizes and ports
 
 def write_and_read(rows, cols):
