@@ -1177,3 +1177,21 @@ while drawing and running the amplifier.
        hold row allows in the column's width; the rows at sf and fs are held by own rows
        of ``signoff/skew_periphery.toml``, run outside CI
      - the sf and fs run named in the sense amplifier page
+
+Thirteenth review: the Verilog's start-up, the timer's time step, the documents
+-------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - H1
+     - an input changed at time 0 left the Verilog's update count X in Icarus; every read was X
+     - low
+     - an unknown count restarts at 1
+     - ``tests/test_verilog.py::test_inputs_changed_at_the_first_instant``

@@ -212,7 +212,9 @@ START_BENCH = ROOT / "tests" / "verilog" / "start_tb.v"
 @pytest.fixture(scope="module")
 def start_benches(tmp_path_factory):
     """{(simulator, style): command} of the start-up testbench; style 'declared' gives
-    the inputs values where they are declared, 'assigned' only in the initial block."""
+    the inputs values where they are declared, 'assigned' only in the initial block.
+    Verilator builds the declared style alone: with --x-initial 0 an undeclared input
+    starts at 0, so the assigned style would make no event at time 0 there."""
     commands = {}
     for style, defines in (("declared", []), ("assigned", ["-DASSIGNED"])):
         folder = tmp_path_factory.mktemp(f"start_icarus_{style}")
@@ -220,18 +222,17 @@ def start_benches(tmp_path_factory):
                                str(START_BENCH), str(MODEL)], capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
         commands["icarus", style] = [tool("vvp"), "-n", str(folder / "start_tb.vvp")]
-        folder = tmp_path_factory.mktemp(f"start_verilator_{style}")
-        flags = [flag if flag != "array_tb" else "start_tb" for flag in VERILATOR_FLAGS]
-        done = subprocess.run([tool("verilator"), *flags, *defines, "-Mdir", str(folder), str(START_BENCH), str(MODEL)],
-                              capture_output=True, text=True)
-        assert done.returncode == 0 and (folder / "Vstart_tb").is_file(), done.stdout[-3000:] + done.stderr[-3000:]
-        commands["verilator", style] = [str(folder / "Vstart_tb")]
+    folder = tmp_path_factory.mktemp("start_verilator")
+    flags = [flag if flag != "array_tb" else "start_tb" for flag in VERILATOR_FLAGS]
+    done = subprocess.run([tool("verilator"), *flags, "-Mdir", str(folder), str(START_BENCH), str(MODEL)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and (folder / "Vstart_tb").is_file(), done.stdout[-3000:] + done.stderr[-3000:]
+    commands["verilator", "declared"] = [str(folder / "Vstart_tb")]
     return commands
 
 
 @pytest.mark.parametrize("start", [0, 1000])
-@pytest.mark.parametrize("style", ["declared", "assigned"])
-@pytest.mark.parametrize("simulator", ["icarus", "verilator"])
+@pytest.mark.parametrize("simulator, style", [("icarus", "declared"), ("icarus", "assigned"), ("verilator", "declared")])
 def test_inputs_changed_at_the_first_instant(start_benches, simulator, style, start):
     """PRE_N falls and row 0 rises at the first instant (0 ps, or 1 ns for comparison);
     then the checkerboard, its inverse and walking ones are written and read, row 3 is

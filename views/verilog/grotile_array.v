@@ -60,11 +60,17 @@ module grotile_array #(
     integer c;
 
     // In a zero-delay simulator a line can show X for a moment while its drivers change,
-    // so the array is updated only once the nets have settled.
+    // so the array is updated only once the nets have settled. The count starts at 1
+    // from any unknown value, because an input event at time 0 can read it before the
+    // initial block has set it.
+    function [7:0] next(input [7:0] count);
+        next = (^count === 1'bx) ? 8'd1 : count + 8'd1;
+    endfunction
+
     initial
-        settle <= 8'd1;
+        settle <= next(settle);
     always @(WL or BL or BLB or PRE_N)
-        settle <= settle + 8'd1;
+        settle <= next(settle);
 
     always @(settle) begin
         pending = 1'b0;
@@ -93,7 +99,7 @@ module grotile_array #(
         // The cells and the charge look at the lines only once these carry the cells'
         // new pull, so a changed pull comes back here after the nets settle.
         if (pending)
-            settle <= settle + 8'd1;
+            settle <= next(settle);
         else begin
             for (c = 0; c < COLS; c = c + 1) begin
                 // access: a complementary pair writes its value, two high lines leave
@@ -127,7 +133,7 @@ module grotile_array #(
             end
             // a cell that changed may change the pull
             if (pending)
-                settle <= settle + 8'd1;
+                settle <= next(settle);
         end
     end
 

@@ -98,7 +98,9 @@ raised (both lines low, or X on a line) makes the raised cells X.
 
 ## Using it in a simulator
 
-Icarus Verilog 13 runs the model as it stands. Verilator 5.046 (`--binary --timing`)
+Icarus Verilog 13 runs the model as it stands. Its inputs may change at any instant,
+the first one included, so a testbench can start with `pre_n = 0;` at time 0 whether
+its inputs were declared with values or not. Verilator 5.046 (`--binary --timing`)
 runs it with two restrictions. It resolves drive strengths only among the drivers of
 one module, and in the parent module it counts the array's resolved drivers as strong
 ones, so a testbench's write driver must be declared `(supply0, supply1)` to override
@@ -153,6 +155,12 @@ The test holds:
   checkerboard: `tests/faults/verilog_read_blb.patch` (a read returns the stored bit
   uninverted on BLB; 256 bits wrong) and `tests/faults/verilog_write_column.patch` (a
   write ignores the driver on column 5; 16 bits wrong);
+- a start-up testbench, `tests/verilog/start_tb.v`, that lowers PRE_N and raises
+  row 0 at its first instant, then writes and reads the checkerboard, its inverse and
+  walking ones, reads row 3 twice and raises row 7 during precharge, and must read all
+  50 right. It runs with the inputs declared with values and with the inputs set only
+  in the initial block, with the first change at 0 ps and at 1 ns. Verilator runs the
+  first style only, since it starts an input that has no value at 0;
 - a write and read of every row at 4 x 12 and 32 x 2 with `USE_POWER_PINS`, and the
   ports against the LEF's pins and directions;
 - refusal of a garbled, short, unordered or missing vector file and of a garbled or
@@ -161,5 +169,6 @@ The test holds:
 - write drivers of strong strength: they pass in Icarus, and fail in Verilator as
   described above (a listed miss).
 
-The module takes about 20 to 26 CPU-s, most of it Verilator's C++ build, and prints its
+The module takes about 41 CPU-s (41.2 in one run on 2026-12-26, at the commit that
+added the start-up testbench), most of it Verilator's two C++ builds, and prints its
 CPU time at the end.
