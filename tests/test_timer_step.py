@@ -61,9 +61,10 @@ def netlists():
 
 
 def test_slice_slack_at_the_deck_step_against_a_fifth(netlists, tmp_path):
-    """ff devices without mismatch, the kit's typical R and C, 85 degC, 3.3 V: the slack at the deck's step within
-    TOLERANCE_PS of the slack at a fifth of it. PRE_N's rising edge dips the lines below
-    VDD - 10 mV for tens of ps, and a coarse step misses that dip."""
+    """ff devices without mismatch, the kit's typical R and C, 85 degC, 3.3 V: the slack
+    at the deck's step within TOLERANCE_PS of the slack at a fifth of it. PRE_N's rising
+    edge dips the lines below VDD - 10 mV for tens of ps, and a coarse step misses that
+    dip."""
     body = slice_body()
     step = max_step_ps(body)
     slack = {}
