@@ -1195,3 +1195,8 @@ Thirteenth review: the Verilog's start-up, the timer's time step, the documents
      - low
      - an unknown count restarts at 1
      - ``tests/test_verilog.py::test_inputs_changed_at_the_first_instant``
+   * - H2
+     - at a 50 ps step the timer benches missed the lines' stall at the level; slack read up to half high
+     - medium
+     - maximum step 5 ps; figures restated from the periphery run
+     - ``tests/test_timer_step.py``

@@ -156,7 +156,8 @@ review as one table) and `plan-notes.md` (rules taken on for parts not built yet
 - `benches/timer.spice` and `benches/timer_tile.spice` (written by `benches/timer_deck.py`)
   with `benches/timer_post.py`: the timer biased by grotile_bias over the extracted
   16-cell slice (40 samples at five corners) and over the whole 16x16 (one run a
-  corner): the pulse and the slack after the last bitline settles.
+  corner), at a maximum time step of 5 ps: the pulse and the slack after the last
+  bitline settles.
 - `benches/sense.spice` with `benches/sense_post.py`: the bench `sense` of
   `signoff/grotile_periphery.toml` on the extracted amplifier, 28 fF on each bitline and
   20 fF on DOUT (40 samples at five corners): the offset by bisection to 1 mV, the
@@ -229,7 +230,8 @@ with no device, standing in for their lvs) and `checks/ring_taps.py` (ring close
 tap, li1 and metal1; taps within the tap distance of every diffusion; VSS and VDD
 joined through metal, not the substrate; one outer ring may enclose the rings of
 blocks placed inside it), on the built blocks and on broken copies; the reference's
-current and temperature coefficient and the timer's replica time by hand.
+current and temperature coefficient and the timer's replica time by hand; the
+timer slice's slack at its deck's time step against a run at a fifth of it.
 Faults of the specification are `[[fault]]` entries of `signoff/grotile.toml`.
 
 ## Reading signoff/pending

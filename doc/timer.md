@@ -36,9 +36,9 @@ far past the 10 uA it has to beat. The reference therefore moves the pulse very
 little. Its current is 0.73 uA at ff_highrc and 1.04 uA at ff (nominal, from the
 reference's datasheet run at commit 378c7c4 and the crossings run at commit e1022dc,
 whose passives_slow crossing has ff_highrc's conditions), and the least slack of 40
-samples moves from 186.5 ps at ff to 177.8 ps at ff_highrc. At ss and ss_lowrc (0.76
-and 1.09 uA) it reads 282.1 and 286.4 ps (slacks from the timer's datasheet run,
-commit 378c7c4).
+samples moves from 134.3 ps at ff to 132.7 ps at ff_highrc. At ss and ss_lowrc (0.76
+and 1.09 uA) it reads 278.5 and 282.5 ps (slacks from the timer's datasheet run,
+`signoff run signoff/grotile_periphery.toml` at commit 2a64134).
 
 | device | W / L (um) | role |
 |---|---|---|
@@ -87,27 +87,26 @@ The replica is drawn from the same cells as the bitlines it times. Its line REP 
 charged by one device, MPR, while a real bitline is charged by MP1 and, through the
 equaliser MP3, by its partner's MP2. MNS switches X as REP passes about half of VDD,
 well before the real bitlines are within 10 mV. The rest of the pulse is a fixed delay
-in the detector and the driver. The width of MPR sets the margin. We chose 1.7 um
-from the runs of `benches/probes/replica_width.sh` (commit 9b019be, nominal devices,
-slice bench):
+in the detector and the driver. The width of MPR sets the margin: a wider device ends
+the pulse sooner. We chose 1.7 um from the runs of `benches/probes/replica_width.sh`
+(commit 9b019be, nominal devices, slice bench), which give the pulse at ss:
 
-| MPR width (um) | slack tt (ps) | slack ss (ps) | slack ff (ps) | pulse ss (ns) |
-|---|---|---|---|---|
-| 1.2 | 447 | 519 | 385 | 1.38 |
-| 1.7 (chosen) | 252 | 296 | 215 | 1.15 |
-| 2.4 | 112 | 118 | 106 | 0.97 |
-| 3.4 (the fault) | 82 | 86 | 69 | 0.84 |
+| MPR width (um) | pulse ss (ns) |
+|---|---|
+| 1.2 | 1.38 |
+| 1.7 (chosen) | 1.15 |
+| 2.4 | 0.97 |
+| 3.4 (the fault) | 0.84 |
 
-At 1.7 um the pulse ends about 180 ps (ff, worst sample) to 300 ps (ss) after the
-last bitline settles (the datasheet run, commit 378c7c4). That covers mismatch (7 to
-13 ps, one sigma of the 40 samples a corner in CI's run of commit 4753734, whose
-least slacks equal the datasheet's) and the crossings of the operating range, where
-the least of 40 samples at fast_hot_high (ff, 3.6 V) is 126.8 ps (`signoff sim
-signoff/crossings_periphery.toml timer --corner fast_hot_high --samples 40`, commit
-b77ba0b). A wider device would end the pulse too close to the precharge at fast
-corners. A narrower one would leave so much margin that doubling the device would no
-longer fail: the doubled device (3.4 um, `tests/faults/replica_doubled.patch`) ends
-the pulse while the bitlines are still short of VDD.
+At 1.7 um the pulse ends 132.7 ps (ff_highrc, the least of 40 samples) to 311.7 ps
+(ss_lowrc, the greatest) after the last bitline settles, in the datasheet run
+(`signoff run signoff/grotile_periphery.toml` at commit 2a64134). The timer benches
+have not been run at the crossings of the operating range since their time step
+became 5 ps, so no margin at the crossings is given here. A wider device would end
+the pulse too close to the precharge at fast corners. A narrower one would leave so
+much margin that doubling the device would no longer fail: the doubled device (3.4 um,
+`tests/faults/replica_doubled.patch`) ends the pulse while the bitlines are still
+short of VDD.
 
 PRE_N's rising edge couples about 4 % of its swing (130 mV) into every bitline through
 the precharge devices' overlap, so a line that is a little short when the pulse ends
@@ -115,21 +114,29 @@ is carried over VDD - 10 mV by the edge itself. The post script therefore counts
 line as precharged only if it is within 10 mV of VDD when PRE_N rises through 2 % of
 VDD, where the edge has lifted it by under 3 mV. A tenth of VDD would not do: the edge
 has coupled 16 mV by then, more than the 10 mV band. Counted to PRE_N's crossing of
-VDD/2 alone, the doubled device read 79 to 84 ps in all 40 samples at tt, only 16 ps
-under the limit. With the rule, all 40 samples fail outright, the later line of each
-still 10.6 to 13.6 mV short of the level as PRE_N leaves its low level (`signoff sim
-signoff/grotile_periphery.toml timer --corner tt --samples 40` on a copy with the
-patch applied, commit c4703d9). The design's own slack does not move, since its lines
-are up long before PRE_N rises. The same command at the five corners on the design
-gives (commit c4703d9):
+VDD/2 alone, the doubled device would pass a line that its own edge carries over the
+level. With the rule, it fails in all 40 samples at tt, a line still short of the
+level as PRE_N leaves its low level (the fault's run in `signoff run
+signoff/grotile_periphery.toml` at commit 2a64134, -10000 ps in every sample). The
+design's 40 samples a corner in that run:
 
-| corner | least slack (ps) | mean (ps) | sigma (ps) |
-|---|---|---|---|
-| tt | 239.8 | 253.5 | 7.1 |
-| ss | 282.1 | 297.2 | 7.1 |
-| ff | 186.5 | 214.8 | 11.9 |
-| ss_lowrc | 286.4 | 300.8 | 6.8 |
-| ff_highrc | 177.8 | 208.5 | 13.3 |
+| corner | least slack (ps) | greatest slack (ps) |
+|---|---|---|
+| tt | 230.3 | 268.3 |
+| ss | 278.5 | 308.5 |
+| ff | 134.3 | 226.3 |
+| ss_lowrc | 282.5 | 311.7 |
+| ff_highrc | 132.7 | 221.5 |
+
+At ff and ff_highrc the samples fall into two groups, 132.7 to 146.8 ps and 195.7 to
+226.3 ps (the run's `spec/values.csv`). At these corners the lines reach VDD - 10 mV
+late in the pulse, just as PRE_N dips below 0 V ahead of its rise and couples them
+down, so they stall at about the level for tens of picoseconds. A line
+that stalls just above the level has settled when it first reaches it, and one that
+stalls just below settles only once PRE_N starts to rise. The lower group is the
+margin to count on. The benches run at a maximum time step of 5 ps, because a coarser
+step misses the stall (`tests/test_timer_step.py` holds the slice's slack at ff within
+2 ps of a run at a fifth of the step).
 
 The post script also refuses waves whose time axis stops short of the stop time
 that the deck writes beside them (`timer_stop.txt`), so a run that ngspice cut short
@@ -196,38 +203,23 @@ precharge devices' n-well and back into VDD.
 
 The datasheet holds the rows of `signoff run signoff/grotile_periphery.toml`. The
 locked timer rows run their 40 samples at tt, so the configuration adds own rows that
-run 40 samples at each of the five corners. The timer benches at the five crossings
-of the operating range, run once a crossing without mismatch at commit 9b019be with
-`signoff sim signoff/crossings_timer.toml timer timer_tile --corner NAME --samples 0`,
-met every row:
+run 40 samples at each of the five corners.
 
-| crossing | pulse (ns) | slack, slice (ps) | slack, 16x16 (ps) |
-|---|---|---|---|
-| slow_cold (ss, high R and C, 3.0 V, -40 degC) | 1.10 | 391 | 513 |
-| fast_hot_low (ff, low R and C, 3.0 V, 85 degC) | 1.04 | 289 | 397 |
-| fast_hot_high (ff, low R and C, 3.6 V, 85 degC) | 0.84 | 131 | 262 |
-| passives_slow (ff, high R and C, 3.3 V, 85 degC) | 0.93 | 208 | 332 |
-| transistors_slow (ss, low R and C, 3.3 V, 85 degC) | 1.15 | 300 | 431 |
-
-At fast_hot_high the 40 mismatch samples read 126.8 to 146.8 ps. The higher supply
-shortens the detector's and driver's fixed delay more than it shortens the bitlines'
-settling, so that crossing has the least margin.
-
-That crossings configuration is now `signoff/crossings_periphery.toml`, which holds
-both blocks, so the same runs are `signoff sim signoff/crossings_periphery.toml timer
-timer_tile --corner NAME --samples 0`. `make crossings` holds the specification's
-timer rows at the crossings as own rows of it, judged by `signoff run
+At the five crossings of the operating range the benches run as `signoff sim
+signoff/crossings_periphery.toml timer timer_tile --corner NAME --samples 0`.
+`make crossings` holds the specification's timer rows at the crossings as own rows of
+`signoff/crossings_periphery.toml`, judged by `signoff run
 signoff/crossings_periphery.toml --only spec`:
 
 <!-- crossings: timer -->
-At the five crossings of the operating range, every binding row of the timer benches on the column slice and on the 16x16 is met. The figures and the run (`make crossings`, commit 5ceb5ed, 2026-12-26) are in [grotile at the crossings of the operating range](crossings.md).
+The timer benches have not been run at the crossings at their time step of 5 ps, so their figures are withdrawn from [grotile at the crossings of the operating range](crossings.md) until `make crossings` runs again.
 <!-- end of crossings: timer -->
 
-One run of the slice bench takes about 1 CPU-s and one run of the tile bench 15 CPU-s.
-In the configuration's run at commit 8782d2f, the 200 slice runs took 172 CPU-s, the
-5 tile runs 65 CPU-s and the replica fault 38 CPU-s of ngspice (40 runs) besides its
-build. The whole configuration, the reference included, took 234 s on two cores
-(393 CPU-s user and 53 CPU-s system).
+One run of the slice bench takes about 2 CPU-s and one run of the tile bench 38 CPU-s.
+In the configuration's run at commit 2a64134, the 200 slice runs took 394 CPU-s, the
+5 tile runs 188 CPU-s and the replica fault 77 CPU-s of ngspice (40 runs) besides its
+build. The whole configuration, the reference and the sense amplifier included, took
+200 s wall (1167 CPU-s user and 87 CPU-s system).
 
 ## Probes
 
