@@ -26,6 +26,9 @@ RUNS = [
          "the sense bench, nominal and over 40 mismatch samples,"),
     ]),
 ]
+# a sentence under a block's table
+NOTES = {"bias": ("R1 is simulated at its 25 degC value at every temperature, because ngspice drops the model's "
+                  "temperature coefficient, and the bias page gives the currents with it applied.")}
 MARK = "<!-- crossings: {} -->"
 END = "<!-- end of crossings: {} -->"
 VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
@@ -300,6 +303,8 @@ def block_section(done, key, title, what, made):
     if everywhere:
         lines += ["", f"{', '.join(everywhere)} names no corner, so signoff judges "
                   f"{'them' if len(everywhere) > 1 else 'it'} at {listing(done['others'])} as well."]
+    if key in NOTES:
+        lines += ["", NOTES[key]]
     return lines + [""], summary(what, judged, made)
 
 

@@ -1200,3 +1200,8 @@ Thirteenth review: the Verilog's start-up, the timer's time step, the documents
      - medium
      - maximum step 5 ps; figures restated from the periphery run
      - ``tests/test_timer_step.py``
+   * - H3
+     - pages claimed a 0.5 ns REQ low time, reference currents with R1's coefficient, amplifier standby on floating lines
+     - medium
+     - statements narrowed to what the runs hold
+     - the timer, bias and sense pages

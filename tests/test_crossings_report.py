@@ -111,6 +111,8 @@ def test_all_present(tmp_path):
             in page)
     assert "snm_beta_spread names no corner, so signoff judges it at tt, ss and ff as well." in page
     assert "## Bias-current reference (bias bench)" in page and "## Precharge timer (timer benches)" in page
+    bias = page.split("## Bias-current reference (bias bench)")[1].split("## ")[0]
+    assert "R1 is simulated at its 25 degC value at every temperature" in bias
     assert (f"| `signoff run signoff/crossings.toml --only spec -j 3 --out build/crossings/library/signoff` | 30.0 | "
             f"10.0 | SIGNOFF PARTIAL | passes, {items('library')} of {items('library')} items passed |") in page
     assert (f"| `signoff run signoff/crossings_periphery.toml --only spec -j 3 --out build/crossings/periphery/signoff` "

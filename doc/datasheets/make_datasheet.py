@@ -132,7 +132,9 @@ CONDITIONS = {
         "sample holding every analysis. IOUT[0] and IOUT[1] sink into 1.65 V sources; EN follows VDD. The\n"
         "output currents and the active current come from an operating point with EN high, the supply\n"
         "change from VDD stepped from 3.0 to 3.6 V in 50 mV, each step settled in a transient, the standby\n"
-        "current from an operating point with EN low. The start-up begins from the operating point with\n"
+        "current from an operating point with EN low. R1 is simulated at its 25 degC value at every\n"
+        "temperature, because ngspice drops the model's temperature coefficient, and the bias page gives\n"
+        "the currents with it applied. The start-up begins from the operating point with\n"
         "EN low, EN rising at 0.2 us, and ends when both outputs stay within 5 % of their final values; an\n"
         "output that ends under 0.1 uA or more than 5 % away from its operating point has not started, and\n"
         "one at 0.1 uA or more when EN crosses VDD/2 did not start from zero current; either prints\n"
@@ -177,7 +179,10 @@ CONDITIONS = {
         "its new rail, the lines 100 mV apart either way; the decision time runs from SAE crossing VDD/2\n"
         "to DOUT crossing it in those firings (a wrong read prints 10000 for both). The standby current\n"
         "is the larger current out of VSS of two operating points with SAE low, the lines at VDD on their\n"
-        "sources and DOUT held high, then low, gmin 1e-15 S. The own nominal rows carry the two faults.\n"
+        "sources and DOUT held high, then low, gmin 1e-15 S. It holds with both bitlines at VDD: on\n"
+        "floating lines, as the precharge timer leaves them between accesses, an amplifier draws far more,\n"
+        "so a column that carries an amplifier must keep its lines at VDD while idle. The own nominal\n"
+        "rows carry the two faults.\n"
         "Design, layout and the second calculations: the sense amplifier page."),
 }
 

@@ -93,8 +93,10 @@ expression of its voltage, as this model's is, so every simulated figure has R1
 constant over temperature. Applying the model's coefficients by hand to the
 simulated currents turns the -640 ppm/K of the simulation into +2000 ppm/K, and
 puts the crossings at 0.71 uA (slow and cold) and 1.27 uA (ss devices with low R and
-C at 85 degC). We lengthened R1 by 4 % so that both readings stay inside 0.65 to
-1.35 uA; the datasheet gives the table.
+C at 85 degC). We lengthened R1 by 4 % so that both nominal readings stay inside 0.65
+to 1.35 uA; the datasheet gives the table. Over mismatch the low end fails: with the
+coefficient applied to 40 samples at slow_cold, the least output's mean minus 3 sigma
+falls just under 0.65 uA.
 
 | check | hand | simulated | test |
 |---|---|---|---|

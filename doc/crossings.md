@@ -110,6 +110,8 @@ snm_beta_spread names no corner, so signoff judges it at tt, ss and ff as well.
 | bias_standby_crossings | at most 1 nA | nominal | 0.02145 | 0.0423 | 0.04738 | 0.04481 | 0.03014 | met |
 | bias_active_crossings | at most 5 uA | nominal | 2.464 | 3.083 | 3.238 | 2.228 | 3.256 | met |
 
+R1 is simulated at its 25 degC value at every temperature, because ngspice drops the model's temperature coefficient, and the bias page gives the currents with it applied.
+
 ## Precharge timer (timer benches)
 
 The timer benches have not been run at the crossings at their time step of 5 ps, so their

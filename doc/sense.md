@@ -33,7 +33,7 @@ when S falls). Both latch nodes dip together by up to about 1.8 V before the lat
 splits them, so these inverters have a threshold near 1.2 V, under the dip of the
 node that wins. The second inverters make the active-low copies SNN and SBNN. Their
 nfets take their ground from T, which sits at VDD while SAE is low, so that they leak
-nothing while the amplifier waits.
+nothing while the amplifier waits with both bitlines at VDD.
 
 The output latch is the pair XA, XB, held by a weak cross-coupled pair. A read of 1
 pulls XB low through MNS and XA high through MPS; a read of 0 pulls XA low through MNR
@@ -51,7 +51,10 @@ which counts less in the decision because the pfets' gm is about a third of the
 nfets'. The latch nfets use the thick-oxide minimum length, because their leakage does
 not matter: while SAE is low their drains, gates and sources are all at VDD.
 
-The standby row (0.2 nA out of VSS at mean and 3 sigma) bounds everything else. At ff
+The standby row (0.2 nA out of VSS at mean and 3 sigma) bounds everything else while
+both bitlines are at VDD, and the standby figure holds only there. On floating lines, as
+the precharge timer leaves them between accesses, an amplifier draws far more, so a
+column that carries an amplifier must keep its lines at VDD while idle. At ff
 and 85 degC an nfet_g5v0d10v5 of 0.5 um length leaks about 250 pA per um of width with
 3.3 V across it, one of 1 um about 17 pA, while a pfet of 0.5 um leaks about 8 pA. Every
 nfet that is off with VDD across it while SAE is low therefore has a length of 1 um: the

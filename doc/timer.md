@@ -184,11 +184,11 @@ Both pictures are drawn from the built GDS by `doc/render_layout.py`.
 
 These are the nominal runs of the datasheet's run (commit 8782d2f), read from the
 benches' waves. REQ must stay high until PRE_N has risen, since REQ falling ends the
-pulse at once. REQ must also stay low long enough for MNR to discharge REP before
-the next rise: about 0.5 ns by hand (77 fF from 2 V at MNR's 0.3 mA), which we have
-not simulated. The reference must be running before REQ rises. Without IB the detector
-still ends the pulse, because MNS still switches, but X is then held only by its
-own charge.
+pulse at once. REQ must stay low until MNR has discharged REP. A low time of 0.5 ns
+is too short at ss and ff, and 1.0 ns at ss: the next rise then gives no pulse at all.
+The least low time has not been measured. The reference must be running before REQ
+rises. Without IB the detector still ends the pulse, because MNS still switches, but X
+is then held only by its own charge.
 
 PRE_N's rise leaves every bitline above VDD, because the edge couples into the lines
 through the precharge devices' gate overlap and channel charge before they turn off.

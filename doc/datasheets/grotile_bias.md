@@ -27,7 +27,9 @@ Conditions: `benches/bias.spice` and `benches/bias_post.py` on the extracted blo
 sample holding every analysis. IOUT[0] and IOUT[1] sink into 1.65 V sources; EN follows VDD. The
 output currents and the active current come from an operating point with EN high, the supply
 change from VDD stepped from 3.0 to 3.6 V in 50 mV, each step settled in a transient, the standby
-current from an operating point with EN low. The start-up begins from the operating point with
+current from an operating point with EN low. R1 is simulated at its 25 degC value at every
+temperature, because ngspice drops the model's temperature coefficient, and the bias page gives
+the currents with it applied. The start-up begins from the operating point with
 EN low, EN rising at 0.2 us, and ends when both outputs stay within 5 % of their final values; an
 output that ends under 0.1 uA or more than 5 % away from its operating point has not started, and
 one at 0.1 uA or more when EN crosses VDD/2 did not start from zero current; either prints

@@ -25,5 +25,8 @@ of either line from its value as SAE crosses VDD/2 until DOUT settles within a t
 its new rail, the lines 100 mV apart either way; the decision time runs from SAE crossing VDD/2
 to DOUT crossing it in those firings (a wrong read prints 10000 for both). The standby current
 is the larger current out of VSS of two operating points with SAE low, the lines at VDD on their
-sources and DOUT held high, then low, gmin 1e-15 S. The own nominal rows carry the two faults.
+sources and DOUT held high, then low, gmin 1e-15 S. It holds with both bitlines at VDD: on
+floating lines, as the precharge timer leaves them between accesses, an amplifier draws far more,
+so a column that carries an amplifier must keep its lines at VDD while idle. The own nominal
+rows carry the two faults.
 Design, layout and the second calculations: the sense amplifier page.
