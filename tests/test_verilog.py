@@ -241,6 +241,17 @@ def test_inputs_changed_at_the_first_instant(start_benches, simulator, style, st
     assert done.returncode == 0 and "start_tb: 50 reads, 0 wrong" in done.stdout, done.stdout[-2000:]
 
 
+def test_start_bench_fails_on_a_planted_fault(tmp_path):
+    """A write that ignores column 5 leaves that column X in every read."""
+    model = patched(tmp_path, "verilog_write_column")
+    out = tmp_path / "start_tb.vvp"
+    done = subprocess.run([tool("iverilog"), "-g2012", "-o", str(out), str(START_BENCH), str(model)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = subprocess.run([tool("vvp"), "-n", str(out), "+start=1000"], capture_output=True, text=True)
+    assert done.returncode != 0 and "start_tb: 50 reads, 50 wrong" in done.stdout, done.stdout[-2000:]
+
+
 # sizes and ports
 
 def write_and_read(rows, cols):

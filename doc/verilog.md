@@ -160,7 +160,8 @@ The test holds:
   walking ones, reads row 3 twice and raises row 7 during precharge, and must read all
   50 right. It runs with the inputs declared with values and with the inputs set only
   in the initial block, with the first change at 0 ps and at 1 ns. Verilator runs the
-  first style only, since it starts an input that has no value at 0;
+  first style only, since it starts an input that has no value at 0. With the planted
+  write fault of column 5 applied, the testbench reads all 50 wrong;
 - a write and read of every row at 4 x 12 and 32 x 2 with `USE_POWER_PINS`, and the
   ports against the LEF's pins and directions;
 - refusal of a garbled, short, unordered or missing vector file and of a garbled or
