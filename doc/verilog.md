@@ -170,6 +170,5 @@ The test holds:
 - write drivers of strong strength: they pass in Icarus, and fail in Verilator as
   described above (a listed miss).
 
-The module takes about 41 CPU-s (41.2 in one run on 2026-12-26, at the commit that
-added the start-up testbench), most of it Verilator's two C++ builds, and prints its
-CPU time at the end.
+The module takes about 41 CPU-s (40.6 in `.ci/run` on a clean clone of commit 5053288),
+most of it Verilator's two C++ builds, and prints its CPU time at the end.
