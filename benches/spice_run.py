@@ -60,6 +60,26 @@ def run(body, folder, corner="tt", temp=85, vdd=3.3, mismatch=False, seed=1, inc
     return output
 
 
+def deck_body(path):
+    """A bench deck's text for run(): its title line dropped, stimulus.spice by its full
+    path, and no line that calls cpu_time.sh."""
+    body = Path(path).read_text().split("\n", 1)[1]
+    body = body.replace(".include stimulus.spice", f'.include "{ROOT / "benches" / "stimulus.spice"}"')
+    return body.replace("shell sh $ROOT/benches/cpu_time.sh\n", "")
+
+
+def extracted(config, cells):
+    """{cell: path} of the netlists that signoff extracts for the configuration, in
+    build/extracted; RunError if signoff is missing or any netlist is not written."""
+    if shutil.which("signoff") is None:
+        raise RunError("signoff is not on PATH")
+    done = subprocess.run(["signoff", "extract", config, *cells], cwd=ROOT, capture_output=True, text=True)
+    paths = {cell: ROOT / "build" / "extracted" / f"{cell}.spice" for cell in cells}
+    if done.returncode != 0 or not all(path.is_file() for path in paths.values()):
+        raise RunError(f"signoff extract failed: {done.stdout[-1000:]}{done.stderr[-1000:]}")
+    return paths
+
+
 def values(output):
     """{name: number} of the lines 'name = number' in an ngspice output (a measure's
     line may go on with its trigger and target times)."""

@@ -25,7 +25,7 @@ def common(title, load, ics, waves, bias):
              "Vreq req 0 pwl(0 0 {t_req} 0 {t_req + t_fast} {vdd})", "",
              "* the read left one line of each pair at 0 V",
              *ics, "",
-             "* PRE_N's rising edge dips the lines below VDD - 10 mV for tens of ps; a 50 ps step misses it",
+             "* PRE_N's dip ahead of its rise stalls the lines at VDD - 10 mV for tens of ps; a 50 ps step misses it",
              ".tran 10p {t_end} 0 5p", "",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata timer_waves.txt " + " ".join(f"v({name})" for name in ["req", "pre_n", *waves]),

@@ -1,7 +1,5 @@
 """The replica's precharge time by hand, from its capacitance and its device's current, against the timer bench at tt."""
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +12,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import spice_run  # noqa: E402
 
-EXTRACTED = ROOT / "build" / "extracted"
 TIMER = "grotile_precharge_timer"
 VDD = 3.3
 LEVEL = VDD / 2  # the replica's time: PRE_N falling through VDD/2 to REP rising through it
@@ -30,14 +27,9 @@ def deck_cells(text):
 
 @pytest.fixture(scope="module")
 def netlists():
-    assert shutil.which("signoff"), "signoff is not on PATH"
     cells = deck_cells((ROOT / "benches" / "timer.spice").read_text())
     assert TIMER in cells, f"benches/timer.spice instantiates no {TIMER}: {cells}"
-    done = subprocess.run(["signoff", "extract", "signoff/grotile_periphery.toml", *cells], cwd=ROOT,
-                          capture_output=True, text=True)
-    paths = {cell: EXTRACTED / f"{cell}.spice" for cell in cells}
-    assert done.returncode == 0 and all(p.is_file() for p in paths.values()), done.stdout[-1000:] + done.stderr[-1000:]
-    return paths
+    return spice_run.extracted("signoff/grotile_periphery.toml", cells)
 
 
 def subcircuit(path, cell):
@@ -121,9 +113,7 @@ def sweep_deck(device):
 
 def bench_body():
     """benches/timer.spice with the replica line among its waves."""
-    body = (ROOT / "benches" / "timer.spice").read_text().split("\n", 1)[1]
-    body = body.replace(".include stimulus.spice", f'.include "{ROOT / "benches" / "stimulus.spice"}"')
-    body = body.replace("shell sh $ROOT/benches/cpu_time.sh\n", "")
+    body = spice_run.deck_body(ROOT / "benches" / "timer.spice")
     probe = "wrdata timer_waves.txt v(req) v(pre_n)"
     assert probe in body, "benches/timer.spice writes no timer_waves.txt"
     return body.replace(probe, probe + " v(xt.rep)")

@@ -1,7 +1,5 @@
 """The timer benches' time step: the slice's slack at the deck's maximum step against a fifth of it."""
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +10,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import spice_run  # noqa: E402
 import timer_post  # noqa: E402
 
-EXTRACTED = ROOT / "build" / "extracted"
 SLICE = ROOT / "benches" / "timer.spice"
 TILE = ROOT / "benches" / "timer_tile.spice"
 VDD = 3.3
@@ -42,30 +39,18 @@ def agrees(slack_ps, finer_ps, tolerance=TOLERANCE_PS):
     return abs(slack_ps - finer_ps) <= tolerance
 
 
-def slice_body():
-    """benches/timer.spice without its title, stimulus by its full path and no CPU-time line."""
-    body = SLICE.read_text().split("\n", 1)[1]
-    body = body.replace(".include stimulus.spice", f'.include "{ROOT / "benches" / "stimulus.spice"}"')
-    return body.replace("shell sh $ROOT/benches/cpu_time.sh\n", "")
-
-
 @pytest.fixture(scope="module")
 def netlists():
-    assert shutil.which("signoff"), "signoff is not on PATH"
     cells = sorted({line.split()[-1] for line in SLICE.read_text().splitlines() if re.match(r"^X\w+ ", line)})
-    done = subprocess.run(["signoff", "extract", "signoff/grotile_periphery.toml", *cells], cwd=ROOT,
-                          capture_output=True, text=True)
-    paths = [EXTRACTED / f"{cell}.spice" for cell in cells]
-    assert done.returncode == 0 and all(p.is_file() for p in paths), done.stdout[-1000:] + done.stderr[-1000:]
-    return paths
+    return list(spice_run.extracted("signoff/grotile_periphery.toml", cells).values())
 
 
 def test_slice_slack_at_the_deck_step_against_a_fifth(netlists, tmp_path):
     """ff devices without mismatch, the kit's typical R and C, 85 degC, 3.3 V: the slack
-    at the deck's step within TOLERANCE_PS of the slack at a fifth of it. PRE_N's rising
-    edge dips the lines below VDD - 10 mV for tens of ps, and a coarse step misses that
-    dip."""
-    body = slice_body()
+    at the deck's step within TOLERANCE_PS of the slack at a fifth of it. PRE_N dips below
+    0 V ahead of its rise and stalls the lines at about VDD - 10 mV for tens of ps, and a
+    coarse step misses where they cross the level."""
+    body = spice_run.deck_body(SLICE)
     step = max_step_ps(body)
     slack = {}
     for name, step_ps in (("deck", step), ("fifth", step / 5)):
@@ -106,3 +91,14 @@ def test_agreement_at_the_tolerance(slack, finer):
 @pytest.mark.parametrize("slack, finer", [(140.0, 142.01), (142.01, 140.0)])
 def test_agreement_just_past_the_tolerance(slack, finer):
     assert not agrees(slack, finer)
+
+
+def test_deck_body_drops_title_and_cpu_line():
+    body = spice_run.deck_body(SLICE)
+    assert not body.startswith("* grotile timer bench") and "cpu_time.sh" not in body
+    assert f'.include "{ROOT / "benches" / "stimulus.spice"}"' in body
+
+
+def test_extraction_of_an_unknown_cell_fails():
+    with pytest.raises(spice_run.RunError):
+        spice_run.extracted("signoff/grotile_periphery.toml", ["grotile_nocell"])
